@@ -75,6 +75,9 @@ class ResonatorTrimBench:
     """Resonator + f0 and Q trim DACs at one corner; .ac / kick / .op at given codes."""
 
     def __init__(self, workdir: Path, corner: Corner, setup: CalSetup, res_netlist: Path | None = None):
+        """res_netlist: the resonator netlist to calibrate (None: the schematic, written here; else an
+        extracted netlist, which gets the KLU solver for .op/.ac and Gear integration for the kick, as
+        the resonator benches do)."""
         from .cells import resonator
         from .cells.trim_idac import build_circuit as dac_circuit
         self.p = resonator.ResonatorParams()
@@ -83,9 +86,14 @@ class ResonatorTrimBench:
         self.corner = corner
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
+        self.extracted = res_netlist is not None
         self.res_net = Path(res_netlist) if res_netlist else self.workdir / "resonator.spice"
         if res_netlist is None:
             write_atomic(self.res_net, sim_netlist(self.res_circuit))
+        elif not self.res_net.is_file():
+            raise SorezoError(f"calibration: resonator netlist not found: {self.res_net}")
+        # the resonator's ports in its netlist's order (the extracted netlist may be of an earlier layout)
+        self.res_pins = _subckt_pins(self.res_net, "resonator")
         self.dac_net = self.workdir / "trim_dacs.spice"
         write_atomic(self.dac_net, sim_netlist(dac_circuit(setup.f0_dac)) + sim_netlist(dac_circuit(setup.q_dac)))
         self.n_runs = 0            # responses measured (the calibration's iteration count)
@@ -102,21 +110,26 @@ class ResonatorTrimBench:
             raise SorezoError(f"{dacp.name}: code {code} outside 0..{dacp.max_code}")
         return " ".join("vdd" if (code >> k) & 1 else "vss" for k in range(dacp.bits))
 
-    def _deck(self, cf: int, cq: int, drive: str, control: list[str]) -> str:
+    def _deck(self, cf: int, cq: int, drive: str, control: list[str], kind: str = "ac") -> str:
         s, c = self.setup, self.corner
+        opts = []
+        if self.extracted:
+            opts = [".option method=gear"] if kind == "tran" else [".option klu"]
         return "\n".join([
-            f"* sorezo calibration bench, corner {c.name}, codes f0={cf} q={cq}",
+            f"* sorezo calibration bench, corner {c.name} {c.temp_c:g} C, codes f0={cf} q={cq}",
             c.lib_lines().rstrip(), f".include {self.res_net.resolve()}", f".include {self.dac_net.resolve()}",
             f"Vdd vdd 0 {c.vdd_v}", "Vss vss 0 0",
             # the chip's reference currents (bench stimulus), drawn out of the DACs' reference diodes
             f"Irf irf 0 {s.f0_dac.iref_ua}u", f"Irq irq 0 {s.q_dac.iref_ua}u",
-            f"Xtf vdd vss irf ib_f0 {self._bits(s.f0_dac, cf)} {s.f0_dac.name}",
-            f"Xtq vdd vss irq ib_q {self._bits(s.q_dac, cq)} {s.q_dac.name}",
+            f"Xtf vdd vss irf if0 {self._bits(s.f0_dac, cf)} {s.f0_dac.name}",
+            f"Xtq vdd vss irq iq {self._bits(s.q_dac, cq)} {s.q_dac.name}",
+            # 0 V current sensors between the DAC outputs and the bias pins (the delivered currents)
+            "Vsf if0 ib_f0 0", "Vsq iq ib_q 0",
             drive,
             "Ein inp cmn vd 0 0.5", "Eip cmn 0 vcmn 0 1", f"Vcm vcmn 0 {self.p.vin_cm_v}", "Ein2 inn cmn vd 0 -0.5",
-            f"Clp outp 0 {self.p.c_load_ff}f", f"Cln outn 0 {self.p.c_load_ff}f",
-            "Xres vdd vss inp inn outp outn ib_f0 ib_q resonator",
-            ".control", c.control_lines().rstrip(), *control, ".endc", ".end", ""])
+            *[f"Cl{x} {x} 0 {self.p.c_load_ff}f" for x in self.res_pins if x.startswith("out")],
+            "Xres " + " ".join(self.res_pins) + " resonator",
+            *opts, ".control", c.control_lines().rstrip(), *control, ".endc", ".end", ""])
 
     def ac(self, cf: int, cq: int, f_start=100e6, f_stop=600e6, n=401) -> dict:
         name = self._fresh("ac")
@@ -155,26 +168,36 @@ class ResonatorTrimBench:
         t_step = 1 / f0_hz / 32
         deck = self._deck(cf, cq, f"Vd vd 0 dc 0 pulse(0 {kick_v} 1n 10p 10p {0.5 / f0_hz} 1)",
                           [f"tran {t_step} {1e-9 + cycles / f0_hz} 0 {t_step}", "let vo = v(outp)-v(outn)",
-                           "linearize vo", f"wrdata {out} vo", 'echo "SOREZO done 1"'])
+                           "linearize vo", f"wrdata {out} vo", 'echo "SOREZO done 1"'], kind="tran")
         run_deck(deck, self.workdir, name)
         t, y = dsp.read_wrdata(self.workdir / out)
         return dsp.ringdown(t, y, f0_hz, t_from=1e-9 + 1.0 / f0_hz)
 
+    def op_pins(self, cf: int, cq: int) -> dict:
+        """.op at the codes: the bias currents the DACs deliver (0 V sensors) and the pin voltages."""
+        ctl = ["op", "let ibf = v(ib_f0)", 'echo "SOREZO v_ib_f0 $&ibf"', "let ibq = v(ib_q)",
+               'echo "SOREZO v_ib_q $&ibq"', "let if0 = i(Vsf)*1e6", 'echo "SOREZO ib_f0_ua $&if0"',
+               "let iq0 = i(Vsq)*1e6", 'echo "SOREZO ib_q_ua $&iq0"']
+        r = run_deck(self._deck(cf, cq, "Vd vd 0 0", ctl, kind="op"), self.workdir, self._fresh("op"))
+        return {k: r[k] for k in ("ib_f0_ua", "ib_q_ua", "v_ib_f0", "v_ib_q")}
+
     def op_hand(self, cf: int, cq: int) -> dict:
-        """.op at the codes (bias currents as delivered by the DACs) and the eq. (17) hand analysis."""
+        """.op at the codes (bias currents as delivered by the DACs) and the eq. (17) hand analysis
+        (schematic netlist only: the extracted netlist's devices are fingers without the schematic's names)."""
         from .cells import resonator
         from .hand import analyse
+        if self.extracted:
+            return self.op_pins(cf, cq)
         qs = ("gm", "gmb", "gds", "ids", "vds", "vdss", "vgs", "vth", "cgg", "cgs", "cdd", "css", "cjd", "cjs",
               "cgsol", "cgdol")
         ctl = ["op", "let ibf = v(ib_f0)", 'echo "SOREZO v_ib_f0 $&ibf"', "let ibq = v(ib_q)",
-               'echo "SOREZO v_ib_q $&ibq"',
-               'echo "SOREZO i_ib_f0 $&@n.xres.xnb0.nsg13_lv_nmos[ids]"',
-               'echo "SOREZO i_ib_q $&@n.xres.xnq0.nsg13_lv_nmos[ids]"']
+               'echo "SOREZO v_ib_q $&ibq"', "let if0 = i(Vsf)*1e6", 'echo "SOREZO ib_f0_ua $&if0"',
+               "let iq0 = i(Vsq)*1e6", 'echo "SOREZO ib_q_ua $&iq0"']
         mos = [d for d in self.res_circuit.devices if d.kind in ("nmos", "pmos")]
         for d in mos:
             for q in qs:
                 ctl.append(f'echo "SOREZO op.{d.name}.{q} $&@n.xres.x{d.name.lower()}.n{MODEL[d.kind]}[{q}]"')
-        r = run_deck(self._deck(cf, cq, "Vd vd 0 0", ctl), self.workdir, self._fresh("op"))
+        r = run_deck(self._deck(cf, cq, "Vd vd 0 0", ctl, kind="op"), self.workdir, self._fresh("op"))
         devs: dict = {}
         for k, v in r.items():
             if k.startswith("op."):
@@ -190,8 +213,16 @@ class ResonatorTrimBench:
         return {"gnic_over_gloss": 0.5 * (hp["gnic_over_gloss"] + hn["gnic_over_gloss"]),
                 "gnic_over_gm1": 0.5 * (hp["gnic_over_gm1"] + hn["gnic_over_gm1"]),
                 "gnic_over_gloss_p": hp["gnic_over_gloss"], "gnic_over_gloss_n": hn["gnic_over_gloss"],
-                "ib_f0_ua": r["i_ib_f0"] * 1e6, "ib_q_ua": r["i_ib_q"] * 1e6,
+                "ib_f0_ua": r["ib_f0_ua"], "ib_q_ua": r["ib_q_ua"],
                 "v_ib_f0": r["v_ib_f0"], "v_ib_q": r["v_ib_q"]}
+
+
+def _subckt_pins(netlist: Path, name: str) -> list[str]:
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
+            return t[2:]
+    raise SorezoError(f"no .subckt {name} in {netlist}")
 
 
 def _inv_q(r: dict) -> float:
@@ -212,7 +243,9 @@ def _bsearch(lo: int, hi: int, below) -> int:
     return lo
 
 
-def calibrate_resonator(bench: ResonatorTrimBench, log=print) -> dict:
+def calibrate_resonator(bench: ResonatorTrimBench, log=print, f0_only: bool = False) -> dict:
+    """f0_only: search the f0 code at the starting Q code and check f0 only (the range check of the
+    planted-fault test, a few .ac runs on the extracted netlist); else the whole calibration."""
     s = bench.setup
     fmax, qmax = s.f0_dac.max_code, s.q_dac.max_code
     cache: dict[tuple[int, int], dict] = {}
@@ -281,22 +314,24 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print) -> dict:
             return c
         return min(good, key=lambda k: abs(1 / meas(cf, k)["q_3db"] - y_t))
 
-    # range check first, as a chip calibration would: the highest f0 code at the lowest Q code (ib_q
-    # only lowers f0) must reach the target, and the lowest f0 code must not exceed it
-    top, bot = meas(fmax, 0), meas(1, 0)
-    if top["f0_hz"] < F0_TARGET_HZ * (1 - F0_TOL) or bot["f0_hz"] > F0_TARGET_HZ * (1 + F0_TOL):
-        r = top if top["f0_hz"] < F0_TARGET_HZ else bot
-        log(f"    f0 out of trim range: {bot['f0_hz'] / 1e6:.1f}..{top['f0_hz'] / 1e6:.1f} MHz over codes 1..{fmax}")
-        return {"code_f0": fmax if r is top else 1, "code_q": 0, "rounds": 0, "iterations": bench.n_runs,
-                "f0_mhz": r["f0_hz"] / 1e6, "q_3db": r["q_3db"], "damped": bool(r["damped"]),
-                "f0_error_pct": 100 * (r["f0_hz"] / F0_TARGET_HZ - 1), "f0_code_at_end": True,
-                "q_code_at_end": True, "f0_range_mhz": [bot["f0_hz"] / 1e6, top["f0_hz"] / 1e6],
-                "pass": False, "reasons": ["f0 out of trim range"]}
-    # starting codes: the resonator's nominal bias currents
+    # no end-of-range pre-check: f0 is not monotonic in ib_f0 at the ends of the range (the extracted
+    # resonator at ss peaks at 224 MHz with the full 128 uA: its devices leave saturation, and at the
+    # lowest codes it does not resonate at all). The search steps from the nominal bias; a code pinned
+    # at the end of the range with f0 outside the window is the "f0 out of trim range" failure.
     p = bench.p
     cf = min(max(round(p.ib_f0_nom_ua / s.f0_dac.lsb_ua), 1), fmax)
     cq = min(max(round(p.ib_q_nom_ua / s.q_dac.lsb_ua), 0), qmax)
     cq = min(cq, qmax // 4)   # start on the damped side (less NIC current than nominal)
+    if f0_only:
+        cf = search_f0(cq, cf)
+        r = meas(cf, cq)
+        err = 100 * (r["f0_hz"] / F0_TARGET_HZ - 1)
+        at_end = cf in (1, fmax)
+        reasons = [] if abs(err) <= 100 * F0_TOL else ["f0 out of trim range" if at_end else "f0 not within 1 %"]
+        return {"code_f0": cf, "code_q": cq, "rounds": 1, "iterations": bench.n_runs, "f0_mhz": r["f0_hz"] / 1e6,
+                "q_3db": r["q_3db"], "damped": bool(r["damped"]), "f0_error_pct": err, "f0_code_at_end": at_end,
+                "f0_range_mhz": [r["f0_hz"] / 1e6] * 2 if at_end else None, "f0_only": True,
+                "pass": not reasons, "reasons": reasons}
     rounds = 0
     for rounds in range(1, s.rounds + 1):
         ncf = search_f0(cq, cf)
@@ -310,8 +345,9 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print) -> dict:
         r = meas(cf, cq)
         res = {"code_f0": cf, "code_q": cq, "rounds": rounds, "f0_mhz": r["f0_hz"] / 1e6, "q_3db": r["q_3db"],
                "damped": bool(r["damped"]), "f0_error_pct": 100 * (r["f0_hz"] / F0_TARGET_HZ - 1),
-               "f0_code_at_end": cf in (1, fmax), "q_code_at_end": cq in (0, qmax),
-               "f0_range_mhz": [bot["f0_hz"] / 1e6, top["f0_hz"] / 1e6]}
+               "f0_code_at_end": cf in (1, fmax), "q_code_at_end": cq in (0, qmax)}
+        if res["f0_code_at_end"]:
+            res["f0_range_mhz"] = [r["f0_hz"] / 1e6] * 2   # f0 at the end code reached
         reasons, unstable = [], False
         if abs(res["f0_error_pct"]) > 100 * F0_TOL:
             reasons.append("f0 out of trim range" if res["f0_code_at_end"] else "f0 not within 1 %")
@@ -328,7 +364,7 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print) -> dict:
                 unstable = True
             h = bench.op_hand(cf, cq)
             res.update(h)
-            if not h["gnic_over_gloss"] < 1:
+            if "gnic_over_gloss" in h and not h["gnic_over_gloss"] < 1:
                 reasons.append("g_nic >= g_loss")
                 unstable = True
         res["reasons"] = reasons
@@ -409,15 +445,21 @@ def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print) 
 
 # ---------------- corners, Monte Carlo, report ----------------
 
-def calibrate_corner(corner: Corner, setup: CalSetup, workdir: Path, with_dac: bool = True, log=print) -> dict:
-    b = ResonatorTrimBench(Path(workdir) / corner.name, corner, setup)
-    r = calibrate_resonator(b, log=lambda s: log(f"  [{corner.name}] {s.strip()}"))
+def calibrate_corner(corner: Corner, setup: CalSetup, workdir: Path, with_dac: bool = True, log=print,
+                     label: str | None = None, res_netlist: Path | None = None, f0_only: bool = False) -> dict:
+    """label: the corner's name in the table and its work directory (temperature corners share the MOS
+    corner name); res_netlist: the resonator netlist (None: schematic)."""
+    label = label or corner.name
+    b = ResonatorTrimBench(Path(workdir) / label, corner, setup, res_netlist)
+    r = calibrate_resonator(b, log=lambda s: log(f"  [{label}] {s.strip()}"), f0_only=f0_only)
     if with_dac and not corner.mismatch:
-        fs = calibrate_dac_fs(Path(workdir) / corner.name / "fs", corner, setup)
+        fs = calibrate_dac_fs(Path(workdir) / label / "fs", corner, setup)
         if fs is not None:
             r["dac_fs"] = fs
+    r["temp_c"] = corner.temp_c
+    r["mos_corner"] = corner.mos
     ok = r["pass"] and r.get("dac_fs", {}).get("pass", True)
-    log(f"  [{corner.name}] {'PASS' if ok else 'FAIL ' + '; '.join(r['reasons'] + r.get('dac_fs', {}).get('reasons', []))}"
+    log(f"  [{label}] {'PASS' if ok else 'FAIL ' + '; '.join(r['reasons'] + r.get('dac_fs', {}).get('reasons', []))}"
         f": codes f0={r['code_f0']} q={r['code_q']}" + (f" fs={r['dac_fs']['code_fs']}" if "dac_fs" in r else "")
         + f" f0={r['f0_mhz']:.2f} MHz Q={r['q_3db']:.1f} ({r['iterations']} measurements)")
     return r
@@ -426,6 +468,8 @@ def calibrate_corner(corner: Corner, setup: CalSetup, workdir: Path, with_dac: b
 CORNERS = {"tt": Corner("tt"), "ss": Corner("ss"), "ff": Corner("ff"), "sf": Corner("sf"), "fs": Corner("fs"),
            "tt_85C": Corner("tt", temp_c=85.0), "tt_m20C": Corner("tt", temp_c=-20.0),
            "ss_85C": Corner("ss", temp_c=85.0), "ff_m20C": Corner("ff", temp_c=-20.0)}
+ALL_CORNERS = tuple(CORNERS)
+EXTRACTED_NETLIST = BUILD_DIR / "resonator" / "pex" / "resonator_pex.spice"
 
 
 def parse_corners(names) -> dict[str, Corner]:
@@ -438,14 +482,15 @@ def parse_corners(names) -> dict[str, Corner]:
 
 
 def code_table(results: dict[str, dict]) -> str:
-    head = ("| corner | f0 code | ib_f0 uA | Q code | ib_q uA | f0 MHz | f0 err % | Q | kick late/early | "
+    head = ("| corner | T C | f0 code | ib_f0 uA | Q code | ib_q uA | f0 MHz | f0 err % | Q | kick late/early | "
             "g_nic/g_loss | g_nic/g_m1 | fs code | I_fs uA | meas. | verdict |")
-    lines = [head, "|" + "---|" * 15]
+    lines = [head, "|" + "---|" * 16]
     f = lambda v, fmt: format(v, fmt) if isinstance(v, (int, float)) and not (isinstance(v, float) and math.isnan(v)) else "-"
     for c, r in results.items():
         fs = r.get("dac_fs", {})
         verdict = "pass" if r["pass"] and fs.get("pass", True) else "FAIL: " + "; ".join(r["reasons"] + fs.get("reasons", []))
-        lines.append(f"| {c} | {r['code_f0']} | {f(r.get('ib_f0_ua'), '.2f')} | {r['code_q']} | {f(r.get('ib_q_ua'), '.2f')} | "
+        lines.append(f"| {c} | {f(r.get('temp_c'), 'g')} | {r['code_f0']} | {f(r.get('ib_f0_ua'), '.2f')} | {r['code_q']} | "
+                     f"{f(r.get('ib_q_ua'), '.2f')} | "
                      f"{r['f0_mhz']:.2f} | {r['f0_error_pct']:+.2f} | {f(r['q_3db'], '.1f')} | "
                      f"{f(r.get('kick_late_over_early'), '.3f')} | {f(r.get('gnic_over_gloss'), '.3f')} | "
                      f"{f(r.get('gnic_over_gm1'), '.3f')} | {fs.get('code_fs', '-')} | {f(fs.get('i_fs_ua'), '.1f')} | "
@@ -454,28 +499,63 @@ def code_table(results: dict[str, dict]) -> str:
 
 
 def run_calibration(corners=("tt", "ss", "ff"), setup: CalSetup | None = None, build: Path = BUILD_DIR,
-                    jobs: int = 3, log=print, out_name: str = "report.json", fault_corner: str | None = "ff") -> dict:
+                    jobs: int = 3, log=print, out_name: str = "report.json", fault_corner: str | None = "ff",
+                    views=("schematic", "extracted"), extracted_netlist: Path | None = None) -> dict:
+    """Calibrate every (view, corner); views: schematic (the resonator's simulation netlist) and
+    extracted (the Magic RC netlist of the resonator layout, build/resonator/pex, skipped with a note
+    when it does not exist). The trim DACs are their schematic netlists in both views (their own
+    extracted figures are in build/trim_*/report.json)."""
     setup = setup or CalSetup()
     cs = parse_corners(corners)
     d = Path(build) / "calibration"
-    with ThreadPoolExecutor(jobs) as ex:
-        res = dict(zip(cs, ex.map(lambda c: calibrate_corner(c, setup, d / "corners", log=log), cs.values())))
-    table = code_table(res)
-    log(table)
+    ext = Path(extracted_netlist) if extracted_netlist else Path(build) / "resonator" / "pex" / "resonator_pex.spice"
     rep = _load(d / out_name)
+    rep.setdefault("by_view", {})
+    rep.setdefault("tables", {})
+    todo = []
+    for view in views:
+        if view == "extracted" and not ext.is_file():
+            log(f"calibration: no extracted resonator netlist ({ext}); extracted view skipped")
+            rep.setdefault("notes", []).append(f"extracted view skipped: {ext} missing")
+            continue
+        if view not in ("schematic", "extracted"):
+            raise SorezoError(f"calibration view {view!r}: use schematic or extracted")
+        todo += [(view, n, c) for n, c in cs.items()]
+    with ThreadPoolExecutor(jobs) as ex:
+        outs = list(ex.map(lambda t: (t[0], t[1], calibrate_corner(
+            t[2], setup, d / t[0], log=lambda m, v=t[0]: log(f"{v[:3]} {m}"), label=t[1],
+            res_netlist=ext if t[0] == "extracted" else None)), todo))
+    res_by_view: dict[str, dict] = {}
+    for view, n, r in outs:
+        res_by_view.setdefault(view, {})[n] = r
+    for view, res in res_by_view.items():
+        log(f"calibration, {view} resonator:")
+        log(code_table(res))
+        rep["by_view"].setdefault(view, {}).update(res)
+        rep["tables"][view] = code_table(rep["by_view"][view])
+        rep.setdefault("views", {}).setdefault(view, {}).update(_spec_views(res))
+        if view == "extracted":
+            rep["extracted_netlist"] = {"path": str(ext), "mtime": ext.stat().st_mtime}
     if fault_corner:
         # planted fault: the f0 DAC with its range cut in half (one bit fewer, same LSB) must fail here
         half = dataclasses.replace(setup.f0_dac, bits=setup.f0_dac.bits - 1)
-        fr = calibrate_corner(CORNERS[fault_corner], dataclasses.replace(setup, f0_dac=half), d / "fault",
-                              with_dac=False, log=log)
-        rep["planted_fault"] = {"corner": fault_corner, "f0_dac_bits": half.bits, "full_scale_ua": half.full_scale_ua,
+        fview = "extracted" if "extracted" in res_by_view else "schematic"
+        fr = calibrate_corner(CORNERS[fault_corner], dataclasses.replace(setup, f0_dac=half), d / "fault" / fview,
+                              with_dac=False, log=log, label=fault_corner,
+                              res_netlist=ext if fview == "extracted" else None)
+        rep["planted_fault"] = {"corner": fault_corner, "view": fview, "f0_dac_bits": half.bits,
+                                "full_scale_ua": half.full_scale_ua,
                                 "caught": not fr["pass"], "reasons": fr["reasons"], "f0_mhz": fr["f0_mhz"],
                                 "f0_range_mhz": fr.get("f0_range_mhz")}
-        log(f"planted fault (f0 DAC range halved, {fault_corner}): {'caught' if not fr['pass'] else 'NOT CAUGHT'}")
-    rep.setdefault("corners", {}).update(res)
-    rep.setdefault("views", {}).setdefault("schematic", {}).update(_spec_views(res))
-    rep.update({"cell": "calibration", "setup": _setup_dict(setup), "table": code_table(rep["corners"]),
-                "all_pass": all(r["pass"] and r.get("dac_fs", {}).get("pass", True) for r in res.values())})
+        log(f"planted fault (f0 DAC range halved, {fview} {fault_corner}): "
+            f"{'caught' if not fr['pass'] else 'NOT CAUGHT'}")
+    # backwards-compatible keys: the schematic corners and table
+    if "schematic" in rep["by_view"]:
+        rep["corners"] = rep["by_view"]["schematic"]
+        rep["table"] = rep["tables"]["schematic"]
+    rep.update({"cell": "calibration", "setup": _setup_dict(setup),
+                "all_pass": all(r["pass"] and r.get("dac_fs", {}).get("pass", True)
+                                for res in res_by_view.values() for r in res.values())})
     write_atomic(d / out_name, json.dumps(rep, indent=1, default=float))
     return rep
 

@@ -48,7 +48,11 @@ def generate(cell: str, params=None, build: Path = BUILD_DIR, layout: bool = Tru
         from .layout.lef import write_lef
         lay = circuit or sch
         gds = d / (gds_name or f"{cell}.gds")
-        res = layout_circuit(lay, gds, top=cell)
+        # a cell module may draw its own layout (draw_layout(circuit, gds, top, params)); else the
+        # generic assembler
+        import importlib
+        custom = getattr(importlib.import_module(entry.build_circuit.__module__), "draw_layout", None)
+        res = custom(lay, gds, cell, params) if custom else layout_circuit(lay, gds, top=cell)
         v.gds = gds
         v.bbox_um = tuple(res.bbox_um)
         if circuit is None:

@@ -67,6 +67,7 @@ R: dict[str, float] = {
     "Vn_c1": 0.05,    # V2.c1..V4.c1 min lower-metal endcap enclosure
     "M2_c1": 0.05,    # M2.c1..M5.c1 (json Vn_c1 family) upper-metal endcap enclosure
     # latch-up -- feol/7_2_latchup.drc
+    "LU_a": 20.0,     # LU.a max space P+Activ in NWell to nSD-NWell tie
     "LU_b": 20.0,     # LU.b max space N+Activ in PWell to pSD-PWell tie
 }
 
