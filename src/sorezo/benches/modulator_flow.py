@@ -1,0 +1,186 @@
+"""The modulator's chain: views (hierarchical netlists, GDS of placed cell instances, LEF) -> DRC of the
+finished tile with density (after our fill) -> LVS of the whole hierarchy -> PEX (Magic, flat) ->
+transistor-level transients (power at tt/ss/ff, noise shaping at one corner) -> build/modulator/report.json.
+
+Every leaf cell is re-generated from its generator in this run (cells/modulator.py build_circuit, then
+layout/floorplan.py lays each one out with the assembler): nothing is copied from another cell's build.
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, is_dataclass
+from pathlib import Path
+
+from .. import BUILD_DIR
+from ..cells.modulator import ModulatorParams, build_circuit, hier_lvs_netlist, hier_sim_netlist
+from ..flows.spice import Corner
+from ..netlist import write_atomic
+from .modulator_bench import TranSetup, codes_for, psd_plot, run_tran
+
+CELL = "modulator"
+
+
+@dataclass
+class ModViews:
+    circuit: object
+    sim: Path
+    cdl: Path
+    gds: Path | None = None
+    lef: Path | None = None
+    top: object = None
+
+
+def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, layout: bool = True, fp=None,
+                   fill: bool = True, circuit=None, gds_name: str | None = None, leaves=None) -> ModViews:
+    """Hierarchical sim/LVS netlists, and (layout=True) the GDS and LEF. `circuit` overrides the
+    HierCircuit drawn in the layout (planted faults); the netlists always come from `p`."""
+    from ..flow import pin_direction
+    from ..layout.floorplan import FloorplanParams, build_top
+    from ..layout.lef import write_lef
+
+    p = p or ModulatorParams()
+    h = build_circuit(p)
+    d = Path(build) / CELL
+    sim, cdl = d / f"{CELL}.spice", d / f"{CELL}.cdl"
+    write_atomic(sim, hier_sim_netlist(h))
+    write_atomic(cdl, hier_lvs_netlist(h))
+    v = ModViews(h, sim, cdl)
+    if layout:
+        lay = circuit or h
+        if gds_name:
+            import tempfile
+            tdir = Path(tempfile.mkdtemp(dir=d, prefix=".lay"))
+            top = build_top(lay, fp or FloorplanParams(), tdir, leaves=leaves, fill=fill)
+            target = d / gds_name
+            top.gds.replace(target)
+            top.gds = target
+        else:
+            top = build_top(lay, fp or FloorplanParams(), d, leaves=leaves, fill=fill)
+        v.gds, v.top = top.gds, top
+        if circuit is None:
+            x0, y0, x1, y1 = top.bbox_um
+            pins = {}
+            for name in h.pins:
+                layer, r = top.pins[name]
+                dirn, use = pin_direction(name)
+                if name in ("clk", "clkb"):
+                    use = "CLOCK"
+                if name in ("q", "qb"):
+                    dirn = "OUTPUT"
+                pins[name] = (dirn, use, layer, [r])
+            obs = {l: [(0.0, 0.0, x1 - x0, y1 - y0)] for l in
+                   ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
+            v.lef = d / f"{CELL}.lef"
+            write_lef(v.lef, CELL, (x1 - x0, y1 - y0), pins, obs)
+    return v
+
+
+def _plain(o):
+    if is_dataclass(o):
+        return asdict(o)
+    if isinstance(o, Path):
+        return str(o)
+    raise TypeError(type(o))
+
+
+def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUILD_DIR, log=print,
+                  p: ModulatorParams | None = None, do_layout: bool = True, extracted: bool = True,
+                  shaping_corner: str = "tt", jobs: int = 3) -> dict:
+    from ..flows.drc import run_drc
+    from ..flows.lvs import run_lvs
+    from ..flows.pex import run_pex
+
+    t0 = time.time()
+    p = p or ModulatorParams()
+    d = Path(build) / CELL
+    log(f"[{CELL}] generate views (every cell re-generated, layout of the tile, fill, LEF)")
+    v = generate_views(p, build, layout=do_layout)
+    h = v.circuit
+    report = {"cell": CELL, "form": form, "has_layout": do_layout, "params": json.loads(json.dumps(p, default=_plain)),
+              "instances": {i.name: i.cell for i in h.instances}, "n_devices": len(h.devices),
+              "n_fingers": sum(x.nf * x.m for x in h.devices), "views": {}, "layout": {},
+              "files": {"sim": str(v.sim), "cdl": str(v.cdl)}}
+    views = {"schematic": v.sim}
+    if do_layout:
+        x0, y0, x1, y1 = v.top.bbox_um
+        w, hh = x1 - x0, y1 - y0
+        report["layout"].update({"width_um": w, "height_um": hh, "area_mm2": w * hh * 1e-6,
+                                 "placements": v.top.placements, "guard_ring_um": v.top.ring_um})
+        log(f"[{CELL}] tile {w:.1f} x {hh:.1f} um = {w * hh * 1e-6:.4f} mm2")
+        log(f"[{CELL}] DRC (full deck, density included, after fill)")
+        drc = run_drc(v.gds, CELL, d / "drc", density=True, timeout=4 * 3600)
+        log(f"[{CELL}] DRC: {drc.errors} errors {dict(drc.by_rule) if drc.errors else ''} ({drc.seconds:.0f} s)")
+        log(f"[{CELL}] LVS (hierarchical)")
+        lvs = run_lvs(v.gds, CELL, v.cdl, d / "lvs", timeout_s=4 * 3600)
+        log(f"[{CELL}] LVS: {'match' if lvs.match else 'MISMATCH'} {'; '.join(lvs.reasons[:5])} ({lvs.runtime_s:.0f} s)")
+        report["layout"].update({"drc_errors": drc.errors, "drc_by_rule": dict(drc.by_rule), "drc_s": drc.seconds,
+                                 "lvs_match": lvs.match, "lvs_reasons": lvs.reasons[:50], "lvs_s": lvs.runtime_s})
+        report["files"].update({"gds": str(v.gds), "lef": str(v.lef)})
+        if extracted:
+            log(f"[{CELL}] PEX (Magic, RC, flat)")
+            pex = run_pex(v.gds, CELL, list(h.pins), d / "pex", rc=True, timeout_s=4 * 3600)
+            log(f"[{CELL}] PEX: {pex.n_devices} devices, {pex.n_caps} C ({pex.total_cap_f * 1e15:.0f} fF), "
+                f"{pex.n_res} R ({pex.runtime_s:.0f} s)")
+            report["layout"].update({"pex_devices": pex.n_devices, "pex_caps": pex.n_caps,
+                                     "pex_total_cap_ff": pex.total_cap_f * 1e15, "pex_res": pex.n_res,
+                                     "pex_s": pex.runtime_s, "pex_padded_pins": pex.padded_pins})
+            report["files"]["pex"] = str(pex.netlist)
+            views["extracted"] = pex.netlist
+    write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
+    report["views"] = run_transients(views, h.pins, d / "bench", corners, form, log, build, shaping_corner, jobs)
+    for view, per in report["views"].items():
+        for c, r in per.items():
+            if "psd" in r.get("_full", {}):
+                png = d / f"psd_{view}_{c}.png"
+                full = r.pop("_full")
+                psd_plot(full["psd"], png, f"modulator {view} {c}: {full['n_cycles']} clock cycles, "
+                                           f"shaping {full['psd']['shaping_db']:.1f} dB")
+                r["psd_png"] = str(png)
+            r.pop("_full", None)
+    report["runtime_s"] = time.time() - t0
+    write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
+    log(f"[{CELL}] report: {d / 'report.json'} ({report['runtime_s']:.0f} s)")
+    return report
+
+
+def tran_setups(form: str) -> tuple[TranSetup, TranSetup]:
+    """(power run, noise-shaping run). Power: supply current averaged over the run after start-up."""
+    if form == "long":
+        return TranSetup(n_cycles=96, n_settle=32), TranSetup(n_cycles=1088, n_settle=64)
+    return TranSetup(n_cycles=48, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
+
+
+def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
+                   shaping_corner: str = "tt", jobs: int = 3) -> dict:
+    s_pow, s_shape = tran_setups(form)
+    plan = []
+    for view, net in views.items():
+        for c in corners:
+            s = s_shape if c == shaping_corner else s_pow
+            plan.append((view, c, net, s))
+
+    def one(item):
+        view, c, net, s = item
+        codes, src = codes_for(c, build)
+        t = time.time()
+        r = run_tran(net, tuple(pins), Path(workdir) / f"{view}_{c}", Corner(c), codes, s)
+        out = {"power_mw": r["power_mw"], "i_vdd_ma": r["i_vdd_ma"], "tran_cycles": s.n_cycles,
+               "codes": codes, "codes_source": src, "y_rms_mv": r["y_rms_mv"], "runtime_s": time.time() - t}
+        if "psd" in r:
+            m = r["psd"]
+            out.update({"shaping_db": m["shaping_db"], "inband_psd_db": m["inband_psd_db"],
+                        "flank_psd_db": m["flank_psd_db"], "sndr_coarse_db": m["sndr_coarse_db"],
+                        "ones_fraction": m["ones_fraction"], "f_in_mhz": r["f_in_hz"] / 1e6, "amp_v": r["amp_v"]})
+            if s is s_shape:
+                out["_full"] = {"psd": m, "n_cycles": s.n_cycles}
+        log(f"[{CELL}] tran {view} {c}: {s.n_cycles} cycles, power {r['power_mw']:.2f} mW"
+            + (f", shaping {out['shaping_db']:.1f} dB" if "shaping_db" in out else "") + f" ({out['runtime_s']:.0f} s)")
+        return view, c, out
+
+    res: dict = {}
+    with ThreadPoolExecutor(jobs) as ex:
+        for view, c, out in ex.map(one, plan):
+            res.setdefault(view, {})[c] = out
+    return res

@@ -1,0 +1,401 @@
+"""The whole modulator: a hierarchical netlist of our own cells (paper Fig. 3), for IHP SG13G2.
+
+Signal path (the cascade of src/sorezo/loop/ct.py):
+
+    inp/inn -> XSUB subtractor (e = u - dac; the DAC current is summed at its loads dacp/dacn)
+            -> XR1 resonator -> XR2 resonator -> XR3 resonator                 (cascade taps, below)
+            -> XADD adder (A_H taps h1..h3, A_L taps l1..l3)  -> y
+            y + direct DAC path (k0: XDAC dirp/dirn summed on the adder output)
+            -> XCHAIN comparator chain -> XQ quantizer (clk/clkb) -> q/qb (output bits, NRZ)
+            q/qb -> XDAC (d/db) -> outp/outn into the subtractor's summing nodes.
+Bias and trims:
+    XBIAS (this module, `build_bias_circuit`): one bias input `ibias` (current sourced into an NMOS
+          diode, ibias_ua nominal) mirrored to the trim DACs' references (sinks), the comparator chain
+          (sink) and the subtractor / adder bias inputs (PMOS sources);
+    XTF0_k / XTQ_k (k = 1..3): trim_f0 / trim_q DACs per resonator, code pins f0_<k>_b<i>, q_<k>_b<i>;
+    XTFS: trim_fs, the DAC full-scale trim, code pins fs_b<i>.
+Pins: vdd vss inp inn clk clkb q qb ibias and every trim code bit.
+
+Every cell is re-read from its generator each time (`build_circuit` of cells/<cell>.py with the cell's
+default parameters unless given), never a copy: a pin that a cell gains or loses shows up here.
+
+What the cells lack (stated, wired with what exists):
+  * Quadrature (low-pass) output of the resonator. The loop of ct.py uses each resonator's band-pass
+    output for the cascade and the A_H taps and the low-pass (quadrature) output for the A_L taps. The
+    resonator cell (at the time of writing) has only the buffered output of its gyrator node y. A .ac
+    of the resonator (tt, nominal bias, measured 2026-12-16) puts that output at +76 deg from the input
+    at the peak and the tank node x at -6 deg: the available output is the quadrature one (-lp of the
+    model, within 14 deg). If the resonator has an extra buffered output pair (any pin pair beyond the
+    8 base pins, `<name>p`/`<name>n`), it is taken as the band-pass tap: it feeds the next resonator and
+    the A_H inputs, and the base output feeds the A_L inputs. Without it, the base output feeds the
+    cascade and the A_H inputs, and each A_L input pair has both gates on the base output's p side (zero
+    differential contribution; `quad_pins()` tells which case was built).
+    Update: the resonator now has outxp/outxn (buffered x). Measured (.ac, tt, nominal bias, 20 fF loads,
+    2026-12-16): at the peak (314 MHz) outx - is at -17 deg from the input (the model's bp, 0 deg) and
+    out at +75 deg (the model's lp is -90 deg: out is -lp). So the A_L taps are wired crossed
+    (swap_l = True) and the cascade / A_H taps straight. `benches/modulator_bench.resonator_phases`
+    re-measures this in every flow run and the report says whether the wiring still matches.
+  * Direct path k0: the DAC's dirp/dirn (NMOS current-steering drains) are summed on the adder output
+    (its NMOS diode loads, about 0.45 V). The DAC cell was benched with 250 ohm loads to vdd, so its
+    direct-path switches run here with about 0.45 V at their drains (less compliance than benched).
+Signs: the DAC's d-high side draws current from outp / dirp. The subtractor subtracts it (dacp side).
+ct.py has y = sum(taps) - k0 * dac with k0 = -0.293, i.e. the direct path ADDS 0.293 * v to y: dirp
+goes to the adder's outn (drawing current from outn raises y = outp - outn). The p/n orientation of each
+cascade / tap connection is a parameter (`swap_*`), so the measured phase of the cells can be honoured.
+"""
+from __future__ import annotations
+
+import importlib
+from dataclasses import dataclass, field, fields
+
+from ..errors import SorezoError
+from ..netlist import Circuit, Device, lvs_netlist, sim_netlist
+
+CELL_MODULES = {
+    "subtractor": ("subtractor", "SubtractorParams"),
+    "resonator": ("resonator", "ResonatorParams"),
+    "adder": ("adder", "AdderParams"),
+    "comparator_chain": ("comparator_chain", "ComparatorChainParams"),
+    "quantizer": ("quantizer", "QuantizerParams"),
+    "dac": ("dac", "DacParams"),
+    "trim_f0": ("trim_f0", "Params"),
+    "trim_q": ("trim_q", "Params"),
+    "trim_fs": ("trim_fs", "Params"),
+}
+RES_BASE_PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q")
+BIAS_CELL = "modulator_bias"
+DECAP_CELL = "modulator_decap"
+
+
+def _default_params(cell: str):
+    mod, cls = CELL_MODULES[cell]
+    return getattr(importlib.import_module(f"sorezo.cells.{mod}"), cls)()
+
+
+def build_cell(cell: str, params=None) -> Circuit:
+    """The cell's Circuit, freshly built by its own generator."""
+    mod = importlib.import_module(f"sorezo.cells.{CELL_MODULES[cell][0]}")
+    return mod.build_circuit(params if params is not None else _default_params(cell))
+
+
+@dataclass(frozen=True)
+class BiasParams:
+    """Bias distribution: ibias into NMOS diode ND0 (ref_nf unit fingers); unit finger current
+    ibias_ua / ref_nf. Outputs are integer numbers of unit fingers (currents in uA at nominal)."""
+    ibias_ua: float = 10.0
+    ref_nf: int = 10
+    n_w_um: float = 1.0
+    n_l_um: float = 2.0
+    p_w_um: float = 2.0
+    p_l_um: float = 2.0
+    # sink currents (uA) drawn out of PMOS-diode bias pins, source currents (uA) into NMOS-diode pins
+    sub_ua: float = 50.0      # subtractor ib (source)
+    add_ua: float = 50.0      # adder ib (source)
+    chain_ua: float = 50.0    # comparator chain ib (sink)
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"BiasParams.{f.name}={v!r} must be a positive number")
+        if int(self.ref_nf) != self.ref_nf:
+            raise SorezoError(f"BiasParams.ref_nf={self.ref_nf} must be an integer")
+
+    @property
+    def unit_ua(self) -> float:
+        return self.ibias_ua / self.ref_nf
+
+    def mirror(self, i_ua: float, what: str, w_unit_um: float) -> tuple[float, int]:
+        """(finger width um, fingers) of a mirror output of i_ua: unit fingers of w_unit_um carry unit_ua;
+        a fraction is taken by narrower fingers (W on the 0.01 um grid, at least 0.3 um)."""
+        n = i_ua / self.unit_ua
+        if not n > 0:
+            raise SorezoError(f"bias: {what} = {i_ua} uA must be positive")
+        nf = max(1, -(-int(round(n * 1000)) // 1000))
+        w = round(w_unit_um * n / nf / 0.01) * 0.01
+        if w < 0.3:
+            raise SorezoError(f"bias: {what} = {i_ua} uA needs a finger below 0.3 um; lower ibias_ua/ref_nf")
+        return round(w, 4), nf
+
+
+def build_bias_circuit(p: BiasParams, sinks: dict[str, float], sources: dict[str, float]) -> Circuit:
+    """NMOS mirror sinks (name -> uA) and PMOS mirror sources (name -> uA) from ibias."""
+    n = lambda name, d, g, s, w, nf: Device(name, "nmos", (d, g, s, "vss"), w, p.n_l_um, nf, 1, "nmirror")
+    pm = lambda name, d, g, s, w, nf: Device(name, "pmos", (d, g, s, "vdd"), w, p.p_l_um, nf, 1, "pmirror")
+    devs = [n("ND0", "ibias", "ibias", "vss", p.n_w_um, p.ref_nf)]
+    for k, i in sinks.items():
+        devs.append(n(f"NK_{k}", k, "ibias", "vss", *p.mirror(i, k, p.n_w_um)))
+    if sources:
+        devs += [n("NPC", "vbp", "ibias", "vss", p.n_w_um, p.ref_nf), pm("PD0", "vbp", "vbp", "vdd", p.p_w_um, p.ref_nf)]
+        for k, i in sources.items():
+            devs.append(pm(f"PK_{k}", k, "vbp", "vdd", *p.mirror(i, k, p.p_w_um)))
+    pins = ("vdd", "vss", "ibias") + tuple(sinks) + tuple(sources)
+    return Circuit(BIAS_CELL, pins, tuple(devs))
+
+
+@dataclass(frozen=True)
+class DecapParams:
+    """Supply decoupling cell: NMOS (gate vdd, channel on vss) and PMOS (gate vss, channel on vdd) MOS
+    capacitors, drawn by the assembler from raw layers. About 8 fF/um2 of gate (kit-facts)."""
+    w_um: float = 4.0
+    l_um: float = 2.0
+    n_nf: int = 16
+    p_nf: int = 16
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"DecapParams.{f.name}={v!r} must be a positive number")
+        if int(self.n_nf) != self.n_nf or int(self.p_nf) != self.p_nf:
+            raise SorezoError("DecapParams: finger counts must be integers")
+
+    @property
+    def gate_area_um2(self) -> float:
+        return self.w_um * self.l_um * (self.n_nf + self.p_nf)
+
+
+def build_decap_circuit(p: DecapParams) -> Circuit:
+    return Circuit(DECAP_CELL, ("vdd", "vss"), (
+        Device("CN", "nmos", ("vss", "vdd", "vss", "vss"), p.w_um, p.l_um, p.n_nf, 1, "decap_n"),
+        Device("CP", "pmos", ("vdd", "vss", "vdd", "vdd"), p.w_um, p.l_um, p.p_nf, 1, "decap_p")))
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str              # instance name without the X prefix
+    cell: str              # subcircuit (= GDS cell) name
+    nets: tuple[str, ...]  # in the order of the cell's pins
+
+
+@dataclass(frozen=True)
+class HierCircuit:
+    """Top-level circuit made of instances of leaf Circuits (no devices of its own)."""
+    name: str
+    pins: tuple[str, ...]
+    instances: tuple[Instance, ...]
+    cells: dict = field(default_factory=dict)   # cell name -> Circuit (leaf)
+
+    def __post_init__(self):
+        names = [i.name for i in self.instances]
+        if len(set(names)) != len(names):
+            raise SorezoError(f"{self.name}: duplicate instance names")
+        for i in self.instances:
+            c = self.cells.get(i.cell)
+            if c is None:
+                raise SorezoError(f"{self.name}: instance {i.name} of unknown cell {i.cell}")
+            if len(c.pins) != len(i.nets):
+                raise SorezoError(f"{self.name}: instance {i.name} has {len(i.nets)} nets, {i.cell} has "
+                                  f"{len(c.pins)} pins")
+        used = {n for i in self.instances for n in i.nets}
+        missing = [x for x in self.pins if x not in used]
+        if missing:
+            raise SorezoError(f"{self.name}: pins not connected to any instance: {missing}")
+
+    def nets(self) -> set[str]:
+        return {n for i in self.instances for n in i.nets}
+
+    def connections(self) -> dict[str, list[tuple[str, str]]]:
+        """net -> [(instance, cell pin)]."""
+        out: dict[str, list[tuple[str, str]]] = {}
+        for i in self.instances:
+            for pin, net in zip(self.cells[i.cell].pins, i.nets):
+                out.setdefault(net, []).append((i.name, pin))
+        return out
+
+    @property
+    def devices(self):
+        """All leaf devices (flattened count)."""
+        return tuple(d for i in self.instances for d in self.cells[i.cell].devices)
+
+
+def hier_sim_netlist(h: HierCircuit) -> str:
+    parts = [sim_netlist(h.cells[c]) for c in _cell_order(h)]
+    top = [f"* {h.name}: hierarchical simulation netlist written by sorezo", f".subckt {h.name} {' '.join(h.pins)}"]
+    top += [f"X{i.name} {' '.join(i.nets)} {i.cell}" for i in h.instances]
+    top.append(f".ends {h.name}")
+    return "\n".join(parts) + "\n" + "\n".join(top) + "\n"
+
+
+def hier_lvs_netlist(h: HierCircuit) -> str:
+    parts = [lvs_netlist(h.cells[c]) for c in _cell_order(h)]
+    top = [f"* {h.name}: hierarchical LVS netlist written by sorezo", f".SUBCKT {h.name} {' '.join(h.pins)}"]
+    top += [f"X{i.name} {' '.join(i.nets)} {i.cell}" for i in h.instances]
+    top.append(f".ENDS {h.name}")
+    return "\n".join(parts) + "\n" + "\n".join(top) + "\n"
+
+
+def _cell_order(h: HierCircuit) -> list[str]:
+    return list(dict.fromkeys(i.cell for i in h.instances))
+
+
+@dataclass(frozen=True)
+class ModulatorParams:
+    # cell parameters (None: the cell's own defaults, read from its module at build time)
+    subtractor: object = None
+    resonator: object = None
+    adder: object = None
+    comparator_chain: object = None
+    quantizer: object = None
+    dac: object = None
+    trim_f0: object = None
+    trim_q: object = None
+    trim_fs: object = None
+    bias: BiasParams = BiasParams()
+    decap: DecapParams = DecapParams()
+    n_decap: int = 6             # decoupling cells (the floorplan puts them in the rows' spare length)
+    # p/n orientation of connections (True = crossed): cascade r_k -> r_{k+1}, the adder's A_H / A_L taps
+    swap_cascade: tuple = (False, False)
+    swap_h: tuple = (False, False, False)
+    swap_l: tuple = (True, True, True)     # the base output is -lp (measured, module docstring)
+    # which resonator output feeds the cascade and the A_H taps: "auto" = the band-pass (quadrature)
+    # output when the resonator has one, else the base output; "out" = always the base output
+    tap_source: str = "auto"
+    k0_to_outn: bool = True      # dirp -> adder outn (y += |k0| v, ct.py k0 < 0), see module docstring
+    # bench conditions
+    vin_cm_v: float = 0.85       # input common mode (the subtractor's NMOS pair)
+    fclk_mhz: float = 1200.0
+
+    def __post_init__(self):
+        for name in CELL_MODULES:
+            v = getattr(self, name)
+            if v is None:
+                continue
+            want = type(_default_params(name))
+            if not isinstance(v, want):
+                raise SorezoError(f"ModulatorParams.{name} must be a {want.__name__}, got {type(v).__name__}")
+        if not isinstance(self.bias, BiasParams):
+            raise SorezoError("ModulatorParams.bias must be a BiasParams")
+        if not isinstance(self.decap, DecapParams):
+            raise SorezoError("ModulatorParams.decap must be a DecapParams")
+        if isinstance(self.n_decap, bool) or not isinstance(self.n_decap, int) or not 0 <= self.n_decap <= 64:
+            raise SorezoError(f"ModulatorParams.n_decap={self.n_decap!r} must be an integer in 0..64")
+        for name, n in (("swap_cascade", 2), ("swap_h", 3), ("swap_l", 3)):
+            v = getattr(self, name)
+            if not (isinstance(v, tuple) and len(v) == n and all(isinstance(b, bool) for b in v)):
+                raise SorezoError(f"ModulatorParams.{name}={v!r} must be a tuple of {n} booleans")
+        if self.tap_source not in ("auto", "out"):
+            raise SorezoError(f"ModulatorParams.tap_source={self.tap_source!r} must be 'auto' or 'out'")
+        if not isinstance(self.k0_to_outn, bool):
+            raise SorezoError("ModulatorParams.k0_to_outn must be a boolean")
+        if not 0.3 <= self.vin_cm_v <= 1.0:
+            raise SorezoError(f"ModulatorParams.vin_cm_v={self.vin_cm_v} outside 0.3..1.0 V")
+        if not 100 <= self.fclk_mhz <= 3000:
+            raise SorezoError(f"ModulatorParams.fclk_mhz={self.fclk_mhz} outside 100..3000 MHz")
+
+    def cell_params(self, cell: str):
+        v = getattr(self, cell)
+        return v if v is not None else _default_params(cell)
+
+
+def quad_pins(res: Circuit) -> tuple[str, str] | None:
+    """The resonator's extra buffered output pair (band-pass tap), if it has one."""
+    extra = [x for x in res.pins if x not in RES_BASE_PINS]
+    for x in extra:
+        if x.endswith("p") and x[:-1] + "n" in extra:
+            return x, x[:-1] + "n"
+    return None
+
+
+def _pair(p: str, n: str, swap: bool) -> tuple[str, str]:
+    return (n, p) if swap else (p, n)
+
+
+def code_pins(prefix: str, bits: int) -> tuple[str, ...]:
+    return tuple(f"{prefix}_b{i}" for i in range(bits))
+
+
+def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
+    cells = {c: build_cell(c, p.cell_params(c)) for c in CELL_MODULES}
+    res = cells["resonator"]
+    for c, want in (("subtractor", ("vdd", "vss", "inp", "inn", "dacp", "dacn", "outp", "outn", "ib")),
+                    ("comparator_chain", ("vdd", "vss", "inp", "inn", "outp", "outn", "ib")),
+                    ("quantizer", ("vdd", "vss", "inp", "inn", "clk", "clkb", "q", "qb")),
+                    ("dac", ("vdd", "vss", "d", "db", "outp", "outn", "dirp", "dirn", "ib_fs"))):
+        miss = [x for x in want if x not in cells[c].pins]
+        if miss:
+            raise SorezoError(f"modulator: cell {c} lacks pins {miss} the loop needs")
+    miss = [x for x in RES_BASE_PINS if x not in res.pins]
+    if miss:
+        raise SorezoError(f"modulator: resonator lacks pins {miss}")
+    quad = quad_pins(res) if p.tap_source == "auto" else None
+    tp = {k: p.cell_params(k) for k in ("trim_f0", "trim_q", "trim_fs")}
+    sinks = {f"iref_f0_{k}": tp["trim_f0"].iref_ua for k in (1, 2, 3)}
+    sinks.update({f"iref_q_{k}": tp["trim_q"].iref_ua for k in (1, 2, 3)})
+    sinks["iref_fs"] = tp["trim_fs"].iref_ua
+    sinks["ib_chain"] = p.bias.chain_ua
+    sources = {"ib_sub": p.bias.sub_ua, "ib_add": p.bias.add_ua}
+    bias = build_bias_circuit(p.bias, sinks, sources)
+    cells[BIAS_CELL] = bias
+
+    inst: list[Instance] = []
+
+    def add(name: str, cell: str, conn: dict[str, str]):
+        c = cells[cell]
+        unknown = set(conn) - set(c.pins)
+        if unknown:
+            raise SorezoError(f"modulator: {name} ({cell}) has no pins {sorted(unknown)}")
+        nets = []
+        for pin in c.pins:
+            if pin not in conn:
+                raise SorezoError(f"modulator: pin {pin} of {name} ({cell}) is not wired")
+            nets.append(conn[pin])
+        inst.append(Instance(name, cell, tuple(nets)))
+
+    sup = {"vdd": "vdd", "vss": "vss"}
+    add("SUB", "subtractor", {**sup, "inp": "inp", "inn": "inn", "dacp": "fbp", "dacn": "fbn",
+                              "outp": "ep", "outn": "en", "ib": "ib_sub"})
+    # resonators: base output r<k>p/n, band-pass tap (if any) b<k>p/n
+    cin = ("ep", "en")
+    taps_h, taps_l = [], []
+    for k in (1, 2, 3):
+        conn = {**sup, "inp": cin[0], "inn": cin[1], "outp": f"r{k}p", "outn": f"r{k}n",
+                "ib_f0": f"ib_f0_{k}", "ib_q": f"ib_q_{k}"}
+        extra = [x for x in res.pins if x not in RES_BASE_PINS]
+        for x in extra:
+            conn[x] = f"r{k}_{x}"
+        add(f"R{k}", "resonator", conn)
+        if quad:
+            bp = (f"r{k}_{quad[0]}", f"r{k}_{quad[1]}")
+            lp = (f"r{k}p", f"r{k}n")
+        else:
+            bp = (f"r{k}p", f"r{k}n")
+            lp = None
+        taps_h.append(bp)
+        taps_l.append(lp)
+        if k < 3:
+            cin = _pair(*bp, p.swap_cascade[k - 1])
+    aconn = {**sup, "outp": "yp", "outn": "yn", "ib": "ib_add"}
+    for k in range(3):
+        hp, hn = _pair(*taps_h[k], p.swap_h[k])
+        aconn[f"h{k + 1}p"], aconn[f"h{k + 1}n"] = hp, hn
+        if taps_l[k] is not None:
+            lp_, ln_ = _pair(*taps_l[k], p.swap_l[k])
+        else:      # no quadrature output: both gates on one node, no differential contribution
+            lp_ = ln_ = taps_h[k][0]
+        aconn[f"l{k + 1}p"], aconn[f"l{k + 1}n"] = lp_, ln_
+    add("ADD", "adder", aconn)
+    add("CHAIN", "comparator_chain", {**sup, "inp": "yp", "inn": "yn", "outp": "cp", "outn": "cn", "ib": "ib_chain"})
+    add("Q", "quantizer", {**sup, "inp": "cp", "inn": "cn", "clk": "clk", "clkb": "clkb", "q": "q", "qb": "qb"})
+    dirp, dirn = ("yn", "yp") if p.k0_to_outn else ("yp", "yn")
+    add("DAC", "dac", {**sup, "d": "q", "db": "qb", "outp": "fbp", "outn": "fbn", "dirp": dirp, "dirn": dirn,
+                       "ib_fs": "ib_dac"})
+    code: list[str] = []
+    for k in (1, 2, 3):
+        for cell, pre, out, ref in (("trim_f0", f"f0_{k}", f"ib_f0_{k}", f"iref_f0_{k}"),
+                                    ("trim_q", f"q_{k}", f"ib_q_{k}", f"iref_q_{k}")):
+            bits = code_pins(pre, tp[cell].bits)
+            code += bits
+            add(f"T{pre.upper().replace('_', '')}", cell,
+                {**sup, "iref": ref, "iout": out, **{f"b{i}": b for i, b in enumerate(bits)}})
+    bits = code_pins("fs", tp["trim_fs"].bits)
+    code += bits
+    add("TFS", "trim_fs", {**sup, "iref": "iref_fs", "iout": "ib_dac", **{f"b{i}": b for i, b in enumerate(bits)}})
+    if p.n_decap:
+        cells[DECAP_CELL] = build_decap_circuit(p.decap)
+        for k in range(p.n_decap):
+            add(f"DC{k + 1}", DECAP_CELL, sup)
+    add("BIAS", BIAS_CELL, {**sup, "ibias": "ibias", **{k: k for k in sinks}, **{k: k for k in sources}})
+    pins = ("vdd", "vss", "inp", "inn", "clk", "clkb", "q", "qb", "ibias") + tuple(code)
+    used_cells = {i.cell: cells[i.cell] for i in inst}
+    return HierCircuit("modulator", pins, tuple(inst), used_cells)

@@ -1,0 +1,142 @@
+"""Planted faults on the modulator's top level (tests/test_modulator.py): each is drawn into a copy of
+the good tile's GDS (top-cell routing) or into one leaf cell's layout, so the named check must fail it
+while the good tile passes the same check.
+
+  short_pair     a Metal4 bridge across the two tracks of a differential pair (LVS: nets merged);
+  open_track     a 1 um gap cut in a net's Metal4 track between its pins (LVS: net split);
+  spacing_cut    a Metal4 box drawn below the Metal4 space rule from a track (DRC: M4.b);
+  mis-sized device: see `missized_leaf` (a leaf drawn from a circuit with one device's width changed).
+"""
+from __future__ import annotations
+
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+
+from ..errors import SorezoError
+from ..kit.layers import LAYERS
+from ..kit.rules import R
+from ..netlist import Circuit
+from .primitives import nm
+
+
+def _edit(gds: Path, out: Path, top: str, fn) -> Path:
+    ly = db.Layout()
+    ly.read(str(gds))
+    tc = ly.cell(top)
+    if tc is None:
+        raise SorezoError(f"fault: no cell {top} in {gds}")
+    fn(ly, tc)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def _find_pair(spans: dict, prefer: tuple[str, str] | None = None):
+    for ch, nets in spans.items():
+        if prefer and prefer[0] in nets and prefer[1] in nets:
+            return ch, prefer
+    for ch, nets in spans.items():
+        for n in nets:
+            if n.endswith("p") and n[:-1] + "n" in nets:
+                return ch, (n, n[:-1] + "n")
+    raise SorezoError("fault: no differential pair track found")
+
+
+def short_pair(gds: Path, out: Path, top, top_layout, pair=("ep", "en")) -> tuple[Path, tuple]:
+    ch, (a, b) = _find_pair(top_layout.spans, pair)
+    la, ha, ya = top_layout.spans[ch][a]
+    lb, hb, yb = top_layout.spans[ch][b]
+    x = max(la, lb) + 1.0
+    w = top_layout.track_w_um
+
+    def fn(ly, tc):
+        li = ly.layer(*LAYERS["Metal4"])
+        tc.shapes(li).insert(db.Box(nm(x), nm(min(ya, yb) - w / 2), nm(x + 0.5), nm(max(ya, yb) + w / 2)))
+    return _edit(gds, out, top, fn), (a, b)
+
+
+def open_track(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, str]:
+    for ch, nets in top_layout.spans.items():
+        if net in nets:
+            lo, hi, y = nets[net]
+            break
+    else:
+        raise SorezoError(f"fault: no track of net {net}")
+    xm = (lo + hi) / 2
+    w = top_layout.track_w_um
+
+    def fn(ly, tc):
+        li = ly.layer(*LAYERS["Metal4"])
+        reg = db.Region(tc.shapes(li))
+        cut = db.Region(db.Box(nm(xm - 0.5), nm(y - w), nm(xm + 0.5), nm(y + w)))
+        tc.shapes(li).clear()
+        tc.shapes(li).insert(reg - cut)
+    return _edit(gds, out, top, fn), net
+
+
+def spacing_cut(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, float]:
+    """A 2 um Metal4 stub parallel to the net's track, Mn_b / 2 above it (below the M4.b space rule)
+    and clear of the next track."""
+    for ch, nets in top_layout.spans.items():
+        if net in nets:
+            lo, hi, y = nets[net]
+            break
+    else:
+        raise SorezoError(f"fault: no track of net {net}")
+    w = top_layout.track_w_um
+    gap = round(R["Mn_b"] / 2, 3)
+    x = (lo + hi) / 2
+
+    def fn(ly, tc):
+        li = ly.layer(*LAYERS["Metal4"])
+        y0 = y + w / 2 + gap
+        tc.shapes(li).insert(db.Box(nm(x), nm(y0), nm(x + 2.0), nm(y0 + 0.2)))
+    return _edit(gds, out, top, fn), gap
+
+
+def routing_only(gds: Path, out: Path, top: str) -> Path:
+    """The top cell's own shapes (routing, rails, diodes, guard ring) without the leaf instances: the
+    leaf cells are signed off on their own, so a top-level routing fault is checked on this quickly."""
+    def fn(ly, tc):
+        for inst in list(tc.each_inst()):
+            inst.delete()
+        for c in [c.cell_index() for c in ly.each_cell() if c.cell_index() != tc.cell_index()]:
+            if ly.is_valid_cell_index(c):
+                ly.delete_cell(c)
+    return _edit(gds, out, top, fn)
+
+
+def missized_leaf(c: Circuit, device: str, factor: float) -> Circuit:
+    """The same circuit with one device's finger width scaled (drawn into the layout only)."""
+    devs = []
+    hit = False
+    for d in c.devices:
+        if d.name == device:
+            devs.append(replace(d, w_um=round(d.w_um * factor, 2)))
+            hit = True
+        else:
+            devs.append(d)
+    if not hit:
+        raise SorezoError(f"fault: no device {device} in {c.name}")
+    return Circuit(c.name, c.pins, tuple(devs), c.subckts)
+
+
+def clip(gds: Path, out: Path, top: str, box_um: tuple[float, float, float, float]) -> Path:
+    """A flat copy of the window box_um of `top` (every layer, texts dropped): a cheap DRC of a local
+    top-level fault. The window should hold only top-level routing (a channel), so no shape is cut into
+    a sliver."""
+    x0, y0, x1, y1 = (nm(v) for v in box_um)
+    win = db.Region(db.Box(x0, y0, x1, y1))
+
+    def fn(ly, tc):
+        tc.flatten(-1, True)
+        for li in ly.layer_indexes():
+            reg = db.Region(tc.shapes(li)) & win
+            tc.shapes(li).clear()
+            tc.shapes(li).insert(reg)
+        for c in [c.cell_index() for c in ly.each_cell() if c.cell_index() != tc.cell_index()]:
+            if ly.is_valid_cell_index(c):
+                ly.delete_cell(c)
+    return _edit(gds, out, top, fn)

@@ -1,0 +1,142 @@
+"""The whole modulator: hierarchical netlists, the tile layout, and the planted top-level faults.
+
+Cheap forms for CI: the tile is laid out once per module without fill (the full flow, `sorezo.cli run
+--cell modulator`, fills it and runs the density DRC); the LVS runs are the whole hierarchy (about 70 s
+each on the development machine, three in parallel); the spacing fault is checked by the full DRC deck
+on a window of the routing channel around it (the good window must be clean).
+"""
+from __future__ import annotations
+
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from sorezo.cells.modulator import (BIAS_CELL, HierCircuit, ModulatorParams, build_cell, build_circuit,
+                                    hier_lvs_netlist, hier_sim_netlist, quad_pins)
+from sorezo.errors import SorezoError
+from sorezo.netlist import sim_netlist
+
+TOOLS = all(shutil.which(t) for t in ("klayout",))
+
+
+def test_netlist_is_hierarchical_and_reads_the_cells():
+    p = ModulatorParams()
+    h = build_circuit(p)
+    sim = hier_sim_netlist(h)
+    cdl = hier_lvs_netlist(h)
+    for cell in ("subtractor", "resonator", "adder", "comparator_chain", "quantizer", "dac", "trim_f0",
+                 "trim_q", "trim_fs", BIAS_CELL):
+        assert f".subckt {cell} " in sim and f".SUBCKT {cell} " in cdl
+    # every leaf is today's generator output, not a copy
+    for cell in ("resonator", "dac", "quantizer"):
+        assert sim_netlist(build_cell(cell)) in sim
+    top = sim.split(".subckt modulator ")[1]
+    assert top.count("\nXR") == 3 and "\nXSUB " in top and "\nXDAC " in top
+    assert not any(l.startswith("M") for l in top.splitlines())      # instances only at the top
+    for pin in ("inp", "inn", "clk", "clkb", "q", "qb", "vdd", "vss", "ibias", "fs_b0", "f0_1_b0", "q_3_b0"):
+        assert pin in h.pins
+    conn = h.connections()
+    # the loop: quantizer q drives the DAC's d, the DAC's outputs are the subtractor's summing nodes
+    assert ("Q", "q") in conn["q"] and ("DAC", "d") in conn["q"]
+    assert ("DAC", "outp") in conn["fbp"] and ("SUB", "dacp") in conn["fbp"]
+    # direct path k0 on the adder output (dirp -> outn: y += |k0| v)
+    assert ("DAC", "dirp") in conn["yn"] and ("ADD", "outn") in conn["yn"]
+
+
+def test_quadrature_tap_wiring_follows_the_resonator_pins():
+    h = build_circuit(ModulatorParams())
+    quad = quad_pins(build_cell("resonator"))
+    conn = h.connections()
+    if quad:
+        assert ("R2", "inp") in conn[f"r1_{quad[0]}"] and ("ADD", "h1p") in conn[f"r1_{quad[0]}"]
+        assert ("ADD", "l1n") in conn["r1p"]          # swap_l: the base output is -lp
+    h2 = build_circuit(ModulatorParams(tap_source="out"))
+    c2 = h2.connections()
+    assert ("R2", "inp") in c2["r1p"] and ("ADD", "h1p") in c2["r1p"]
+
+
+@pytest.mark.parametrize("kw", [dict(n_decap=-1), dict(swap_h=(True,)), dict(tap_source="x"), dict(vin_cm_v=2.0),
+                                dict(resonator=object())])
+def test_bad_parameters_one_line_error(kw):
+    with pytest.raises(SorezoError) as e:
+        ModulatorParams(**kw)
+    assert "\n" not in str(e.value)
+
+
+def test_instance_pin_count_checked():
+    h = build_circuit()
+    bad = replace(h.instances[0], nets=h.instances[0].nets[:-1])
+    with pytest.raises(SorezoError):
+        HierCircuit(h.name, h.pins, (bad,) + h.instances[1:], h.cells)
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    if not TOOLS:
+        pytest.skip("klayout not available")
+    from sorezo.layout.floorplan import FloorplanParams, build_top, leaf_layouts
+    d = tmp_path_factory.mktemp("modulator")
+    h = build_circuit()
+    leaves = leaf_layouts(h, d / "cells")
+    top = build_top(h, FloorplanParams(), d, leaves=leaves, fill=False)
+    cdl = d / "modulator.cdl"
+    cdl.write_text(hier_lvs_netlist(h))
+    return {"dir": d, "h": h, "leaves": leaves, "top": top, "cdl": cdl}
+
+
+def _lvs(args):
+    from sorezo.flows.lvs import run_lvs
+    gds, cdl, run_dir = args
+    return run_lvs(gds, "modulator", cdl, run_dir)
+
+
+def test_top_level_lvs_good_and_planted_faults(tile):
+    from sorezo.layout.assemble import layout_circuit
+    from sorezo.layout.floorplan import FloorplanParams, build_top
+    from sorezo.layout.top_faults import missized_leaf, open_track, short_pair
+
+    d, top = tile["dir"], tile["top"]
+    short, pair = short_pair(top.gds, d / "f_short" / "modulator.gds", "modulator", top)
+    opened, net = open_track(top.gds, d / "f_open" / "modulator.gds", "modulator", top)
+    # a device mis-sized: the bias cell's chain-bias mirror drawn 30 % wider in the layout only
+    h = tile["h"]
+    bad = missized_leaf(h.cells[BIAS_CELL], "NK_ib_chain", 1.3)
+    leaves = dict(tile["leaves"])
+    leaves[BIAS_CELL] = layout_circuit(bad, d / "f_size" / "cells" / f"{BIAS_CELL}.gds", top=BIAS_CELL)
+    hb = HierCircuit(h.name, h.pins, h.instances, {**h.cells, BIAS_CELL: bad})
+    sized = build_top(hb, FloorplanParams(), d / "f_size", leaves=leaves, fill=False).gds
+    jobs = [(top.gds, tile["cdl"], d / "lvs_good"), (short, tile["cdl"], d / "lvs_short"),
+            (opened, tile["cdl"], d / "lvs_open"), (sized, tile["cdl"], d / "lvs_size")]
+    with ThreadPoolExecutor(2) as ex:
+        good, r_short, r_open, r_size = list(ex.map(_lvs, jobs))
+    assert good.match, good.reasons[:10]
+    assert not r_short.match
+    assert any(pair[0].upper() in x.upper() or pair[1].upper() in x.upper() or "short" in x for x in r_short.reasons), \
+        r_short.reasons[:10]
+    assert not r_open.match
+    assert not r_size.match
+    assert any("NK_IB_CHAIN" in x.upper() and "W " in x for x in r_size.reasons), r_size.reasons[:10]
+
+
+def test_top_level_spacing_cut_caught_by_drc(tile):
+    from sorezo.flows.drc import run_drc
+    from sorezo.layout.top_faults import clip, spacing_cut
+
+    d, top = tile["dir"], tile["top"]
+    net = "ep"
+    ch = next(c for c, nets in top.spans.items() if net in nets)
+    lo, hi, y = top.spans[ch][net]
+    y0, y1 = top.channels_um[ch]
+    xm = (lo + hi) / 2
+    win = (xm - 25.0, y0 - 1.0, xm + 25.0, y1 + 1.0)
+    faulty, gap = spacing_cut(top.gds, d / "f_space" / "full.gds", "modulator", top, net)
+    g = clip(top.gds, d / "drc_good" / "modulator.gds", "modulator", win)
+    f = clip(faulty, d / "f_space" / "modulator.gds", "modulator", win)
+    with ThreadPoolExecutor(2) as ex:
+        rg, rf = list(ex.map(lambda a: run_drc(a[0], "modulator", a[1]),
+                             [(g, d / "drc_good" / "run"), (f, d / "f_space" / "run")]))
+    assert rg.errors == 0, rg.by_rule
+    assert rf.errors > 0 and any(k.startswith("M4.b") for k in rf.by_rule), rf.by_rule
