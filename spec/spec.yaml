@@ -591,9 +591,9 @@ rows:
     unit: "MHz"
     brief: 300
     limit: {min: 297, max: 303}
-    conditions: "integer codes on the transistor-level trim_f0/trim_q DACs, searched from .ac responses; 1.2 V, 27 C"
+    conditions: "integer codes on the transistor-level trim_f0/trim_q DACs, searched from .ac responses; schematic and extracted resonator; 1.2 V, 27 C (sf/fs and -20/85 C in build/calibration/report.json)"
     report: calibration
-    views: [schematic]
+    views: [schematic, extracted]
     bench: calibrate
   - id: cal_q
     name: Resonator Q after calibration (damped)
@@ -604,7 +604,7 @@ rows:
     limit: {min: 30}
     conditions: "-3 dB Q at the calibrated codes, phase slope < 0 at the peak (else not measured)"
     report: calibration
-    views: [schematic]
+    views: [schematic, extracted]
     bench: calibrate
   - id: cal_gnic
     name: g_nic/g_loss at the calibrated codes (eq. 17, below 1)
@@ -626,7 +626,7 @@ rows:
     limit: {max: 0.5}
     conditions: "10 mV half-period kick, 60 cycles"
     report: calibration
-    views: [schematic]
+    views: [schematic, extracted]
     bench: calibrate
   - id: cal_dac_fs
     name: Feedback DAC full-scale error after trim
@@ -637,7 +637,7 @@ rows:
     limit: {min: -1, max: 1}
     conditions: "trim_fs code on ib_fs, I_fs from the output voltage over R_L, d high"
     report: calibration
-    views: [schematic]
+    views: [schematic, extracted]
     bench: calibrate
   - id: trim_f0_dnl
     name: f0 trim DAC largest |DNL|

@@ -333,8 +333,19 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print, f0_only: bool = Fa
                 "f0_range_mhz": [r["f0_hz"] / 1e6] * 2 if at_end else None, "f0_only": True,
                 "pass": not reasons, "reasons": reasons}
     rounds = 0
+    low = lambda r: r["peak_at_edge"] or r["f0_hz"] < F0_TARGET_HZ * (1 - F0_TOL)
     for rounds in range(1, s.rounds + 1):
         ncf = search_f0(cq, cf)
+        if ncf == fmax and low(meas(fmax, cq)) and low(meas(fmax, 0)):
+            # the top f0 code leaves f0 below the window even with no NIC current (ib_q only lowers f0):
+            # no code pair can reach the target
+            r = meas(fmax, 0)
+            log(f"    f0 out of trim range: {r['f0_hz'] / 1e6:.1f} MHz at the top f0 code {fmax} with Q code 0")
+            return {"code_f0": fmax, "code_q": 0, "rounds": rounds, "iterations": bench.n_runs,
+                    "f0_mhz": r["f0_hz"] / 1e6, "q_3db": r["q_3db"], "damped": bool(r["damped"]),
+                    "f0_error_pct": 100 * (r["f0_hz"] / F0_TARGET_HZ - 1), "f0_code_at_end": True,
+                    "q_code_at_end": True, "f0_range_mhz": [r["f0_hz"] / 1e6] * 2,
+                    "pass": False, "reasons": ["f0 out of trim range"], "trace": _trace(cache)}
         ncq = search_q(ncf, cq)
         log(f"    round {rounds}: f0 code {ncf}, Q code {ncq} -> f0 {meas(ncf, ncq)['f0_hz'] / 1e6:.2f} MHz "
             f"Q {meas(ncf, ncq)['q_3db']:.1f} ({bench.n_runs} measurements)")
@@ -392,13 +403,21 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print, f0_only: bool = Fa
     res["ib_q_code_ua"] = cq * s.q_dac.lsb_ua
     res["pass"] = not reasons
     res["reasons"] = reasons
+    res["trace"] = _trace(cache)
     return res
+
+
+def _trace(cache: dict) -> list:
+    """Every applied code pair and its measured response, in code order (for the sensitivities)."""
+    return [[cf, cq, r["f0_hz"] / 1e6, r["q_3db"], bool(r["damped"])] for (cf, cq), r in sorted(cache.items())]
 
 
 # ---------------- DAC full scale ----------------
 
-def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print) -> dict | None:
-    """Feedback-DAC full scale through trim_fs; None if the DAC cell is not in this tree."""
+def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print,
+                     dac_netlist: Path | None = None) -> dict | None:
+    """Feedback-DAC full scale through trim_fs; None if the DAC cell is not in this tree.
+    dac_netlist: the DAC cell's netlist (None: schematic; else its extracted netlist)."""
     try:
         from .cells import dac
     except ImportError:
@@ -408,7 +427,9 @@ def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print) 
     fsd = setup.fs_dac
     wd = Path(workdir)
     net = wd / "dac_fs.spice"
-    write_atomic(net, sim_netlist(dac.build_circuit(p)) + sim_netlist(dac_circuit(fsd)))
+    dac_text = Path(dac_netlist).read_text() if dac_netlist else sim_netlist(dac.build_circuit(p))
+    pins = _subckt_pins(dac_netlist, "dac") if dac_netlist else list(dac.PINS)
+    write_atomic(net, dac_text + sim_netlist(dac_circuit(fsd)))
     n = [0]
     vpin: dict[int, float] = {}
 
@@ -422,8 +443,8 @@ def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print) 
             f"Xfs vdd vss irs ibfs {bits} {fsd.name}",
             f"Rlp outp vdd {p.r_load_ohm}", f"Rln outn vdd {p.r_load_ohm}",
             f"Rdp dirp vdd {p.r_dir_load_ohm}", f"Rdn dirn vdd {p.r_dir_load_ohm}",
-            "Xdac " + " ".join(conn.get(x, x) for x in dac.PINS) + " dac",
-            ".control", corner.control_lines().rstrip(), "op",
+            "Xdac " + " ".join(conn.get(x, x) for x in pins) + " dac",
+            *([".option klu"] if dac_netlist else []), ".control", corner.control_lines().rstrip(), "op",
             f"let ifs = (v(outn)-v(outp))/{p.r_load_ohm}*1e6", 'echo "SOREZO ifs $&ifs"',
             "let vib = v(ibfs)", 'echo "SOREZO v_ib_fs $&vib"', ".endc", ".end", ""])
         r = run_deck(deck, wd, f"fs_{code:03d}")
@@ -446,14 +467,15 @@ def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print) 
 # ---------------- corners, Monte Carlo, report ----------------
 
 def calibrate_corner(corner: Corner, setup: CalSetup, workdir: Path, with_dac: bool = True, log=print,
-                     label: str | None = None, res_netlist: Path | None = None, f0_only: bool = False) -> dict:
+                     label: str | None = None, res_netlist: Path | None = None, f0_only: bool = False,
+                     dac_netlist: Path | None = None) -> dict:
     """label: the corner's name in the table and its work directory (temperature corners share the MOS
     corner name); res_netlist: the resonator netlist (None: schematic)."""
     label = label or corner.name
     b = ResonatorTrimBench(Path(workdir) / label, corner, setup, res_netlist)
     r = calibrate_resonator(b, log=lambda s: log(f"  [{label}] {s.strip()}"), f0_only=f0_only)
     if with_dac and not corner.mismatch:
-        fs = calibrate_dac_fs(Path(workdir) / label / "fs", corner, setup)
+        fs = calibrate_dac_fs(Path(workdir) / label / "fs", corner, setup, dac_netlist=dac_netlist)
         if fs is not None:
             r["dac_fs"] = fs
     r["temp_c"] = corner.temp_c
@@ -522,9 +544,12 @@ def run_calibration(corners=("tt", "ss", "ff"), setup: CalSetup | None = None, b
             raise SorezoError(f"calibration view {view!r}: use schematic or extracted")
         todo += [(view, n, c) for n, c in cs.items()]
     with ThreadPoolExecutor(jobs) as ex:
+        dac_ext = Path(build) / "dac" / "pex" / "dac_pex.spice"
         outs = list(ex.map(lambda t: (t[0], t[1], calibrate_corner(
             t[2], setup, d / t[0], log=lambda m, v=t[0]: log(f"{v[:3]} {m}"), label=t[1],
-            res_netlist=ext if t[0] == "extracted" else None)), todo))
+            res_netlist=ext if t[0] == "extracted" else None,
+            with_dac=t[0] == "schematic" or dac_ext.is_file(),
+            dac_netlist=dac_ext if t[0] == "extracted" else None)), todo))
     res_by_view: dict[str, dict] = {}
     for view, n, r in outs:
         res_by_view.setdefault(view, {})[n] = r

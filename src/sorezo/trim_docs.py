@@ -77,11 +77,12 @@ PMOS_DW_NM = 4.0
 
 def unit_mismatch_pct(p, gm_over_id: float | None = None) -> float:
     """Predicted sigma of one unit cell's current (%): the kit's PMOS mismatch at the unit's W L and
-    gm/Id (from the unit current density: 8.6 /V at 0.125 uA per 0.3/6 finger, 14 /V at 0.05 uA)."""
+    gm/Id (measured .op, tt, 27 C: 8.6 /V at 2.5 uA per square (0.125 uA in a 0.3/6 finger, 0.075 uA in
+    0.3/10), 12.6 /V at 1.0 uA per square (0.05 uA in 0.3/6))."""
     wl = p.unit_fingers * p.unit_w_um * p.unit_l_um
     if gm_over_id is None:
         j = p.lsb_ua / p.unit_fingers / (p.unit_w_um / p.unit_l_um)   # uA per square
-        gm_over_id = 8.6 if j >= 2.0 else 14.0
+        gm_over_id = 8.6 if j >= 2.0 else 12.6
     vt = gm_over_id * PMOS_AVT_MV_UM * 1e-3 / math.sqrt(wl) * 100
     beta = PMOS_ABETA_PCT_UM / math.sqrt(wl)
     dw = PMOS_DW_NM * 1e-3 / (p.unit_fingers * p.unit_w_um) * 100

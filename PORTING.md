@@ -119,7 +119,7 @@ conductances and predicts 17 where .ac gives 40: it locates the boundary, not th
 | input 1 dB compression at f0 | 10 mVpp | >= 4 mVpp | revised at this milestone from the brief's 10 mVpp by the loop model ("Resonator linearity in the loop" below): in the closed loop the resonator input carries almost no in-band signal (9 uV at -6 dBFS); what compresses is the output, which must hold 1.5 FS units (0.32 V peak differential at gain_pk/Q = 4.3, V_FS = 50 mV) for the loop to stay stable with 14 dB of margin, i.e. an open-loop input P1dB at f0 of 3.8 mVpp at Q 40; 4 mVpp rounds up. 10 mVpp (X = 4) is more than the loop needs |
 | resonator power | - | <= 3 mW | three resonators within 9 mW of the 20 mW budget |
 | saturation margin | - | >= 50 mV | every non-capacitor device in saturation with margin at the trimmed bias |
-| f0 after calibration (trim DACs) | 300 MHz | 300 MHz +- 1 % | as the resonator f0 row; here the codes are integers on the transistor-level DACs, so the LSB (0.3 uA, about 0.6 % of f0 at the tt code) must leave the quantisation inside the window |
+| f0 after calibration (trim DACs) | 300 MHz | 300 MHz +- 1 % | as the resonator f0 row; here the codes are integers on the transistor-level DACs, so the LSB (0.25 uA, 0.45 % of f0 at the smallest need, 43 uA) must leave the quantisation inside the window |
 | Q after calibration | 50 | >= 30 | as the resonator Q row; the Q LSB (0.04 uA) moves Q by about 10 % near 40 |
 | g_nic/g_loss, kick after calibration | g_nic < g_m1 | < 1, <= 0.5 | as the resonator rows, at the calibrated codes |
 | DAC full scale after trim | - | +- 1 % | the loop coefficients scale with I_fs; 1 % is below the coefficient tolerance the loop model allows for the other cells |
@@ -128,51 +128,66 @@ conductances and predicts 17 where .ac gives 40: it locates the boundary, not th
 | trim DAC full-scale error | - | +- 5 % | systematic mirror error; the calibration absorbs it, the range sizing (below) leaves more than 5 % margin |
 
 ## Trim DACs and calibration (issue 5)
-`cells/trim_idac.py`: binary-weighted PMOS mirror DAC, one unit finger per LSB, each branch switched by
-a series PMOS whose gate is the inverted code bit (an inverter per bit, so code pins are plain
-rail-to-rail logic); the chip's reference current is drawn out of the `iref` diode. It sources
-current into an NMOS diode (the resonator's ib_f0 / ib_q, the feedback DAC's ib_fs). Three parameter
-sets, registered as cells `trim_f0`, `trim_q`, `trim_fs` (sizing from the measured sensitivities,
-schematic resonator at the time of writing, docs/trim/datasheet.md):
-- **trim_f0**: 8 bits x 0.3 uA (0..76.5 uA). Calibrated ib_f0 is 42.4 / 46.8 / 51.4 uA at ss / tt / ff
-  (27 C, resonator of commit 7683588 plus the lead's later edits; it was 37.6 / 42.0 / 46.8 uA an hour
-  earlier: the codes follow the cell, the range sizing has to be re-checked when the resonator changes); the kit note's +-30 % f0 spread over corners and temperature and the extracted view (about
-  1.5x the schematic's current, PORTING item 9) were the sizing basis (up to about 70 uA when sized);
-  with the present resonator the extracted ff would need about 77 uA, just above the range: **open**,
-  re-size (9 bits) once the resonator settles and its extracted view is calibrated (not done here). f0 ~ ib_f0^0.75 gives a step of
-  0.45 % (ff) to 0.55 % (ss) per LSB: quantisation +-0.3 %, inside +-1 %.
-- **trim_q**: 9 bits x 0.04 uA (0..20.4 uA). 1/Q falls by about 0.05 per uA of ib_q near Q = 40, so
-  one LSB moves 1/Q by 0.002 (Q 40 -> 44): the window Q = 30..100 spans about 10 codes, the
-  over-compensation boundary is about 12 codes above the Q = 40 code. Calibrated ib_q 1.6..5.3 uA
-  (schematic); the range covers the extracted view (about 12 uA).
-- **trim_fs**: 8 bits x 0.15 uA (0..38 uA) on the feedback DAC's ib_fs (nominal 25 uA -> 200 uA);
-  one LSB is 0.6 % of full scale.
-- Layout: unit fingers 1 x 2 um PMOS; the MSB branches above 128 fingers are parallel devices
-  (the assembler's strips of 256 narrow long fingers broke the contact-spacing rule); inverters with
-  0.5 um gates so that the code pins' Metal5 risers meet the antenna ratio. The assembler's `_split`
-  now never cuts a device into more pieces than it has fingers (it crashed on single-finger devices
-  when a circuit folds into many bands; unchanged for every existing cell).
-- **Area, open**: trim_f0 0.030 mm2, trim_q 0.054 mm2 (unit fingers 1 x 2 um, 256 / 511 of them plus
-  routing); one f0 + one Q DAC per resonator is 0.25 mm2 for three resonators against the 0.3 mm2
-  total: shorter units or a segmented / shared-reference design is needed before the top level.
-- Calibration (`src/sorezo/calibrate.py`, `sorezo.cli calibrate`): integer codes on the code pins of the
-  transistor-level DACs in one bench netlist with the resonator; measures the .ac peak, steps the f0
-  code by f0 ~ ib_f0^0.75 (bisection fallback) and the Q code by a secant on the signed 1/Q, then
-  repeats both from the last codes until they stop moving; verifies with a kick ring-down and the .op hand analysis. A range check
-  first (highest f0 code at the lowest Q code) reports "f0 out of trim range" for a corner the DAC cannot
-  reach. The planted fault (tests/test_trim.py, and every `calibrate` run at ff) halves the f0 DAC range
-  (7 bits, 0..38.1 uA): ff (needs 51.4 uA, reaches 244 MHz) fails with "f0 out of trim range".
-- **Large-signal finding (Monte Carlo)**: the 10 mV kick drives the tank to about 120 mV at the output;
-  at that amplitude the envelope stays flat for about 20 cycles before it decays at the small-signal Q
-  (the NIC's negative conductance compresses less than the loss). In the first 30-run mismatch Monte
-  Carlo (calibration without back-off) one run (seed 30) at a small-signal Q of 41 (damped in .ac) did
-  not ring down (late/early 1.30): a large-signal limit cycle. One run (seed 20) had g_nic/g_loss = 1.03
-  on the p half while the ring-down was clean (Q 41.9). The calibration now (a) evaluates the hand
-  analysis on both halves and decides on their mean (the differential mode sees the mean conductance;
-  both halves are reported), and (b) on a kick or g_nic failure steps the Q code down by 2 (less NIC
-  current) while Q stays >= 30, re-checking f0. Whether the loop ever drives the resonator that hard
-  (the kick is 3x the measured input 1 dB compression point) is for the loop model to settle.
+`cells/trim_idac.py`: binary-weighted PMOS mirror DAC; each branch k (2^k unit cells) is switched by a
+series PMOS whose gate is the inverted code bit (an inverter per bit, so code pins are plain rail-to-rail
+logic); the chip's reference current is drawn out of the `iref` diode (a group of unit cells of the same
+array). It sources current into an NMOS diode (the resonator's ib_f0 / ib_q, the feedback DAC's ib_fs).
+Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figures in docs/trim/datasheet.md.
 
+- **Range from the measured needs** (calibration code tables, docs/trim/datasheet.md). The extracted
+  resonator (Magic RC netlist of the layout) needs far more bias than the schematic: ib_f0 about 66-83 uA
+  (tt/ss/ff/sf/fs, tt at 85 C) against 43-52 uA in the schematic, ib_q 12-26 uA at 27 C (more at 85 C)
+  against 1.5-5 uA. The old 8-bit x 0.3 uA f0 DAC (76.5 uA) could not reach the extracted ff/hot corners.
+  **trim_f0: 9 bits x 0.25 uA = 0..127.75 uA** covers both views at every corner with the largest need
+  below 70 % of full scale; 0.25 uA is 0.6 % of the smallest need (43 uA), i.e. 0.45 % of f0
+  (f0 ~ ib_f0^0.75): a code always lands inside +-1 %. **trim_q: 9 bits x 0.1 uA = 0..51.1 uA**: the
+  calibration's Q steps (docs, code tables: Q 39..41 at the chosen codes) show one LSB moves 1/Q by
+  well under the 1/30..1/60 window; the old 0.04 uA LSB was finer than needed and its 20 uA range too
+  short for the extracted view. **trim_fs: 8 bits x 0.15 uA** (unchanged): codes 164..168 at every corner.
+- **Unit cell and matching.** A unit cell is two fingers of 0.3 x 6 um PMOS sharing one drain contact
+  (trim_fs 0.3 x 10 um). 0.3 um is the narrowest contacted finger; the length is what the unit current
+  needs for a saturation voltage of about 0.2 V: .op at tt, 27 C: 0.125 uA per 0.3/6 finger gives
+  |Vgs| 0.55 V, gm/Id 8.6 /V, Vdsat 0.21 V (trim_q at 0.05 uA per finger: gm/Id 12.6, Vdsat 0.16 V). The
+  kit's PMOS mismatch (sg13g2_moslv_mismatch.lib: delvto 2.2 mV um/sqrt(WL), mobility 0.33 % um/sqrt(WL),
+  W 4 nm absolute per instance) then gives a unit sigma of 1.2 % (trim_f0), 1.8 % (trim_q), 1.0 % (trim_fs),
+  and a mid-scale carry DNL sigma of sqrt(2^N - 1) x unit sigma = 0.27 / 0.40 / 0.16 LSB against the
+  <= 0.5 LSB limit (3 sigma <= 1 LSB: monotonic within the calibration's needs). A thermometer segment of
+  the 3 MSBs would halve the carry DNL, but the unit is already at the smallest gate that the LSB current
+  allows in strong inversion, so segmentation would only add a decoder; not done. The mismatch Monte
+  Carlo of the DACs (30 seeds, docs) measures the DNL directly.
+- **Layout (`cells/trim_layout.py`, the cell's own `draw_layout`; flow.generate calls it when a cell
+  module has one).** The generic banded assembler gave one Metal3 channel track and one Metal5 riser
+  per net and an almost empty NMOS row per band: 0.030 mm2 (8 bits) and 0.054 mm2 (9 bits) for about
+  550 um2 of gate; three resonators' trims were 0.25 mm2. The new drawing: all mirror units (reference
+  and branches) in one array (104 rows x 5 unit columns for 9 bits) whose poly fingers cross all rows
+  (the common gate) and whose S columns are Metal1 strips to the NWell tie ring; branch cells placed as a
+  palindrome in column-major order (every branch's centroid at the array centre); each run of one branch
+  in a column is one drain strip lifted on its own Metal2 line to a Metal3 bus; NWell tie strips between
+  column blocks keep every P+ diffusion within the latch-up distance (LU.a, 20 um); one slice per bit
+  (switch, inverter) above the bus. Measured areas: trim_f0 5897 um2 (71.8 x 82.1 um), trim_q 5897 um2,
+  trim_fs 5055 um2; three resonators' f0 + Q trims plus trim_fs 0.040 mm2 (13 % of the 0.3 mm2). DRC 0
+  on the full deck, LVS match, PEX for all three. A shared reference was not drawn inside the cells: the
+  reference diode is 9 of 520 cells (1.7 % of the array), and the top level (cells/modulator.py) feeds
+  every DAC's iref from one bias diode.
+- Calibration (`src/sorezo/calibrate.py`, `sorezo.cli calibrate`): integer codes on the code pins of the
+  transistor-level DACs in one bench netlist with the resonator, schematic or extracted (KLU for .ac/.op,
+  Gear for the kick on the extracted netlist); measures the .ac peak, steps the f0 code by
+  f0 ~ ib_f0^0.75 (bisection fallback) and the Q code by a secant on the signed 1/Q, repeats both until
+  they stop moving; verifies with a kick ring-down, the sign of the phase slope at the peak (damped) and,
+  on the schematic, the .op hand analysis (g_nic/g_loss < 1; the extracted netlist's devices are unnamed
+  fingers). The delivered bias currents are measured by 0 V sensors at the bias pins. The old end-of-range
+  pre-check (f0 at the top and bottom codes) was dropped: f0 is not monotonic at the ends (the extracted
+  resonator at ss peaks at 224 MHz with the full 128 uA, its devices leaving saturation; at the lowest
+  codes it does not resonate). A code pinned at the end of its range with f0 outside the window, or f0
+  below the window at the top f0 code even with Q code 0 (ib_q only lowers f0), is "f0 out of trim range".
+- Planted fault (tests/test_trim.py, and every `calibrate` run): the f0 DAC with its range cut in half
+  (8 bits x 0.25 uA = 63.75 uA) on the extracted resonator, which needs 66-83 uA: "f0 out of trim range";
+  the same search with the full DAC lands inside +-1 % at the same corner. (On the schematic the half
+  range still covers every corner, so the fault is planted where it is a fault.)
+- **Large-signal finding (Monte Carlo)**, kept from the first version: the 10 mV kick drives the tank to
+  about 120 mV at the output; a run at a small-signal Q of 41 once did not ring down (large-signal limit
+  cycle). The calibration evaluates the hand analysis on both halves and decides on their mean, and on a
+  kick or g_nic failure steps the Q code down (less NIC current) while Q stays >= 30, re-checking f0.
 ## Loop sensitivities and the spec limits
 Behavioural CT loop (`src/sorezo/loop/`; issue 3): 3rd-order low-pass prototype (optimised zeros,
 H_inf = 1.5) mapped z^-1 -> -z^-2 to the 6th-order band-pass NTF at fs/4, coefficients of our reading of

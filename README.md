@@ -79,6 +79,9 @@ drawn too), codes searched from .ac responses on each run (`src/sorezo/calibrate
 ## Calibration
 
 `python -m sorezo.cli calibrate --corners tt,ss,ff` (also run by `make run` after the cells) applies
-integer codes to the trim DACs, searches them per corner, prints the code table and writes
+integer codes to the trim DACs, searches them per corner on the schematic resonator and on its extracted
+netlist (build/resonator/pex, when present), prints a code table per view and writes
 `build/calibration/report.json` (rows `cal_*` of the spec table). Corners: tt, ss, ff, sf, fs and
-tt_85C, tt_m20C, ss_85C, ff_m20C. `python -m sorezo.trim_docs` writes `docs/trim/datasheet.md`.
+tt_85C, tt_m20C, ss_85C, ff_m20C. The trim DACs (`trim_f0`, `trim_q`, `trim_fs`) draw their own compact
+array layout (`cells/trim_layout.py`). `python -m sorezo.trim_docs [--dac-mc]` writes `docs/trim/datasheet.md`
+(with `--dac-mc` first a 30-seed mismatch Monte Carlo of the three DACs).
