@@ -32,7 +32,7 @@ def test_netlists_carry_total_width_and_x_instances():
     assert cdl.count("\nM") == len(c.devices)
     m1 = next(d for d in c.devices if d.name == "M1P")
     assert f"W={m1.w_total_um:g}u" in cdl
-    assert ".subckt resonator vdd vss inp inn outp outn ib_f0 ib_q" in sim
+    assert ".subckt resonator vdd vss inp inn outp outn ib_f0 ib_q outxp outxn" in sim
 
 
 def test_write_atomic_leaves_nothing_on_failure(tmp_path):

@@ -98,7 +98,8 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
           f"Bench form: {rep.get('form')}. Written from `build/resonator/report.json`.", "",
           "## Pins", "", "| pin | function |", "|---|---|",
           "| vdd, vss | 1.2 V supply, ground (substrate) |", "| inp, inn | differential input (gates of the PMOS coupler) |",
-          "| outp, outn | differential output (source followers) |",
+          "| outp, outn | buffered gyrator node y (NMOS followers): the loop model's low-pass (lp) output, -90 deg from the input at f0 |",
+          "| outxp, outxn | buffered resonator node x (PMOS followers): the band-pass (bp) output, in phase with the input current at f0 |",
           "| ib_f0 | bias current input (into an NMOS diode): sets f0 |", "| ib_q | bias current input: sets Q (NIC side pairs) |",
           "", "## Layout", "",
           f"- size {_v(lay.get('width_um'))} x {_v(lay.get('height_um'))} um, DRC errors (full deck, no density) "
@@ -123,6 +124,21 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
                       f"{_v(m['q_nominal_bias'])} | {_v(m['gain_pk'])} | {_v(m['power_mw'])} | "
                       f"{m['worst_headroom_device']} ({_v(m['min_sat_margin_mv'])} mV) | "
                       f"{_v(m['inoise_spot_nv_rthz'])} | {_v(m['kick_q'])} |")
+    ds += ["", "## Quadrature (x) output against the y output at the trimmed f0 (.ac)", "",
+           "| view/corner | gain in->out (y) | gain in->outx (x) | \\|outx/out\\| | phase outx - out (deg) | "
+           "out CM (V) | outx CM (V) |", "|---|---|---|---|---|---|---|"]
+    for view, vc in rep["views"].items():
+        for c, m in vc.items():
+            ds.append(f"| {view}/{c} | {_v(m.get('gain_y_f0'))} | {_v(m.get('gain_x_f0'))} | {_v(m.get('x_over_y_f0'))} | "
+                      f"{_v(m.get('x_minus_y_phase_deg'))} | {_v(m.get('out_cm_v'))} | {_v(m.get('outx_cm_v'))} |")
+    lin = {c: m["linearity"] for c, m in rep["views"].get("schematic", {}).items() if "linearity" in m}
+    if lin:
+        amps = next(iter(lin.values()))["amps_mv_pp"]
+        ds += ["", "## Gain compression at f0 (schematic .tran; reference: the small-signal gain at "
+               f"{_v(amps[0])} mVpp)", "", "| corner | " + " | ".join(f"{_v(a)} mVpp" for a in amps) + " | P1dB (mVpp) |",
+               "|---|" + "---|" * (len(amps) + 1)]
+        for c, l in lin.items():
+            ds.append(f"| {c} | " + " | ".join(f"{g:.2f} dB" for g in l["gain_db_rel"]) + f" | {_v(l['p1db_in_mv_pp'])} |")
     if png:
         ds += ["", "## .ac after trim", "", "![ac](ac.png)"]
     ds += ["", "Hand analysis: [hand_analysis.md](hand_analysis.md). Porting notes: [../../PORTING.md](../../PORTING.md)."]

@@ -1,7 +1,8 @@
 """Resonator benches: .op, .ac, .noise, .tran (linearity) and kick, per corner, short or long form.
 
-The DUT is any netlist file that defines `.subckt resonator vdd vss inp inn outp outn ib_f0 ib_q`
-(the schematic netlist or the extracted one), so the same benches run before and after layout.
+The DUT is any netlist file that defines
+`.subckt resonator vdd vss inp inn outp outn ib_f0 ib_q outxp outxn` (the schematic netlist or the
+extracted one), so the same benches run before and after layout.
 """
 from __future__ import annotations
 
@@ -31,6 +32,10 @@ class BenchForm:
     ac_points: int = 401
     noise_points: int = 31
     lin_amps_mv_pp: tuple[float, ...] = (1, 2, 4, 8)
+    # small-signal reference for the compression: the gain at this amplitude (its output is about 4 mV,
+    # far below any compression). Before this, the first sweep amplitude (1 mVpp) was the reference,
+    # and the tank had already compressed by 6 dB there, so P1dB read 1.27 mVpp for a true 0.22.
+    lin_ref_mv_pp: float = 0.05
     tran_cycles_settle: int = 50  # 4 time constants at Q = 40 (tau = Q / (pi f0) = 12.7 cycles)
     tran_points_per_cycle: int = 32
     kick_cycles: int = 60
@@ -110,7 +115,7 @@ class ResonatorBench:
         for name, d in devs.items():
             # saturation margin |vds| - |vdsat| (V); MOS capacitors (drain tied to source) have none
             d["sat_margin_v"] = float("inf") if name in self.mos_caps else abs(d["vds"]) - abs(d["vdss"])
-        return {"idd_a": r["idd_a"], "power_w": r["power_w"], "out_cm_v": r["out_cm_v"],
+        return {"idd_a": r["idd_a"], "power_w": r["power_w"], "out_cm_v": r["out_cm_v"], "outx_cm_v": r["outx_cm_v"],
                 "out_offset_v": r["out_offset_v"], "devices": devs}
 
     # --- .ac ---
@@ -123,6 +128,18 @@ class ResonatorBench:
         r["damped"] = r["phase_slope"] < 0
         r["file"] = str(self.workdir / out)
         return r
+
+    @staticmethod
+    def quadrature(ac_file, f0_hz: float) -> dict:
+        """The x (band-pass) output against the y output at f0, from an .ac file of `ac()`: gain from the
+        input to each, |outx/out| and the phase of outx minus that of out (deg, wrapped to -180..180)."""
+        d = np.loadtxt(ac_file)
+        f, hy, hx = d[:, 0], d[:, 1] + 1j * d[:, 3], d[:, 5] + 1j * d[:, 7]
+        y0 = np.interp(f0_hz, f, hy.real) + 1j * np.interp(f0_hz, f, hy.imag)
+        x0 = np.interp(f0_hz, f, hx.real) + 1j * np.interp(f0_hz, f, hx.imag)
+        return {"gain_y_f0": float(abs(y0)), "gain_x_f0": float(abs(x0)), "x_over_y_f0": float(abs(x0 / y0)),
+                "x_minus_y_phase_deg": float(np.degrees(np.angle(x0 / y0))),
+                "x_phase_deg": float(np.degrees(np.angle(x0))), "y_phase_deg": float(np.degrees(np.angle(y0)))}
 
     def ac_wide(self, bias: BiasPoint) -> dict:
         """Coarse sweep then a fine one around the peak, so the -3 dB points are resolved at high Q."""
@@ -160,23 +177,23 @@ class ResonatorBench:
 
     def linearity(self, bias: BiasPoint, f0_hz: float) -> dict:
         """Gain versus input amplitude at f0; input 1 dB compression (mV pp differential) and HD3."""
-        amps = [a * 1e-3 / 2 for a in self.form.lin_amps_mv_pp]  # peak of the differential drive
+        amps_pp = (self.form.lin_ref_mv_pp, *self.form.lin_amps_mv_pp)
+        amps = [a * 1e-3 / 2 for a in amps_pp]  # peak of the differential drive
         with ThreadPoolExecutor(max_workers=4) as ex:
             res = list(ex.map(lambda a: self._tran_tone(bias, f0_hz, a), amps))
         gains = [r[1] / a for r, a in zip(res, amps)]
-        g0 = gains[0]
+        g0 = gains[0]                       # small-signal gain (reference amplitude)
         comp_db = [20 * math.log10(g / g0) for g in gains]
         hd3_db = [20 * math.log10(max(r[3], 1e-12) / r[1]) for r in res]
         p1db = float("nan")
-        for (a0, c0), (a1, c1) in zip(zip(self.form.lin_amps_mv_pp, comp_db),
-                                      zip(self.form.lin_amps_mv_pp[1:], comp_db[1:])):
+        for (a0, c0), (a1, c1) in zip(zip(amps_pp, comp_db), zip(amps_pp[1:], comp_db[1:])):
             if abs(c1) >= 1.0 > abs(c0):
                 p1db = a0 + (a1 - a0) * (1.0 - abs(c0)) / (abs(c1) - abs(c0))
                 break
         if math.isnan(p1db) and abs(comp_db[-1]) < 1.0:
             p1db = float(self.form.lin_amps_mv_pp[-1])  # lower bound: no compression within the sweep
-        return {"amps_mv_pp": list(self.form.lin_amps_mv_pp), "gain_db_rel": comp_db, "hd3_db": hd3_db,
-                "p1db_in_mv_pp": p1db, "p1db_is_lower_bound": abs(comp_db[-1]) < 1.0}
+        return {"amps_mv_pp": list(amps_pp), "gain_db_rel": comp_db, "hd3_db": hd3_db,
+                "gain_small_signal": g0, "p1db_in_mv_pp": p1db, "p1db_is_lower_bound": abs(comp_db[-1]) < 1.0}
 
     # --- kick ---
     def kick(self, bias: BiasPoint, f0_hz: float, kick_v: float = 0.01) -> dict:

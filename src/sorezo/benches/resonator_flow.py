@@ -51,7 +51,7 @@ def measure_corner(circuit, params, module, dut: Path, workdir: Path, corner: Co
     op = bench.op(bias, bench.OP_HEADROOM if extracted else bench.OP_ALL)
     devs = op["devices"]
     m.update({"power_mw": (op["power_w"] + 1.2 * (bias.ib_f0_ua + bias.ib_q_ua) * 1e-6) * 1e3,
-              "idd_ma": op["idd_a"] * 1e3, "out_cm_v": op["out_cm_v"], "out_offset_mv": op["out_offset_v"] * 1e3,
+              "idd_ma": op["idd_a"] * 1e3, "out_cm_v": op["out_cm_v"], "outx_cm_v": op["outx_cm_v"], "out_offset_mv": op["out_offset_v"] * 1e3,
               "min_sat_margin_mv": 1e3 * min(d["sat_margin_v"] for d in devs.values()),
               "worst_headroom_device": min(devs, key=lambda n: devs[n]["sat_margin_v"])})
     hand = None
@@ -63,6 +63,11 @@ def measure_corner(circuit, params, module, dut: Path, workdir: Path, corner: Co
         m["hand"] = hand
         m["op_devices"] = devs
     m["ac_file"] = bench.ac(bias, 200e6, 400e6)["file"]  # for the datasheet plot
+    # quadrature (band-pass, node x) output against the y output, at the trimmed f0
+    qd = bench.quadrature(ac["file"], ac["f0_hz"])
+    m.update({"gain_y_f0": qd["gain_y_f0"], "gain_x_f0": qd["gain_x_f0"], "x_over_y_f0": qd["x_over_y_f0"],
+              "x_minus_y_phase_deg": qd["x_minus_y_phase_deg"], "x_phase_deg": qd["x_phase_deg"],
+              "y_phase_deg": qd["y_phase_deg"]})
     f0 = ac["f0_hz"]
     with ThreadPoolExecutor(max_workers=3) as ex:
         fn = ex.submit(bench.noise, bias, f0)
@@ -82,7 +87,7 @@ def measure_corner(circuit, params, module, dut: Path, workdir: Path, corner: Co
         m["f0_noise_over_hand"] = nz["f_noise_peak_hz"] / hand["f0_with_cnic_hz"]
     if lin:
         m.update({"p1db_in_mv_pp": lin["p1db_in_mv_pp"], "p1db_is_lower_bound": lin["p1db_is_lower_bound"],
-                  "linearity": lin})
+                  "tran_gain_small_signal": lin["gain_small_signal"], "linearity": lin})
     m.update({"kick_late_over_early": kick["late_over_early"], "kick_q": kick["q_ringdown"],
               "kick_oscillates": kick["oscillates"], "kick_large_late_over_early": kick_l["late_over_early"],
               "kick_large_q": kick_l["q_ringdown"], "kick_large_oscillates": kick_l["oscillates"],

@@ -8,7 +8,18 @@ Per half (p/n), following the paper's Fig. 5 naming used in eqs. (10)-(17):
        R_p = 1/g_m1 (eq. 10) that the NIC cancels (eq. 17);
   NS   NMOS current sink on `x` (carries M1 + NIC + coupler current);
   CX/CY  MOS capacitors (d=s=b tied) on `x` and `y` that set f0;
-  BUF/BS NMOS source-follower output buffer from `y` to outp/outn.
+  BUF/BS NMOS source-follower output buffer from `y` to outp/outn;
+  XB/XS  PMOS source-follower output buffer from `x` to outxp/outxn (x sits at about 0.4 V,
+       too low for an NMOS follower), its source current XS a copy of the load mirror.
+Pins (stable; the modulator reads them from this Circuit):
+  inp/inn      differential input (PMOS coupler gates, common mode vin_cm_v);
+  outp/outn    buffered gyrator node y: the loop model's low-pass ("inductor current", lp) output,
+               -90 deg from the input at f0 and with gain at DC;
+  outxp/outxn  buffered resonator node x: the loop model's band-pass (bp) output, in phase with the
+               input current at f0 (inverted in voltage: the PMOS coupler pulls x down for inp up)
+               and zero at DC. The bench measures |outx/out| and the phase of outx - out at f0;
+  ib_f0/ib_q   bias-current inputs (sunk by the cell's NMOS diodes): ib_f0 sets f0 (gyrator, loads,
+               coupler tail, NIC main tail, both buffers), ib_q the NIC side-pair tails (Q trim).
 Shared:
   CP/CN + CT  PMOS input coupler pair (one device per side) with a PMOS tail;
   NIC  PMOS multi-tanh: symmetric cross-coupled pair (NA/NB, tail T0) plus two
@@ -35,7 +46,7 @@ from dataclasses import dataclass, fields
 from ..errors import SorezoError
 from ..netlist import Circuit, Device
 
-PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q")
+PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q", "outxp", "outxn")
 
 
 @dataclass(frozen=True)
@@ -80,6 +91,11 @@ class ResonatorParams:
     bsink_w_um: float = 2.0
     bsink_l_um: float = 1.0
     bsink_nf: int = 1
+    # quadrature (x) output: PMOS follower, source current from the load mirror (w/l = load)
+    xbuf_w_um: float = 2.0
+    xbuf_l_um: float = 0.13
+    xbuf_nf: int = 16         # wide, so that |Vgs| is small and the source stays low (XS headroom)
+    xbuf_src_nf: int = 4      # ib_f0/4 per side
     # input coupler pair and tail
     cpl_w_um: float = 5.0
     cpl_l_um: float = 0.13
@@ -98,7 +114,7 @@ class ResonatorParams:
     nic_tail_w_um: float = 4.0
     nic_tail_l_um: float = 0.5
     nic_tail_main_nf: int = 40
-    nic_tail_side_nf: int = 48
+    nic_tail_side_nf: int = 96   # 2x fingers (and PQ0 2x): same current per ib_q, lower Vdsat (PORTING item 2)
     # bias mirrors
     bref_w_um: float = 2.0       # NMOS diode for ib_f0 and its copy to the PMOS diode
     bref_l_um: float = 1.0
@@ -111,7 +127,7 @@ class ResonatorParams:
     qref_nf: int = 2
     pqref_w_um: float = 4.0      # PMOS diode for the NIC tails
     pqref_l_um: float = 0.5
-    pqref_nf: int = 12
+    pqref_nf: int = 24
     # nominal bias currents (forced into ib_f0 / ib_q)
     ib_f0_nom_ua: float = 52.0
     ib_q_nom_ua: float = 7.0
@@ -168,6 +184,8 @@ def build_circuit(p: ResonatorParams) -> Circuit:
             Device(f"CY{H}", "nmos", ("vss", y, "vss", "vss"), p.cy_w_um, p.cy_l_um, p.cy_nf, 1, "cap_y"),
             n(f"BUF{H}", "vdd", y, out, p.buf_w_um, p.buf_l_um, p.buf_nf, "buf_pair"),
             n(f"BS{H}", out, "ib_f0", "vss", p.bsink_w_um, p.bsink_l_um, p.bsink_nf, "mirror_f0"),
+            pm(f"XB{H}", "vss", x, f"outx{h}", p.xbuf_w_um, p.xbuf_l_um, p.xbuf_nf, "xbuf_pair"),
+            pm(f"XS{H}", f"outx{h}", "vbp", "vdd", p.load_w_um, p.load_l_um, p.xbuf_src_nf, "mirror_load"),
         ]
     # input coupler: PMOS pair, inp -> x_p, inn -> x_n (current drive into the resonator nodes)
     devs += [

@@ -5,7 +5,10 @@ Vd vd 0 dc 0 ac 1
 let h = v(outp)-v(outn)
 let hr = real(h)
 let hi = imag(h)
-wrdata {{ out_file }} hr hi
+let hx = v(outxp)-v(outxn)
+let xr = real(hx)
+let xi = imag(hx)
+wrdata {{ out_file }} hr hi xr xi
 echo "SOREZO done 1"
 .endc
 .end

@@ -19,4 +19,6 @@ Ein2 inn cmn vd 0 -0.5
 * next-stage load on each output
 Clp outp 0 {{ c_load_ff }}f
 Cln outn 0 {{ c_load_ff }}f
-Xres vdd vss inp inn outp outn ib_f0 ib_q resonator
+Clxp outxp 0 {{ c_load_ff }}f
+Clxn outxn 0 {{ c_load_ff }}f
+Xres vdd vss inp inn outp outn ib_f0 ib_q outxp outxn resonator

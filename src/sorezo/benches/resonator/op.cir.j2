@@ -8,6 +8,8 @@ let pw = idd*{{ corner.vdd_v }}
 echo "SOREZO power_w $&pw"
 let vocm = (v(outp)+v(outn))/2
 echo "SOREZO out_cm_v $&vocm"
+let vxcm = (v(outxp)+v(outxn))/2
+echo "SOREZO outx_cm_v $&vxcm"
 let voff = v(outp)-v(outn)
 echo "SOREZO out_offset_v $&voff"
 {% for dev in mos %}{% for q in quantities %}
