@@ -51,7 +51,9 @@ def test_quadrature_tap_wiring_follows_the_resonator_pins():
     quad = quad_pins(build_cell("resonator"))
     conn = h.connections()
     if quad:
-        assert ("R2", "inp") in conn[f"r1_{quad[0]}"] and ("ADD", "h1p") in conn[f"r1_{quad[0]}"]
+        # band-pass tap -> level shifter -> next resonator and the A_H input
+        assert ("LS1", "inp") in conn[f"r1_{quad[0]}"]
+        assert ("LS1", "outp") in conn["b1p"] and ("R2", "inp") in conn["b1p"] and ("ADD", "h1p") in conn["b1p"]
         assert ("ADD", "l1n") in conn["r1p"]          # swap_l: the base output is -lp
     h2 = build_circuit(ModulatorParams(tap_source="out"))
     c2 = h2.connections()
@@ -85,6 +87,15 @@ def tile(tmp_path_factory):
     cdl = d / "modulator.cdl"
     cdl.write_text(hier_lvs_netlist(h))
     return {"dir": d, "h": h, "leaves": leaves, "top": top, "cdl": cdl}
+
+
+def test_top_routing_has_no_shorts_and_the_check_sees_one(tile, tmp_path):
+    from sorezo.layout.top_faults import merged_labels, short_pair
+    top = tile["top"]
+    assert merged_labels(top.gds, "modulator") == []
+    bad, pair = short_pair(top.gds, tmp_path / "short.gds", "modulator", top, pair=("inp", "inn"))
+    assert pair == ("inp", "inn")
+    assert merged_labels(bad, "modulator") == ["inn,inp"]
 
 
 def _lvs(args):

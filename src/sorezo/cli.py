@@ -52,7 +52,7 @@ def main(argv=None) -> int:
                 d = cell_dir(c)
                 if args.command == "drc":
                     from .flows.drc import run_drc
-                    r = run_drc(v.gds, c, d / "drc")
+                    r = run_drc(v.gds, c, d / "drc", density=get(c).tile)
                     print(f"{c}: DRC {r.errors} errors {dict(r.by_rule)}")
                     if r.errors:
                         return 1

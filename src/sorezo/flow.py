@@ -36,6 +36,10 @@ def generate(cell: str, params=None, build: Path = BUILD_DIR, layout: bool = Tru
     schematic used for the layout (planted faults draw a layout from a modified circuit)."""
     entry = get(cell)
     params = params if params is not None else entry.params_cls()
+    if entry.views is not None:       # hierarchical cell (the modulator): its own view writer
+        mv = entry.views(params, build, layout)
+        return Views(cell, mv.circuit, mv.sim, mv.cdl, mv.gds, mv.lef,
+                     tuple(mv.top.bbox_um) if mv.top is not None else ())
     sch = entry.build_circuit(params)
     d = cell_dir(cell, build)
     sim = d / f"{cell}.spice"
@@ -98,6 +102,8 @@ def run_cell(cell: str, corners=("tt", "ss", "ff"), form: str = "short", build: 
 
     t0 = time.time()
     entry = get(cell)
+    if entry.flow is not None:        # the modulator: its own chain (benches/modulator_flow.py)
+        return entry.flow(corners, form, build, log)
     params = entry.params_cls()
     import importlib
     module = importlib.import_module(f"sorezo.cells.{cell}")

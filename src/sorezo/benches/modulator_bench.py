@@ -6,10 +6,13 @@ pins (from a separate source, so they do not count as supply current), and `ibia
 into the bias cell). Outputs: the supply current averaged over the run after the start-up window
 (power), and q - qb sampled once per clock period (the output bits) -> PSD and noise shaping.
 
-Noise-shaping measure (a few hundred cycles, so a coarse PSD): mean PSD of the bits within +-bw_hz of
-f0 (tone bins excluded) against the mean PSD in two flanks f0 +- (100..200) MHz. A band-pass modulator
+Noise-shaping measure (a few hundred cycles, so a coarse PSD, bins of fs / n_rec = 4.7 MHz for 256
+recorded cycles; the 10 MHz band holds too few bins, so the window is +-30 MHz): mean PSD of the bits
+within +-bw_hz of f0 (the tone's five Hann bins excluded) against the mean PSD in two flanks f0 +- (100..200) MHz. A band-pass modulator
 puts a notch at f0: `shaping_db` = flank - in-band is positive when it shapes (an unstable or dead loop
-gives a flat or tonal spectrum: about 0 dB or less).
+gives a flat or tonal spectrum: about 0 dB or less). A limit cycle also leaves the band quiet, so the
+largest non-input bin's share of the output power (`max_bin_share`, a line spectrum has most of it in
+a few bins) is reported too; `noise_shaped` needs shaping_db >= 6 dB and max_bin_share < 0.1.
 """
 from __future__ import annotations
 
@@ -21,22 +24,32 @@ import numpy as np
 
 from ..flows.spice import Corner, run_deck
 
-# trim codes used when no calibration report exists: the last session's calibration (tt/ss/ff, schematic
-# resonator alone, docs/trim/datasheet.md); fs: 25 uA / 0.15 uA LSB
-DEFAULT_CODES = {"tt": {"f0": 155, "q": 76, "fs": 167}, "ss": {"f0": 141, "q": 131, "fs": 167},
-                 "ff": {"f0": 169, "q": 39, "fs": 167}}
+# Bias currents the trim DACs must deliver when no calibration report exists: the last calibration's
+# currents per corner (resonator alone, schematic; docs/trim/datasheet.md: tt ib_f0 46.83 uA / ib_q 3.08 uA,
+# DAC code 164 x 0.15 uA). The codes are these currents over each trim DAC's present LSB (read from the
+# trim cells), so a change of the DACs' LSB does not silently change the bias.
+DEFAULT_CURRENTS_UA = {"tt": {"f0": 46.83, "q": 3.08, "fs": 24.6}, "ss": {"f0": 42.3, "q": 5.24, "fs": 24.6},
+                       "ff": {"f0": 50.7, "q": 1.56, "fs": 24.6}}
+
+
+def _lsbs() -> dict:
+    from ..cells.modulator import _default_params
+    return {k: _default_params(f"trim_{k}") for k in ("f0", "q", "fs")}
 
 
 def codes_for(corner: str, build: Path | None = None) -> tuple[dict, str]:
-    """(codes, source) for a corner: build/calibration/report.json if it has the corner, else defaults."""
+    """(codes, source) for a corner: build/calibration/report.json if it has the corner, else the default
+    currents over the present LSBs."""
+    dacs = _lsbs()
     if build is not None:
         p = Path(build) / "calibration" / "report.json"
         if p.is_file():
             r = json.loads(p.read_text()).get("corners", {}).get(corner)
-            if r and "code_f0" in r:
-                fs = r.get("dac_fs", {}).get("code_fs", DEFAULT_CODES[corner]["fs"])
-                return {"f0": int(r["code_f0"]), "q": int(r["code_q"]), "fs": int(fs)}, str(p)
-    return dict(DEFAULT_CODES.get(corner, DEFAULT_CODES["tt"])), "default (last session's calibration)"
+            if r and "code_f0" in r and "dac_fs" in r:
+                return {"f0": int(r["code_f0"]), "q": int(r["code_q"]), "fs": int(r["dac_fs"]["code_fs"])}, str(p)
+    cur = DEFAULT_CURRENTS_UA.get(corner, DEFAULT_CURRENTS_UA["tt"])
+    codes = {k: min(dacs[k].max_code, int(round(cur[k] / dacs[k].lsb_ua))) for k in ("f0", "q", "fs")}
+    return codes, f"default currents {cur} uA over the trim LSBs"
 
 
 @dataclass(frozen=True)
@@ -44,7 +57,7 @@ class TranSetup:
     n_cycles: int = 320          # clock cycles simulated
     n_settle: int = 64           # cycles dropped before power and PSD
     amp_v: float = 0.02          # differential input amplitude (peak, V)
-    tone_bin: int = 3            # input tone at f0 + tone_bin * fs / n_rec
+    tone_bin: int = 1            # input tone at f0 + tone_bin * fs / n_rec
     fclk_hz: float = 1.2e9
     vin_cm_v: float = 0.85
     ibias_ua: float = 10.0
@@ -100,7 +113,7 @@ def sample_bits(t: np.ndarray, v: np.ndarray, s: TranSetup) -> np.ndarray:
     return np.sign(np.interp(ts, t, v))
 
 
-def psd_metrics(bits: np.ndarray, s: TranSetup, bw_hz: float = 10e6) -> dict:
+def psd_metrics(bits: np.ndarray, s: TranSetup, bw_hz: float = 30e6) -> dict:
     x = bits[s.n_settle: s.n_settle + s.n_rec].astype(float)
     n = len(x)
     w = np.hanning(n)
@@ -116,7 +129,13 @@ def psd_metrics(bits: np.ndarray, s: TranSetup, bw_hz: float = 10e6) -> dict:
     p_fl = float(np.mean(p[flank]))
     sig = float(np.sum(p[k_in - 2: k_in + 3]))
     noise = float(np.sum(p[inb])) if inb else float("nan")
-    return {"n_bits": n, "inband_psd_db": 10 * np.log10(p_in + 1e-30), "flank_psd_db": 10 * np.log10(p_fl + 1e-30),
+    other = [k for k in range(1, len(f)) if k not in tone]
+    share = float(np.max(p[other]) / np.sum(p[other])) if other else float("nan")
+    k_pk = other[int(np.argmax(p[other]))] if other else 0
+    shaping = 10 * np.log10((p_fl + 1e-30) / (p_in + 1e-30))
+    return {"max_bin_share": share, "f_max_bin_mhz": float(f[k_pk] / 1e6),
+            "noise_shaped": bool(shaping >= 6.0 and share < 0.1),
+            "n_bits": n, "inband_psd_db": 10 * np.log10(p_in + 1e-30), "flank_psd_db": 10 * np.log10(p_fl + 1e-30),
             "shaping_db": 10 * np.log10((p_fl + 1e-30) / (p_in + 1e-30)),
             "sndr_coarse_db": 10 * np.log10((sig + 1e-30) / (noise + 1e-30)) if inb else float("nan"),
             "ones_fraction": float(np.mean(x > 0)), "freq_hz": f.tolist(), "psd": p.tolist()}
@@ -130,7 +149,7 @@ def psd_plot(m: dict, path: Path, title: str):
     p = 10 * np.log10(np.array(m["psd"]) + 1e-12)
     fig, ax = plt.subplots(figsize=(7, 4))
     ax.plot(f, p, lw=0.8)
-    ax.axvspan(290, 310, color="orange", alpha=0.2, label="300 MHz +-10 MHz")
+    ax.axvspan(270, 330, color="orange", alpha=0.2, label="shaping window 300 MHz +-30 MHz")
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("PSD of output bits (dB, Hann)")
     ax.set_title(title)

@@ -37,7 +37,8 @@ def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, la
     """Hierarchical sim/LVS netlists, and (layout=True) the GDS and LEF. `circuit` overrides the
     HierCircuit drawn in the layout (planted faults); the netlists always come from `p`."""
     from ..flow import pin_direction
-    from ..layout.floorplan import FloorplanParams, build_top
+    from ..cells.modulator import CELL_MODULES
+    from ..layout.floorplan import FloorplanParams, build_top, leaf_layouts
     from ..layout.lef import write_lef
 
     p = p or ModulatorParams()
@@ -49,6 +50,8 @@ def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, la
     v = ModViews(h, sim, cdl)
     if layout:
         lay = circuit or h
+        if leaves is None:
+            leaves = leaf_layouts(lay, d / "cells", {c: p.cell_params(c) for c in CELL_MODULES})
         if gds_name:
             import tempfile
             tdir = Path(tempfile.mkdtemp(dir=d, prefix=".lay"))
@@ -87,7 +90,10 @@ def _plain(o):
 
 def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUILD_DIR, log=print,
                   p: ModulatorParams | None = None, do_layout: bool = True, extracted: bool = True,
-                  shaping_corner: str = "tt", jobs: int = 3) -> dict:
+                  shaping_corner: str = "tt", jobs: int = 3, extracted_corners=None,
+                  extracted_shaping: bool = False) -> dict:
+    """extracted_shaping: the noise-shaping run (hundreds of cycles) on the extracted netlist too (slow:
+    the flat RC netlist); otherwise the extracted view gets the short power transients only."""
     from ..flows.drc import run_drc
     from ..flows.lvs import run_lvs
     from ..flows.pex import run_pex
@@ -103,10 +109,24 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
               "n_fingers": sum(x.nf * x.m for x in h.devices), "views": {}, "layout": {},
               "files": {"sim": str(v.sim), "cdl": str(v.cdl)}}
     views = {"schematic": v.sim}
+    try:
+        from .modulator_bench import resonator_phases, resonator_wiring_check
+        ph = resonator_phases(d / "phases")
+        report["resonator_phases"] = ph
+        report["wiring_check"] = resonator_wiring_check(ph, p)
+        log(f"[{CELL}] resonator phases {ph}; wiring matches the model: "
+            f"{report['wiring_check']['wiring_matches_model']}")
+    except Exception as e:      # the check is informative; the chain goes on
+        report["wiring_check"] = {"error": str(e).splitlines()[0][:200]}
+    # the schematic transients run beside the layout checks (they need only the netlist)
+    pool = ThreadPoolExecutor(1)
+    sch_future = pool.submit(run_transients, {"schematic": v.sim}, h.pins, d / "bench", corners, form, log, build,
+                             shaping_corner, jobs)
     if do_layout:
         x0, y0, x1, y1 = v.top.bbox_um
         w, hh = x1 - x0, y1 - y0
         report["layout"].update({"width_um": w, "height_um": hh, "area_mm2": w * hh * 1e-6,
+                                 "density": v.top.density, "fill_area_um2": v.top.fill_area_um2,
                                  "placements": v.top.placements, "guard_ring_um": v.top.ring_um})
         log(f"[{CELL}] tile {w:.1f} x {hh:.1f} um = {w * hh * 1e-6:.4f} mm2")
         log(f"[{CELL}] DRC (full deck, density included, after fill)")
@@ -129,7 +149,15 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
             report["files"]["pex"] = str(pex.netlist)
             views["extracted"] = pex.netlist
     write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
-    report["views"] = run_transients(views, h.pins, d / "bench", corners, form, log, build, shaping_corner, jobs)
+    ext = {k: v_ for k, v_ in views.items() if k != "schematic"}
+    report["views"] = {}
+    if ext:
+        ext_corners = corners if extracted_corners is None else extracted_corners
+        report["views"].update(run_transients(ext, h.pins, d / "bench", ext_corners, form, log, build,
+                                              shaping_corner if extracted_shaping else None,
+                                              max(1, jobs - 1)))
+    report["views"].update(sch_future.result())
+    pool.shutdown()
     for view, per in report["views"].items():
         for c, r in per.items():
             if "psd" in r.get("_full", {}):
@@ -141,6 +169,10 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
             r.pop("_full", None)
     report["runtime_s"] = time.time() - t0
     write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
+    try:
+        log(f"[{CELL}] datasheet: {write_docs(report)}")
+    except Exception as e:
+        log(f"[{CELL}] datasheet not written: {e}")
     log(f"[{CELL}] report: {d / 'report.json'} ({report['runtime_s']:.0f} s)")
     return report
 
@@ -153,7 +185,7 @@ def tran_setups(form: str) -> tuple[TranSetup, TranSetup]:
 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
-                   shaping_corner: str = "tt", jobs: int = 3) -> dict:
+                   shaping_corner: str | None = "tt", jobs: int = 3) -> dict:
     s_pow, s_shape = tran_setups(form)
     plan = []
     for view, net in views.items():
@@ -172,7 +204,8 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
             m = r["psd"]
             out.update({"shaping_db": m["shaping_db"], "inband_psd_db": m["inband_psd_db"],
                         "flank_psd_db": m["flank_psd_db"], "sndr_coarse_db": m["sndr_coarse_db"],
-                        "ones_fraction": m["ones_fraction"], "f_in_mhz": r["f_in_hz"] / 1e6, "amp_v": r["amp_v"]})
+                        "ones_fraction": m["ones_fraction"], "max_bin_share": m["max_bin_share"],
+                        "f_max_bin_mhz": m["f_max_bin_mhz"], "noise_shaped": m["noise_shaped"], "f_in_mhz": r["f_in_hz"] / 1e6, "amp_v": r["amp_v"]})
             if s is s_shape:
                 out["_full"] = {"psd": m, "n_cycles": s.n_cycles}
         log(f"[{CELL}] tran {view} {c}: {s.n_cycles} cycles, power {r['power_mw']:.2f} mW"
@@ -184,3 +217,43 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         for view, c, out in ex.map(one, plan):
             res.setdefault(view, {})[c] = out
     return res
+
+
+def write_docs(report: dict, docs: Path | None = None) -> Path:
+    """docs/modulator/datasheet.md from build/modulator/report.json (figures only as measured)."""
+    import shutil
+    from .. import PROJECT_ROOT
+    docs = Path(docs or PROJECT_ROOT / "docs" / CELL)
+    docs.mkdir(parents=True, exist_ok=True)
+    lay = report.get("layout", {})
+    f = lambda v, fmt=".2f": "-" if v is None else (format(v, fmt) if isinstance(v, (int, float)) else str(v))
+    lines = ["# Modulator (whole tile): datasheet", "",
+             "Generated by `sorezo.benches.modulator_flow.write_docs` from `build/modulator/report.json`. "
+             "Structure and wiring: `src/sorezo/cells/modulator.py`; floorplan: `src/sorezo/layout/floorplan.py`.", "",
+             "## Layout sign-off", "",
+             "| figure | value |", "|---|---|",
+             f"| tile | {f(lay.get('width_um'), '.1f')} x {f(lay.get('height_um'), '.1f')} um = "
+             f"{f(lay.get('area_mm2'), '.4f')} mm2 (limit 0.3) |",
+             f"| DRC (full deck, density after our fill) | {f(lay.get('drc_errors'), 'd')} {lay.get('drc_by_rule', {})} |",
+             f"| LVS (whole hierarchy, pins, W/L) | {'match' if lay.get('lvs_match') else 'MISMATCH'} |",
+             f"| densities after fill | {lay.get('density', {})} |",
+             f"| PEX (Magic RC, flat) | {f(lay.get('pex_devices'), 'd')} devices, {f(lay.get('pex_caps'), 'd')} C "
+             f"({f(lay.get('pex_total_cap_ff'), '.0f')} fF), {f(lay.get('pex_res'), 'd')} R |", "",
+             "## Transients (transistor level)", "",
+             "| view | corner | cycles | power (mW) | shaping (dB) | in-band PSD (dB) | flank PSD (dB) | ones | codes |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for view, per in report.get("views", {}).items():
+        for c, r in per.items():
+            lines.append(f"| {view} | {c} | {r.get('tran_cycles')} | {f(r.get('power_mw'))} | {f(r.get('shaping_db'), '.1f')} | "
+                         f"{f(r.get('inband_psd_db'), '.1f')} | {f(r.get('flank_psd_db'), '.1f')} | "
+                         f"{f(r.get('ones_fraction'))} | {r.get('codes')} |")
+            if r.get("psd_png"):
+                dst = docs / Path(r["psd_png"]).name
+                shutil.copy(r["psd_png"], dst)
+                lines += ["", f"![PSD {view} {c}]({dst.name})", ""]
+    wc = report.get("wiring_check")
+    if wc:
+        lines += ["", "## Resonator output phases and the loop wiring", "", f"{wc}"]
+    out = docs / "datasheet.md"
+    write_atomic(out, "\n".join(lines) + "\n")
+    return out

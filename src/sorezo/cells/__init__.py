@@ -13,6 +13,12 @@ class CellEntry:
     params_cls: type
     build_circuit: Callable
     run_benches: Callable  # (views: dict[view -> netlist], workdir, corners, form, params, log) -> report views
+    # a cell with its own chain (the whole modulator: hierarchical views, tile DRC with density):
+    # flow(corners, form, build, log) -> report; views(params, build, layout) -> object with
+    # .circuit .sim .cdl .gds .lef
+    flow: Callable | None = None
+    views: Callable | None = None
+    tile: bool = False     # a finished tile: DRC with the density rules
 
 
 def registry() -> dict[str, CellEntry]:
@@ -46,6 +52,13 @@ def registry() -> dict[str, CellEntry]:
     from . import dac
     from ..benches.dac_flow import run_dac_benches
     reg["dac"] = CellEntry("dac", dac.DacParams, dac.build_circuit, run_dac_benches)
+    # the whole modulator (after every cell: its transients read the calibration codes when present)
+    from . import modulator
+    from ..benches.modulator_flow import generate_views, run_modulator
+    reg["modulator"] = CellEntry(
+        "modulator", modulator.ModulatorParams, modulator.build_circuit, None,
+        flow=lambda corners, form, build, log: run_modulator(corners, form, build, log),
+        views=lambda params, build, layout: generate_views(params, build, layout), tile=True)
     return reg
 
 

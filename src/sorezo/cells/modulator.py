@@ -65,6 +65,7 @@ CELL_MODULES = {
 RES_BASE_PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q")
 BIAS_CELL = "modulator_bias"
 DECAP_CELL = "modulator_decap"
+SHIFT_CELL = "modulator_shift"
 
 
 def _default_params(cell: str):
@@ -88,6 +89,7 @@ class BiasParams:
     n_l_um: float = 2.0
     p_w_um: float = 2.0
     p_l_um: float = 2.0
+    max_finger_um: float = 5.0   # mirror outputs: fingers up to this width (same L, W ratio = current ratio)
     # sink currents (uA) drawn out of PMOS-diode bias pins, source currents (uA) into NMOS-diode pins
     sub_ua: float = 50.0      # subtractor ib (source)
     add_ua: float = 50.0      # adder ib (source)
@@ -111,8 +113,9 @@ class BiasParams:
         n = i_ua / self.unit_ua
         if not n > 0:
             raise SorezoError(f"bias: {what} = {i_ua} uA must be positive")
-        nf = max(1, -(-int(round(n * 1000)) // 1000))
-        w = round(w_unit_um * n / nf / 0.01) * 0.01
+        w_total = w_unit_um * n
+        nf = max(1, -(-int(round(w_total * 1000)) // int(round(self.max_finger_um * 1000))))
+        w = round(w_total / nf / 0.01) * 0.01
         if w < 0.3:
             raise SorezoError(f"bias: {what} = {i_ua} uA needs a finger below 0.3 um; lower ibias_ua/ref_nf")
         return round(w, 4), nf
@@ -159,6 +162,36 @@ def build_decap_circuit(p: DecapParams) -> Circuit:
     return Circuit(DECAP_CELL, ("vdd", "vss"), (
         Device("CN", "nmos", ("vss", "vdd", "vss", "vss"), p.w_um, p.l_um, p.n_nf, 1, "decap_n"),
         Device("CP", "pmos", ("vdd", "vss", "vdd", "vdd"), p.w_um, p.l_um, p.p_nf, 1, "decap_p")))
+
+
+@dataclass(frozen=True)
+class ShiftParams:
+    """Level shifter for the resonator's band-pass output pair (PMOS-follower output, common mode about
+    0.8 V) into the PMOS inputs of the next resonator and the adder (about 0.4 V): an NMOS source follower
+    per side, its NMOS current sink mirrored from the bias cell's ibias diode (same unit finger)."""
+    fol_w_um: float = 2.0
+    fol_l_um: float = 0.13
+    fol_nf: int = 8
+    i_ua: float = 50.0
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"ShiftParams.{f.name}={v!r} must be a positive number")
+        if int(self.fol_nf) != self.fol_nf:
+            raise SorezoError("ShiftParams.fol_nf must be an integer")
+
+
+def build_shift_circuit(p: ShiftParams, b: BiasParams) -> Circuit:
+    w, nf = b.mirror(p.i_ua, "level shifter sink", b.n_w_um)
+    devs = []
+    for h in ("p", "n"):
+        H = h.upper()
+        devs += [Device(f"F{H}", "nmos", ("vdd", f"in{h}", f"out{h}", "vss"), p.fol_w_um, p.fol_l_um, p.fol_nf, 1,
+                        "fol"),
+                 Device(f"S{H}", "nmos", (f"out{h}", "ibias", "vss", "vss"), w, b.n_l_um, nf, 1, "sink")]
+    return Circuit(SHIFT_CELL, ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias"), tuple(devs))
 
 
 @dataclass(frozen=True)
@@ -243,6 +276,8 @@ class ModulatorParams:
     trim_fs: object = None
     bias: BiasParams = BiasParams()
     decap: DecapParams = DecapParams()
+    shift: ShiftParams = ShiftParams()
+    shift_bp: bool = True        # level shifters on the band-pass taps (when the resonator has them)
     n_decap: int = 6             # decoupling cells (the floorplan puts them in the rows' spare length)
     # p/n orientation of connections (True = crossed): cascade r_k -> r_{k+1}, the adder's A_H / A_L taps
     swap_cascade: tuple = (False, False)
@@ -329,6 +364,8 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     cells[BIAS_CELL] = bias
 
     inst: list[Instance] = []
+    shift = build_shift_circuit(p.shift, p.bias)
+    cells[SHIFT_CELL] = shift
 
     def add(name: str, cell: str, conn: dict[str, str]):
         c = cells[cell]
@@ -357,6 +394,10 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
         add(f"R{k}", "resonator", conn)
         if quad:
             bp = (f"r{k}_{quad[0]}", f"r{k}_{quad[1]}")
+            if p.shift_bp:      # NMOS followers take the band-pass tap down to the PMOS inputs' range
+                add(f"LS{k}", SHIFT_CELL, {**sup, "inp": bp[0], "inn": bp[1], "outp": f"b{k}p", "outn": f"b{k}n",
+                                           "ibias": "ibias"})
+                bp = (f"b{k}p", f"b{k}n")
             lp = (f"r{k}p", f"r{k}n")
         else:
             bp = (f"r{k}p", f"r{k}n")
@@ -391,6 +432,8 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     bits = code_pins("fs", tp["trim_fs"].bits)
     code += bits
     add("TFS", "trim_fs", {**sup, "iref": "iref_fs", "iout": "ib_dac", **{f"b{i}": b for i, b in enumerate(bits)}})
+    if any(i.cell == SHIFT_CELL for i in inst):
+        cells[SHIFT_CELL] = shift
     if p.n_decap:
         cells[DECAP_CELL] = build_decap_circuit(p.decap)
         for k in range(p.n_decap):

@@ -33,7 +33,7 @@ import klayout.db as db
 from ..errors import SorezoError
 from ..kit.layers import LAYERS
 from ..kit.rules import R, json_path
-from .primitives import VIA, VIA_PAD, nm, snap, tap_ring, via_stack, Shapes
+from .primitives import AREA_PAD, VIA, VIA_PAD, nm, snap, tap_ring, via_stack, Shapes
 
 # top-metal layers (kit sg13g2.lyp: TopVia1 125/0, TopMetal1 126/0, TopVia2 133/0, TopMetal2 134/0,
 # pin datatype 2, text 25, filler 22)
@@ -62,8 +62,10 @@ class FloorplanParams:
     # rows bottom to top as instance names; () = automatic: shelf packing of `order` to a near-square tile
     rows: tuple = ()
     order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS",
-                    "SUB", "R1", "R2", "R3", "ADD", "CHAIN", "Q", "DAC")
-    fill_factor: float = 1.35         # tile area / cell area assumed for the automatic row width
+                    "SUB", "R1", "LS1", "R2", "LS2", "R3", "LS3", "ADD", "CHAIN", "Q", "DAC")
+    row_allowance_um: float = 40.0    # channel height assumed per row by the automatic packing
+    bottom_row: tuple = ("TQ", "TF")  # instances (name prefixes) packed first, into the bottom row(s): the
+                                      # trim DACs, whose code pins then leave through the bottom edge
     cell_gap_um: float = 4.0          # between cells in a row
     track_w_um: float = 0.4           # Metal4 channel track
     track_sp_um: float = 0.5
@@ -71,7 +73,7 @@ class FloorplanParams:
     pin_gap_um: float = 2.0           # cell bottom to the first track / rail
     spine_pitch_um: float = 1.4       # Metal5 spine verticals (0.6 wide)
     spine_w_um: float = 0.6
-    rail_w_um: float = 12.0           # TopMetal1 supply rails per channel
+    rail_w_um: float = 6.0            # TopMetal1 supply rails per channel
     strap_w_um: float = 12.0          # TopMetal2 straps
     strap_pitch_um: float = 160.0
     ring_margin_um: float = 3.0       # guard ring to the enclosed cells
@@ -101,7 +103,7 @@ class TopLayout:
     top: str
     bbox_um: tuple
     pins: dict                       # net -> (layer, rect um)
-    placements: dict                 # instance -> (x, y) um of the cell's lower-left bbox corner
+    placements: dict                 # instance -> (x, y um of the placed cell's lower-left, mirrored in y)
     cell_gds: dict                   # cell -> leaf GDS path
     tracks: dict = field(default_factory=dict)   # channel -> {net: y um}
     spine: dict = field(default_factory=dict)    # net -> x um
@@ -148,12 +150,27 @@ class Top:
             cell.shapes(_layer(ly, l)).insert(db.Text(s, db.Trans(x, y)))
 
 
-def leaf_layouts(h, out_dir: Path) -> dict:
-    """Lay out every leaf cell of the HierCircuit with the generic assembler (re-generated each run)."""
+def leaf_layouts(h, out_dir: Path, params: dict | None = None) -> dict:
+    """Lay out every leaf cell of the HierCircuit, re-generated in this run: the cell module's own
+    `draw_layout(circuit, gds, top, params)` when it has one (the trim DACs), else the generic assembler.
+    params: cell -> parameter object (the modulator's; the cell's defaults when absent)."""
+    import importlib
+
+    from ..cells.modulator import CELL_MODULES
     from .assemble import layout_circuit
     res = {}
     for name, c in h.cells.items():
-        res[name] = layout_circuit(c, Path(out_dir) / f"{name}.gds", top=name)
+        gds = Path(out_dir) / f"{name}.gds"
+        custom = None
+        if name in CELL_MODULES:
+            mod = importlib.import_module(f"sorezo.cells.{CELL_MODULES[name][0]}")
+            custom = getattr(mod, "draw_layout", None)
+        if custom:
+            from ..cells.modulator import _default_params
+            p = (params or {}).get(name) or _default_params(name)
+            res[name] = custom(c, gds, name, p)
+        else:
+            res[name] = layout_circuit(c, gds, top=name)
     return res
 
 
@@ -182,24 +199,76 @@ def _assign_tracks(items: list[tuple[tuple[str, ...], int, int]], gap: int) -> d
     return slot
 
 
+EDGE_TOL_UM = 1.0
+STUB_PITCH_UM = 1.4
+DROP_W_UM = 0.4
+SUPPLY_STEP_UM = 15.0
+
+
+def _edge(rect, bbox) -> str:
+    """Which cell edge a pin shape sits on (bottom / top / left / right, or inner)."""
+    x0, y0, x1, y1 = rect
+    bx0, by0, bx1, by1 = bbox
+    d = {"bottom": y0 - by0, "top": by1 - y1, "left": x0 - bx0, "right": bx1 - x1}
+    for e in ("bottom", "top", "left", "right"):
+        if d[e] <= EDGE_TOL_UM:
+            return e
+    return "inner"
+
+
+def _flip(e: str) -> str:
+    return {"bottom": "top", "top": "bottom"}.get(e, e)
+
+
 def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", leaves: dict | None = None,
               fill: bool = True) -> TopLayout:
-    """Place, route and write build/<...>/modulator.gds (atomically). Returns pins and placements."""
+    """Place, route and write <out_dir>/<top>.gds (atomically). Returns pins and placements.
+
+    Each leaf is placed with its signal pins facing the channel below its row (mirrored in y when
+    most of them sit on the cell's top edge). Pin access: a pin on the bottom edge drops to its track
+    (Metal5; a lower-metal pin is first stacked up to Metal5 just below the cell); a pin on the left /
+    right edge gets a stub out into the gap beside the cell and a Metal5 line down; supply pins reach
+    the TopMetal1 rails of the channel below (bottom edge) or above (top edge) through via stacks."""
     out_dir = Path(out_dir)
     leaves = leaves if leaves is not None else leaf_layouts(h, out_dir / "cells")
     inst = {i.name: i for i in h.instances}
-    gap = nm(fp.cell_gap_um)
     ring_w = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
     ring_extra = nm(fp.ring_margin_um) + ring_w + nm(fp.ring_margin_um)
+    # orientation and pin edges per cell
+    orient: dict[str, bool] = {}
+    edges: dict[str, dict[str, str]] = {}
+    for name, lr in leaves.items():
+        c = h.cells[name]
+        e = {pin: _edge(lr.pins[pin][1], lr.bbox_um) for pin in c.pins}
+        sig = [pin for pin in c.pins if pin not in SUPPLIES]
+        mirror = sum(e[pn] == "top" for pn in sig) > sum(e[pn] == "bottom" for pn in sig)
+        orient[name] = mirror
+        edges[name] = {pn: (_flip(v) if mirror else v) for pn, v in e.items()}
+        bad = [pn for pn in c.pins if edges[name][pn] == "inner" or
+               (pn not in SUPPLIES and edges[name][pn] == "top")]
+        if bad:
+            raise SorezoError(f"floorplan: cell {name}: pins {bad} not reachable from the channel below "
+                              f"(signal pins must sit on the bottom, left or right edge)")
 
     def size(n):
         b = leaves[inst[n].cell].bbox_um
         return nm(b[2] - b[0]), nm(b[3] - b[1])
 
+    def side_count(n, side):
+        c = h.cells[inst[n].cell]
+        return sum(1 for pn in c.pins if pn not in SUPPLIES and edges[inst[n].cell][pn] == side)
+
+    gap0 = nm(fp.cell_gap_um)
+    sp = nm(STUB_PITCH_UM)
+
+    def gap_between(a, b):
+        need = (side_count(a, "right") + side_count(b, "left")) * sp + nm(2.0)
+        return max(gap0, need)
+
     placed_rows = [list(r) for r in fp.rows] if fp.rows else _auto_rows(
-        [n for n in fp.order if n in inst], size, gap, ring_extra, fp)
+        [n for n in fp.order if n in inst], size, gap0, ring_extra, fp)
     listed = {n for r in placed_rows for n in r}
-    missing = [n for n in inst if n not in listed and h.cells[inst[n].cell].name != "modulator_decap"]
+    missing = [n for n in inst if n not in listed and inst[n].cell != "modulator_decap"]
     if missing:
         raise SorezoError(f"floorplan: instances not in any row: {missing}")
     unknown = [n for n in listed if n not in inst]
@@ -208,19 +277,18 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     decaps = [n for n in inst if n not in listed]
 
     def row_width(r):
-        w = sum(size(n)[0] for n in r) + gap * max(len(r) - 1, 0)
+        w = sum(size(n)[0] for n in r) + sum(gap_between(a, b) for a, b in zip(r, r[1:]))
+        w += side_count(r[0], "left") * sp if r else 0
         if any(n in fp.ring_cells for n in r):
             w += 2 * ring_extra
         return w
 
-    # decaps into the rows with the most spare length (the widest row sets the tile width)
     for d in decaps:
         wmax = max(row_width(r) for r in placed_rows)
-        spare = [(wmax - row_width(r), -i) for i, r in enumerate(placed_rows)]
-        s, i = max(spare)
+        s_, i = max((wmax - row_width(r), -i) for i, r in enumerate(placed_rows))
         placed_rows[-i].append(d)
-    # spine: nets used in more than one channel (a channel per row)
-    pin_nets: list[dict[str, list]] = []      # per row: net -> [(inst, pin)]
+    # nets per row
+    pin_nets: list[dict[str, list]] = []
     for r in placed_rows:
         m: dict[str, list] = {}
         for n in r:
@@ -230,55 +298,87 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         pin_nets.append(m)
     multi = sorted({net for m in pin_nets for net in m if net not in SUPPLIES
                     and sum(net in mm for mm in pin_nets) > 1})
-    # top pins (signal): in the first channel where the net appears
     tpins = [p for p in h.pins if p not in SUPPLIES]
     spine_x0 = nm(fp.edge_um) + nm(2.0)
-    sp = nm(fp.spine_pitch_um)
-    # spine order: differential partners adjacent
+    spp = nm(fp.spine_pitch_um)
     order = sorted(multi, key=lambda n: (_pair_key(n) or n, n))
-    spine = {net: spine_x0 + i * sp for i, net in enumerate(order)}
-    x_cells = spine_x0 + len(order) * sp + nm(4.0)
+    spine = {net: spine_x0 + i * spp for i, net in enumerate(order)}
+    x_cells = spine_x0 + len(order) * spp + nm(4.0)
     # x placement
     place_x: dict[str, int] = {}
     for r in placed_rows:
-        x = x_cells
+        x = x_cells + (side_count(r[0], "left") * sp if r else 0)
         rin = [m for m in r if m in fp.ring_cells]
         if rin and r[r.index(rin[0]): r.index(rin[0]) + len(rin)] != rin:
             raise SorezoError(f"floorplan: ring cells {rin} must be adjacent in their row")
-        for n in r:
+        for k, n in enumerate(r):
             if rin and n == rin[0]:
                 x += ring_extra
             place_x[n] = x
-            x += size(n)[0] + gap
+            x += size(n)[0]
             if rin and n == rin[-1]:
                 x += ring_extra
-    # channel tracks per row (x only); y later
+            if k + 1 < len(r):
+                x += gap_between(n, r[k + 1])
+
+    # pin access points (x only first: the tracks need them)
+    def pin_rect(n, pin, oy=0):
+        """Pin rect in tile dbu (x only valid before y placement when oy=0)."""
+        lr = leaves[inst[n].cell]
+        bx0, by0, bx1, by1 = lr.bbox_um
+        layer, (a, b, c, d) = lr.pins[pin]
+        x0, x1 = place_x[n] + nm(a - bx0), place_x[n] + nm(c - bx0)
+        if orient[inst[n].cell]:
+            y0, y1 = oy + nm(by1 - d), oy + nm(by1 - b)
+        else:
+            y0, y1 = oy + nm(b - by0), oy + nm(d - by0)
+        return layer, (x0, y0, x1, y1)
+
+    access_x: dict[tuple[str, str], int] = {}
+    for r in placed_rows:
+        for n in r:
+            c = h.cells[inst[n].cell]
+            cnt = {"left": 0, "right": 0}
+            side_pins = {"left": [], "right": []}
+            for pin in c.pins:
+                if pin in SUPPLIES:
+                    continue
+                e = edges[inst[n].cell][pin]
+                layer, (x0, y0, x1, y1) = pin_rect(n, pin)
+                if e == "bottom":
+                    access_x[(n, pin)] = snap((x0 + x1) // 2)
+                else:
+                    side_pins[e].append(pin)
+            for side in ("left", "right"):
+                # the lowest pin gets the stub nearest the cell (its line down does not cross the others)
+                ps = sorted(side_pins[side], key=lambda pn: pin_rect(n, pn)[1][1])
+                for j, pin in enumerate(ps):
+                    off = nm(1.0) + j * sp
+                    access_x[(n, pin)] = snap(place_x[n] - off if side == "left" else place_x[n] + size(n)[0] + off)
     tw, tsp, tgap = nm(fp.track_w_um), nm(fp.track_sp_um), nm(fp.track_gap_um)
     pitch = tw + tsp
+    # top pins reached straight through the bottom edge: nets with one pin, in the bottom row
+    bottom_pins = set()
+    if placed_rows:
+        conns = h.connections()
+        for net in tpins:
+            c_ = conns.get(net, [])
+            if len(c_) == 1 and c_[0][0] in placed_rows[0] and net not in spine:
+                bottom_pins.add(net)
     chans = []
     for ri, r in enumerate(placed_rows):
         xs: dict[str, list[int]] = {}
         for n in r:
-            lr = leaves[inst[n].cell]
-            b = lr.bbox_um
             for pin, net in zip(h.cells[inst[n].cell].pins, inst[n].nets):
-                if net in SUPPLIES:
-                    continue
-                layer, (a, _, c, _) = lr.pins[pin]
-                xc = place_x[n] + nm((a + c) / 2 - b[0])
-                xs.setdefault(net, []).append(xc)
-        first_here = [net for net in xs if net in tpins and
-                      all(net not in pin_nets[k] for k in range(ri))]
+                if net not in SUPPLIES and net not in bottom_pins:
+                    xs.setdefault(net, []).append(access_x[(n, pin)])
+        first_here = [net for net in xs if net in tpins and all(net not in pin_nets[k] for k in range(ri))]
         items = []
         done = set()
         for net in sorted(xs):
             if net in done:
                 continue
-            span = list(xs[net])
-            if net in spine:
-                span.append(spine[net])
-            if net in first_here:
-                span.append(0)
+            span = list(xs[net]) + ([spine[net]] if net in spine else []) + ([0] if net in first_here else [])
             pk = _pair_key(net)
             partner = None
             if pk is not None:
@@ -287,30 +387,28 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                     partner = other
             nets = (net,)
             if partner:
-                span2 = list(xs[partner]) + ([spine[partner]] if partner in spine else []) + \
-                        ([0] if partner in first_here else [])
-                span += span2
-                nets = tuple(sorted((net, partner), key=lambda s: s[-1] == "n"))   # p then n
+                span += list(xs[partner]) + ([spine[partner]] if partner in spine else []) + \
+                    ([0] if partner in first_here else [])
+                nets = tuple(sorted((net, partner), key=lambda s_: s_[-1] == "n"))
             done |= set(nets)
             items.append((nets, min(span) - VIA_PAD, max(span) + VIA_PAD))
         slot = _assign_tracks(items, tgap)
-        chans.append({"xs": xs, "slot": slot, "n": (max(slot.values()) + 1) if slot else 0,
-                      "first": first_here})
-    # y placement: channel = pin gap + tracks + rails region; rails are TopMetal1 over the tracks
+        chans.append({"xs": xs, "slot": slot, "n": (max(slot.values()) + 1) if slot else 0, "first": first_here})
+    # y placement: channel r = rails band (vss, vdd) + tracks band, then row r; a rails band on top
     rail_w, tm1_sp = nm(fp.rail_w_um), nm(rule("TM1_b"))
     pgap = nm(fp.pin_gap_um)
+    rails_h = 2 * rail_w + tm1_sp
     y = nm(fp.edge_um)
     ch_geo = []
     place_y: dict[str, int] = {}
     for ri, r in enumerate(placed_rows):
         n_tr = chans[ri]["n"]
-        tracks_h = n_tr * pitch
-        rails_h = 2 * rail_w + tm1_sp
-        body = max(tracks_h, rails_h)
         y0 = y
-        ch_geo.append({"y0": y0, "y1": y0 + body, "track_y0": y0 + (body - tracks_h) // 2 + tw // 2,
-                       "vss": (y0, y0 + rail_w), "vdd": (y0 + rail_w + tm1_sp, y0 + 2 * rail_w + tm1_sp)})
-        y = y0 + body + pgap
+        g = {"y0": y0, "vss": (y0, y0 + rail_w), "vdd": (y0 + rail_w + tm1_sp, y0 + rails_h),
+             "track_y0": y0 + rails_h + nm(2.0) + tw // 2}
+        g["y1"] = g["track_y0"] + max(n_tr - 1, 0) * pitch + tw // 2
+        ch_geo.append(g)
+        y = g["y1"] + pgap + nm(1.0)
         ring_here = any(n in fp.ring_cells for n in r)
         if ring_here:
             y += ring_extra
@@ -319,38 +417,39 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             place_y[n] = y
             hmax = max(hmax, size(n)[1])
         y += hmax + (ring_extra if ring_here else 0) + pgap
-    y_top = y + nm(fp.edge_um)
-    x_right = max(place_x[r[-1]] + size(r[-1])[0] for r in placed_rows if r)
+    y0 = y
+    ch_geo.append({"y0": y0, "vss": (y0, y0 + rail_w), "vdd": (y0 + rail_w + tm1_sp, y0 + rails_h), "y1": y0 + rails_h})
+    y_top = y0 + rails_h + nm(fp.edge_um)
+    x_right = max(place_x[r[-1]] + size(r[-1])[0] + side_count(r[-1], "right") * sp for r in placed_rows if r)
     if any(any(n in fp.ring_cells for n in r) for r in placed_rows):
         x_right = max(x_right, max(place_x[n] + size(n)[0] for n in fp.ring_cells if n in place_x) + ring_extra)
     x_right += nm(fp.edge_um)
 
     T = Top()
+    occupied: dict[int, list[tuple[int, int]]] = {}   # channel -> x intervals of Metal5 in its rails band
+    tap_requests: list = []
+    sig_x_row: dict[int, list[int]] = {}
     need_diode = set(gate_only_nets(h))
     diodes: dict[str, tuple[int, int]] = {}
     pins_out: dict[str, tuple] = {}
     tracks_um: dict[int, dict[str, float]] = {}
     spans_um: dict[int, dict[str, tuple]] = {}
     hv = VIA // 2
-    # tracks, drops, spine taps
+    dw = nm(DROP_W_UM) // 2
     for ri, r in enumerate(placed_rows):
         ch, g = chans[ri], ch_geo[ri]
-        ty = {net: g["track_y0"] + s * pitch for net, s in ch["slot"].items()}
+        ty = {net: g["track_y0"] + s_ * pitch for net, s_ in ch["slot"].items()}
         tracks_um[ri] = {k: v / 1000 for k, v in ty.items()}
         spans: dict[str, list[int]] = {}
         for net, xs in ch["xs"].items():
-            pts = list(xs) + ([spine[net]] if net in spine else []) + ([0] if net in ch["first"] else [])
-            spans[net] = pts
-        # pair partners share the span
+            spans[net] = list(xs) + ([spine[net]] if net in spine else []) + ([0] if net in ch["first"] else [])
         for net in list(spans):
             pk = _pair_key(net)
             if pk is None:
                 continue
             other = pk + ("n" if net.endswith("p") else "p")
             if other in spans and abs(ch["slot"][net] - ch["slot"][other]) == 1:
-                lo = min(spans[net] + spans[other])
-                hi = max(spans[net] + spans[other])
-                spans[net] = spans[net] + [lo, hi]
+                spans[net] = spans[net] + [min(spans[net] + spans[other]), max(spans[net] + spans[other])]
         for net, pts in spans.items():
             lo, hi = min(pts) - VIA_PAD // 2, max(pts) + VIA_PAD // 2
             if hi - lo < nm(1.0):
@@ -368,45 +467,82 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                 x = spine[net]
                 T.box("Via4", x - hv, yc - hv, x + hv, yc + hv)
                 T.box("Metal5", x - VIA_PAD // 2, yc - VIA_PAD // 2, x + VIA_PAD // 2, yc + VIA_PAD // 2)
-        # drops: Metal5 from the pin (cell bottom) to the track / rail
+        sig_x = sorted(access_x[(n, pin)] for n in r for pin in h.cells[inst[n].cell].pins if pin not in SUPPLIES)
+        sig_x_row[ri] = sig_x
         for n in r:
-            lr = leaves[inst[n].cell]
-            b = lr.bbox_um
-            ox, oy = place_x[n], place_y[n]
-            for pin, net in zip(h.cells[inst[n].cell].pins, inst[n].nets):
-                layer, (a, pb, c, _) = lr.pins[pin]
-                x0, x1 = ox + nm(a - b[0]), ox + nm(c - b[0])
-                ytop = oy + nm(pb - b[1]) + nm(0.5)
+            cell = inst[n].cell
+            oy = place_y[n]
+            cy0, cy1 = oy, oy + size(n)[1]
+            for pin, net in zip(h.cells[cell].pins, inst[n].nets):
+                layer, (x0, y0_, x1, y1_) = pin_rect(n, pin, oy)
+                e = edges[cell][pin]
                 if net in SUPPLIES:
-                    r0, r1 = g[net]
-                    T.box("Metal5", x0, r0, x1, ytop)
-                    _topvia1_array(T, x0, r0, x1, r1)
+                    ci = ri if e == "bottom" else ri + 1
+                    r0, r1 = ch_geo[ci][net]
+                    if layer == "Metal5" and e == "bottom":
+                        T.box("Metal5", x0, r0, x1, y0_ + nm(0.5))
+                        if x1 - x0 < nm(1.0):      # a narrow riser: a 1 um pad on the rail for the TopVia1
+                            xc = snap((x0 + x1) // 2)
+                            x0, x1 = xc - nm(0.5), xc + nm(0.5)
+                            T.box("Metal5", x0, r0, x1, r1)
+                        _topvia1_array(T, x0, r0, x1, r1)
+                        occupied.setdefault(ci, []).append((x0, x1))
+                        continue
+                    tap_requests.append((layer, (x0, y0_, x1, y1_), e, ci, net, sig_x if e == "bottom" else None))
+                    continue
+                xa = access_x[(n, pin)]
+                if net in bottom_pins:
+                    yc = VIA_PAD // 2          # the drop's lower end sits on the tile's bottom edge
+                    ydi = g["y0"] + rails_h // 2
                 else:
                     yc = ty[net]
-                    T.box("Metal5", x0, yc - VIA_PAD // 2, x1, ytop)
-                    xc = snap((x0 + x1) // 2)
-                    T.box("Via4", xc - hv, yc - hv, xc + hv, yc + hv)
-                    T.box("Metal4", xc - VIA_PAD // 2, yc - tw // 2, xc + VIA_PAD // 2, yc + tw // 2)
-                    if net in need_diode and net not in diodes:
-                        _antenna_diode(T, xc, yc)
-                        diodes[net] = (xc, yc)
-    # spine verticals
+                if e == "bottom":
+                    if layer == "Metal5":
+                        T.box("Metal5", x0, yc - VIA_PAD // 2, x1, y0_ + nm(0.5))
+                    else:
+                        yv = cy0 - nm(0.8)
+                        wl = max(x1 - x0, VIA_PAD) // 2
+                        T.box(layer, xa - wl, yv - VIA_PAD // 2, xa + wl, y0_ + nm(0.1))
+                        via_stack(T.sh, xa, yv, layer, "Metal5")
+                        T.box("Metal5", xa - dw, yc - VIA_PAD // 2, xa + dw, yv + VIA_PAD // 2)
+                else:
+                    yp = snap((y0_ + y1_) // 2)
+                    hh = max(y1_ - y0_, VIA_PAD) // 2
+                    if e == "left":
+                        T.box(layer, xa - VIA_PAD // 2, yp - hh, x0 + nm(0.1), yp + hh)
+                    else:
+                        T.box(layer, x1 - nm(0.1), yp - hh, xa + VIA_PAD // 2, yp + hh)
+                    if layer != "Metal5":
+                        via_stack(T.sh, xa, yp, layer, "Metal5")
+                    T.box("Metal5", xa - dw, yc - VIA_PAD // 2, xa + dw, yp + VIA_PAD // 2)
+                if net in bottom_pins:
+                    T.box("Metal5.pin", xa - dw, 0, xa + dw, nm(1.0))
+                    T.text("Metal5.text", net, xa, nm(0.5))
+                    pins_out[net] = ("Metal5", ((xa - dw) / 1000, 0.0, (xa + dw) / 1000, 1.0))
+                    if net in need_diode:
+                        T.box("Via4", xa - hv, ydi - hv, xa + hv, ydi + hv)
+                        T.box("Metal4", xa - AREA_PAD // 2, ydi - AREA_PAD // 2, xa + AREA_PAD // 2,
+                              ydi + AREA_PAD // 2)
+                        diodes[net] = (xa, ydi)
+                    continue
+                T.box("Via4", xa - hv, yc - hv, xa + hv, yc + hv)
+                T.box("Metal4", xa - VIA_PAD // 2, yc - tw // 2, xa + VIA_PAD // 2, yc + tw // 2)
+                if net in need_diode and net not in diodes:
+                    diodes[net] = (xa, yc)
+    _antenna_diodes(T, list(diodes.values()))
     for net, x in spine.items():
         ys = [ch_geo[ri]["track_y0"] + chans[ri]["slot"][net] * pitch for ri in range(len(placed_rows))
               if net in chans[ri]["slot"]]
         w = nm(fp.spine_w_um)
         T.box("Metal5", x - w // 2, min(ys) - VIA_PAD // 2, x + w // 2, max(ys) + VIA_PAD // 2)
-    # supply rails (TopMetal1) per channel, full width; TopMetal2 straps join them
-    x_rail0 = 0
     for g in ch_geo:
         for net in SUPPLIES:
             r0, r1 = g[net]
-            T.box("TopMetal1", x_rail0, r0, x_right, r1)
+            T.box("TopMetal1", 0, r0, x_right, r1)
     sw = nm(fp.strap_w_um)
     xs_strap = list(range(x_cells, x_right - sw, nm(fp.strap_pitch_um)))
-    y_lo = ch_geo[0]["vss"][0]
-    y_hi = ch_geo[-1]["vdd"][1]
-    for k, xs0 in enumerate(xs_strap):
+    y_lo, y_hi = ch_geo[0]["vss"][0], ch_geo[-1]["vdd"][1]
+    for xs0 in xs_strap:
         for net, off in (("vss", 0), ("vdd", sw + nm(rule("TM2_bR")) + nm(4.0))):
             x0 = xs0 + off
             if x0 + sw > x_right:
@@ -421,7 +557,6 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         T.box("TopMetal1.pin", 0, r0, nm(2.0), r1)
         T.text("TopMetal1.text", net, nm(1.0), (r0 + r1) // 2)
         pins_out[net] = ("TopMetal1", (0.0, r0 / 1000, 2.0, r1 / 1000))
-    # guard ring around the clocked cells
     ring_um = ()
     rc = [n for n in fp.ring_cells if n in place_x]
     if rc:
@@ -432,18 +567,21 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         by1 = max(place_y[n] + size(n)[1] for n in rc) + m
         X0, Y0, X1, Y1 = tap_ring(T.sh, bx0, by0, bx1, by1, "ptap")
         ring_um = (X0 / 1000, Y0 / 1000, X1 / 1000, Y1 / 1000)
-        # tie: Metal1..Metal5 stack on the left side, Metal5 down to the vss rail of the channel below
         ri = [i for i, r in enumerate(placed_rows) if rc[0] in r][0]
-        xt = (X0 + bx0) // 2
-        xt = snap(xt)
+        xt = snap((X0 + bx0) // 2)
         yt = (Y0 + Y1) // 2
         via_stack(T.sh, xt, yt, "Metal1", "Metal5")
         r0, r1 = ch_geo[ri]["vss"]
-        x0, x1 = xt - nm(0.4), xt + nm(0.4)
-        T.box("Metal5", x0, r0, x1, yt + VIA_PAD // 2)
-        _topvia1_array(T, x0, r0, x1, r1)
+        T.box("Metal5", xt - nm(0.5), r0, xt + nm(0.5), yt + VIA_PAD // 2)
+        _topvia1_array(T, xt - nm(0.5), r0, xt + nm(0.5), r1)
+        occupied.setdefault(ri, []).append((xt - nm(0.5), xt + nm(0.5)))
+    # supply taps of non-Metal5 supply pins, clear of every Metal5 already in the rails band they reach
+    # and (for taps crossing a tracks band) of the signal drops with their antenna diodes and ties
+    for layer, rect, e, ci, net, avoid in tap_requests:
+        r0, r1 = ch_geo[ci][net]
+        occupied.setdefault(ci, []).extend(
+            _supply_taps(T, layer, rect, e, (r0, r1), avoid or [], occupied.get(ci, [])))
 
-    # write the layout: leaf cells copied in, placed as instances
     ly = db.Layout()
     ly.dbu = 0.001
     tc = ly.create_cell(top)
@@ -458,9 +596,12 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     for r in placed_rows:
         for n in r:
             b = leaves[inst[n].cell].bbox_um
-            t = db.Trans(place_x[n] - nm(b[0]), place_y[n] - nm(b[1]))
+            if orient[inst[n].cell]:
+                t = db.Trans(db.Trans.M0, place_x[n] - nm(b[0]), place_y[n] + nm(b[3]))
+            else:
+                t = db.Trans(place_x[n] - nm(b[0]), place_y[n] - nm(b[1]))
             tc.insert(db.CellInstArray(cells[inst[n].cell].cell_index(), t))
-            placements[n] = (place_x[n] / 1000, place_y[n] / 1000)
+            placements[n] = (place_x[n] / 1000, place_y[n] / 1000, bool(orient[inst[n].cell]))
     T.write(ly, tc)
     bb = db.Box(0, 0, x_right, y_top)
     fill_area = draw_fill(ly, tc, bb) if fill else {}
@@ -477,8 +618,46 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         raise
     return TopLayout(gds, top, (0.0, 0.0, x_right / 1000, y_top / 1000), pins_out, placements,
                      {k: v.gds for k, v in leaves.items()}, tracks_um, {k: v / 1000 for k, v in spine.items()},
-                     ring_um, fill_area, densities(ly, tc, bb), spans_um, fp.track_w_um,
-                     [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo])
+                     ring_um, fill_area, spans_um, fp.track_w_um,
+                     [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo], densities(ly, tc, bb))
+
+
+def _supply_taps(T: "Top", layer: str, rect, edge: str, rail: tuple[int, int], avoid_x: list[int],
+                 occupied: list[tuple[int, int]]) -> list[tuple[int, int]]:
+    """A supply pin shape on a cell edge (e.g. a Metal1 tie rail) joined to a TopMetal1 rail below
+    (edge bottom) or above (edge top): every SUPPLY_STEP_UM a pin-layer line to the rail, a stack up
+    to Metal5 and TopVia1. x positions keep 4 um from the signal drops in `avoid_x` (and so from the
+    antenna diodes and their substrate ties, which sit within 2.4 um of a drop) and 1.5 um from the
+    Metal5 intervals already `occupied` in the rails band. Returns the intervals it used."""
+    x0, y0, x1, y1 = rect
+    r0, r1 = rail
+    rc = (r0 + r1) // 2
+    half = nm(0.5)
+    clear = nm(1.5)
+    pts = []
+
+    def free(x):
+        return all(abs(x - a) > nm(4.0) for a in avoid_x) and all(abs(x - p) > nm(3.0) for p in pts) and \
+            all(x + half + clear <= a or x - half - clear >= b for a, b in occupied)
+    x = x0 + nm(2.0)
+    while x <= x1 - nm(2.0):
+        if free(x):
+            pts.append(snap(x))
+            x += nm(SUPPLY_STEP_UM)
+        else:
+            x += nm(0.5)
+    if not pts:
+        raise SorezoError(f"floorplan: no free place to tie a {layer} supply pin at x {x0 / 1000}..{x1 / 1000} um")
+    for xp in pts:
+        if edge == "bottom":
+            T.box(layer, xp - half, rc - half, xp + half, y0 + nm(0.1))
+        else:
+            T.box(layer, xp - half, y1 - nm(0.1), xp + half, rc + half)
+        if layer != "Metal5":
+            via_stack(T.sh, xp, rc, layer, "Metal5")
+        T.box("Metal5", xp - half, r0, xp + half, r1)
+        _topvia1_array(T, xp - half, r0, xp + half, r1)
+    return [(xp - half, xp + half) for xp in pts]
 
 
 def gate_only_nets(h) -> list[str]:
@@ -502,30 +681,50 @@ def gate_only_nets(h) -> list[str]:
     return sorted(out)
 
 
-def _antenna_diode(T: Top, x: int, y: int):
-    """N+ Activ (no pSD, outside NWell) under the net's track, contacted and stacked up to Metal4.
-    Counted as the net's protection diode by the kit's antenna deck (any unsalicided diffusion with
-    area > Ant_g); not a device for LVS (no diode recognition layer)."""
+def _antenna_diodes(T: "Top", points: list[tuple[int, int]]):
+    """An N+ Activ diode (no pSD, outside NWell) under each point, contacted and stacked up to Metal4: the
+    net's protection diode for the kit's antenna deck (any unsalicided diffusion with area > Ant_g); not a
+    device for LVS (no diode recognition layer). Latch-up rule LU.b counts any N+ Activ in PWell, so a
+    substrate tie (p+ Activ in pSD) goes beside each diode unless one is within LU_b / 2 already; its
+    side is chosen clear of the other diodes and ties."""
     a = max(nm(0.6), nm(rule("Cnt_a")) + 2 * nm(rule("Cnt_c")) + nm(0.2))
     h = a // 2
-    T.box("Activ", x - h, y - h, x + h, y + h)
     c = nm(rule("Cnt_a")) // 2
-    T.box("Cont", x - c, y - c, x + c, y + c)
     m = nm(0.5) // 2
-    T.box("Metal1", x - m, y - m, x + m, y + m)
-    via_stack(T.sh, x, y, "Metal1", "Metal4")
-    # a substrate tie beside it: the latch-up rule LU.b counts any N+ Activ in PWell
-    xt = x + h + nm(0.6) + h
-    e = nm(rule("pSD_c1"))
-    T.box("Activ", xt - h, y - h, xt + h, y + h)
-    T.box("pSD", xt - h - e - nm(0.1), y - h - e - nm(0.1), xt + h + e + nm(0.1), y + h + e + nm(0.1))
-    T.box("Cont", xt - c, y - c, xt + c, y + c)
-    T.box("Metal1", xt - m, y - m, xt + m, y + m)
+    e = nm(rule("pSD_c1")) + nm(0.1)
+    clear = nm(rule("pSD_b")) + 2 * e + nm(0.1)        # tie pSD to another tie's pSD
+    taken = [db.Box(x - h, y - h, x + h, y + h) for x, y in points]
+    ties: list[db.Box] = []
+    for x, y in points:
+        T.box("Activ", x - h, y - h, x + h, y + h)
+        T.box("Cont", x - c, y - c, x + c, y + c)
+        T.box("Metal1", x - m, y - m, x + m, y + m)
+        via_stack(T.sh, x, y, "Metal1", "Metal4")
+    for x, y in points:
+        if any(abs(t.center().x - x) + abs(t.center().y - y) < nm(rule("LU_b")) / 2 for t in ties):
+            continue
+        d = h + nm(0.6) + h
+        for dx, dy in ((d, 0), (-d, 0), (0, d), (0, -d), (2 * d, 0), (-2 * d, 0)):
+            b = db.Box(x + dx - h, y + dy - h, x + dx + h, y + dy + h)
+            if not any(b.enlarged(clear, clear).overlaps(t) for t in ties) and \
+                    not any(b.enlarged(e + nm(0.25), e + nm(0.25)).overlaps(t) for t in taken):
+                break
+        else:
+            raise SorezoError(f"floorplan: no room for a substrate tie beside the antenna diode at "
+                              f"({x / 1000}, {y / 1000}) um")
+        ties.append(b)
+        xt, yt = b.center().x, b.center().y
+        T.box("Activ", xt - h, yt - h, xt + h, yt + h)
+        T.box("pSD", xt - h - e, yt - h - e, xt + h + e, yt + h + e)
+        T.box("Cont", xt - c, yt - c, xt + c, yt + c)
+        T.box("Metal1", xt - m, yt - m, xt + m, yt + m)
 
 
 def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
-    """Shelf packing in the given order; the ring cells stay together as one block."""
-    import math
+    """Shelf packing: blocks (the ring cells stay together) sorted by height, the row width chosen for the
+    smallest estimated tile (cells plus a channel allowance per row, aspect ratio at most 2); rows bottom to
+    top from the lowest blocks, so the small trim DACs, whose code pins leave through the bottom edge,
+    sit in the bottom row."""
     blocks: list[list[str]] = []
     for n in names:
         if n in fp.ring_cells and blocks and blocks[-1][-1] in fp.ring_cells:
@@ -537,18 +736,42 @@ def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
         w = sum(size(n)[0] for n in b) + gap * (len(b) - 1)
         return w + (2 * ring_extra if b[0] in fp.ring_cells else 0)
 
-    area = sum(size(n)[0] * size(n)[1] for n in names)
-    width = max(max(bw(b) for b in blocks), int(math.sqrt(area * fp.fill_factor)))
-    rows: list[list[str]] = [[]]
-    w = 0
-    for b in blocks:
-        add = bw(b) + (gap if rows[-1] else 0)
-        if rows[-1] and w + add > width:
-            rows.append([])
-            w, add = 0, bw(b)
-        rows[-1] += b
-        w += add
-    return rows
+    def bh(b):
+        return max(size(n)[1] for n in b) + (2 * ring_extra if b[0] in fp.ring_cells else 0)
+
+    first = [b for b in blocks if b[0].startswith(tuple(fp.bottom_row))]
+    order = sorted([b for b in blocks if b not in first], key=lambda b: (bh(b), names.index(b[0])))
+    allowance = nm(fp.row_allowance_um)
+
+    def pack(width):
+        rows, w = [[]], 0
+        for b in first + order:
+            if rows[-1] and rows[-1][-1] in first and b not in first:
+                rows.append([])
+                w = 0
+            add = bw(b) + (gap if rows[-1] else 0)
+            if rows[-1] and w + add > width:
+                rows.append([])
+                w, add = 0, bw(b)
+            rows[-1].append(b)
+            w += add
+        return rows
+
+    best = None
+    wmin = max([bw(b) for b in blocks] + [sum(bw(b) + gap for b in first) - gap] if first else
+               [bw(b) for b in blocks])
+    wtot = sum(bw(b) + gap for b in blocks)
+    for k in range(40):
+        width = wmin + (wtot - wmin) * k // 39
+        rows = pack(width)
+        W = max(sum(bw(b) for b in r) + gap * (len(r) - 1) for r in rows)
+        H = sum(max(bh(b) for b in r) + allowance for r in rows)
+        if max(W, H) > 2 * min(W, H):
+            continue
+        if best is None or W * H < best[0]:
+            best = (W * H, rows)
+    rows = best[1] if best else pack(wtot)
+    return [[n for b in r for n in b] for r in rows]
 
 
 def _via_array(T: Top, layer: str, x0, y0, x1, y1, size: int, space: int, enc: int):
@@ -586,7 +809,7 @@ FILL_SPECS = (
     # (GatPoly fill keeps GFil_d from any Activ); "grid": a second pass of small boxes in what is left.
     ("Activ", "AFil_a", "AFil_a", "AFil_b", None,
      [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "rows"),
-    ("GatPoly", "GFil_size_x", 2.0, "GFil_b", None,
+    ("GatPoly", "GFil_size_x", 2.0, "GFil_c", None,
      [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
      "rows"),
     ("Activ", 1.6, 1.6, "AFil_b", None,

@@ -140,3 +140,33 @@ def clip(gds: Path, out: Path, top: str, box_um: tuple[float, float, float, floa
             if ly.is_valid_cell_index(c):
                 ly.delete_cell(c)
     return _edit(gds, out, top, fn)
+
+
+def merged_labels(gds: Path, top: str) -> list[str]:
+    """Connectivity of the top cell's own routing (leaf instances removed): the names of extracted nets that
+    carry more than one label (e.g. 'vdd,vss'), i.e. shorts drawn by the floorplan itself. Cheap (KLayout
+    LayoutToNetlist on Cont..TopMetal2, Activ for the diodes); the full LVS covers the cells too."""
+    from ..layout.floorplan import TOP
+    lmap = {**LAYERS, **TOP}
+    order = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+             "TopMetal1", "TopVia2", "TopMetal2"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    tc = ly.cell(top)
+    for inst in list(tc.each_inst()):
+        inst.delete()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, tc, []))
+    reg = {n: l2n.make_layer(ly.layer(*lmap[n]), n) for n in order}
+    act = l2n.make_layer(ly.layer(*lmap["Activ"]), "Activ")
+    cont = l2n.make_layer(ly.layer(*lmap["Cont"]), "Cont")
+    for r in list(reg.values()) + [act, cont]:
+        l2n.connect(r)
+    for a, b in zip(order, order[1:]):
+        l2n.connect(reg[a], reg[b])
+    l2n.connect(act, cont)
+    l2n.connect(cont, reg["Metal1"])
+    for n in ("Metal4", "Metal5", "TopMetal1"):
+        l2n.connect(reg[n], l2n.make_text_layer(ly.layer(*lmap[n + ".text"]), n + "_text"))
+    l2n.extract_netlist()
+    c = l2n.netlist().circuit_by_name(top)
+    return sorted(n.name for n in c.each_net() if n.name and "," in n.name)
