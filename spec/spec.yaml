@@ -129,7 +129,7 @@ rows:
     unit: mVpp
     brief: 10
     limit: {min: 4}   # loop model: output 1 dB point >= 1.5 FS units at Q 40, V_FS 50 mV (PORTING.md)
-    conditions: "differential sine at f0, trimmed bias (Q 40)"
+    conditions: "differential sine at f0, trimmed bias (Q 40); compression referred to the gain at 0.05 mVpp (small signal)"
     views: [schematic]   # .tran on the schematic; post-layout reruns .op/.ac/.noise and the kick
     bench: tran
   - id: res_power

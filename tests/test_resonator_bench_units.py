@@ -27,7 +27,7 @@ def test_compression_is_referred_to_the_small_signal_gain(tmp_path, monkeypatch)
     dut = tmp_path / "dut.spice"
     dut.write_text("* empty\n")
     b = ResonatorBench(dut, tmp_path, corner=None, form=SHORT)
-    assert SHORT.lin_ref_mv_pp < min(SHORT.lin_amps_mv_pp) / 10
+    assert SHORT.lin_ref_mv_pp <= min(SHORT.lin_amps_mv_pp) / 5
 
     # a tank already compressed by 6 dB at the first sweep amplitude (1 mVpp), as the cell was:
     # the old reference (1 mVpp) would have reported no compression until about 2 mVpp

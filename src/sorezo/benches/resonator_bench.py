@@ -31,7 +31,8 @@ class BenchForm:
     name: str = "short"
     ac_points: int = 401
     noise_points: int = 31
-    lin_amps_mv_pp: tuple[float, ...] = (1, 2, 4, 8)
+    # the sweep brackets both the measured 1 dB point (about 0.3 mVpp) and the row's 4 mVpp limit
+    lin_amps_mv_pp: tuple[float, ...] = (0.25, 0.5, 1, 2, 4)
     # small-signal reference for the compression: the gain at this amplitude (its output is about 4 mV,
     # far below any compression). Before this, the first sweep amplitude (1 mVpp) was the reference,
     # and the tank had already compressed by 6 dB there, so P1dB read 1.27 mVpp for a true 0.22.
@@ -46,7 +47,7 @@ class BenchForm:
 
 
 SHORT = BenchForm()
-LONG = BenchForm("long", ac_points=2001, noise_points=201, lin_amps_mv_pp=(0.5, 1, 2, 3, 4, 6, 8, 10, 15, 20),
+LONG = BenchForm("long", ac_points=2001, noise_points=201, lin_amps_mv_pp=(0.1, 0.2, 0.3, 0.4, 0.5, 0.75, 1, 2, 3, 4, 6, 8, 10),
                  tran_cycles_settle=150, tran_points_per_cycle=128, kick_cycles=200)
 
 
@@ -97,7 +98,10 @@ class ResonatorBench:
         # milliohm-wired bias mirror; Gear integration runs through (checked on the failing deck)
         if self.klu and template in ("kick", "tran"):
             deck = deck.replace(".control", ".option method=gear\n.control", 1)
-        return run_deck(deck, self.workdir, name)
+        # extracted transients on a loaded machine took more than the runner's default 30 min (a `make run`
+        # was lost to it): give them 90 min
+        slow = self.klu and template in ("kick", "tran")
+        return run_deck(deck, self.workdir, name, timeout_s=5400 if slow else 1800)
 
     # --- .op ---
     OP_ALL = ("gm", "gmb", "gds", "ids", "vds", "vdss", "vgs", "vth", "cgg", "cgs", "cdd", "css", "cjd", "cjs",

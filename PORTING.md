@@ -65,7 +65,8 @@ project's benches unless marked as hand analysis.
    11.7 uVrms (tt). The coupler's own noise is now the largest share (17.5 % each side), then
    the PMOS loads (11.8 %). Cost: 2.3-2.6 mW instead of 1.1 mW, and the input-to-output gain at f0
    rose from 6 to about 155, so the input 1 dB compression point at f0 fell from 11 mVpp to
-   2.3-2.9 mVpp. The tank's own dynamic range (swing over noise at x) did not change: only where the
+   2.3-2.9 mVpp (these P1dB figures were referred to the gain at 1 mVpp, already compressed:
+   see item 14; referred to the small-signal gain the present cell gives 0.2 mVpp). The tank's own dynamic range (swing over noise at x) did not change: only where the
    input is referred. Whether the loop needs the brief's 10 mVpp at f0 (the closed loop keeps the
    in-band error at the resonator input small) is for the behavioural loop model (loop-synthesis
    issue) to settle; until then the row stays at the brief's 10 mVpp and fails.
@@ -92,6 +93,51 @@ project's benches unless marked as hand analysis.
    50 mV all ring down at tt, ss and ff (late/early 0.01-0.03). The price is that the NIC is now
    the first thing to compress, which does not help the input 1 dB point (below). The ring-down row
    now takes the worse of a 1 mV (linear) and a 10 mV kick.
+13. **A buffered band-pass output (pins outxp/outxn).** The loop (src/sorezo/loop/ct.py) taps each
+   resonator's band-pass and low-pass outputs. In this cell the input current enters node x, so x is
+   the band-pass output (zero at DC, in phase with the input current at f0) and y, the only output so
+   far (outp/outn), is the low-pass one (gain at DC, -90 deg at f0). x sits at about 0.41 V, too low
+   for an NMOS follower: each side has a PMOS follower XB (2 um x 0.13 um x 16 fingers, body at vdd)
+   with a source current XS from the load mirror (4 load fingers, ib_f0/4 per side); outx sits at about
+   0.88 V (out at 0.39 V). XB is wide so that outx stays low: with 8 fingers and ib_f0/2 XS had 31 mV
+   of margin at ss with the extracted bias (72 uA), with 16 fingers and ib_f0/4 84 mV. Measured (.ac at
+   the trimmed f0, schematic tt): |outx/out| 0.48, phase outx - out -90.1 deg; per corner and view in
+   docs/resonator/datasheet.md. Cost: about 0.03 mW and the follower's gate on x (in the hand-analysis
+   node capacitance).
+14. **Input dynamic range: the res_linear_range row (input P1dB >= 4 mVpp at Q 40) is not met, and
+   cannot be met by this tank at 1.2 V within the 3 mW power row (analysis below; open).**
+   - *Measurement corrected.* The linearity bench referred compression to the gain at its first
+     sweep amplitude (1 mVpp), where the tank had already compressed by 5.6 dB. Transient gain at f0
+     (tt, schematic, trimmed): 158 at 0.02-0.05 mVpp (the .ac gain is 170; 50 cycles settle to about
+     98 %), 154 at 0.2, 119 at 0.5, 83 at 1 mVpp. The bench now adds a 0.05 mVpp reference tone:
+     P1dB = 0.22 mVpp (tt), not the 1.27-1.29 mVpp reported before. Every earlier P1dB figure (item 8,
+     the loop section's 1.23 mVpp) carries the same error: in loop units X = 0.09 FS, not 0.49.
+   - *Mechanism (measured).* The compression is mostly a softening of f0: at 1 mVpp the gain is 122 at
+     290 MHz, 96 at 297, 83 at 300 and 61 at 306 MHz. Its source is the follower M1, which carries the
+     tank's circulating current: at resonance M1's signal current is i1 = w0 Cx vx = Q gmc vin (Q times
+     the coupler's signal current, whatever the node capacitance). M1 runs in weak inversion (tt: 63 uA,
+     gm1 1.29 mS, Vgs - Vth = -4 mV). At the measured P1dB (0.055 mV peak per side) i1 = 40 x 6.36 mS x
+     0.055 mV = 14 uA, 0.22 of M1's bias. A weak-inversion device's fundamental gm falls by about a^2/8
+     at a current modulation a, and f0 ~ sqrt(gm1 gm2), so a = 0.2-0.3 gives the 0.6 % detuning that
+     costs 1 dB at Q 40: the model reproduces the measured point.
+   - *Tried (schematic tt, trimmed; P1dB mVpp / input noise uVrms / power mW):* present cell 0.22 /
+     13.9 / 1.55; CX 8 and CY 1 fingers 0.25 / 17.0 / 1.61; NIC main pair in strong inversion (1 um x 20
+     fingers, tail x2) 0.13 (compression not monotonic: a jump) / 10.3 / 2.04; NIC main 2 um x 20, tail
+     x1.5 0.15 / 12.1 / 1.63; M1 half width 0.24 / 12.8 / 1.78; M1 half and M2 double width 0.22 / 12.6 /
+     1.60; the same with the x sink +20 % 0.36 / 16.7 / 1.36; coupler 60 -> 20 fingers (4.4 mS) 0.26 /
+     18.4 / 1.48. None gains more than 1.6x; the row needs 18x.
+   - *What it would take (hand estimate).* 4 mVpp is 1 mV peak per side, so M1 must carry
+     I1 >= about 5 Q gmc vin = 0.2 gmc (in A per S): 1.3 mA per side at today's coupler. A smaller
+     coupler lowers that in proportion but raises the input-referred noise (the tank's noise current
+     over gmc: the 20-finger point above). With M1 in weak inversion (gm/I about 25 /V, the only region
+     the 1.2 V stack allows: y = x + Vgs1 already leaves the PMOS load 61 mV at ss) the loss it adds
+     grows with I1, and e_n^2 ~ 8kT F 5 Q vin / (nUt gmc): e_n <= 5 nV/rtHz (22 uVrms in 10 MHz with the
+     extracted view's margin) needs gmc >= about 10 mS and I1 about 2 mA per side, i.e. about 5 mW for
+     M1 alone, above the 3 mW row. A gyrator whose transconductors carry the circulating current at a
+     large overdrive (source-degenerated differential pairs, I/gm about 0.2 V instead of nUt = 35 mV;
+     with its own common-mode feedback on x and y) would by the same estimate need gmc of about 2 mS and
+     about 0.25 mA per transconductor: that is the next session's redesign, not drawn here. The
+     alternative is on the loop side (the loop section below: the requirement scales with V_FS).
 
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
@@ -147,14 +193,19 @@ Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figure
 - **Unit cell and matching.** A unit cell is two fingers of 0.3 x 6 um PMOS sharing one drain contact
   (trim_fs 0.3 x 10 um). 0.3 um is the narrowest contacted finger; the length is what the unit current
   needs for a saturation voltage of about 0.2 V: .op at tt, 27 C: 0.125 uA per 0.3/6 finger gives
-  |Vgs| 0.55 V, gm/Id 8.6 /V, Vdsat 0.21 V (trim_q at 0.05 uA per finger: gm/Id 12.6, Vdsat 0.16 V). The
-  kit's PMOS mismatch (sg13g2_moslv_mismatch.lib: delvto 2.2 mV um/sqrt(WL), mobility 0.33 % um/sqrt(WL),
-  W 4 nm absolute per instance) then gives a unit sigma of 1.2 % (trim_f0), 1.8 % (trim_q), 1.0 % (trim_fs),
-  and a mid-scale carry DNL sigma of sqrt(2^N - 1) x unit sigma = 0.27 / 0.40 / 0.16 LSB against the
-  <= 0.5 LSB limit (3 sigma <= 1 LSB: monotonic within the calibration's needs). A thermometer segment of
-  the 3 MSBs would halve the carry DNL, but the unit is already at the smallest gate that the LSB current
-  allows in strong inversion, so segmentation would only add a decoder; not done. The mismatch Monte
-  Carlo of the DACs (30 seeds, docs) measures the DNL directly.
+  |Vgs| 0.55 V, gm/Id 8.6 /V, Vdsat 0.21 V (trim_q at 0.05 uA per finger: gm/Id 12.6, Vdsat 0.16 V).
+  Needed area from the DNL target: the calibration needs a monotonic DAC whose largest step stays below
+  2 LSB, i.e. |DNL| < 1 LSB at 3 sigma at the mid-scale carry, where sigma(DNL) = sqrt(2^N - 1) x
+  sigma_unit: sigma_unit <= 1.47 % for 9 bits. With the kit's PMOS mismatch (sg13g2_moslv_mismatch.lib:
+  delvto 2.2 mV um/sqrt(WL), mobility 0.33 % um/sqrt(WL), W 4 nm absolute per instance: 0.67 % on a
+  0.6 um unit) that leaves 1.31 % for the threshold term, so sigma(Vt) <= 1.31 % / (gm/Id): WL >= 2.1 um2
+  per unit at gm/Id 8.6 (trim_f0, drawn 3.6 um2) and >= 4.5 um2 at gm/Id 12.6 (trim_q, drawn 3.6 um2:
+  slightly short, predicted 3 sigma 1.2 LSB, i.e. 0.12 uA: still far below the Q window, see above).
+  Predicted unit sigma 1.2 / 1.6 / 1.0 % (f0 / q / fs). Measured, 30-seed mismatch Monte Carlo of each
+  DAC (mos_tt_mismatch, codes around every carry): mid-scale DNL sigma 0.19 / 0.27 / 0.16 LSB, largest
+  |DNL| over all seeds and carries 0.46 / 0.65 / 0.36 LSB, monotonic 30/30 for each. A thermometer segment
+  of the 3 MSBs would halve the carry DNL, but trim_f0 and trim_fs meet the target with the smallest unit
+  the LSB current allows in strong inversion, so segmentation would only add a decoder; not done.
 - **Layout (`cells/trim_layout.py`, the cell's own `draw_layout`; flow.generate calls it when a cell
   module has one).** The generic banded assembler gave one Metal3 channel track and one Metal5 riser
   per net and an almost empty NMOS row per band: 0.030 mm2 (8 bits) and 0.054 mm2 (9 bits) for about
@@ -266,6 +317,8 @@ which sees the whole DAC square wave. SNDR at -6 dBFS against the output-referre
   Referred to the bench's figure (open-loop input P1dB at f0) for Q = 40 and V_FS = 50 mV:
   P1dB_in = 2 X V_FS / Q = 3.8 mVpp. In volts at the cell's output: X (gain_pk/Q) V_FS = 1.5 x 4.3 x 50 mV
   = 0.32 V peak differential, against about 0.11 V measured (1.23 mVpp x 173 / 2).
+- (Correction, topology change 14: the 1.23 mVpp was referred to an already-compressed 1 mVpp gain;
+  the small-signal-referred figure is 0.22 mVpp, X = 0.09, further from the 1.5 needed.)
 - Measured 1.23 mVpp is X = 0.49: the ideal loop is unstable with it, and with the design used and the
   measured values it gives the 47-49 dB above (FAIL). The brief's 10 mVpp at f0 (X = 4) is more than the loop
   needs; 4 mVpp at Q 40 (X = 1.6) is the figure the model supports. The requirement scales with V_FS:
@@ -463,3 +516,44 @@ Here it is a 1-bit NRZ current-steering DAC (`cells/dac.py`, datasheet `docs/dac
 | dac_zout at 300 MHz | - | >= 10 kohm | the DAC shunts the 250 ohm summing load by < 2.5 % |
 | dac_power | - | <= 1 mW | 20 mW budget: 9 mW for three resonators, the rest for subtractor, adder, comparators, clock; the DAC's 200 + 58 uA of output current is most of it |
 | dac_headroom | - | >= 30 mV | saturation of tails, cascodes, switches and reference at every corner; less than the resonator's 50 mV because the current-source accuracy matters only through the trimmed full scale |
+
+## Whole modulator (issue 6): top level, floorplan, sign-off
+
+Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),
+`layout/floorplan.py` (placement of the cells' own GDS as instances, routing, rails, decoupling, guard ring,
+antenna diodes, fill), `benches/modulator_flow.py` / `modulator_bench.py` (chain and transients),
+`layout/top_faults.py` (planted faults). Every leaf is rebuilt from its generator in each run (the trim DACs
+through their own `draw_layout`, the others through the assembler); pins are read from the Circuit, so a pin a
+cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was picked up this way).
+
+1. **Bias distribution.** The cells take bias currents at pins; a chip has one reference. `modulator_bias`
+   (our cell) mirrors one input `ibias` (10 uA into an NMOS diode) into the seven trim-DAC references (sinks),
+   the comparator chain (sink) and the subtractor / adder bias inputs (PMOS sources). Mirror outputs are whole
+   unit widths where possible (W ratio = current ratio, same L); the trim references follow the trim cells'
+   `iref_ua` at every build.
+2. **Band-pass taps need a level shift.** The resonator's band-pass output (outx, a PMOS follower of the tank
+   node) sits at about 0.8 V; the next resonator's PMOS coupler and the adder's PMOS pairs want about 0.4 V.
+   `modulator_shift` (NMOS source followers, 50 uA per side from the bias diode) shifts each band-pass pair
+   down; it feeds the next resonator and the adder's A_H input. Without it (measured, tt, 64 cycles) R2/R3
+   stayed dead (R2's input pair cut off at 0.82 V) and the loop latched.
+3. **Tap orientation from measured phases.** `.ac` of the resonator (tt, nominal bias, 20 fF loads):
+   at the peak (314.5 MHz) outx is at -17 deg from the input (the model's bp, 0 deg) and out at +75 deg (the
+   model's lp is -90 deg, so out is -lp): the A_L taps are wired crossed, the cascade and A_H straight. The flow
+   re-measures this each run (`resonator_wiring_check` in the report).
+4. **Direct path k0.** The DAC's dirp/dirn are summed on the adder output (its NMOS diode loads, about 0.45 V);
+   dirp goes to the adder's outn so that y gains +|k0| v as in ct.py (k0 < 0). The DAC was benched with
+   250 ohm loads to vdd: here its direct-path switches have about 0.45 V at their drains.
+5. **Floorplan.** Rows of cells, a routing channel under each row (Metal4 tracks, one per net; Metal5 drops
+   from the pins; differential pairs on adjacent tracks with one common span), a Metal5 spine left of the
+   rows for nets in several channels, TopMetal1 vss/vdd rails in every channel with TopMetal2 straps across,
+   decoupling MOS-capacitor cells (`modulator_decap`) in the rows' spare length, a p+ guard ring around the
+   clocked cells (quantizer, DAC) tied to vss, an N+ antenna diode (with a substrate tie beside it for LU.b)
+   on every top-level net that reaches only gates (the trim code pins, clocks, inputs: Ant.b), and fill
+   (Activ rows with GatPoly rows between them, then small boxes, metals and top metals on grids, each at
+   the kit's fill distances). The trim DACs sit in the bottom row so their 59 code pins leave through the
+   bottom edge without channel tracks.
+6. **Area.** The cells alone are about 0.21 mm2 (three resonators 0.082, adder 0.031, trims 0.041,
+   bias/shifters/decaps 0.04, rest 0.025); the channels, rails and spine add the rest. See the measured
+   figures in docs/modulator/datasheet.md; the row-channel routing does not reach the 0.3 mm2 limit with these
+   cells. Routing over the cells on TopMetal (the cells use Metal1..Metal5 only) instead of channels is the
+   next step.
