@@ -124,18 +124,42 @@ def missized_leaf(c: Circuit, device: str, factor: float) -> Circuit:
 
 
 def clip(gds: Path, out: Path, top: str, box_um: tuple[float, float, float, float]) -> Path:
-    """A flat copy of the window box_um of `top` (every layer, texts dropped): a cheap DRC of a local
-    top-level fault. The window should hold only top-level routing (a channel), so no shape is cut into
-    a sliver."""
-    x0, y0, x1, y1 = (nm(v) for v in box_um)
-    win = db.Region(db.Box(x0, y0, x1, y1))
+    """A flat copy of the shapes of `top` that touch the window box_um, each kept whole (a shape cut at the
+    window edge would make false width / enclosure errors): a cheap DRC of a local top-level fault. The
+    window should lie in a routing channel."""
+    win = db.Box(*(nm(v) for v in box_um))
+    inner = win.enlarged(-nm(3.0), -nm(3.0))
 
     def fn(ly, tc):
         tc.flatten(-1, True)
+        act_li, psd_li, cnt_li = (ly.find_layer(*LAYERS[n]) for n in ("Activ", "pSD", "Cont"))
+        psd = db.Region(tc.shapes(psd_li)) if psd_li is not None else db.Region()
+        kept_act = db.Region()
         for li in ly.layer_indexes():
-            reg = db.Region(tc.shapes(li)) & win
-            tc.shapes(li).clear()
-            tc.shapes(li).insert(reg)
+            if li == cnt_li:
+                continue
+            shapes = tc.shapes(li)
+            keep = []
+            for sh in shapes.each():
+                if sh.is_text() or not sh.bbox().touches(win):
+                    continue
+                poly = sh.polygon
+                if li in (act_li, psd_li):
+                    # substrate ties (p+) kept inside the window, N+ antenna diodes only well inside it, so
+                    # no diode loses the tie beside it (latch-up rule LU.b)
+                    is_tie = li == psd_li or not db.Region(poly).interacting(psd).is_empty()
+                    if not (poly.bbox().inside(win) if is_tie else poly.bbox().inside(inner)):
+                        continue
+                    if li == act_li:
+                        kept_act.insert(poly)
+                keep.append(poly)
+            shapes.clear()
+            for poly in keep:
+                shapes.insert(poly)
+        if cnt_li is not None:
+            cont = db.Region(tc.shapes(cnt_li)).inside(kept_act)
+            tc.shapes(cnt_li).clear()
+            tc.shapes(cnt_li).insert(cont)
         for c in [c.cell_index() for c in ly.each_cell() if c.cell_index() != tc.cell_index()]:
             if ly.is_valid_cell_index(c):
                 ly.delete_cell(c)
