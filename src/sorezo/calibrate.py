@@ -114,7 +114,10 @@ class ResonatorTrimBench:
         s, c = self.setup, self.corner
         opts = []
         if self.extracted:
-            opts = [".option method=gear"] if kind == "tran" else [".option klu"]
+            # KLU for .op/.ac; the 1 Tohm node shunts let the extracted netlist's operating point
+            # converge by dynamic gmin stepping (without them: a singular matrix on the PSP noise nodes,
+            # gmin stepping failed and source stepping took minutes); they move f0 by < 0.1 %
+            opts = [".option method=gear"] if kind == "tran" else [".option klu rshunt=1e12"]
         return "\n".join([
             f"* sorezo calibration bench, corner {c.name} {c.temp_c:g} C, codes f0={cf} q={cq}",
             c.lib_lines().rstrip(), f".include {self.res_net.resolve()}", f".include {self.dac_net.resolve()}",
@@ -322,6 +325,12 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print, f0_only: bool = Fa
     cf = min(max(round(p.ib_f0_nom_ua / s.f0_dac.lsb_ua), 1), fmax)
     cq = min(max(round(p.ib_q_nom_ua / s.q_dac.lsb_ua), 0), qmax)
     cq = min(cq, qmax // 4)   # start on the damped side (less NIC current than nominal)
+    start = getattr(bench, "start_codes", None)
+    if start:
+        # a typical part's codes (the Monte Carlo starts from the corner's calibration), the Q code a few
+        # steps lower so that the search starts damped
+        cf = min(max(int(start[0]), 1), fmax)
+        cq = min(max(int(start[1]) - 4, 0), qmax)
     if f0_only:
         cf = search_f0(cq, cf)
         r = meas(cf, cq)
@@ -468,11 +477,12 @@ def calibrate_dac_fs(workdir: Path, corner: Corner, setup: CalSetup, log=print,
 
 def calibrate_corner(corner: Corner, setup: CalSetup, workdir: Path, with_dac: bool = True, log=print,
                      label: str | None = None, res_netlist: Path | None = None, f0_only: bool = False,
-                     dac_netlist: Path | None = None) -> dict:
+                     dac_netlist: Path | None = None, start_codes: tuple | None = None) -> dict:
     """label: the corner's name in the table and its work directory (temperature corners share the MOS
     corner name); res_netlist: the resonator netlist (None: schematic)."""
     label = label or corner.name
     b = ResonatorTrimBench(Path(workdir) / label, corner, setup, res_netlist)
+    b.start_codes = start_codes
     r = calibrate_resonator(b, log=lambda s: log(f"  [{label}] {s.strip()}"), f0_only=f0_only)
     if with_dac and not corner.mismatch:
         fs = calibrate_dac_fs(Path(workdir) / label / "fs", corner, setup, dac_netlist=dac_netlist)
@@ -492,6 +502,10 @@ CORNERS = {"tt": Corner("tt"), "ss": Corner("ss"), "ff": Corner("ff"), "sf": Cor
            "ss_85C": Corner("ss", temp_c=85.0), "ff_m20C": Corner("ff", temp_c=-20.0)}
 ALL_CORNERS = tuple(CORNERS)
 EXTRACTED_NETLIST = BUILD_DIR / "resonator" / "pex" / "resonator_pex.spice"
+
+
+def _corner_order(name: str) -> int:
+    return list(CORNERS).index(name) if name in CORNERS else len(CORNERS)
 
 
 def parse_corners(names) -> dict[str, Corner]:
@@ -545,22 +559,29 @@ def run_calibration(corners=("tt", "ss", "ff"), setup: CalSetup | None = None, b
         todo += [(view, n, c) for n, c in cs.items()]
     with ThreadPoolExecutor(jobs) as ex:
         dac_ext = Path(build) / "dac" / "pex" / "dac_pex.spice"
-        outs = list(ex.map(lambda t: (t[0], t[1], calibrate_corner(
-            t[2], setup, d / t[0], log=lambda m, v=t[0]: log(f"{v[:3]} {m}"), label=t[1],
-            res_netlist=ext if t[0] == "extracted" else None,
-            with_dac=t[0] == "schematic" or dac_ext.is_file(),
-            dac_netlist=dac_ext if t[0] == "extracted" else None)), todo))
-    res_by_view: dict[str, dict] = {}
-    for view, n, r in outs:
-        res_by_view.setdefault(view, {})[n] = r
+        lock = threading.Lock()
+        res_by_view: dict[str, dict] = {}
+
+        def one(t):
+            view, name, corner = t
+            r = calibrate_corner(corner, setup, d / view, log=lambda m: log(f"{view[:3]} {m}"), label=name,
+                                 res_netlist=ext if view == "extracted" else None,
+                                 with_dac=view == "schematic" or dac_ext.is_file(),
+                                 dac_netlist=dac_ext if view == "extracted" else None)
+            with lock:   # the report grows corner by corner (a long extracted run keeps what it measured)
+                res_by_view.setdefault(view, {})[name] = r
+                rep["by_view"].setdefault(view, {})[name] = r
+                bv = rep["by_view"][view]
+                rep["tables"][view] = code_table({n: bv[n] for n in sorted(bv, key=_corner_order)})
+                rep.setdefault("views", {}).setdefault(view, {}).update(_spec_views({name: r}))
+                if view == "extracted":
+                    rep["extracted_netlist"] = {"path": str(ext), "mtime": ext.stat().st_mtime}
+                write_atomic(d / out_name, json.dumps(rep, indent=1, default=float))
+
+        list(ex.map(one, todo))
     for view, res in res_by_view.items():
         log(f"calibration, {view} resonator:")
-        log(code_table(res))
-        rep["by_view"].setdefault(view, {}).update(res)
-        rep["tables"][view] = code_table(rep["by_view"][view])
-        rep.setdefault("views", {}).setdefault(view, {}).update(_spec_views(res))
-        if view == "extracted":
-            rep["extracted_netlist"] = {"path": str(ext), "mtime": ext.stat().st_mtime}
+        log(code_table({n: res[n] for n in cs if n in res}))
     if fault_corner:
         # planted fault: the f0 DAC with its range cut in half (one bit fewer, same LSB) must fail here
         half = dataclasses.replace(setup.f0_dac, bits=setup.f0_dac.bits - 1)
@@ -617,11 +638,22 @@ def calibration_mc(n_runs: int = 30, corner: str = "tt", first_seed: int = 1, se
     each chip; the trim DACs' own mismatch is drawn too."""
     setup = setup or CalSetup()
     d = Path(build) / "calibration" / "mc"
+    # start codes: the corner's calibrated codes (schematic), when calibrated with the same DACs
+    cal = _load(Path(build) / "calibration" / "report.json")
+    typ = cal.get("by_view", {}).get("schematic", {}).get(corner)
+    same = cal.get("setup") == _setup_dict(setup)
+    start = (typ["code_f0"], typ["code_q"]) if typ and typ.get("pass") and same else None
+    done: list = []
+    lock = threading.Lock()
 
     def one(seed):
         c = Corner(corner, mismatch=True, seed=seed)
-        r = calibrate_corner(c, setup, d, with_dac=False, log=log)
+        r = calibrate_corner(c, setup, d, with_dac=False, log=log, start_codes=start)
         r["seed"] = seed
+        with lock:   # partial results survive an interrupted run
+            done.append(r)
+            write_atomic(d / f"mc_{n_runs}_partial.json", json.dumps(
+                {"n_done": len(done), "runs": done, "start_codes": start}, indent=1, default=float))
         return r
 
     with ThreadPoolExecutor(jobs) as ex:
@@ -630,6 +662,7 @@ def calibration_mc(n_runs: int = 30, corner: str = "tt", first_seed: int = 1, se
     qs = [r["q_3db"] for r in runs]
     its = [r["iterations"] for r in runs]
     out = {"corner": corner, "n_runs": n_runs, "first_seed": first_seed, "setup": _setup_dict(setup),
+           "start_codes": start,
            "n_pass": sum(r["pass"] for r in runs), "all_converged": all(r["pass"] for r in runs),
            "iterations_mean": statistics.mean(its), "iterations_max": max(its),
            "f0_mean_mhz": statistics.mean(f0s), "f0_sigma_pct": 100 * statistics.pstdev(f0s) / statistics.mean(f0s),

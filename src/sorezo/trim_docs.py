@@ -89,6 +89,23 @@ def unit_mismatch_pct(p, gm_over_id: float | None = None) -> float:
     return math.sqrt(vt ** 2 + beta ** 2 + dw ** 2)
 
 
+def _layout_png(gds: Path, png: Path) -> bool:
+    """A picture of the cell's layout (KLayout's layout view), if the GDS exists."""
+    if not gds.is_file():
+        return False
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return False
+    v = lay.LayoutView()
+    v.load_layout(str(gds), 0)
+    v.max_hier()
+    v.zoom_fit()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    v.save_image(str(png), 500, 560)
+    return True
+
+
 def write_trim_docs(build: Path = BUILD_DIR, out: Path = DOCS) -> Path:
     build = Path(build)
     L = ["# Trim DACs and calibration: datasheet", "",
@@ -132,6 +149,9 @@ def write_trim_docs(build: Path = BUILD_DIR, out: Path = DOCS) -> Path:
                      f"{_f(lay.get('width_um'), '.1f')} x {_f(lay.get('height_um'), '.1f')} | {_f(a, '.0f')} | "
                      f"{lay.get('drc_errors', '-')} | {'match' if lay.get('lvs_match') else 'MISMATCH'} | "
                      f"{lay.get('pex_devices', '-')} / {_f(lay.get('pex_total_cap_ff'), '.0f')} / {lay.get('pex_res', '-')} |")
+        pngs = [c for c, _, _ in lay_rows if _layout_png(build / c / f"{c}.gds", out / f"{c}_layout.png")]
+        if pngs:
+            L += ["", " ".join(f"![{c} layout]({c}_layout.png)" for c in pngs)]
         if all(c in tot for c in CELLS):
             t = 3 * (tot["trim_f0"] + tot["trim_q"]) + tot["trim_fs"]
             L += ["", f"Three resonators' f0 and Q trims plus the feedback DAC's full-scale trim: {t / 1e6:.4f} mm2 "
