@@ -13,7 +13,7 @@ import pytest
 from sorezo import faults
 from sorezo.benches.dac_bench import SHORT, T_BIT, DacBench, analyse_nrz
 from sorezo.benches.dac_flow import measure_corner
-from sorezo.cells.dac import TAIL_DEVICE, DacParams, build_circuit
+from sorezo.cells.dac import TAIL_DEVICE, DacParams, build_circuit, layout_options
 from sorezo.errors import SorezoError
 from sorezo.flows.drc import run_drc
 from sorezo.flows.lvs import run_lvs
@@ -90,8 +90,8 @@ def dac_views(tmp_path_factory):
     write_atomic(d / "dac.spice", sim_netlist(c))
     nt = {x.name: x for x in c.devices}[TAIL_DEVICE]
     bad_c = faults.resize_device(c, TAIL_DEVICE, nt.nf // 2)
-    good = layout_circuit(c, d / "good.gds", top=TOP)
-    bad = layout_circuit(bad_c, d / "cut.gds", top=TOP)
+    good = layout_circuit(c, d / "good.gds", top=TOP, **layout_options(p))     # the cell's compact layout
+    bad = layout_circuit(bad_c, d / "cut.gds", top=TOP, **layout_options(p))
     pins = list(c.pins)
     with ThreadPoolExecutor(5) as ex:
         f = {"drc": ex.submit(run_drc, good.gds, TOP, d / "drc"),

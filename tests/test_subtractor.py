@@ -6,7 +6,7 @@ import pytest
 
 from sorezo.benches.resonator_flow import mos_list
 from sorezo.benches.subtractor_bench import SubtractorBench
-from sorezo.cells.subtractor import SubtractorParams, build_circuit
+from sorezo.cells.subtractor import SubtractorParams, build_circuit, layout_options
 from sorezo.errors import SorezoError
 from sorezo.flows.drc import run_drc
 from sorezo.flows.lvs import run_lvs
@@ -69,10 +69,11 @@ def sub_layout(tmp_path_factory):
     d = tmp_path_factory.mktemp("sub_layout")
     c = build_circuit(SubtractorParams())
     write_atomic(d / "subtractor.cdl", lvs_netlist(c))
-    good = layout_circuit(c, d / "good.gds", top="subtractor")
+    good = layout_circuit(c, d / "good.gds", top="subtractor", **layout_options(SubtractorParams()))
     devs = tuple(replace(x, nf=x.nf + 4) if x.name == "PA" else x for x in c.devices)
     from sorezo.netlist import Circuit
-    bad = layout_circuit(Circuit(c.name, c.pins, devs), d / "bad.gds", top="subtractor")
+    bad = layout_circuit(Circuit(c.name, c.pins, devs), d / "bad.gds", top="subtractor",
+                         **layout_options(SubtractorParams()))
     with ThreadPoolExecutor(3) as ex:
         fd = ex.submit(run_drc, good.gds, "subtractor", d / "drc")
         fl = ex.submit(run_lvs, good.gds, "subtractor", d / "subtractor.cdl", d / "lvs")

@@ -85,7 +85,11 @@ class DacBench:
     T_RISE = 25e-12   # data edge (latch output) 0-100 %
     T0 = 1e-9         # first bit boundary
 
-    def __init__(self, dut: Path, workdir: Path, corner: Corner, params, mos_devices=(), form: BenchForm = SHORT):
+    def __init__(self, dut: Path, workdir: Path, corner: Corner, params, mos_devices=(), form: BenchForm = SHORT,
+                 method: str = "trap"):
+        """method: transient integration; "gear" for extracted netlists (trapezoidal stopped with
+        'timestep too small' at a data edge on the compact layout's bias pin, as the resonator's extracted
+        kick transients did)."""
         if not Path(dut).is_file():
             raise SorezoError(f"dac DUT netlist not found: {dut}")
         self.dut = Path(dut).resolve()
@@ -93,6 +97,7 @@ class DacBench:
         self.corner = corner
         self.p = params
         self.mos = list(mos_devices)
+        self.method = method
         self.form = form
         self._n = 0
         self._lock = threading.Lock()
@@ -142,7 +147,7 @@ class DacBench:
         self._run("tran", ib, pwl_d=nrz_pwl(bits, vdd, self.T_RISE, self.T0),
                   pwl_db=nrz_pwl(bits, vdd, self.T_RISE, self.T0, invert=True), t_rise=self.T_RISE, r_drive=self.p.r_drive_ohm,
                   t_step=self.form.t_step_ps * 1e-12, t_max=self.form.t_max_ps * 1e-12, t_stop=t_stop,
-                  reltol=self.form.reltol, out_file=out)
+                  reltol=self.form.reltol, method=self.method, out_file=out)
         data = np.loadtxt(self.workdir / out)
         t = data[:, 0]
         vo, vdir, vcm, iss = data[:, 1], data[:, 3], data[:, 5], data[:, 7]

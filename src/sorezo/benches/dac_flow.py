@@ -17,7 +17,8 @@ def measure_corner(circuit, params, dut: Path, workdir: Path, corner: Corner, fo
     """.op (full scale, k0, headroom on the schematic), .ac (output impedance) and the NRZ .tran."""
     mos = [] if extracted else [{"name": d.name, "model": MODEL[d.kind]} for d in circuit.devices
                                 if d.name in HEADROOM_DEVICES]
-    bench = DacBench(dut, workdir, corner, params, mos_devices=mos, form=form)
+    bench = DacBench(dut, workdir, corner, params, mos_devices=mos, form=form,
+                     method="gear" if extracted else "trap")
     op = bench.op()
     m: dict = {
         "i_fs_ua": op["i_fs_a"] * 1e6,

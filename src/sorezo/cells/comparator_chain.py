@@ -94,3 +94,18 @@ def build_circuit(p: ComparatorChainParams) -> Circuit:
         ]
     devs.append(Device("PB0", "pmos", ("ib", "ib", "vdd", "vdd"), p.tail_w_um, p.tail_l_um, p.bref_nf, 1, "mirror"))
     return Circuit("comparator_chain", PINS, tuple(devs))
+
+
+# compact local-routing layout (issue 4): one band, partner devices one strip each side of the axis, group
+# order chosen for short wiring (measured: stage nodes 40-48 fF -> 15-24 fF, inputs 31 -> 7 fF against the
+# default banded layout); edge riser columns (inner first) with the supplies between inputs and outputs.
+RISER_ORDER = ("ib", "vss", "inp", "inn", "vdd", "outp", "outn")
+
+
+def layout_options(p: ComparatorChainParams) -> dict:
+    return {"compact": True, "min_pair_units": 1, "bands": 1, "riser_order": list(RISER_ORDER)}
+
+
+def draw_layout(circuit: Circuit, gds, top: str, p: ComparatorChainParams):
+    from ..layout import layout_circuit
+    return layout_circuit(circuit, gds, top=top, **layout_options(p))

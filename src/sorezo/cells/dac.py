@@ -159,3 +159,18 @@ def build_circuit(p: DacParams) -> Circuit:
             pm(f"I2P{h}", g, a, "vdd", p.inv2_p_w_um, p.inv_l_um, p.inv2_p_nf, "inv2p"),
         ]
     return Circuit("dac", PINS, tuple(devs))
+
+
+# compact local-routing layout (issue 4): the switch core (cascodes, switches, neutralisation, drivers)
+# in band 0 so the fast nets (cs, cd, outp/outn, dirp/dirn, gp/gn) stay inside one band; the
+# reference, cascode bias and the bias decoupling in band 1
+BIAS_BAND = ("NR", "NRC", "NB1", "PB", "PB2", "NBC", "CDI", "CDC")
+
+
+def layout_options(p: DacParams) -> dict:
+    return {"compact": True, "min_pair_units": 1, "band_of": {n: 1 for n in BIAS_BAND}}
+
+
+def draw_layout(circuit: Circuit, gds, top: str, p: DacParams):
+    from ..layout import layout_circuit
+    return layout_circuit(circuit, gds, top=top, **layout_options(p))

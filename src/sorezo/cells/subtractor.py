@@ -120,3 +120,15 @@ def build_circuit(p: SubtractorParams) -> Circuit:
             nf = d.nf // k + (1 if i < d.nf % k else 0)
             out.append(Device(d.name + (f"_{i}" if i else ""), d.kind, d.nets, d.w_um, d.l_um, nf, d.m, d.group))
     return Circuit("subtractor", PINS, tuple(out))
+
+
+# compact local-routing layout (issue 4): partner devices one strip each side of the axis, group order
+# chosen for short wiring (measured: summing nodes dacp/dacn 213 -> 158 fF, inputs 52 -> 20 fF, outputs
+# 140 -> 100 fF against the default banded layout); bands chosen by area as before.
+def layout_options(p: SubtractorParams) -> dict:
+    return {"compact": True, "min_pair_units": 1}
+
+
+def draw_layout(circuit: Circuit, gds, top: str, p: SubtractorParams):
+    from ..layout import layout_circuit
+    return layout_circuit(circuit, gds, top=top, **layout_options(p))

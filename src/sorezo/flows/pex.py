@@ -108,6 +108,39 @@ def _join_continuations(text: str) -> list[str]:
     return out
 
 
+def _fold_negative_caps(body: list[str]) -> tuple[list[str], int]:
+    """Magic's extresist sometimes writes a negative lump (a net's coupling subtracted from its ground
+    capacitance at one resistor node, seen on long pin risers beside another signal). A negative C at the
+    end of a wire resistor is an unstable RC (ngspice stops: 'timestep too small'). Each negative card is
+    folded into the positive cards between the same net (base name before '.') and the same other node,
+    in proportion, so the net's total is kept; if those do not cover it, the card is set to 0 (more C:
+    conservative). Returns (body, number of negative cards)."""
+    base = lambda n: n.split(".")[0]
+    caps = [(i, l.split()) for i, l in enumerate(body) if l[:1].upper() == "C"]
+    vals = {}
+    for i, t in caps:
+        try:
+            vals[i] = _value(t[3])
+        except (ValueError, IndexError):
+            pass
+    neg = [i for i, v in vals.items() if v < 0]
+    out = list(body)
+    for i in neg:
+        t = out[i].split()
+        key = {base(t[1]), base(t[2])}
+        pos = [j for j, tj in caps if j not in neg and vals.get(j, 0) > 0 and {base(tj[1]), base(tj[2])} == key]
+        tot = sum(vals[j] for j in pos)
+        if tot + vals[i] > 0:
+            k = (tot + vals[i]) / tot
+            for j in pos:
+                tj = out[j].split()
+                vals[j] *= k
+                out[j] = " ".join(tj[:3] + [f"{vals[j]:.6g}"] + tj[4:])
+        t[3] = "0"
+        out[i] = " ".join(t) + "  $ negative lump folded (sorezo.flows.pex)"
+    return out, len(neg)
+
+
 def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
     lines = _join_continuations(raw_text)
     heads = [i for i, l in enumerate(lines) if l.lower().startswith(".subckt")]
@@ -118,6 +151,7 @@ def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
     ports = lines[heads[0]].split()[2:]
     body = [l for l in lines[heads[0] + 1:] if l.strip() and not l.lower().startswith(".ends")
             and not l.startswith("*")]
+    body, n_neg = _fold_negative_caps(body)
     nodes: set[str] = set()
     nodes_dc: set[str] = set()   # nodes with a DC path (device or resistor terminal)
     n_dev = n_cap = n_res = 0
@@ -156,7 +190,8 @@ def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
     text = [f"* {top}: parasitic netlist extracted by Magic (sorezo.flows.pex)",
             f"* ports in caller's order; padded (no extracted net): {' '.join(padded) or '-'};"
             f" Magic ports made internal: {' '.join(extra) or '-'}",
-            f"* {len(floating)} capacitor-only (floating) nodes tied to ground by 1 Tohm (Rfloat*)",
+            f"* {len(floating)} capacitor-only (floating) nodes tied to ground by 1 Tohm (Rfloat*);"
+            f" {n_neg} negative capacitor lumps folded into their net's other caps",
             f".subckt {top} {' '.join(pins)}"]
     text += body
     text.append(f".ends {top}")

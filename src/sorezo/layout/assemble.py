@@ -19,6 +19,18 @@ left of the axis, right for their mirror nets, both sides for self-symmetric net
 supplies), tied to the net's track in every band by Via3/Via4 stacks. Pins: Metal5 pin shape + label
 at the bottom end of the net's (left) riser; partner pin nets (outp/outn, inp/inn) sit in adjacent
 left risers.
+
+Compact mode (compact=True, opt-in per cell through the cell module's layout_options(); the resonator
+and trim DACs keep the default, byte-identical): for small fast cells. Use with min_pair_units=1 (each
+partner device one strip, one each side of the axis). The group order of every row (innermost first) is
+chosen by greedy insertion moves for the smallest sum of net x extents over the band's NMOS and PMOS rows,
+a pin or band-crossing net counting its way to the nearer row end (its edge riser); signal nets get
+single-width tracks; partner pin nets are mirrored (left / right riser) like any other net pair, so
+their wiring is equal. Options that go with it: bands (e.g. 1: no band-crossing internal nets),
+band_of (the designer's band per device: fast nets stay inside a band), riser_order (edge riser
+columns, inner first: supplies between a sensitive input and a digital output), net_weight (critical
+nets in the ordering cost). label_nets=True labels internal nets on their tracks for debugging only
+(PEX names the nets; LVS then reports them as extra pins).
 """
 from __future__ import annotations
 
@@ -50,6 +62,7 @@ RISER_W = {1: 600, 2: 1200, 3: 2000}            # Metal5 riser width per track w
 EDGE_GAP = 800                                  # riser column to ring rail
 PIN_H = 1000
 MIN_PAIR = 2
+ORDER_EVALS = 300                               # compact mode: row-order trials per band
 DEV_GAP = max(nm(R["Gat_b"]), nm(R["Mn_b"]), nm(R["Act_b"])) + 400
 
 
@@ -87,23 +100,26 @@ def _check(c: Circuit, substrate: str) -> tuple[str | None, str | None]:
     return nsub, well
 
 
+_UNIT_CACHE: dict[tuple, object] = {}
+
+
 def _row(devs: list[Device], kind: str, col_off: int, partner: dict[str, str], nmap: dict[str, str],
-         min_pair: int):
+         min_pair: int, order: list[str] | None = None):
     """Place a row (gate side up frame) mirror-symmetric about x = 0 from its RowPlan.
 
     Units are packed DEV_GAP apart; inside each unit the access columns are shifted so they land
     on col_off mod COL_PITCH in the row frame (the axis is at a multiple of COL_PITCH, so the
     mirrored right-half units, Trans M90 of their left slots, land on the same grid).
     Returns (Shapes, stubs [(net,x,y)], unit origins {device: [(x, y, mirrored)]}, min x, plan)."""
-    plan = plan_row(devs, partner, nmap, min_pair, strips=True)
+    plan = plan_row(devs, partner, nmap, min_pair, strips=True, order=order)
     sh = Shapes()
     stubs: list[tuple[str, int, int]] = []
     origins: dict[str, list[tuple[int, int, bool]]] = {}
-    cache: dict[tuple, object] = {}
+    cache = _UNIT_CACHE
     centres: dict[str, list[tuple[int, int]]] = {}   # device -> [(active centre x, fingers)]
 
     def unit(d: Device, f: int, sh_: int = 0):
-        key = (d.w_um, d.l_um, f, sh_)
+        key = (kind, col_off, d.w_um, d.l_um, f, sh_)
         if key not in cache:
             c0 = col_off + sh_
             cols = {"g": c0, "d": c0 + COL_PITCH, "s": c0 + 2 * COL_PITCH}
@@ -181,7 +197,8 @@ def _pack(blocks: list[list[Device]], widths: list[int], k: int) -> list[list[De
 
 
 def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, well,
-               weight: dict[str, int], riser_x: dict[str, list[int]], pins: tuple[str, ...]):
+               weight: dict[str, int], riser_x: dict[str, list[int]], pins: tuple[str, ...],
+               label_nets: bool = False):
     """One band in its own frame (y from 0): NMOS row, channel, PMOS row.
     Returns (Shapes, origins, track y per net, has_n, has_p)."""
     out = Shapes()
@@ -250,6 +267,8 @@ def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, wel
     ch1 = ch0 + max(len(tracks) - 1, 0) * TRACK_PITCH + TRACK_W
     for n, (lo, hi) in spans.items():
         out.box("Metal3", lo, ty[n][0], hi, ty[n][1])
+        if label_nets and n not in pins:
+            out.text("Metal3.text", n, (lo + hi) // 2, (ty[n][0] + ty[n][1]) // 2)
     if prow is not None:
         mir = db.Trans(db.Trans.M0, 0, 0)
         b = psh.bbox().transformed(mir)
@@ -321,10 +340,99 @@ def _base(name: str) -> str:
     return name.split("#")[0]
 
 
-def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
+def _wirelength(rows, skip: set[str], pins: tuple[str, ...] = (), net_weight: dict[str, float] | None = None) -> float:
+    """Sum over signal nets of the x extent of their terminals in the given rows (row frames share the axis);
+    a pin net also reaches its edge riser (the nearer row end). net_weight scales critical nets (default 1)."""
+    lo: dict[str, int] = {}
+    hi: dict[str, int] = {}
+    x0, x1 = 0, 0
+    for r in rows:
+        if r is None:
+            continue
+        x0 = min(x0, r[3])
+        x1 = max(x1, -r[3])
+        for (n, x, _) in r[1]:
+            if n in skip:
+                continue
+            lo[n] = min(lo.get(n, x), x)
+            hi[n] = max(hi.get(n, x), x)
+    w = net_weight or {}
+    tot = 0.0
+    for n in lo:
+        ext = hi[n] - lo[n]
+        if n in pins:
+            ext += min(lo[n] - x0, x1 - hi[n])
+        tot += w.get(n, 1.0) * ext
+    return tot
+
+
+def _order_band(n: list[Device], p: list[Device], partner, nmap, min_pair: int, skip: set[str],
+                pins: tuple[str, ...] = (), net_weight: dict[str, float] | None = None):
+    """Compact mode: group orders (innermost first) of the NMOS and PMOS rows of one band that shorten the
+    signal wiring (sum of net x extents over both rows), by greedy insertion moves, rows alternately."""
+    from .placement import group_key, plan_row
+
+    def keys(devs):
+        if not devs:
+            return []
+        plan = plan_row(devs, partner, nmap, min_pair, strips=True)
+        seen: list[str] = []
+        for tk in reversed(plan.tokens):            # inner -> outer
+            g = group_key(tk.left, partner)
+            if g not in seen:
+                seen.append(g)
+        for (d, _) in plan.centre:
+            g = group_key(d, partner)
+            if g not in seen:
+                seen.insert(0, g)
+        return seen
+
+    orders = {"nmos": keys(n), "pmos": keys(p)}
+    devs = {"nmos": n, "pmos": p}
+    col = {"nmos": COL_PITCH // 2, "pmos": COL_PITCH}
+    memo: dict[tuple, object] = {}
+
+    def row(kind, order):
+        key = (kind, tuple(order))
+        if key not in memo:
+            memo[key] = _row(devs[kind], kind, col[kind], partner, nmap, min_pair, order=list(order)) if devs[kind] else None
+        return memo[key]
+
+    def cost(on, op):
+        return _wirelength([row("nmos", on), row("pmos", op)], skip, pins, net_weight)
+
+    best = cost(orders["nmos"], orders["pmos"])
+    # row layouts drawn at most (deterministic; large rows cost about a second each)
+    budget = ORDER_EVALS if len(n) + len(p) <= 40 else ORDER_EVALS // 8
+    for _ in range(6):
+        improved = False
+        for kind in ("nmos", "pmos"):
+            cur = orders[kind]
+            for i in range(len(cur)):
+                for j in range(len(cur)):
+                    if i == j or len(memo) > budget:
+                        continue
+                    trial = cur[:i] + cur[i + 1:]
+                    trial.insert(j, cur[i])
+                    c = cost(trial, orders["pmos"]) if kind == "nmos" else cost(orders["nmos"], trial)
+                    if c < best:
+                        best, cur, improved = c, trial, True
+                        orders[kind] = cur
+        if not improved:
+            break
+    return orders["nmos"], orders["pmos"]
+
+
+def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: bool = False,
+           label_nets: bool = False, net_weight: dict[str, float] | None = None,
+           band_of: dict[str, int] | None = None, riser_order: list[str] | None = None):
     nsub, well = _check(circuit, substrate)
     partner, nmap = mirror_partners(list(circuit.devices))
-    devs = _split(list(circuit.devices), partner, k)
+    if band_of:
+        k = max(band_of.values()) + 1
+        devs = list(circuit.devices)
+    else:
+        devs = _split(list(circuit.devices), partner, k)
     kinds = {"nmos": [d for d in devs if d.kind == "nmos"], "pmos": [d for d in devs if d.kind == "pmos"]}
     rows: dict[str, list[list[Device]]] = {}
     for kind, ds in kinds.items():
@@ -333,6 +441,12 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
             continue
         bl = _blocks(ds, partner)
         col_off = COL_PITCH // 2 if kind == "nmos" else COL_PITCH
+        if band_of:
+            # designer's band per device (compact cells): fast nets stay inside one band
+            rows[kind] = [[] for _ in range(k)]
+            for blk in bl:
+                rows[kind][band_of.get(blk[0].name, 0)] += blk
+            continue
         wid = [-2 * _row(b, kind, col_off, partner, nmap, min_pair)[3] for b in bl]
         # a matched group wider than a fair share of a row is split into its partner pairs /
         # self devices (they stay mirror-symmetric about the axis, in neighbouring rows)
@@ -357,9 +471,19 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
     # pair NMOS row i with PMOS row i; drop empty bands
     bands = [(n, p) for n, p in zip(rows["nmos"], rows["pmos"]) if n or p]
     placed = []
+    # nets that leave their band (or the cell) reach an edge riser: compact ordering pulls them outwards
+    seen_in: dict[str, int] = {}
     for (n, p) in bands:
-        nr = _row(n, "nmos", COL_PITCH // 2, partner, nmap, min_pair) if n else None
-        pr = _row(p, "pmos", COL_PITCH, partner, nmap, min_pair) if p else None
+        for x in {t for d in n + p for t in d.nets[:3]}:
+            seen_in[x] = seen_in.get(x, 0) + 1
+    edge_nets = tuple(circuit.pins) + tuple(x for x, c in seen_in.items() if c > 1)
+    for (n, p) in bands:
+        on = op = None
+        if compact:
+            on, op = _order_band(n, p, partner, nmap, min_pair, {x for x in (nsub, well) if x}, edge_nets,
+                                 net_weight)
+        nr = _row(n, "nmos", COL_PITCH // 2, partner, nmap, min_pair, order=on) if n else None
+        pr = _row(p, "pmos", COL_PITCH, partner, nmap, min_pair, order=op) if p else None
         placed.append((nr, pr))
     xmin = min(r[3] for b in placed for r in b if r is not None)
     xmax = max(r[0].bbox().right for b in placed for r in b if r is not None)
@@ -380,14 +504,16 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
     for d in devs:
         for x in d.nets[:3]:
             count[x] = count.get(x, 0) + 1
-    weight = {x: (2 if c >= 8 else 1) for x, c in count.items()}
+    weight = {x: (2 if c >= 8 and not compact else 1) for x, c in count.items()}   # compact: signal nets narrow
     for s in (nsub, well):
         if s:
             weight[s] = 3
     multi = [x for x in sorted(count) if sum(x in s for s in band_nets) > 1]
     riser_nets = list(dict.fromkeys(list(circuit.pins) + multi + [s for s in (nsub, well) if s]))
     # side of each riser: left / right for mirrored nets, both for self-symmetric ones
-    pinpair = [x for x in riser_nets if x in circuit.pins and nmap.get(x, x) != x and nmap[x] in circuit.pins]
+    # (compact: partner pin nets are mirrored like any other net pair, left / right, so their wiring is equal)
+    pinpair = [] if compact else [x for x in riser_nets if x in circuit.pins and nmap.get(x, x) != x
+                                  and nmap[x] in circuit.pins]
     left: list[str] = []
     right: list[str] = []
     done = set()
@@ -411,6 +537,12 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
     # inner (next to the cell) first: mirrored nets, then self nets, then the pin pairs outermost
     inner_l = [a for a, b in mirrored] + selfn
     inner_r = [b for a, b in mirrored] + selfn
+    if riser_order:
+        # designer's column order (inner first): e.g. supplies between a sensitive input and a digital output
+        rank = {x: i for i, x in enumerate(riser_order)}
+        inner_l = sorted(inner_l + left, key=lambda x: rank.get(x, len(rank)))
+        inner_r = sorted(inner_r, key=lambda x: rank.get(x, len(rank)))
+        left = []
     riser_x: dict[str, list[int]] = {}
     riser_w: dict[str, int] = {}
     xl = -EDGE_GAP
@@ -437,7 +569,8 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
     rows_seq: dict[str, list[str]] = {}
     for bi, ((nr, pr), nets) in enumerate(zip(placed, band_nets)):
         rx = {x: v for x, v in riser_x.items() if x in nets}
-        sh, org, ty, hn, hp = _draw_band(nr, pr, ring_left, ring_right, axis, nsub, well, weight, rx, circuit.pins)
+        sh, org, ty, hn, hp = _draw_band(nr, pr, ring_left, ring_right, axis, nsub, well, weight, rx, circuit.pins,
+                                            label_nets=label_nets)
         bb = sh.bbox()
         flip = bi % 2 == 1
         kinds_b = ("nmos" if hn else "pmos", "pmos" if hp else "nmos")   # (bottom, top)
@@ -487,8 +620,10 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int):
 
 
 def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
-                   substrate: str = "vss", min_pair_units: int = MIN_PAIR, bands: int | None = None
-                   ) -> LayoutResult:
+                   substrate: str = "vss", min_pair_units: int = MIN_PAIR, bands: int | None = None,
+                   compact: bool = False, label_nets: bool = False,
+                   net_weight: dict[str, float] | None = None, band_of: dict[str, int] | None = None,
+                   riser_order: list[str] | None = None) -> LayoutResult:
     """Lay out `circuit` into `gds_path` (written atomically).
 
     min_pair_units: units each P/N partner device is cut into at least (2 = ABBA common centroid
@@ -496,15 +631,16 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
     bands: number of NMOS/PMOS row pairs (None: the most compact of 1..6, aspect <= 2.5 preferred)."""
     top = top or circuit.name
     best = None
-    for k in ([bands] if bands else range(1, 11)):
-        res = _build(circuit, k, substrate, min_pair_units)
+    for k in ([bands] if bands or band_of else range(1, 11)):
+        res = _build(circuit, k, substrate, min_pair_units, compact, label_nets, net_weight, band_of,
+                     riser_order)
         bb = res[0].bbox()
         w, h = bb.width(), bb.height()
         asp = max(w, h) / max(min(w, h), 1)
         score = w * h * (1 + max(0.0, asp - 2.0))
         if best is None or score < best[0]:
             best = (score, res)
-        if res[7] < k:
+        if k is None or res[7] < k:
             break
     out, pins, origins, axis, partner, cent, rows_seq, nb = best[1]
     ly = db.Layout()

@@ -193,13 +193,19 @@ def group_tokens(devs: list[Device], partner: dict[str, str], min_pair: int = MI
     return _interleave(classes), centre, u
 
 
+def group_key(d: Device, partner: dict[str, str]) -> str:
+    """Placement group of a device: its matched group, or its partner pair / itself."""
+    return d.group or "~" + min(d.name, partner.get(d.name, d.name))
+
+
 def plan_row(devs: list[Device], partner: dict[str, str], nmap: dict[str, str],
-             min_pair: int = MIN_PAIR_UNITS, strips: bool = False) -> RowPlan:
-    """Nest the groups of one row around its axis (shared-device groups innermost)."""
+             min_pair: int = MIN_PAIR_UNITS, strips: bool = False, order: list[str] | None = None) -> RowPlan:
+    """Nest the groups of one row around its axis (shared-device groups innermost).
+    order: group keys innermost first (compact layouts choose it for short wiring); groups not named
+    keep the default order after the named ones."""
     groups: dict[str, list[Device]] = {}
     for d in devs:
-        key = d.group or "~" + min(d.name, partner.get(d.name, d.name))
-        groups.setdefault(key, []).append(d)
+        groups.setdefault(group_key(d, partner), []).append(d)
 
     def one_half(d: Device) -> bool:
         """Partnered device that does not connect the two halves (not a tail/bias/cross device)."""
@@ -213,11 +219,15 @@ def plan_row(devs: list[Device], partner: dict[str, str], nmap: dict[str, str],
         tot = sum(d.nf * d.m * (d.l_um + 0.4) for d in g)   # rough width only for ordering
         return (diff / sum(d.nf * d.m for d in g), tot)
 
-    order = sorted(groups.values(), key=score)          # innermost first
+    order_ = sorted(groups.values(), key=score)         # innermost first
+    if order:
+        rank = {k: i for i, k in enumerate(order)}
+        keys = {id(g): k for k, g in groups.items()}
+        order_ = sorted(order_, key=lambda g: rank.get(keys[id(g)], len(rank)))
     tokens: list[Token] = []
     centre: list[tuple[Device, int]] = []
     unit: dict[str, int] = {}
-    for g in order:
+    for g in order_:
         t, c, u = group_tokens(g, partner, min_pair, strips)
         tokens = t + tokens                              # outer groups go further out
         centre += c

@@ -1,5 +1,5 @@
 {% include 'common.j2' %}
-.option reltol={{ reltol }} abstol=1e-13 vntol=1e-7
+.option reltol={{ reltol }} abstol=1e-13 vntol=1e-7 method={{ method }}
 Vlp lp 0 {vdd}
 Vln ln 0 {vdd}
 Vldp ldp 0 {vdd}

@@ -413,7 +413,7 @@ Cells `subtractor` and `adder` (`src/sorezo/cells/subtractor.py`, `adder.py`); m
 
 ## Comparator chain and quantizer (issue 4)
 
-1. **Quantizer = PMOS-input StrongARM + driven SR latch + output inverters.** The paper's clocked comparator [9]
+1. **Quantizer = PMOS-input StrongARM + driven SR latch + output inverters** (replaced by a double-tail latch in the third session: section "Fast cells after layout" below). The paper's clocked comparator [9]
    with an SR flip-flop for the NRZ output. PMOS input because the chain's NMOS-diode loads put its output
    common mode near one NMOS Vgs (0.5-0.6 V). The NOR SR latch of the first draft was replaced: its series
    PMOS pull-up made the second output 100 ps later than the first; now each latch node has an NMOS pull-down
@@ -516,6 +516,55 @@ Here it is a 1-bit NRZ current-steering DAC (`cells/dac.py`, datasheet `docs/dac
 | dac_zout at 300 MHz | - | >= 10 kohm | the DAC shunts the 250 ohm summing load by < 2.5 % |
 | dac_power | - | <= 1 mW | 20 mW budget: 9 mW for three resonators, the rest for subtractor, adder, comparators, clock; the DAC's 200 + 58 uA of output current is most of it |
 | dac_headroom | - | >= 30 mV | saturation of tails, cascodes, switches and reference at every corner; less than the resonator's 50 mV because the current-source accuracy matters only through the trimmed full scale |
+
+## Fast cells after layout: compact assembler mode and the quantizer redesign (issue 4, third session)
+
+1. **Where the post-layout capacitance came from (measured, Magic RC, per net to ground).** Default banded
+   assembler, quantizer (old StrongARM): latch nodes 47 fF, x nodes 35-44 fF, SR nodes 49-52 fF, inputs
+   47-60 fF; 86 x 53 um for 30 devices. Causes, in order: (a) every matched device is cut into two strips
+   placed on both sides of the axis (ABBA), so nearly every net spans the whole row; (b) nets of more than
+   one band and all pins reach Metal5 risers at the cell edges through full-width Metal3 tracks; (c) nets
+   with 8 or more terminals get double-width tracks; (d) partner pin nets (inp/inn) sit in adjacent left
+   risers, so their wiring differs (inp 25.5 fF, inn 15.4 fF in one trial), and a q riser beside the inp
+   riser coupled 4.1 fF of the rail-to-rail output into the input.
+2. **Compact mode** (`layout_circuit(compact=True, ...)`, opt-in per cell through the cell module's
+   `layout_options()` and `draw_layout()`; described in `layout/assemble.py`): one strip per partner device,
+   one each side of the axis (min_pair_units = 1); row group order chosen by greedy insertion for the
+   smallest sum of net extents (pin and band-crossing nets count their way to the edge); single-width
+   signal tracks; partner pins mirrored left/right; options `bands`, `band_of` (designer's band per device),
+   `riser_order` (supplies between inputs and outputs/clocks), `net_weight`. The default path is unchanged:
+   the resonator and the three trim DAC layouts generated with and without this change XOR to 0 shapes.
+   Measured per-net C against the default layout (same circuits): comparator chain stage nodes 40-48 ->
+   15-24 fF, inputs 31 -> 7 fF (area 85 x 43 -> 116 x 22 um); DAC outputs 36-42 -> 30-38 fF, gp/gn 50 -> 18
+   fF, total 1526 -> 809 fF (band 0 = switch core, band 1 = bias); subtractor summing nodes 213 -> 158 fF,
+   inputs 52 -> 20 fF; adder summing nodes 322-339 -> 185-193 fF.
+3. **Quantizer: double-tail latch instead of the PMOS-input StrongARM** (cells/quantizer.py). At the chain's
+   0.57 V output common mode the StrongARM's input pair runs at 0.1-0.17 V overdrive and had to move the x
+   nodes by about 1 V (reset to vss) before the cross pair conducted: schematic tt clock-to-Q 438 ps at
+   10 mV (SR latch set only at the clock's falling edge), nothing resolved at ss. An NMOS-input StrongARM
+   (x precharged to vdd) was no better (488 ps tt, nothing at ss): its kickback pulled the input common
+   mode down by about 130 mV behind the 2.5 kOhm source, leaving the pair at threshold. The double tail
+   (Schinkel, ISSCC 2007) separates an integrating NMOS input stage (precharged drains dip/din) from a
+   latch with its own clkb-driven PMOS tail, so clkb now drives a gate (it was an antenna-diode pin
+   before); MOS hold capacitors on inp/inn (2 x 2/0.5 um x 4) keep the kickback from starving the pair.
+   Precharge switches 2 um: 1 um left dip/din short of vdd after layout, so the latch never reset.
+4. **Quantizer after layout still fails** (see the datasheet for the measured rows). Diagnosis on the
+   compact extracted netlist (tt, 10 mV): with every signal-to-signal coupling capacitor deleted it resolves
+   10 mV but at 518 ps (the latch nodes carry 25 fF and the SR nodes 27-29 fF of wiring, 2-3x the devices'
+   own); with the couplings the same side wins every decision: the channel's track order is not mirror
+   symmetric, so lp and ln see different neighbours (tl-lp 3.4 fF against tl-ln 1.9 fF, clk-ln 3.2 fF
+   against none on lp, lp-ln 3.6 fF), a systematic offset above 10 mV. With R shorted and C deleted it
+   behaves as the schematic; with R only, 1 mV fails (supply and via resistance, about 40 ohm per strip
+   stack). What it needs: mirror-symmetric track allocation for partner nets (or a hand-drawn latch core),
+   several vias per strip, and then about half the present wiring on lp/ln and qi/qbi.
+5. **PEX: negative capacitor lumps.** Magic's extresist wrote negative lumps (-14 fF on clk, -2.4 fF on the
+   DAC's ib_fs) where a long riser runs beside another signal; a negative C behind a wire resistor made
+   ngspice stop ("timestep too small"). flows/pex.py now folds each negative card into the positive cards
+   between the same net and the same other node (net total kept; set to 0 if they do not cover it,
+   i.e. more C), and counts them in the netlist header.
+6. **DAC extracted transient with Gear integration** (benches/dac_bench.py, extracted view only): the
+   trapezoidal run of the compact layout's netlist stopped with "timestep too small" at a data edge on
+   ib_fs (the resonator's extracted transients use Gear for the same reason).
 
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
