@@ -167,12 +167,24 @@ def run_tran(dut: Path, pins: tuple[str, ...], workdir: Path, corner: Corner, co
     workdir.mkdir(parents=True, exist_ok=True)
     out = f"{name}.dat"
     (workdir / out).unlink(missing_ok=True)
-    r = run_deck(deck(dut, pins, corner, codes, s, out), workdir, name, timeout_s=timeout_s)
-    d = np.loadtxt(workdir / out)
+    run_deck(deck(dut, pins, corner, codes, s, out), workdir, name, timeout_s=timeout_s)
+    return analyse_tran(workdir, corner, codes, s, name)
+
+
+def analyse_tran(workdir: Path, corner: Corner, codes: dict, s: TranSetup, name: str = "tran") -> dict:
+    """Power, bits and PSD metrics from a finished run's log and wrdata file."""
+    import re
+    workdir = Path(workdir)
+    log = (workdir / f"{name}.log").read_text(errors="replace")
+    m = re.search(r"^SOREZO\s+i_vdd_avg\s+(\S+)", log, re.M)
+    if not m:
+        raise ValueError(f"no supply current in {workdir / (name + '.log')}")
+    i_avg = float(m.group(1))
+    d = np.loadtxt(workdir / f"{name}.dat")
     t, vq = d[:, 0], d[:, 1]
     bits = sample_bits(t, vq, s)
-    res = {"corner": corner.name, "codes": codes, "power_mw": -r["i_vdd_avg"] * corner.vdd_v * 1e3,
-           "i_vdd_ma": -r["i_vdd_avg"] * 1e3, "n_cycles": s.n_cycles, "f_in_hz": s.f_in_hz, "amp_v": s.amp_v,
+    res = {"corner": corner.name, "codes": codes, "power_mw": -i_avg * corner.vdd_v * 1e3,
+           "i_vdd_ma": -i_avg * 1e3, "n_cycles": s.n_cycles, "f_in_hz": s.f_in_hz, "amp_v": s.amp_v,
            "y_rms_mv": float(np.std(d[:, 3]) * 1e3), "e_rms_mv": float(np.std(d[:, 5]) * 1e3),
            "bits": bits.astype(int).tolist()}
     if len(bits) >= s.n_settle + 32:

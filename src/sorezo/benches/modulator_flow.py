@@ -17,7 +17,7 @@ from .. import BUILD_DIR
 from ..cells.modulator import ModulatorParams, build_circuit, hier_lvs_netlist, hier_sim_netlist
 from ..flows.spice import Corner
 from ..netlist import write_atomic
-from .modulator_bench import TranSetup, codes_for, psd_plot, run_tran
+from .modulator_bench import TranSetup, analyse_tran, codes_for, psd_plot, run_tran
 
 CELL = "modulator"
 
@@ -177,18 +177,22 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
     return report
 
 
-def tran_setups(form: str) -> tuple[TranSetup, TranSetup]:
-    """(power run, noise-shaping run). Power: supply current averaged over the run after start-up."""
+def tran_setups(form: str, view: str = "schematic") -> tuple[TranSetup, TranSetup]:
+    """(power run, noise-shaping run). Power: supply current averaged over the run after start-up. The
+    extracted netlist (about 12k transistor fingers, 10^5 R and C) is some 20x slower per cycle than the
+    schematic: its power runs are a few cycles long (short form)."""
     if form == "long":
         return TranSetup(n_cycles=96, n_settle=32), TranSetup(n_cycles=1088, n_settle=64)
+    if view == "extracted":
+        return TranSetup(n_cycles=6, n_settle=2), TranSetup(n_cycles=320, n_settle=64)
     return TranSetup(n_cycles=48, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
                    shaping_corner: str | None = "tt", jobs: int = 3) -> dict:
-    s_pow, s_shape = tran_setups(form)
     plan = []
     for view, net in views.items():
+        s_pow, s_shape = tran_setups(form, view)
         for c in corners:
             s = s_shape if c == shaping_corner else s_pow
             plan.append((view, c, net, s))
@@ -197,7 +201,21 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         view, c, net, s = item
         codes, src = codes_for(c, build)
         t = time.time()
-        r = run_tran(net, tuple(pins), Path(workdir) / f"{view}_{c}", Corner(c), codes, s)
+        wd = Path(workdir) / f"{view}_{c}"
+        # resume: a finished run of the same deck (same netlist file, corner, codes, setup) is re-read
+        same = False
+        try:
+            from .modulator_bench import deck
+            same = (wd / "tran.cir").read_text() == deck(net, tuple(pins), Corner(c), codes, s, "tran.dat") and \
+                "SOREZO done" in (wd / "tran.log").read_text(errors="replace") and \
+                (wd / "tran.log").stat().st_mtime > Path(net).stat().st_mtime
+        except OSError:
+            pass
+        if same:
+            r = analyse_tran(wd, Corner(c), codes, s)
+            log(f"[{CELL}] tran {view} {c}: re-read the finished run in {wd}")
+        else:
+            r = run_tran(net, tuple(pins), wd, Corner(c), codes, s)
         out = {"power_mw": r["power_mw"], "i_vdd_ma": r["i_vdd_ma"], "tran_cycles": s.n_cycles,
                "codes": codes, "codes_source": src, "y_rms_mv": r["y_rms_mv"], "runtime_s": time.time() - t}
         if "psd" in r:
@@ -257,3 +275,29 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
     out = docs / "datasheet.md"
     write_atomic(out, "\n".join(lines) + "\n")
     return out
+
+
+def finish_from_report(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUILD_DIR, log=print,
+                       shaping_corner: str = "tt", jobs: int = 3, extracted_shaping: bool = False) -> dict:
+    """Complete build/modulator/report.json after the layout steps (views, DRC, LVS, PEX already in it): the
+    transients, re-reading every finished run of the same deck (an interrupted flow resumes here)."""
+    d = Path(build) / CELL
+    report = json.loads((d / "report.json").read_text())
+    pins = build_circuit(ModulatorParams()).pins
+    views = {"schematic": Path(report["files"]["sim"])}
+    out = run_transients(views, pins, d / "bench", corners, form, log, build, shaping_corner, jobs)
+    if "pex" in report.get("files", {}):
+        out.update(run_transients({"extracted": Path(report["files"]["pex"])}, pins, d / "bench", corners, form,
+                                  log, build, shaping_corner if extracted_shaping else None, jobs))
+    report["views"] = out
+    for view, per in report["views"].items():
+        for c, r in per.items():
+            full = r.pop("_full", None)
+            if full:
+                png = d / f"psd_{view}_{c}.png"
+                psd_plot(full["psd"], png, f"modulator {view} {c}: {full['n_cycles']} clock cycles, "
+                                           f"shaping {full['psd']['shaping_db']:.1f} dB")
+                r["psd_png"] = str(png)
+    write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
+    log(f"[{CELL}] datasheet: {write_docs(report)}")
+    return report

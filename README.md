@@ -85,3 +85,17 @@ netlist (build/resonator/pex, when present), prints a code table per view and wr
 tt_85C, tt_m20C, ss_85C, ff_m20C. The trim DACs (`trim_f0`, `trim_q`, `trim_fs`) draw their own compact
 array layout (`cells/trim_layout.py`). `python -m sorezo.trim_docs [--dac-mc]` writes `docs/trim/datasheet.md`
 (with `--dac-mc` first a 30-seed mismatch Monte Carlo of the three DACs).
+
+## Whole modulator
+
+`python -m sorezo.cli run --cell modulator` (the last cell of `make run`) re-generates every cell from its
+generator, writes the hierarchical netlists (`build/modulator/modulator.spice`, X instances of our cells;
+`modulator.cdl` for LVS), lays the tile out (`src/sorezo/layout/floorplan.py`: the cells' own GDS placed as
+instances, channel routing, TopMetal rails, decoupling, guard ring around the clocked cells, antenna diodes,
+our fill), writes the LEF, runs the full DRC with the density rules, the hierarchical LVS, Magic PEX of the
+flat tile, and transistor-level transients (power at tt/ss/ff; the noise-shaping run at tt with a PSD plot
+`build/modulator/psd_schematic_tt.png`), then `build/modulator/report.json` (rows power_total and
+area_total) and `docs/modulator/datasheet.md`. It takes about an hour and a half on the development machine
+(DRC 15 min, LVS of the filled tile 11 min, PEX 35 min, the 320-cycle transient 30+ min); `make test` runs
+the cheap top-level forms (`tests/test_modulator.py`: netlist checks, the LVS of the unfilled tile with three
+planted faults, the spacing fault on a DRC window), about 10 min.
