@@ -606,3 +606,44 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    figures in docs/modulator/datasheet.md; the row-channel routing does not reach the 0.3 mm2 limit with these
    cells. Routing over the cells on TopMetal (the cells use Metal1..Metal5 only) instead of channels is the
    next step.
+
+## Whole modulator (issue 6): top level, floorplan, sign-off
+
+Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),
+`layout/floorplan.py` (placement of the cells' own GDS as instances, routing, rails, decoupling, guard ring,
+antenna diodes, fill), `benches/modulator_flow.py` / `modulator_bench.py` (chain and transients),
+`layout/top_faults.py` (planted faults). Every leaf is rebuilt from its generator in each run (the trim DACs
+through their own `draw_layout`, the others through the assembler); pins are read from the Circuit, so a pin a
+cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was picked up this way).
+
+1. **Bias distribution.** The cells take bias currents at pins; a chip has one reference. `modulator_bias`
+   (our cell) mirrors one input `ibias` (10 uA into an NMOS diode) into the seven trim-DAC references (sinks),
+   the comparator chain (sink) and the subtractor / adder bias inputs (PMOS sources). Mirror outputs are whole
+   unit widths where possible (W ratio = current ratio, same L); the trim references follow the trim cells'
+   `iref_ua` at every build.
+2. **Band-pass taps need a level shift.** The resonator's band-pass output (outx, a PMOS follower of the tank
+   node) sits at about 0.8 V; the next resonator's PMOS coupler and the adder's PMOS pairs want about 0.4 V.
+   `modulator_shift` (NMOS source followers, 50 uA per side from the bias diode) shifts each band-pass pair
+   down; it feeds the next resonator and the adder's A_H input. Without it (measured, tt, 64 cycles) R2/R3
+   stayed dead (R2's input pair cut off at 0.82 V) and the loop latched.
+3. **Tap orientation from measured phases.** `.ac` of the resonator (tt, nominal bias, 20 fF loads):
+   at the peak (314.5 MHz) outx is at -17 deg from the input (the model's bp, 0 deg) and out at +75 deg (the
+   model's lp is -90 deg, so out is -lp): the A_L taps are wired crossed, the cascade and A_H straight. The flow
+   re-measures this each run (`resonator_wiring_check` in the report).
+4. **Direct path k0.** The DAC's dirp/dirn are summed on the adder output (its NMOS diode loads, about 0.45 V);
+   dirp goes to the adder's outn so that y gains +|k0| v as in ct.py (k0 < 0). The DAC was benched with
+   250 ohm loads to vdd: here its direct-path switches have about 0.45 V at their drains.
+5. **Floorplan.** Rows of cells, a routing channel under each row (Metal4 tracks, one per net; Metal5 drops
+   from the pins; differential pairs on adjacent tracks with one common span), a Metal5 spine left of the
+   rows for nets in several channels, TopMetal1 vss/vdd rails in every channel with TopMetal2 straps across,
+   decoupling MOS-capacitor cells (`modulator_decap`) in the rows' spare length, a p+ guard ring around the
+   clocked cells (quantizer, DAC) tied to vss, an N+ antenna diode (with a substrate tie beside it for LU.b)
+   on every top-level net that reaches only gates (the trim code pins, clocks, inputs: Ant.b), and fill
+   (Activ rows with GatPoly rows between them, then small boxes, metals and top metals on grids, each at
+   the kit's fill distances). The trim DACs sit in the bottom row so their 59 code pins leave through the
+   bottom edge without channel tracks.
+6. **Area.** The cells alone are about 0.21 mm2 (three resonators 0.082, adder 0.031, trims 0.041,
+   bias/shifters/decaps 0.04, rest 0.025); the channels, rails and spine add the rest. See the measured
+   figures in docs/modulator/datasheet.md; the row-channel routing does not reach the 0.3 mm2 limit with these
+   cells. Routing over the cells on TopMetal (the cells use Metal1..Metal5 only) instead of channels is the
+   next step.
