@@ -126,11 +126,11 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
                       f"{_v(m['inoise_spot_nv_rthz'])} | {_v(m['kick_q'])} |")
     ds += ["", "## Quadrature (x) output against the y output at the trimmed f0 (.ac)", "",
            "| view/corner | gain in->out (y) | gain in->outx (x) | \\|outx/out\\| | phase outx - out (deg) | "
-           "out CM (V) | outx CM (V) |", "|---|---|---|---|---|---|---|"]
+           "phase in->outx (deg) | out CM (V) | outx CM (V) |", "|---|---|---|---|---|---|---|---|"]
     for view, vc in rep["views"].items():
         for c, m in vc.items():
             ds.append(f"| {view}/{c} | {_v(m.get('gain_y_f0'))} | {_v(m.get('gain_x_f0'))} | {_v(m.get('x_over_y_f0'))} | "
-                      f"{_v(m.get('x_minus_y_phase_deg'))} | {_v(m.get('out_cm_v'))} | {_v(m.get('outx_cm_v'))} |")
+                      f"{_v(m.get('x_minus_y_phase_deg'))} | {_v(m.get('x_phase_deg'))} | {_v(m.get('out_cm_v'))} | {_v(m.get('outx_cm_v'))} |")
     lin = {c: m["linearity"] for c, m in rep["views"].get("schematic", {}).items() if "linearity" in m}
     if lin:
         amps = next(iter(lin.values()))["amps_mv_pp"]
