@@ -66,7 +66,7 @@ project's benches unless marked as hand analysis.
    the PMOS loads (11.8 %). Cost: 2.3-2.6 mW instead of 1.1 mW, and the input-to-output gain at f0
    rose from 6 to about 155, so the input 1 dB compression point at f0 fell from 11 mVpp to
    2.3-2.9 mVpp (these P1dB figures were referred to the gain at 1 mVpp, already compressed:
-   see item 14; referred to the small-signal gain the present cell gives 0.2 mVpp). The tank's own dynamic range (swing over noise at x) did not change: only where the
+   see item 14; referred to the small-signal gain the present cell gives 0.28-0.40 mVpp). The tank's own dynamic range (swing over noise at x) did not change: only where the
    input is referred. Whether the loop needs the brief's 10 mVpp at f0 (the closed loop keeps the
    in-band error at the resonator input small) is for the behavioural loop model (loop-synthesis
    issue) to settle; until then the row stays at the brief's 10 mVpp and fails.
@@ -318,7 +318,8 @@ which sees the whole DAC square wave. SNDR at -6 dBFS against the output-referre
   P1dB_in = 2 X V_FS / Q = 3.8 mVpp. In volts at the cell's output: X (gain_pk/Q) V_FS = 1.5 x 4.3 x 50 mV
   = 0.32 V peak differential, against about 0.11 V measured (1.23 mVpp x 173 / 2).
 - (Correction, topology change 14: the 1.23 mVpp was referred to an already-compressed 1 mVpp gain;
-  the small-signal-referred figure is 0.22 mVpp, X = 0.09, further from the 1.5 needed.)
+  the small-signal-referred figure is 0.33 / 0.40 / 0.28 mVpp at tt/ss/ff, X = 0.13 / 0.16 / 0.11,
+  far from the 1.5 needed.)
 - Measured 1.23 mVpp is X = 0.49: the ideal loop is unstable with it, and with the design used and the
   measured values it gives the 47-49 dB above (FAIL). The brief's 10 mVpp at f0 (X = 4) is more than the loop
   needs; 4 mVpp at Q 40 (X = 1.6) is the figure the model supports. The requirement scales with V_FS:
