@@ -36,6 +36,19 @@ project's benches unless marked as hand analysis.
    ib_q = 26 uA (schematic 5 uA), i.e. 104 uA per side-pair tail, because the main NIC pair (from
    ib_f0) cancels a smaller share of the extracted loss. Next step: a larger main-pair share so
    that ib_q stays small after layout.
+   Third session: T1/T2 and their diode PQ0 drawn with twice the fingers (96 and 24; the same current
+   per ib_q, so the trim's meaning is unchanged), which lowers T1's Vdsat from 133 to 120 mV (schematic
+   .op at ss with the extracted bias 72 / 26 uA: T1 margin 71 -> 82 mV). Measured after trim (make run
+   chain, short form): smallest margin 94 / 109 / 82 mV schematic (M2), 106 / -15 / 97 mV extracted at
+   tt/ss/ff. The extracted ss cell now trims Q at ib_q = 17.2 uA (ib_f0 71.6 uA) and the NIC tails no
+   longer limit; the failure is the PMOS load PL (gate vbp) at -15 mV. Extracted .op at ss (trimmed
+   bias): y at 1.053 V, PL's sources at 1.187 V (13 mV of vdd wiring drop), so PL has 134 mV of Vsd;
+   x at 0.495 V. The schematic at the same bias leaves PL 61-63 mV, so about 75 mV is lost to the layout
+   (the extracted cell trims at 1.5-1.7x the schematic's ib_f0 because of the wiring capacitance, item 9,
+   which raises Vgs1 + Vgs2, plus series resistance in the device strips). Not fixed this session
+   (res_headroom FAILS at extracted ss by 65 mV). Candidates: smaller CX/CY so that the extracted
+   trim current falls; M1 wider (weak inversion: Vgs1 falls by about nUt ln 2 per doubling at the same
+   current and nearly the same gm1); lower-resistance device strips in the assembler.
 3. **The NIC is PMOS with PMOS tails**, on node x: x sits at Vgs2, about 0.42 V, so an NMOS NIC there
    would leave no headroom for its tail.
 4. **NIC current split**: the tail of the symmetric pair is mirrored from ib_f0 (so most of the loss
@@ -99,18 +112,26 @@ project's benches unless marked as hand analysis.
    far (outp/outn), is the low-pass one (gain at DC, -90 deg at f0). x sits at about 0.41 V, too low
    for an NMOS follower: each side has a PMOS follower XB (2 um x 0.13 um x 16 fingers, body at vdd)
    with a source current XS from the load mirror (4 load fingers, ib_f0/4 per side); outx sits at about
-   0.88 V (out at 0.39 V). XB is wide so that outx stays low: with 8 fingers and ib_f0/2 XS had 31 mV
-   of margin at ss with the extracted bias (72 uA), with 16 fingers and ib_f0/4 84 mV. Measured (.ac at
-   the trimmed f0, schematic tt): |outx/out| 0.48, phase outx - out -90.1 deg; per corner and view in
-   docs/resonator/datasheet.md. Cost: about 0.03 mW and the follower's gate on x (in the hand-analysis
+   0.83 V at tt (out at 0.39 V). XB is wide so that outx stays low: with 8 fingers and ib_f0/2 XS had
+   31 mV of margin at ss with the extracted bias (72 uA), with 16 fingers and ib_f0/4 84 mV. Measured
+   (.ac at the trimmed f0, tt/ss/ff): |outx/out| 0.47 / 0.51 / 0.43 schematic, 0.50 / 0.53 / 0.48
+   extracted; phase of outx minus out -92.0 / -92.6 / -91.8 deg schematic, -98.7 / -104.2 / -98.0 deg
+   extracted; phase from the input to outx 167 / 165 / 168 deg schematic, 125 / 120 / 126 deg extracted
+   (the extracted cell adds 35-45 deg of lag at f0 from the input to both outputs: the loop's A_L / A_H
+   taps and the excess-delay budget see it). Outx common mode 0.83 / 0.93 / 0.74 V schematic,
+   0.87 / 0.97 / 0.77 V extracted. Tables in docs/resonator/datasheet.md. Cost: about 0.03 mW and the follower's gate on x (in the hand-analysis
    node capacitance).
 14. **Input dynamic range: the res_linear_range row (input P1dB >= 4 mVpp at Q 40) is not met, and
    cannot be met by this tank at 1.2 V within the 3 mW power row (analysis below; open).**
    - *Measurement corrected.* The linearity bench referred compression to the gain at its first
      sweep amplitude (1 mVpp), where the tank had already compressed by 5.6 dB. Transient gain at f0
      (tt, schematic, trimmed): 158 at 0.02-0.05 mVpp (the .ac gain is 170; 50 cycles settle to about
-     98 %), 154 at 0.2, 119 at 0.5, 83 at 1 mVpp. The bench now adds a 0.05 mVpp reference tone:
-     P1dB = 0.22 mVpp (tt), not the 1.27-1.29 mVpp reported before. Every earlier P1dB figure (item 8,
+     98 %), 154 at 0.2, 119 at 0.5, 83 at 1 mVpp. The bench now adds a 0.05 mVpp reference tone and
+     sweeps 0.25, 0.5, 1, 2, 4 mVpp (long form 0.1 .. 10): P1dB = 0.33 / 0.40 / 0.28 mVpp at tt/ss/ff
+     (schematic, trimmed; 0.22 mVpp at tt with the coarser 1, 2, 4, 8 sweep), not the 1.27-1.29 mVpp
+     reported before. The row is measured on the schematic only (the extracted cell's gain at f0 is
+     60 instead of 170 at the same Q, so its input P1dB would be higher; not measured: an extracted
+     transient sweep takes hours on this netlist). Every earlier P1dB figure (item 8,
      the loop section's 1.23 mVpp) carries the same error: in loop units X = 0.09 FS, not 0.49.
    - *Mechanism (measured).* The compression is mostly a softening of f0: at 1 mVpp the gain is 122 at
      290 MHz, 96 at 297, 83 at 300 and 61 at 306 MHz. Its source is the follower M1, which carries the
