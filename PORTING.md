@@ -163,8 +163,9 @@ project's benches unless marked as hand analysis.
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
 every device terminal on the node (the large coupler's drain junction and overlaps are a third of
-node x). Measured at tt, trimmed (schematic): eq. (14) with C_nic gives 352 MHz against 300 MHz
-from .ac (ratio 0.856 at tt, ss and ff; the spec tolerance is +-25 %, the bootstrapped follower Cgs and Miller
+node x). Measured at tt, trimmed (schematic): eq. (14) with C_nic gives 338 MHz against 300 MHz
+from .ac (ratio 0.890 / 0.894 / 0.887 at tt/ss/ff, third session, with the band-pass followers on x;
+0.856 before; the spec tolerance is +-25 %, the bootstrapped follower Cgs and Miller
 effects are neglected). The NIC boundary g_nic/g_loss = 1 is where the tank starts to oscillate:
 with the NIC main pair scaled by 1.0 / 1.1 / 1.2 the ratio is 0.945 / 1.035 / 1.133 and the kick
 test shows ring-down / limit cycle / limit cycle. Eq. (17)'s Qn is a difference of nearly equal
