@@ -629,3 +629,16 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    figures in docs/modulator/datasheet.md; the row-channel routing does not reach the 0.3 mm2 limit with these
    cells. Routing over the cells on TopMetal (the cells use Metal1..Metal5 only) instead of channels is the
    next step.
+7. **Measured (2026-12-16, short form; `build/modulator/report.json`, docs/modulator/datasheet.md).** Tile
+   908.1 x 490.8 um = 0.446 mm2 (limit 0.3: FAIL). Full DRC deck with density after our fill: 0 errors (fill
+   brings Activ to 36 %, GatPoly 22 %, Metal1..5 39-47 %, TopMetal1/2 47/50 %). LVS of the whole hierarchy
+   (filled tile): match. PEX (Magic, flat): 11681 devices, 53091 C (42.6 pF), 117594 R, 28 min. Power from the
+   supply current, schematic: tt 9.85 mW (320 cycles), ss 9.03 mW, ff 10.59 mW (48 cycles); extracted: see the
+   report (the flat RC netlist runs some 20x slower per cycle). Transient at tt (schematic, 320 cycles,
+   20 mV tone at 304.7 MHz): the loop toggles (49 % ones), the PSD in 300 +-30 MHz is 9.9 dB below the
+   100..200 MHz flanks, but the spectrum carries tones near 125 and 170 MHz (largest bin 18 % of the power)
+   and the input tone is not resolved: noise shaping is not shown. Variants measured on the way (tt, 200
+   cycles): base (lp) outputs for the cascade -> 50 MHz limit cycle; band-pass taps flipped -> latched.
+   Causes still open: trim codes are the resonator-alone calibration currents (no in-loop calibration), the
+   cascade has no inter-stage gain scaling (the loop's g2, g3 = 0.53, 0.066 against resonator gains of
+   about 45 at the peak), and the adder weights were derived without the level shifters' gain.
