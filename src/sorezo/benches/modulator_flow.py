@@ -189,7 +189,8 @@ def tran_setups(form: str, view: str = "schematic") -> tuple[TranSetup, TranSetu
 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
-                   shaping_corner: str | None = "tt", jobs: int = 3) -> dict:
+                   shaping_corner: str | None = "tt", jobs: int = 3, rerun: bool = True) -> dict:
+    """rerun=False: only re-read finished runs (a run not finished is left out of the result)."""
     plan = []
     for view, net in views.items():
         s_pow, s_shape = tran_setups(form, view)
@@ -214,6 +215,9 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         if same:
             r = analyse_tran(wd, Corner(c), codes, s)
             log(f"[{CELL}] tran {view} {c}: re-read the finished run in {wd}")
+        elif not rerun:
+            log(f"[{CELL}] tran {view} {c}: no finished run in {wd}; not measured")
+            return view, c, None
         else:
             r = run_tran(net, tuple(pins), wd, Corner(c), codes, s)
         out = {"power_mw": r["power_mw"], "i_vdd_ma": r["i_vdd_ma"], "tran_cycles": s.n_cycles,
@@ -233,7 +237,8 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
     res: dict = {}
     with ThreadPoolExecutor(jobs) as ex:
         for view, c, out in ex.map(one, plan):
-            res.setdefault(view, {})[c] = out
+            if out is not None:
+                res.setdefault(view, {})[c] = out
     return res
 
 
@@ -254,21 +259,27 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
              f"{f(lay.get('area_mm2'), '.4f')} mm2 (limit 0.3) |",
              f"| DRC (full deck, density after our fill) | {f(lay.get('drc_errors'), 'd')} {lay.get('drc_by_rule', {})} |",
              f"| LVS (whole hierarchy, pins, W/L) | {'match' if lay.get('lvs_match') else 'MISMATCH'} |",
-             f"| densities after fill | {lay.get('density', {})} |",
+             f"| densities after fill | {', '.join(f'{k} {v:.1%}' for k, v in lay.get('density', {}).items())} |",
              f"| PEX (Magic RC, flat) | {f(lay.get('pex_devices'), 'd')} devices, {f(lay.get('pex_caps'), 'd')} C "
              f"({f(lay.get('pex_total_cap_ff'), '.0f')} fF), {f(lay.get('pex_res'), 'd')} R |", "",
              "## Transients (transistor level)", "",
-             "| view | corner | cycles | power (mW) | shaping (dB) | in-band PSD (dB) | flank PSD (dB) | ones | codes |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| view | corner | cycles | power (mW) | shaping (dB) | in-band PSD (dB) | flank PSD (dB) | largest bin share "
+             "| noise shaped | ones | codes |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    pngs = []
     for view, per in report.get("views", {}).items():
         for c, r in per.items():
             lines.append(f"| {view} | {c} | {r.get('tran_cycles')} | {f(r.get('power_mw'))} | {f(r.get('shaping_db'), '.1f')} | "
                          f"{f(r.get('inband_psd_db'), '.1f')} | {f(r.get('flank_psd_db'), '.1f')} | "
+                         f"{f(r.get('max_bin_share'))} | {r.get('noise_shaped', '-')} | "
                          f"{f(r.get('ones_fraction'))} | {r.get('codes')} |")
             if r.get("psd_png"):
                 dst = docs / Path(r["psd_png"]).name
                 shutil.copy(r["psd_png"], dst)
-                lines += ["", f"![PSD {view} {c}]({dst.name})", ""]
+                pngs += ["", f"![PSD {view} {c}]({dst.name})"]
+    lines += ["", "Shaping: mean PSD of the output bits in 300 +-30 MHz (input tone's bins excluded) against the "
+              "100..200 MHz offsets; `noise shaped` needs >= 6 dB and no bin above 10 % of the power (a limit cycle "
+              "or tones also leave the band quiet). Views missing from the table were not measured."] + pngs
     wc = report.get("wiring_check")
     if wc:
         lines += ["", "## Resonator output phases and the loop wiring", "", f"{wc}"]
@@ -278,17 +289,18 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
 
 
 def finish_from_report(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUILD_DIR, log=print,
-                       shaping_corner: str = "tt", jobs: int = 3, extracted_shaping: bool = False) -> dict:
+                       shaping_corner: str = "tt", jobs: int = 3, extracted_shaping: bool = False,
+                       rerun: bool = True) -> dict:
     """Complete build/modulator/report.json after the layout steps (views, DRC, LVS, PEX already in it): the
     transients, re-reading every finished run of the same deck (an interrupted flow resumes here)."""
     d = Path(build) / CELL
     report = json.loads((d / "report.json").read_text())
     pins = build_circuit(ModulatorParams()).pins
     views = {"schematic": Path(report["files"]["sim"])}
-    out = run_transients(views, pins, d / "bench", corners, form, log, build, shaping_corner, jobs)
+    out = run_transients(views, pins, d / "bench", corners, form, log, build, shaping_corner, jobs, rerun)
     if "pex" in report.get("files", {}):
         out.update(run_transients({"extracted": Path(report["files"]["pex"])}, pins, d / "bench", corners, form,
-                                  log, build, shaping_corner if extracted_shaping else None, jobs))
+                                  log, build, shaping_corner if extracted_shaping else None, jobs, rerun))
     report["views"] = out
     for view, per in report["views"].items():
         for c, r in per.items():
