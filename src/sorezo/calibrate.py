@@ -658,11 +658,20 @@ def calibration_mc(n_runs: int = 30, corner: str = "tt", first_seed: int = 1, se
 
     with ThreadPoolExecutor(jobs) as ex:
         runs = list(ex.map(one, range(first_seed, first_seed + n_runs)))
+    return mc_summary(runs, n_runs, corner, first_seed, setup, start, d)
+
+
+def mc_summary(runs: list, n_runs: int, corner: str, first_seed: int, setup: CalSetup, start, d: Path,
+               partial: bool = False) -> dict:
+    """Statistics, mc_<n>.json and the histogram of the calibrated Monte Carlo runs (partial: the runs
+    an interrupted `make mc` finished, written as mc_<n>_partial_summary.json)."""
+    runs = sorted(runs, key=lambda r: r["seed"])
     f0s = [r["f0_mhz"] for r in runs]
     qs = [r["q_3db"] for r in runs]
     its = [r["iterations"] for r in runs]
-    out = {"corner": corner, "n_runs": n_runs, "first_seed": first_seed, "setup": _setup_dict(setup),
-           "start_codes": start,
+    out = {"corner": corner, "n_runs": n_runs, "n_done": len(runs), "partial": partial, "first_seed": first_seed,
+           "setup": _setup_dict(setup), "start_codes": start,
+           "seeds": [r["seed"] for r in runs],
            "n_pass": sum(r["pass"] for r in runs), "all_converged": all(r["pass"] for r in runs),
            "iterations_mean": statistics.mean(its), "iterations_max": max(its),
            "f0_mean_mhz": statistics.mean(f0s), "f0_sigma_pct": 100 * statistics.pstdev(f0s) / statistics.mean(f0s),
@@ -671,9 +680,10 @@ def calibration_mc(n_runs: int = 30, corner: str = "tt", first_seed: int = 1, se
            "code_f0_range": [min(r["code_f0"] for r in runs), max(r["code_f0"] for r in runs)],
            "code_q_range": [min(r["code_q"] for r in runs), max(r["code_q"] for r in runs)],
            "runs": runs}
-    write_atomic(d / f"mc_{n_runs}.json", json.dumps(out, indent=1, default=float))
-    _mc_hist(runs, d / f"mc_{n_runs}_hist.png")
-    out["hist"] = str(d / f"mc_{n_runs}_hist.png")
+    stem = f"mc_{n_runs}" + ("_partial_summary" if partial else "")
+    write_atomic(d / f"{stem}.json", json.dumps(out, indent=1, default=float))
+    _mc_hist(runs, d / f"{stem}_hist.png")
+    out["hist"] = str(d / f"{stem}_hist.png")
     return out
 
 
@@ -691,7 +701,7 @@ def _mc_hist(runs, out: Path):
     ax[1].set_xlabel("Q after trim")
     ax[2].hist([r["iterations"] for r in runs], bins=10)
     ax[2].set_xlabel("calibration measurements")
-    fig.suptitle(f"Calibrated resonator, mismatch Monte Carlo, {len(runs)} fixed seeds")
+    fig.suptitle(f"Calibrated resonator, mismatch Monte Carlo, {len(runs)} fixed seeds (tt, schematic)")
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

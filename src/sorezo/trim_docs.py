@@ -205,10 +205,16 @@ def write_trim_docs(build: Path = BUILD_DIR, out: Path = DOCS) -> Path:
         L.append("")
     for mc in sorted((build / "calibration" / "mc").glob("mc_*.json")):
         m = json.loads(mc.read_text())
-        L += [f"## Monte Carlo with calibration: {m['n_runs']} fixed seeds ({m['corner']}, schematic resonator, mismatch "
-              f"incl. MIM and the trim DACs, seeds {m['first_seed']}..{m['first_seed'] + m['n_runs'] - 1})", "",
+        if "n_pass" not in m:
+            continue   # raw partial results (mc_<n>_partial.json); their summary is mc_<n>_partial_summary.json
+        done = m.get("n_done", m["n_runs"])
+        seeds = m.get("seeds") or list(range(m["first_seed"], m["first_seed"] + done))
+        head = (f"{m['n_runs']} fixed seeds" if done == m["n_runs"] else
+                f"{done} of {m['n_runs']} fixed seeds finished (the run was stopped at the session's end)")
+        L += [f"## Monte Carlo with calibration: {head} ({m['corner']}, schematic resonator, mismatch "
+              f"incl. MIM and the trim DACs, seeds {', '.join(map(str, seeds))})", "",
               f"- converged (pass: f0 within 1 %, Q >= 30, damped, kick rings down, g_nic/g_loss < 1): "
-              f"{m['n_pass']} of {m['n_runs']}",
+              f"{m['n_pass']} of {done}",
               f"- measurements per run: mean {m['iterations_mean']:.1f}, max {m['iterations_max']}",
               f"- f0 after trim: {m['f0_min_mhz']:.2f} .. {m['f0_max_mhz']:.2f} MHz, mean {m['f0_mean_mhz']:.2f}, "
               f"sigma {m['f0_sigma_pct']:.3f} %",

@@ -202,16 +202,21 @@ logic); the chip's reference current is drawn out of the `iref` diode (a group o
 array). It sources current into an NMOS diode (the resonator's ib_f0 / ib_q, the feedback DAC's ib_fs).
 Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figures in docs/trim/datasheet.md.
 
-- **Range from the measured needs** (calibration code tables, docs/trim/datasheet.md). The extracted
-  resonator (Magic RC netlist of the layout) needs far more bias than the schematic: ib_f0 about 66-83 uA
-  (tt/ss/ff/sf/fs, tt at 85 C) against 43-52 uA in the schematic, ib_q 12-26 uA at 27 C (more at 85 C)
-  against 1.5-5 uA. The old 8-bit x 0.3 uA f0 DAC (76.5 uA) could not reach the extracted ff/hot corners.
-  **trim_f0: 9 bits x 0.25 uA = 0..127.75 uA** covers both views at every corner with the largest need
-  below 70 % of full scale; 0.25 uA is 0.6 % of the smallest need (43 uA), i.e. 0.45 % of f0
-  (f0 ~ ib_f0^0.75): a code always lands inside +-1 %. **trim_q: 9 bits x 0.1 uA = 0..51.1 uA**: the
-  calibration's Q steps (docs, code tables: Q 39..41 at the chosen codes) show one LSB moves 1/Q by
-  well under the 1/30..1/60 window; the old 0.04 uA LSB was finer than needed and its 20 uA range too
-  short for the extracted view. **trim_fs: 8 bits x 0.15 uA** (unchanged): codes 164..168 at every corner.
+- **Range from the measured needs** (calibration code tables, docs/trim/datasheet.md; codes x LSB).
+  Schematic resonator, all nine corners: ib_f0 39.9 uA (tt, -20 C) .. 58.2 uA (tt, 85 C), ib_q
+  1.3 .. 5.3 uA. Extracted resonator (Magic RC netlist of the layout): first layout of the session
+  (08:09 build, 8 pins): ib_f0 66.3 .. 68.3 uA over tt/ss/ff/sf/fs and 82.5 uA at tt 85 C, ib_q 12.4 ..
+  26.1 uA (ss) and 20.3 uA at tt 85 C; present layout (08:36 build with the band-pass output and 2x NIC
+  side tails): tt 70.5 / 7.4 uA, ff 71.25 / 5.5 uA, ss 71.0 / 16.4 uA (ss: codes after the first search
+  round; the run was stopped at the session's end). The old 8-bit x 0.3 uA f0 DAC (76.5 uA) could not
+  reach the extracted hot corner. **trim_f0: 9 bits x 0.25 uA = 0..127.75 uA**: the largest measured
+  need (82.5 uA) is 65 % of full scale; 0.25 uA is 0.63 % of the smallest need (39.9 uA), i.e. 0.47 % of
+  f0 (f0 ~ ib_f0^0.75): a code always lands inside +-1 %. **trim_q: 9 bits x 0.1 uA = 0..51.1 uA**: twice
+  the largest measured need; the step: one LSB moves Q by 7..12 around Q = 40 on the schematic (1/Q by
+  0.005..0.008 per code, traces in the report), so the nearest code lands at Q 34..47 and the next
+  over-compensated code is 3..4 codes above; on the extracted resonator the codes are larger for the
+  same Q (ib_q 5..26 uA). The old 0.04 uA LSB was finer, but its 20.4 uA range was too short for the
+  extracted view. **trim_fs: 8 bits x 0.15 uA** (unchanged): codes 164..168 at every corner.
 - **Unit cell and matching.** A unit cell is two fingers of 0.3 x 6 um PMOS sharing one drain contact
   (trim_fs 0.3 x 10 um). 0.3 um is the narrowest contacted finger; the length is what the unit current
   needs for a saturation voltage of about 0.2 V: .op at tt, 27 C: 0.125 uA per 0.3/6 finger gives
@@ -254,9 +259,11 @@ Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figure
   codes it does not resonate). A code pinned at the end of its range with f0 outside the window, or f0
   below the window at the top f0 code even with Q code 0 (ib_q only lowers f0), is "f0 out of trim range".
 - Planted fault (tests/test_trim.py, and every `calibrate` run): the f0 DAC with its range cut in half
-  (8 bits x 0.25 uA = 63.75 uA) on the extracted resonator, which needs 66-83 uA: "f0 out of trim range";
-  the same search with the full DAC lands inside +-1 % at the same corner. (On the schematic the half
-  range still covers every corner, so the fault is planted where it is a fault.)
+  (8 bits x 0.25 uA = 63.75 uA) on the extracted resonator, which needs 66-83 uA. Measured on the present
+  layout at ff: f0 283.0 MHz at the top code 255 even with Q code 0 -> "f0 out of trim range" (3
+  measurements); the same search with the full DAC lands inside +-1 % at the same corner with a code
+  above 255 (tests/test_trim.py). On the schematic the half range still covers every corner, so the fault
+  is planted where it is a fault.
 - **Large-signal finding (Monte Carlo)**, kept from the first version: the 10 mV kick drives the tank to
   about 120 mV at the output; a run at a small-signal Q of 41 once did not ring down (large-signal limit
   cycle). The calibration evaluates the hand analysis on both halves and decides on their mean, and on a
@@ -560,7 +567,10 @@ Here it is a 1-bit NRZ current-steering DAC (`cells/dac.py`, datasheet `docs/dac
    Measured per-net C against the default layout (same circuits): comparator chain stage nodes 40-48 ->
    15-24 fF, inputs 31 -> 7 fF (area 85 x 43 -> 116 x 22 um); DAC outputs 36-42 -> 30-38 fF, gp/gn 50 -> 18
    fF, total 1526 -> 809 fF (band 0 = switch core, band 1 = bias); subtractor summing nodes 213 -> 158 fF,
-   inputs 52 -> 20 fF; adder summing nodes 322-339 -> 185-193 fF.
+   inputs 52 -> 20 fF (DRC 0, LVS match for the compact chain, DAC, quantizer and subtractor). Adder:
+   summing nodes 322-339 -> 185-193 fF, but the compact adder layout has 32 Cnt.b DRC errors (not yet
+   debugged; the chain's 1.5 um fingers showed the same rule in the default mode), so the adder keeps the
+   default layout.
 3. **Quantizer: double-tail latch instead of the PMOS-input StrongARM** (cells/quantizer.py). At the chain's
    0.57 V output common mode the StrongARM's input pair runs at 0.1-0.17 V overdrive and had to move the x
    nodes by about 1 V (reset to vss) before the cross pair conducted: schematic tt clock-to-Q 438 ps at
