@@ -87,5 +87,5 @@ def test_bad_parameter_raises_before_writing(tmp_path):
     with pytest.raises(SorezoError):
         generate("quantizer", QuantizerParams(in_nf=0), build=tmp_path)
     with pytest.raises(SorezoError):
-        replace(QuantizerParams(), vin_cm_v=1.0)
+        replace(QuantizerParams(), vin_cm_v=0.3)    # below the NMOS input stage's range
     assert not any(tmp_path.rglob("*.*"))

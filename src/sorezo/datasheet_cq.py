@@ -83,7 +83,8 @@ def quantizer_sheet(rep: dict) -> str:
     n_in = sum(1 for o in offs if not (isinstance(o, float) and math.isnan(o)))
     return "\n".join([
         "# Quantizer: datasheet (measured)", "",
-        "PMOS-input StrongARM latch, SR latch with driven pull-up and pull-down, output inverters (NRZ, rail to rail). "
+        "Double-tail latch comparator (NMOS integrating input stage, clkb-tailed latch), input hold capacitors, SR "
+        "latch with driven pull-up and pull-down, output inverters (NRZ, rail to rail); compact layout mode. "
         "Source: src/sorezo/cells/quantizer.py; benches src/sorezo/benches/quantizer_*.py. 1.2 GHz, 20 ps clock "
         "edges, 20 fF on q and qb, input common mode 0.57 V (the chain's output) behind 2.5 kOhm per side "
         "(quantizer_flow.R_SRC_OHM, the chain's last stage). Resolve sweep: fixed sign pattern, every decision "
@@ -96,7 +97,8 @@ def quantizer_sheet(rep: dict) -> str:
         "inside it. Where the latch does not decide within T/2 near the trip point "
         "the SR latch keeps the previous (low) decision, so a rising staircase trips late: these trip points "
         "include that lag (the positive mean) and are an upper bound of the offset spread, not the offset alone.",
-        "", "Status and open issues (no valid decision after extraction): PORTING.md, 'Comparator chain and quantizer'.", "", _layout(rep), ""])
+        "", "Status and open issues: PORTING.md, 'Fast cells after layout' (the post-layout figures, the "
+        "diagnosis and what the layout still needs).", "", _layout(rep), ""])
 
 
 def main(build: Path = BUILD_DIR) -> list[Path]:

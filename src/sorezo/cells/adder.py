@@ -172,14 +172,3 @@ def build_circuit(p: AdderParams) -> Circuit:
     ]
     return Circuit("adder", PINS, tuple(devs))
 
-
-# compact local-routing layout (issue 4): partner devices one strip each side of the axis, group order
-# chosen for short wiring (measured: summing nodes outp/outn 322-339 -> 185-193 fF against the default
-# banded layout); bands chosen by area as before.
-def layout_options(p: AdderParams) -> dict:
-    return {"compact": True, "min_pair_units": 1}
-
-
-def draw_layout(circuit: Circuit, gds, top: str, p: AdderParams):
-    from ..layout import layout_circuit
-    return layout_circuit(circuit, gds, top=top, **layout_options(p))
