@@ -187,6 +187,8 @@ def write_trim_docs(build: Path = BUILD_DIR, out: Path = DOCS) -> Path:
             if view == "extracted" and r.get("extracted_netlist"):
                 src = f" (netlist {Path(r['extracted_netlist']['path']).name})"
             L += [f"### {view} resonator{src}", "", table, ""]
+        for note in r.get("notes", []):
+            L += [f"Note: {note}", ""]
         pf = r.get("planted_fault")
         if pf:
             rng = pf.get("f0_range_mhz") or [pf["f0_mhz"]] * 2
