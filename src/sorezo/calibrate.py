@@ -31,6 +31,7 @@ import dataclasses
 import json
 import math
 import statistics
+import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -172,7 +173,8 @@ class ResonatorTrimBench:
         deck = self._deck(cf, cq, f"Vd vd 0 dc 0 pulse(0 {kick_v} 1n 10p 10p {0.5 / f0_hz} 1)",
                           [f"tran {t_step} {1e-9 + cycles / f0_hz} 0 {t_step}", "let vo = v(outp)-v(outn)",
                            "linearize vo", f"wrdata {out} vo", 'echo "SOREZO done 1"'], kind="tran")
-        run_deck(deck, self.workdir, name)
+        # the extracted kick took over 30 min on a loaded 8-core machine (the runner's default timeout)
+        run_deck(deck, self.workdir, name, timeout_s=5400 if self.extracted else 1800)
         t, y = dsp.read_wrdata(self.workdir / out)
         return dsp.ringdown(t, y, f0_hz, t_from=1e-9 + 1.0 / f0_hz)
 
@@ -376,12 +378,18 @@ def calibrate_resonator(bench: ResonatorTrimBench, log=print, f0_only: bool = Fa
         if not r["q_3db"] >= s.q_min:
             reasons.append(f"Q below {s.q_min:g}" + (" (Q code at end of range)" if res["q_code_at_end"] else ""))
         if not reasons:
-            k = bench.kick(cf, cq, r["f0_hz"], s.kick_cycles)
-            res.update({"kick_late_over_early": k["late_over_early"], "kick_q": k["q_ringdown"],
-                        "kick_oscillates": bool(k["oscillates"])})
-            if k["oscillates"] or not k["late_over_early"] <= 0.5:
-                reasons.append("kick does not ring down")
-                unstable = True
+            try:
+                k = bench.kick(cf, cq, r["f0_hz"], s.kick_cycles)
+            except (SorezoError, subprocess.TimeoutExpired) as e:
+                # no verdict without the ring-down: a failure, never a pass
+                reasons.append(f"kick not measured ({type(e).__name__})")
+                k = None
+            if k is not None:
+                res.update({"kick_late_over_early": k["late_over_early"], "kick_q": k["q_ringdown"],
+                            "kick_oscillates": bool(k["oscillates"])})
+                if k["oscillates"] or not k["late_over_early"] <= 0.5:
+                    reasons.append("kick does not ring down")
+                    unstable = True
             h = bench.op_hand(cf, cq)
             res.update(h)
             if "gnic_over_gloss" in h and not h["gnic_over_gloss"] < 1:
