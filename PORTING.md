@@ -581,7 +581,10 @@ Here it is a 1-bit NRZ current-steering DAC (`cells/dac.py`, datasheet `docs/dac
    latch with its own clkb-driven PMOS tail, so clkb now drives a gate (it was an antenna-diode pin
    before); MOS hold capacitors on inp/inn (2 x 2/0.5 um x 4) keep the kickback from starving the pair.
    Precharge switches 2 um: 1 um left dip/din short of vdd after layout, so the latch never reset.
-4. **Quantizer after layout still fails** (see the datasheet for the measured rows). Diagnosis on the
+4. **Quantizer after layout: better, still failing.** Flow run (compact, one band, short form): schematic ss
+   resolves 1 mV, clock-to-Q 249 ps at 10 mV; extracted tt resolves 10 mV (not 1 mV), clock-to-Q 419 ps
+   (limit 417), 0.51 mW (limit 0.5), kickback 10.0 mV differential; extracted ss resolves 10 mV at 519 ps,
+   0.475 mW, kickback 9.5 mV (before: nothing resolved at any corner after layout). Diagnosis on the
    compact extracted netlist (tt, 10 mV): with every signal-to-signal coupling capacitor deleted it resolves
    10 mV but at 518 ps (the latch nodes carry 25 fF and the SR nodes 27-29 fF of wiring, 2-3x the devices'
    own); with the couplings the same side wins every decision: the channel's track order is not mirror
