@@ -207,8 +207,9 @@ Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figure
   1.3 .. 5.3 uA. Extracted resonator (Magic RC netlist of the layout): first layout of the session
   (08:09 build, 8 pins): ib_f0 66.3 .. 68.3 uA over tt/ss/ff/sf/fs and 82.5 uA at tt 85 C, ib_q 12.4 ..
   26.1 uA (ss) and 20.3 uA at tt 85 C; present layout (08:36 build with the band-pass output and 2x NIC
-  side tails): tt 70.5 / 7.4 uA, ff 71.25 / 5.5 uA, ss 71.0 / 16.4 uA (ss: codes after the first search
-  round; the run was stopped at the session's end). The old 8-bit x 0.3 uA f0 DAC (76.5 uA) could not
+  side tails): tt 70.35 / 7.40 uA, ss 71.73 / 17.38 uA, ff 71.20 / 5.52 uA (delivered currents at the
+  calibrated codes; sf, fs and temperature not rerun on it: the extracted runs took about 3 min per .ac on
+  the loaded machine). The old 8-bit x 0.3 uA f0 DAC (76.5 uA) could not
   reach the extracted hot corner. **trim_f0: 9 bits x 0.25 uA = 0..127.75 uA**: the largest measured
   need (82.5 uA) is 65 % of full scale; 0.25 uA is 0.63 % of the smallest need (39.9 uA), i.e. 0.47 % of
   f0 (f0 ~ ib_f0^0.75): a code always lands inside +-1 %. **trim_q: 9 bits x 0.1 uA = 0..51.1 uA**: twice

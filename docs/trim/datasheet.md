@@ -65,6 +65,16 @@ f0 DAC 9 bits x 0.25 uA, Q DAC 9 bits x 0.1 uA, full-scale DAC 8 bits x 0.15 uA;
 | ss_85C | 85 | 212 | 52.85 | 53 | 5.30 | 300.17 | +0.06 | 42.1 | 0.031 | 0.926 | 1.425 | 167 | 200.5 | 21 | pass |
 | ff_m20C | -20 | 176 | 43.99 | 13 | 1.31 | 299.39 | -0.20 | 46.8 | 0.039 | 0.931 | 1.465 | 165 | 200.2 | 29 | pass |
 
+### extracted resonator (netlist resonator_pex.spice (08:36 build, commit 9398638's resonator))
+
+| corner | T C | f0 code | ib_f0 uA | Q code | ib_q uA | f0 MHz | f0 err % | Q | kick late/early | g_nic/g_loss | g_nic/g_m1 | fs code | I_fs uA | meas. | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 282 | 70.35 | 74 | 7.40 | 299.76 | -0.08 | 38.5 | 0.188 | - | - | - | - | 10 | pass |
+| ss | 27 | 288 | 71.73 | 174 | 17.38 | 299.93 | -0.02 | 40.9 | 0.204 | - | - | - | - | 23 | pass |
+| ff | 27 | 285 | 71.20 | 55 | 5.52 | 300.33 | +0.11 | 39.6 | 0.195 | - | - | - | - | 12 | pass |
+
+Note: extracted view: codes searched by the calibration (calibrate_resonator, 10/23/12 responses at tt/ss/ff); the verification at those codes (.ac, .op, kick) was rerun separately because the 60-cycle extracted kicks hit the runner's 30 min timeout on the loaded machine (now 90 min, and a kick that cannot be measured is a failure): the extracted kick here is 24 cycles (late/early over 24 cycles; at Q 40 a 60-cycle window gives about 0.02); sf, fs and the temperature corners were calibrated on the session's first extracted layout (08:09 build): f0/Q codes tt 270/156, ss 269/261, ff 272/124, sf 273/170, fs 265/148, tt 85 C 330/203, all pass with 60-cycle kicks (f0 within 0.1 %, Q 39.1..40.1), not on the present one.
+
 Planted fault: the f0 DAC with its range cut in half (8 bits, 0..63.75 uA) on the extracted resonator at ff: caught (f0 out of trim range; f0 283.0 MHz at the end code).
 
 Bias-pin voltages at the calibrated codes (the DACs' compliance ranges must hold them):
@@ -80,6 +90,9 @@ Bias-pin voltages at the calibrated codes (the DACs' compliance ranges must hold
 | schematic | tt_m20C | 0.496 | 0.317 | 0.449 | 37.4 | 0.913, 0.913 | 0 |
 | schematic | ss_85C | 0.589 | 0.329 | 0.437 | 43.2 | 0.926, 0.926 | 0 |
 | schematic | ff_m20C | 0.460 | 0.247 | 0.393 | 43.9 | 0.931, 0.931 | 0 |
+| extracted | tt | 0.589 | 0.343 | - | 33.2 | -, - | - |
+| extracted | ss | 0.643 | 0.447 | - | 34.8 | -, - | - |
+| extracted | ff | 0.543 | 0.280 | - | 34.0 | -, - | - |
 
 ## Monte Carlo with calibration: 30 fixed seeds (tt, schematic resonator, mismatch incl. MIM and the trim DACs, seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30)
 
