@@ -72,7 +72,7 @@ def pin_direction(pin: str) -> tuple[str, str]:
         return "INOUT", "POWER"
     if pin == "vss":
         return "INOUT", "GROUND"
-    if pin.startswith("out") or pin in ("q", "qb", "dirp", "dirn"):
+    if pin.startswith("out") or pin in ("q", "qb", "dirp", "dirn", "iout"):   # iout: trim DAC current output
         return "OUTPUT", "SIGNAL"
     return "INPUT", "SIGNAL"
 
