@@ -25,3 +25,23 @@ Monte Carlo: schematic only, mos_tt_mismatch in the short form (tt/ss/ff in the 
 Status and open issues (no valid decision after extraction): PORTING.md, 'Comparator chain and quantizer'.
 
 Layout: 85.8 x 52.5 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 54 devices, 1017 C (897 fF), 1504 R. Bench form: short; run time 685 s.
+
+## Redesign and re-layout (issue 4, third session; written by hand)
+
+The quantizer is now a double-tail latch (NMOS integrating input stage precharged to vdd, a clkb-tailed PMOS
+latch, input hold capacitors) drawn in the assembler's compact mode (one band, 90 x 23 um against 86 x 53
+um); reasons and diagnosis in PORTING.md, 'Fast cells after layout'. Measured by `python -m sorezo.cli run
+--cell quantizer --corners tt,ss,ff` (short form): DRC 0, LVS match, PEX 76 device fingers, 690 C (442 fF;
+previously 897 fF), 920 R.
+
+| figure | ss | tt (pex) | ss (pex) |
+|---|---|---|---|
+| smallest input resolved in T/2 (mV) | 1 | 10 | 10 |
+| clock-to-Q at 10 mV (ps) | 249 | 419 | 519 |
+| kickback, differential peak (mV) | 3.4 | 10.0 | 9.5 |
+| power, vdd, 1.2 GHz (mW) | 0.301 | 0.511 | 0.475 |
+
+Before (old StrongARM, default layout): nothing resolved after layout at tt/ss/ff; schematic tt 10 mV at
+438 ps, ss nothing. Trials of this design on the schematic (qtry, tt/ss, 10 mV / 1 mV): tt 199 / 250 ps,
+ss 247 / 327 ps. Figures of the other corners/views were not finished when the session ended (loaded
+machine); the table above is all that was measured in the flow run.
