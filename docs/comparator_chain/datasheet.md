@@ -22,3 +22,10 @@
 Layout: 84.8 x 43.1 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 108 devices, 1075 C (715 fF), 1505 R. Bench form: short; run time 245 s.
 
 Delay split of the 1.4 T = 1166.7 ps excess loop delay: chain + quantizer clock-to-Q + 50 ps allocated to the DAC (not measured: no DAC cell yet). Tolerance +-0.1 T from src/sorezo/loop/model.py sndr_vs_delay_error (see PORTING.md). Status and open issues: PORTING.md, 'Comparator chain and quantizer'.
+
+## Layout revision (issue 4, third session; written by hand)
+The chain now uses the assembler's compact mode (one band, 116 x 22 um). Measured on that layout: DRC 0,
+LVS match, PEX 108 fingers, 440 fF total C (the default layout: 947 fF); per net, stage nodes o1/o2
+40-48 -> 15-24 fF, inputs 31 -> 7 fF, outputs 37-42 -> 28-34 fF. The benches were not rerun on it in this
+session (the run was stopped on the loaded machine): the table above is from the previous layout and the
+previous quantizer.

@@ -105,3 +105,9 @@ benches: `src/sorezo/benches/subtractor_bench.py` / `subtractor_flow.py`. Regene
 | sub_headroom | >= 50 | mV | 37.897 | FAIL |
 | sub_drc | <= 0 | - | 0.000 | PASS |
 | sub_lvs | >= 1 | - | 1.000 | PASS |
+
+## Layout revision (issue 4, third session; written by hand)
+The subtractor now uses the assembler's compact mode (3 bands, 114 x 65 um). Measured on that layout: DRC 0,
+LVS match, PEX 444 fingers, 1516 fF total C (default layout: 1986 fF); summing nodes dacp/dacn 211-213 ->
+150-158 fF, inputs 50-52 -> 19-20 fF, outputs 136-142 -> 96-103 fF. The benches were not rerun on it in
+this session: the figures above are from the previous layout.
