@@ -91,9 +91,11 @@ class ResonatorBench:
             ib_f0_ua=bias.ib_f0_ua, ib_q_ua=bias.ib_q_ua, vin_cm_v=self.vin_cm_v,
             c_load_ff=self.c_load_ff, mos=self.mos, **kw)
         # KLU for .op/.ac only: ngspice 45 refuses .noise with KLU, and a transient with KLU hit a
-        # singular matrix on the PSP noise nodes of the extracted netlist
+        # singular matrix on the PSP noise nodes of the extracted netlist. 1 Tohm node shunts (rshunt) let
+        # the extracted operating point converge ("timestep too small" without them on the 1056-device
+        # layout; same fix as calibrate.py, f0 moves < 0.1 %)
         if self.klu and template in ("op", "ac"):
-            deck = deck.replace(".control", ".option klu\n.control", 1)
+            deck = deck.replace(".control", ".option klu rshunt=1e12\n.control", 1)
         # extracted transients: trapezoidal integration stalled ("timestep too small" at ib_f0) on the
         # milliohm-wired bias mirror; Gear integration runs through (checked on the failing deck)
         if self.klu and template in ("kick", "tran"):
