@@ -26,8 +26,6 @@ Every number comes from kit/rules.py through the primitives' derived sizes.
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -37,7 +35,7 @@ from ..kit.rules import R
 from ..layout.assemble import LayoutResult
 from ..layout.mos import draw_mos
 from ..layout.primitives import (AREA_PAD, CONT, VIA, VIA_PAD, Shapes, contact_line, nm, tap_ring,
-                                 via_stack)
+                                 via_stack, write_gds_atomic)
 
 CNT_C = nm(R["Cnt_c"])
 CNT_F = nm(R["Cnt_f"])
@@ -287,16 +285,6 @@ def draw_trim_dac(p, circuit, gds_path: Path, top: str) -> LayoutResult:
     cell = ly.create_cell(top)
     sh.write(ly, cell)
     bb = cell.bbox()
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=gds_path.parent, prefix="." + gds_path.name, suffix=".gds")
-    os.close(fd)
-    try:
-        ly.write(tmp)
-        os.replace(tmp, gds_path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    gds_path = write_gds_atomic(ly, gds_path)
     return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000),
                         pins, obstructions=("Metal1", "Metal2", "Metal3", "Metal4"))

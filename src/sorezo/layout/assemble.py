@@ -34,8 +34,6 @@ nets in the ordering cost). label_nets=True labels internal nets on their tracks
 """
 from __future__ import annotations
 
-import os
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,7 +45,7 @@ from ..netlist import Circuit, Device
 from .mos import COL_PITCH, RING_MARGIN, draw_mos
 from .placement import mirror_partners, orient, plan_row
 from .primitives import _G as GRID_DBU
-from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, nm, tap_ring, via_stack
+from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, nm, tap_ring, via_stack, write_gds_atomic
 
 RING_W = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
 RAIL_W = 1000                                   # extra Metal1 rail width outside each ring
@@ -648,17 +646,7 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
     cell = ly.create_cell(top)
     out.write(ly, cell)
     bb = cell.bbox()
-    gds_path = Path(gds_path)
-    gds_path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=gds_path.parent, prefix="." + gds_path.name, suffix=".gds")
-    os.close(fd)
-    try:
-        ly.write(tmp)
-        os.replace(tmp, gds_path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    gds_path = write_gds_atomic(ly, gds_path)
     return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000),
                         pins, devices={k: (v[0][0] / 1000, v[0][1] / 1000) for k, v in origins.items()},
                         units={k: [(a / 1000, b / 1000, m) for (a, b, m) in v] for k, v in origins.items()},

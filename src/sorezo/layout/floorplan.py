@@ -22,8 +22,6 @@ Rule values: kit/rules.py for the layers it lists, the kit's rule json for the t
 from __future__ import annotations
 
 import json
-import os
-import tempfile
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -33,7 +31,7 @@ import klayout.db as db
 from ..errors import SorezoError
 from ..kit.layers import LAYERS
 from ..kit.rules import R, json_path
-from .primitives import AREA_PAD, VIA, VIA_PAD, nm, snap, tap_ring, via_stack, Shapes
+from .primitives import AREA_PAD, VIA, VIA_PAD, nm, snap, tap_ring, via_stack, write_gds_atomic, Shapes
 
 # top-metal layers (kit sg13g2.lyp: TopVia1 125/0, TopMetal1 126/0, TopVia2 133/0, TopMetal2 134/0,
 # pin datatype 2, text 25, filler 22)
@@ -606,16 +604,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     bb = db.Box(0, 0, x_right, y_top)
     fill_area = draw_fill(ly, tc, bb) if fill else {}
     gds = out_dir / f"{top}.gds"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix="." + gds.name, suffix=".gds")
-    os.close(fd)
-    try:
-        ly.write(tmp)
-        os.replace(tmp, gds)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
+    write_gds_atomic(ly, gds)
     return TopLayout(gds, top, (0.0, 0.0, x_right / 1000, y_top / 1000), pins_out, placements,
                      {k: v.gds for k, v in leaves.items()}, tracks_um, {k: v / 1000 for k, v in spine.items()},
                      ring_um, fill_area, spans_um, fp.track_w_um,

@@ -5,6 +5,9 @@ All rule numbers come from sorezo.kit.rules; values here are derived from them.
 from __future__ import annotations
 
 import math
+import os
+import tempfile
+from pathlib import Path
 
 import klayout.db as db
 
@@ -141,3 +144,20 @@ def tap_ring(sh: Shapes, x0: int, y0: int, x1: int, y1: int, kind: str) -> tuple
     elif kind != "ntap":
         raise ValueError(kind)
     return X0, Y0, X1, Y1
+
+
+def write_gds_atomic(ly: db.Layout, gds_path) -> Path:
+    """Write a layout to gds_path through a temporary file in the same folder, so a failed write
+    never leaves a half-written GDS behind."""
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=gds_path.parent, prefix="." + gds_path.name, suffix=".gds")
+    os.close(fd)
+    try:
+        ly.write(tmp)
+        os.replace(tmp, gds_path)
+    except BaseException:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+        raise
+    return gds_path
