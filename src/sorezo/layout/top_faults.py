@@ -57,13 +57,16 @@ def short_pair(gds: Path, out: Path, top, top_layout, pair=("ep", "en")) -> tupl
     return _edit(gds, out, top, fn), (a, b)
 
 
-def open_track(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, str]:
-    for ch, nets in top_layout.spans.items():
+def _track(top_layout, net: str) -> tuple[float, float, float]:
+    """(x low, x high, y) in um of the channel track of a net."""
+    for nets in top_layout.spans.values():
         if net in nets:
-            lo, hi, y = nets[net]
-            break
-    else:
-        raise SorezoError(f"fault: no track of net {net}")
+            return nets[net]
+    raise SorezoError(f"fault: no track of net {net}")
+
+
+def open_track(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, str]:
+    lo, hi, y = _track(top_layout, net)
     xm = (lo + hi) / 2
     w = top_layout.track_w_um
 
@@ -79,12 +82,7 @@ def open_track(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, s
 def spacing_cut(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, float]:
     """A 2 um Metal4 stub parallel to the net's track, Mn_b / 2 above it (below the M4.b space rule)
     and clear of the next track."""
-    for ch, nets in top_layout.spans.items():
-        if net in nets:
-            lo, hi, y = nets[net]
-            break
-    else:
-        raise SorezoError(f"fault: no track of net {net}")
+    lo, hi, y = _track(top_layout, net)
     w = top_layout.track_w_um
     gap = round(R["Mn_b"] / 2, 3)
     x = (lo + hi) / 2
