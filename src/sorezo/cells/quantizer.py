@@ -53,10 +53,10 @@ class QuantizerParams:
     rst_nf: int = 2
     hold_w_um: float = 2.0      # input hold capacitors (NMOS gate capacitors on inp/inn, d = s = vss)
     hold_l_um: float = 0.5
-    hold_nf: int = 4
-    sr_n_w_um: float = 2.0      # SR latch: buffer inverter NMOS, pull-down driver
+    hold_nf: int = 2
+    sr_n_w_um: float = 1.0      # SR latch: buffer inverter NMOS, pull-down driver
     sr_p_w_um: float = 2.0      # SR latch: buffer inverter PMOS, pull-up driver
-    sr_p_nf: int = 2            # fingers of the pull-down / pull-up drivers
+    sr_p_nf: int = 1            # fingers of the pull-down / pull-up drivers
     keep_w_um: float = 0.3      # SR latch keeper (weak cross-coupled inverters)
     inv_n_w_um: float = 1.0     # output inverters
     inv_n_nf: int = 2
@@ -121,15 +121,17 @@ def build_circuit(p: QuantizerParams, cross_coupled: bool = True) -> Circuit:
         n("DNN", "qi", "ln", "vss", p.sr_n_w_um, p.sr_p_nf, "drvn"),
         pm("DPP", "qbi", "lnb", "vdd", p.sr_p_w_um, p.sr_p_nf, "drvp"),
         pm("DPN", "qi", "lpb", "vdd", p.sr_p_w_um, p.sr_p_nf, "drvp"),
-        n("KNP", "qi", "qbi", "vss", p.keep_w_um, 1, "keepn"),
-        n("KNN", "qbi", "qi", "vss", p.keep_w_um, 1, "keepn"),
-        pm("KPP", "qi", "qbi", "vdd", p.keep_w_um, 1, "keepp"),
-        pm("KPN", "qbi", "qi", "vdd", p.keep_w_um, 1, "keepp"),
+        # keeper and output inverter named so that every device on qbi (P) / qi (N) sits on one side of the
+        # layout's axis with the drivers DNP, DPP (qbi) / DNN, DPN (qi): short SR-latch nodes
+        n("KNP", "qbi", "qi", "vss", p.keep_w_um, 1, "keepn"),
+        n("KNN", "qi", "qbi", "vss", p.keep_w_um, 1, "keepn"),
+        pm("KPP", "qbi", "qi", "vdd", p.keep_w_um, 1, "keepp"),
+        pm("KPN", "qi", "qbi", "vdd", p.keep_w_um, 1, "keepp"),
         # output inverters: q = INV(qbi), qb = INV(qi)
-        n("IOP", "qb", "qi", "vss", p.inv_n_w_um, p.inv_n_nf, "invn"),
-        n("ION", "q", "qbi", "vss", p.inv_n_w_um, p.inv_n_nf, "invn"),
-        pm("JOP", "qb", "qi", "vdd", p.inv_p_w_um, p.inv_p_nf, "invp"),
-        pm("JON", "q", "qbi", "vdd", p.inv_p_w_um, p.inv_p_nf, "invp"),
+        n("IOP", "q", "qbi", "vss", p.inv_n_w_um, p.inv_n_nf, "invn"),
+        n("ION", "qb", "qi", "vss", p.inv_n_w_um, p.inv_n_nf, "invn"),
+        pm("JOP", "q", "qbi", "vdd", p.inv_p_w_um, p.inv_p_nf, "invp"),
+        pm("JON", "qb", "qi", "vdd", p.inv_p_w_um, p.inv_p_nf, "invp"),
     ]
     return Circuit("quantizer", PINS, tuple(devs))
 
@@ -138,11 +140,18 @@ def build_circuit(p: QuantizerParams, cross_coupled: bool = True) -> Circuit:
 # lp/ln with 2-6 fF different wiring in trials), partner devices one strip each side of the axis, group
 # order chosen for short wiring; edge riser columns (inner first) with the supplies between the inputs and
 # the clocks/outputs (a q riser beside the inp riser coupled 4 fF of the full-swing output into the input).
-RISER_ORDER = ("vss", "inp", "inn", "vdd", "clk", "q", "qb", "clkb")
+RISER_ORDER = ("vss", "inp", "inn", "vdd", "q", "qb", "clk", "clkb")
+# mirror-symmetric tracks (sym_tracks): partner nets on mirrored tracks, crossing pairs (lp/ln, qi/qbi,
+# lpb/lnb) between grounded shields; the analog nets below the pairs, the clocks and outputs above them
+# row order: the latch and SR-latch nodes weigh more (their wiring set the extracted clock-to-Q)
+NET_WEIGHT = {"qi": 4, "qbi": 4, "lpb": 3, "lnb": 3, "lp": 3, "ln": 3}
+TRACK_SIDE = {"inp": "n", "inn": "n", "ts": "n", "dip": "n", "din": "n",
+              "clk": "p", "clkb": "p", "q": "p", "qb": "p", "tl": "p"}
 
 
 def layout_options(p: QuantizerParams) -> dict:
-    return {"compact": True, "min_pair_units": 1, "bands": 1, "riser_order": list(RISER_ORDER)}
+    return {"compact": True, "min_pair_units": 1, "bands": 1, "riser_order": list(RISER_ORDER), "sym_tracks": True,
+            "track_side": dict(TRACK_SIDE), "short_risers": True, "net_weight": dict(NET_WEIGHT)}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: QuantizerParams):

@@ -99,6 +99,7 @@ def _check(c: Circuit, substrate: str) -> tuple[str | None, str | None]:
 
 
 _UNIT_CACHE: dict[tuple, object] = {}
+_OPT = {"n_via": 1}       # per-call drawing options (layout_circuit sets them; default = the default layout)
 
 
 def _row(devs: list[Device], kind: str, col_off: int, partner: dict[str, str], nmap: dict[str, str],
@@ -117,12 +118,12 @@ def _row(devs: list[Device], kind: str, col_off: int, partner: dict[str, str], n
     centres: dict[str, list[tuple[int, int]]] = {}   # device -> [(active centre x, fingers)]
 
     def unit(d: Device, f: int, sh_: int = 0):
-        key = (kind, col_off, d.w_um, d.l_um, f, sh_)
+        key = (kind, col_off, d.w_um, d.l_um, f, sh_, _OPT["n_via"])
         if key not in cache:
             c0 = col_off + sh_
             cols = {"g": c0, "d": c0 + COL_PITCH, "s": c0 + 2 * COL_PITCH}
             m = draw_mos(kind, d.w_um, d.l_um, f, 1, cols=cols, dummies=True, ring=False,
-                         x0=COL_PITCH // 2)
+                         x0=COL_PITCH // 2, n_via=_OPT["n_via"])
             assert m.bbox.left >= 0, m.bbox
             cache[key] = m
         return cache[key]
@@ -196,7 +197,7 @@ def _pack(blocks: list[list[Device]], widths: list[int], k: int) -> list[list[De
 
 def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, well,
                weight: dict[str, int], riser_x: dict[str, list[int]], pins: tuple[str, ...],
-               label_nets: bool = False):
+               label_nets: bool = False, sym: dict[str, str] | None = None, side: dict[str, str] | None = None):
     """One band in its own frame (y from 0): NMOS row, channel, PMOS row.
     Returns (Shapes, origins, track y per net, has_n, has_p)."""
     out = Shapes()
@@ -241,10 +242,20 @@ def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, wel
         if hi - lo < MIN_TRACK:
             hi = lo + MIN_TRACK
         spans[n] = (lo, hi)
+    shields: list[int] = []     # symmetric mode: slots of full-width substrate shield tracks
+    if sym is not None:
+        nt: dict[str, list[int]] = {}
+        for (n, _, _) in stubs:
+            nt.setdefault(n, [0, 0])[0] += 1
+        for (n, _, _) in (pst if prow is not None else []):
+            nt.setdefault(n, [0, 0])[1] += 1
+        pfrac = {n: c[1] / max(1, c[0] + c[1]) for n, c in nt.items()}
+        slot_of, shields, spans = _sym_slots(spans, weight, axis, sym, nsub, well, riser_x, pfrac, side)
+        tracks = [0] * (max([slot_of[n] + weight.get(n, 1) for n in slot_of] + [s + 1 for s in shields] + [0]))
+    else:
+        tracks, slot_of = [], {}
     # track allocation: weight-w nets take w adjacent slots; wide nets nearest the rows' middle
-    tracks: list[int] = []      # right end per slot
-    slot_of: dict[str, int] = {}
-    for n in sorted(spans, key=lambda k: (-weight.get(k, 1), spans[k][0], k)):
+    for n in sorted(spans if sym is None else [], key=lambda k: (-weight.get(k, 1), spans[k][0], k)):
         lo, hi = spans[n]
         w = weight.get(n, 1)
         i = 0
@@ -263,6 +274,17 @@ def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, wel
         y0 = ch0 + i * TRACK_PITCH
         ty[n] = (y0, y0 + (w - 1) * TRACK_PITCH + TRACK_W)
     ch1 = ch0 + max(len(tracks) - 1, 0) * TRACK_PITCH + TRACK_W
+    for i in shields:
+        # substrate shield between two crossing partner nets' tracks: tapped at the substrate risers
+        xs = riser_x[nsub]
+        y0 = ch0 + i * TRACK_PITCH
+        out.box("Metal3", min(xs) - VIA_PAD, y0, max(xs) + VIA_PAD, y0 + TRACK_W)
+        for x in xs:
+            hv_ = VIA // 2
+            out.box("Via3", x - hv_, y0 + TRACK_W // 2 - hv_, x + hv_, y0 + TRACK_W // 2 + hv_)
+            out.box("Via4", x - hv_, y0 + TRACK_W // 2 - hv_, x + hv_, y0 + TRACK_W // 2 + hv_)
+            out.box("Metal4", x - AREA_PAD // 2, y0 + TRACK_W // 2 - AREA_PAD // 2, x + AREA_PAD // 2,
+                    y0 + TRACK_W // 2 + AREA_PAD // 2)
     for n, (lo, hi) in spans.items():
         out.box("Metal3", lo, ty[n][0], hi, ty[n][1])
         if label_nets and n not in pins:
@@ -304,6 +326,96 @@ def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, wel
             hp = AREA_PAD // 2
             out.box("Metal4", x - hp, ys[0] - hp, x + hp, ys[-1] + hp)
     return out, origins, ty, nrow is not None, prow is not None
+
+
+def _sym_slots(spans: dict[str, tuple[int, int]], weight: dict[str, int], axis: int, nmap: dict[str, str],
+               nsub, well, riser_x: dict[str, list[int]], pfrac: dict[str, float],
+               side: dict[str, str] | None = None):
+    """Mirror-symmetric track allocation (compact mode, opt-in: sym_tracks=True).
+
+    Every slot holds a mirror-symmetric set of tracks: self-symmetric nets get spans symmetric about the
+    axis; a partner net pair whose spans do not overlap shares one slot (mirrored spans); a crossing pair
+    (both nets cross the axis, e.g. cross-coupled latch nodes) takes two adjacent slots between two
+    equal neighbours (full-width substrate shield tracks between and around the pairs, so each net of a
+    pair sees the other and a grounded track). Slots from the NMOS row up: the substrate net's track,
+    the other nets with mostly NMOS terminals (packed left-edge first), the shielded crossing pairs (the
+    more NMOS-connected lower), the nets with mostly PMOS terminals, the well net's track.
+    pfrac: fraction of a net's terminal stubs in the PMOS row; side: the designer's group per net
+    ("n": below the crossing pairs, "p": above; e.g. the inputs below, the clocks and digital outputs above).
+    Returns (slot per net, shield slots, symmetric spans)."""
+    mir = lambda lo, hi: (2 * axis - hi, 2 * axis - lo)
+    sp: dict[str, tuple[int, int]] = {}
+    crossing: list[tuple[str, str]] = []
+    items: list[tuple[list[str], int, int]] = []        # (nets sharing one slot, lo, hi) for packing
+    done: set[str] = set()
+    for n in sorted(spans):
+        if n in done:
+            continue
+        m = nmap.get(n, n)
+        if m == n or m not in spans:
+            lo, hi = spans[n]
+            lo, hi = min(lo, 2 * axis - hi), max(hi, 2 * axis - lo)
+            sp[n] = (lo, hi)
+            done.add(n)
+            if n not in (nsub, well):
+                items.append(([n], lo, hi))
+            continue
+        a, b = sorted((n, m), key=lambda k: (spans[k][0] + spans[k][1], k))   # a: the left one
+        ma = mir(*spans[b])
+        lo, hi = min(spans[a][0], ma[0]), max(spans[a][1], ma[1])
+        sp[a], sp[b] = (lo, hi), mir(lo, hi)
+        done |= {a, b}
+        if hi + TRACK_GAP <= sp[b][0]:
+            items.append(([a, b], lo, sp[b][1]))
+        else:
+            crossing.append((a, b))
+    slot_of: dict[str, int] = {}
+    shields: list[int] = []
+    i = 0
+
+    def pack(its, i0: int, down: bool = False) -> int:
+        ends: list[int] = []
+        for nets, lo, hi in sorted(its, key=lambda t: (-max(weight.get(x, 1) for x in t[0]), t[1], t[0])):
+            w = max(weight.get(x, 1) for x in nets)
+            j = 0
+            while True:
+                while len(ends) < j + w:
+                    ends.append(-10 ** 12)
+                if all(ends[q] + TRACK_GAP <= lo for q in range(j, j + w)):
+                    break
+                j += 1
+            for q in range(j, j + w):
+                ends[q] = hi
+            for x in nets:
+                slot_of[x] = (j, w)
+        n = len(ends)
+        for nets, _, _ in its:
+            for x in nets:
+                j, w = slot_of[x]
+                slot_of[x] = i0 + (n - j - w if down else j)   # down: the first packed slot on top
+        return i0 + n
+
+    if nsub in sp:
+        slot_of[nsub] = 0
+        i = weight.get(nsub, 1)
+    side = side or {}
+    pf = lambda nets: sum({"n": 0.0, "p": 1.0}.get(side.get(x), pfrac.get(x, 0.5)) for x in nets) / len(nets)
+    i = pack([t for t in items if pf(t[0]) <= 0.5], i, down=True)
+    crossing.sort(key=lambda ab: (pf(ab), ab[0]))
+    for (a, b) in crossing:
+        shields.append(i)
+        slot_of[a], slot_of[b] = i + 1, i + 2
+        i += 3
+    if crossing:
+        shields.append(i)
+        i += 1
+    i = pack([t for t in items if pf(t[0]) > 0.5], i)
+    if well in sp:
+        slot_of[well] = i
+        i += weight.get(well, 1)
+    if nsub not in riser_x or not riser_x[nsub]:
+        shields = []
+    return slot_of, shields, sp
 
 
 def _split(devs: list[Device], partner: dict[str, str], k: int) -> list[Device]:
@@ -423,7 +535,8 @@ def _order_band(n: list[Device], p: list[Device], partner, nmap, min_pair: int, 
 
 def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: bool = False,
            label_nets: bool = False, net_weight: dict[str, float] | None = None,
-           band_of: dict[str, int] | None = None, riser_order: list[str] | None = None):
+           band_of: dict[str, int] | None = None, riser_order: list[str] | None = None,
+           sym_tracks: bool = False, track_side: dict[str, str] | None = None, short_risers: bool = False):
     nsub, well = _check(circuit, substrate)
     partner, nmap = mirror_partners(list(circuit.devices))
     if band_of:
@@ -521,11 +634,20 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
             a, b = sorted((x, nmap[x]))
             left += [a, b]
             done |= {a, b}
+    mean_x: dict[str, float] = {}
+    if sym_tracks:
+        acc_x: dict[str, list[int]] = {}
+        for r in (r for bnd in placed for r in bnd if r is not None):
+            for (n_, xx, _) in r[1]:
+                acc_x.setdefault(n_, []).append(xx)
+        mean_x = {n_: sum(v) / len(v) for n_, v in acc_x.items()}
     mirrored = []
     for x in riser_nets:
         if x in done or nmap.get(x, x) == x:
             continue
         a, b = sorted((x, nmap[x]))
+        if sym_tracks and mean_x.get(a, 0) > mean_x.get(b, 0):
+            a, b = b, a          # the riser on the side where the net's devices are
         done |= {a, b}
         mirrored.append((a, b))
     for x in riser_nets:
@@ -552,6 +674,9 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
         riser_w[x] = w
         xl = c - w // 2 - RISER_SP
     xr = ring_right + RING_W + EDGE_GAP
+    if sym_tracks:
+        # right riser columns at the mirror images of the left ones (equal partner pin wiring)
+        xr = max(xr, 2 * axis + EDGE_GAP)
     for x in inner_r:
         w = RISER_W[weight.get(x, 1)]
         c = xr + w // 2
@@ -565,10 +690,12 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
     prev_top_kind = None
     y_lo, y_hi = None, None
     rows_seq: dict[str, list[str]] = {}
+    tap_top: dict[str, int] = {}           # highest riser tap (track) per net, cell frame
     for bi, ((nr, pr), nets) in enumerate(zip(placed, band_nets)):
         rx = {x: v for x, v in riser_x.items() if x in nets}
         sh, org, ty, hn, hp = _draw_band(nr, pr, ring_left, ring_right, axis, nsub, well, weight, rx, circuit.pins,
-                                            label_nets=label_nets)
+                                            label_nets=label_nets, sym=nmap if sym_tracks else None,
+                                            side=track_side)
         bb = sh.bbox()
         flip = bi % 2 == 1
         kinds_b = ("nmos" if hn else "pmos", "pmos" if hp else "nmos")   # (bottom, top)
@@ -591,6 +718,10 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
             for u in v:
                 p = t * db.Point(u[0], u[1])
                 origins.setdefault(_base(kk), []).append((p.x, p.y, u[2]))
+        for n_, (ya, yb) in ty.items():
+            if n_ in rx:
+                ys_ = [(t * db.Point(0, ya)).y, (t * db.Point(0, yb)).y]
+                tap_top[n_] = max(tap_top.get(n_, -10 ** 12), *ys_)
         b2 = sh.bbox().transformed(t)
         y_lo = b2.bottom if y_lo is None else min(y_lo, b2.bottom)
         y_hi = b2.top if y_hi is None else max(y_hi, b2.top)
@@ -603,8 +734,12 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
     pins = {}
     for x, cs in riser_x.items():
         w = riser_w[x]
+        top_ = y_hi
+        if short_risers and x not in (nsub, well) and x in tap_top:
+            # a riser only climbs to its highest tap (pin at the bottom end): less pin wiring
+            top_ = min(y_hi, tap_top[x] + AREA_PAD)
         for c in cs:
-            out.box("Metal5", c - w // 2, y_lo, c + w // 2, y_hi)
+            out.box("Metal5", c - w // 2, y_lo, c + w // 2, top_)
         if x in circuit.pins:
             c = cs[0]
             r = (c - w // 2, y_lo, c + w // 2, y_lo + PIN_H)
@@ -621,7 +756,9 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
                    substrate: str = "vss", min_pair_units: int = MIN_PAIR, bands: int | None = None,
                    compact: bool = False, label_nets: bool = False,
                    net_weight: dict[str, float] | None = None, band_of: dict[str, int] | None = None,
-                   riser_order: list[str] | None = None) -> LayoutResult:
+                   riser_order: list[str] | None = None, sym_tracks: bool = False,
+                   track_side: dict[str, str] | None = None, short_risers: bool = False,
+                   n_via: int = 1) -> LayoutResult:
     """Lay out `circuit` into `gds_path` (written atomically).
 
     min_pair_units: units each P/N partner device is cut into at least (2 = ABBA common centroid
@@ -629,9 +766,21 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
     bands: number of NMOS/PMOS row pairs (None: the most compact of 1..6, aspect <= 2.5 preferred)."""
     top = top or circuit.name
     best = None
+    _OPT["n_via"] = n_via
+    try:
+        best = _best_build(circuit, substrate, min_pair_units, bands, compact, label_nets, net_weight, band_of,
+                           riser_order, sym_tracks, track_side, short_risers)
+    finally:
+        _OPT["n_via"] = 1
+    return _finish(best, top, gds_path)
+
+
+def _best_build(circuit, substrate, min_pair_units, bands, compact, label_nets, net_weight, band_of,
+                riser_order, sym_tracks, track_side, short_risers):
+    best = None
     for k in ([bands] if bands or band_of else range(1, 11)):
         res = _build(circuit, k, substrate, min_pair_units, compact, label_nets, net_weight, band_of,
-                     riser_order)
+                     riser_order, sym_tracks, track_side, short_risers)
         bb = res[0].bbox()
         w, h = bb.width(), bb.height()
         asp = max(w, h) / max(min(w, h), 1)
@@ -640,6 +789,10 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
             best = (score, res)
         if k is None or res[7] < k:
             break
+    return best
+
+
+def _finish(best, top: str, gds_path: Path) -> LayoutResult:
     out, pins, origins, axis, partner, cent, rows_seq, nb = best[1]
     ly = db.Layout()
     ly.dbu = 0.001

@@ -13,7 +13,7 @@ import klayout.db as db
 
 from ..errors import SorezoError
 from ..kit.rules import R
-from .primitives import (AREA_PAD, CONT, CONT_SP, VIA, VIA_END, VIA_PAD, Shapes, contact_line, nm,
+from .primitives import (AREA_PAD, CONT, CONT_SP, VIA, VIA_END, VIA_PAD, VIA_PITCH, Shapes, contact_line, nm,
                          snap, snap_up, tap_ring, via_stack)
 
 CNT_C = nm(R["Cnt_c"])
@@ -44,8 +44,10 @@ def default_cols(w_total_dbu: int) -> dict[str, int]:
 
 def draw_mos(kind: str, w_um: float, l_um: float, nf: int = 1, m: int = 1, *,
              cols: dict[str, int] | None = None, dummies: bool = True, ring: bool = True,
-             x0: int = 0) -> MosLayout:
-    """Draw one MOS (all nf*m fingers on one active). Active starts at x = x0 (dbu)."""
+             x0: int = 0, n_via: int = 1) -> MosLayout:
+    """Draw one MOS (all nf*m fingers on one active). Active starts at x = x0 (dbu).
+    n_via: vias per level in the terminal column stacks (2: a horizontal pair, half the stack
+    resistance; the column pitch leaves room for it)."""
     if kind not in ("nmos", "pmos"):
         raise SorezoError(f"draw_mos: kind {kind!r} not nmos/pmos")
     W, L, N = nm(w_um), nm(l_um), nf * m
@@ -114,11 +116,12 @@ def draw_mos(kind: str, w_um: float, l_um: float, nf: int = 1, m: int = 1, *,
     # column stacks up to Metal4
     acc = {"g": (cols["g"], gyc, "Metal4"), "d": (cols["d"], d_top - h, "Metal4"),
            "s": (cols["s"], h, "Metal4")}
-    via_stack(sh, cols["g"], gyc, "Metal1", "Metal4")
-    via_stack(sh, cols["d"], d_top - h, "Metal2", "Metal4")
-    via_stack(sh, cols["s"], h, "Metal1", "Metal4")
+    via_stack(sh, cols["g"], gyc, "Metal1", "Metal4", n=n_via)
+    via_stack(sh, cols["d"], d_top - h, "Metal2", "Metal4", n=n_via)
+    via_stack(sh, cols["s"], h, "Metal1", "Metal4", n=n_via)
+    ev = snap((n_via - 1) / 2 * VIA_PITCH)
     for (x, y, _) in acc.values():  # Metal4 landing pads meet min area on their own
-        sh.box("Metal4", x - hp, y - hp, x + hp, y + hp)
+        sh.box("Metal4", x - hp - ev, y - hp, x + hp + ev, y + hp)
     if kind == "pmos":
         p = max(nm(R["pSD_i"]), nm(R["pSD_c"]))
         sh.box("pSD", ax0 - p, ya0 - p, ax1 + p, ya1 + p)

@@ -110,19 +110,26 @@ def contact_line(sh: Shapes, x0: int, y0: int, x1: int, y1: int, layer: str = "C
     return n
 
 
-def via_stack(sh: Shapes, x: int, y: int, bottom: str, top: str, pad: int = AREA_PAD) -> None:
+VIA_PITCH = VIA + VIA_SP
+
+
+def via_stack(sh: Shapes, x: int, y: int, bottom: str, top: str, pad: int = AREA_PAD, n: int = 1) -> None:
     """Vias centred at (x, y) from metal `bottom` up to metal `top` (e.g. Metal1..Metal4).
     Intermediate metals get an area-safe square pad; end metals get a via pad
-    (the caller's bar/stub is expected to cover it)."""
+    (the caller's bar/stub is expected to cover it). n > 1: a horizontal row of n vias per level
+    centred on x (lower resistance), pads widened to cover them."""
     i0, i1 = METALS.index(bottom), METALS.index(top)
     if i1 <= i0:
         raise ValueError("via_stack: top must be above bottom")
     h = VIA // 2
+    xs = [x + snap((k - (n - 1) / 2) * VIA_PITCH) for k in range(n)]
     for i in range(i0, i1):
-        sh.box(VIAS[i], x - h, y - h, x - h + VIA, y - h + VIA)
+        for xv in xs:
+            sh.box(VIAS[i], xv - h, y - h, xv - h + VIA, y - h + VIA)
+    ext = xs[-1] - xs[0]
     for i in range(i0, i1 + 1):
         p = pad if i0 < i < i1 else VIA_PAD
-        sh.box(METALS[i], x - p // 2, y - p // 2, x - p // 2 + p, y - p // 2 + p)
+        sh.box(METALS[i], xs[0] - p // 2, y - p // 2, xs[0] - p // 2 + p + ext, y - p // 2 + p)
 
 
 def tap_ring(sh: Shapes, x0: int, y0: int, x1: int, y1: int, kind: str) -> tuple[int, int, int, int]:
