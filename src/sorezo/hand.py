@@ -1,20 +1,20 @@
 """Hand analysis of the gyrator-C resonator, eqs. (10)-(17) of the reference, with SG13G2 .op values.
 
-Per half circuit (one gyrator side). The reference's Cgs1 and Cgs2 are the only capacitances of its
-Fig. 5 nodes; in our cell each node also carries a MOS capacitor, the coupler's drain, buffer gates
-and junctions, so Cgs1 is taken as the total capacitance on the resonator node x (the gate net of
-M2, where the NIC acts; NIC devices excluded: they are C_nic) and Cgs2 as the total on the gyrator
-node y (the gate net of M1). Each device adds, from .op, per terminal on the node:
-gate cgg + cgsol + cgdol, drain cdd + cgdol + cjd, source css + cgsol + cjs (Miller and bootstrap
-effects neglected):
-  Rp = 1/gm1 (10)   Cp = Cgs1 (11)   Lp = Cgs2/(gm1 gm2) (12)   Rs = (goc + go1)/(gm1 gm2) (13)
-  w0 = sqrt(gm1 gm2 / (Cgs1 Cgs2)) (14)   Q0 = sqrt(gm2 Cgs1 / (gm1 Cgs2)) = sqrt(Cp/Lp)/gm1 (15, 16)
-  Qn = sqrt((Cp + Cnic)/Lp) / (gm1 - gnic) (17)
-Eq. (17)'s g_m1 is the whole loss conductance on the resonator node. In the reference M1 is a plain
-transconductor; in our port M1 is a source follower on the p-substrate whose source is that node, so
-the loss is g_loss = gm1 + gmb1 + gds1 plus the gds of every other device with its drain or source on
-the node (sinks, coupler, NIC). Stability needs g_nic < g_loss; `gnic_over_gloss` is that margin and
-`qn_eq17_loss` is eq. (17) with g_loss in place of g_m1. The literal gnic/gm1 is reported too.
+Per half circuit. In our port both gyrator transconductors are NMOS differential pairs (topology
+change 15 in PORTING.md): Gm1 (M1, gates on y, drains on x) and Gm2 (M2, gates on x, drains through the
+cascode M3 on y). The paper's Cgs1 and Cgs2 become the total capacitances of the nodes: Cx on the
+resonator node x (gate net of M2, where the NIC acts; NIC devices excluded: they are C_nic) and Cy on
+the gyrator node y (drain net of M3). Each device adds, from .op, per terminal on the node:
+gate cgg + cgsol + cgdol, drain cdd + cgdol + cjd, source css + cgsol + cjs (Miller effects neglected).
+The losses are the output conductances on each node: g_x = the gds of every device with a drain or
+source on x (a device between the two x nodes, the designed loss RQ, counts twice: for the differential
+mode its far end moves the other way), g_y = the same on y with the cascode's output conductance
+gds3 gds2 / gm3 for M3. The gyrator equations (x: Cx s x = -g_x x + gm1 y, y: Cy s y = -gm2 x - g_y y):
+  w0 = sqrt(gm1 gm2 / (Cx Cy)) (14)   Rp = 1/g_x (10)   Cp = Cx (11)   Lp = Cy/(gm1 gm2) (12)
+  Rs = g_y/(gm1 gm2) (13)   Q0 = w0 / (g_x/Cx + g_y/Cy) (15, 16)
+  Qn = w0n / ((g_x - g_nic)/(Cx + Cnic) + g_y/Cy), w0n with Cx + Cnic (17)
+g_loss = g_x + g_y (Cx + Cnic)/Cy is the whole loss referred to x; stability needs g_nic < g_loss
+(`gnic_over_gloss`, the spec row). The literal eq. (17) ratio g_nic/g_m1 is reported too.
 The NIC conductance per node: a cross-coupled pair of devices with gm_a, gm_b sharing a tail gives
 2 gm_a gm_b / (gm_a + gm_b) per node (gm for a symmetric pair: -2/gm across the pair); pairs are
 found as NIC devices sharing a source net. C_nic = the NIC devices' capacitance on node x.
@@ -68,43 +68,71 @@ def _sqrt(x: float) -> float:
     return math.sqrt(x) if x >= 0 else float("nan")
 
 
+def _partner(net: str) -> str:
+    """The other node of a differential pair of nets (outxp <-> outxn)."""
+    return net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
+
+
+def _node_loss(circuit: Circuit, devs: dict, net: str, exclude=(), cascodes: dict | None = None) -> float:
+    """Output conductance hung on `net` (S): gds of every MOS (capacitors excluded) with a drain or source
+    on it; a device from `net` to its partner net counts twice (differential mode); a cascode listed in
+    `cascodes` (name -> the device below it) adds gds_c gds_below / gm_c instead of its own gds."""
+    cascodes = cascodes or {}
+    other = _partner(net)
+    g = 0.0
+    for d in circuit.devices:
+        dr, sr = d.nets[0], d.nets[2]
+        if d.kind not in ("nmos", "pmos") or d.name in exclude or dr == sr or net not in (dr, sr):
+            continue
+        v = devs[d.name]
+        if d.name in cascodes:
+            below = devs[cascodes[d.name]]
+            g += v["gds"] * below["gds"] / max(v["gm"], 1e-12)
+        else:
+            g += v["gds"] * (2 if {dr, sr} == {net, other} else 1)
+    return g
+
+
 def analyse(circuit: Circuit, roles: dict[str, str], nic_names, devs: dict) -> dict[str, float]:
     m1, m2 = devs[roles["M1"]], devs[roles["M2"]]
     gm1, gm2 = m1["gm"], m2["gm"]
     by_name = {d.name: d for d in circuit.devices}
-    node_x, node_y = by_name[roles["M2"]].nets[1], by_name[roles["M1"]].nets[1]
-    cgs1 = node_capacitance(circuit, devs, node_x, exclude=nic_names)
-    cgs2 = node_capacitance(circuit, devs, node_y)
-    go1 = m1["gds"]
-    # goc: output conductance of the current source loading the M1 drain node = cascode-reduced M2/M3 branch
-    goc = devs[roles["M3"]]["gds"] * devs[roles["M2"]]["gds"] / max(devs[roles["M3"]]["gm"], 1e-12)
+    node_x = by_name[roles["M2"]].nets[1]
+    node_y = by_name[roles["M3"]].nets[0] if "M3" in roles else _partner(by_name[roles["M1"]].nets[1])
+    cx = node_capacitance(circuit, devs, node_x, exclude=nic_names)
+    cy = node_capacitance(circuit, devs, node_y)
     gnic = nic_conductance(circuit, nic_names, devs)
     cnic = node_capacitance(circuit, devs, node_x, only=nic_names)
-    gloss = gm1 + m1.get("gmb", 0.0) + sum(
-        devs[d.name]["gds"] for d in circuit.devices
-        if d.kind in ("nmos", "pmos") and d.nets[0] != d.nets[2] and node_x in (d.nets[0], d.nets[2]))
-    rp, cp, lp = 1 / gm1, cgs1, cgs2 / (gm1 * gm2)
-    rs = (goc + go1) / (gm1 * gm2)
-    w0 = _sqrt(gm1 * gm2 / (cgs1 * cgs2))
-    q0 = _sqrt(gm2 * cgs1 / (gm1 * cgs2))
-    qn = _sqrt((cp + cnic) / lp) / (gm1 - gnic) if gm1 > gnic else float("inf")
-    f0_nic = 1 / (2 * math.pi * _sqrt(lp * (cp + cnic)))
-    qn_loss = _sqrt((cp + cnic) / lp) / (gloss - gnic) if gloss > gnic else float("inf")
-    return {"gm1_s": gm1, "gm2_s": gm2, "cgs1_f": cgs1, "cgs2_f": cgs2, "go1_s": go1, "goc_s": goc,
+    casc = {roles["M3"]: roles["M2"]} if "M3" in roles else {}
+    gx = _node_loss(circuit, devs, node_x, exclude=nic_names)
+    gy = _node_loss(circuit, devs, node_y, cascodes=casc)
+    goc = devs[roles["M3"]]["gds"] * m2["gds"] / max(devs[roles["M3"]]["gm"], 1e-12) if "M3" in roles else m2["gds"]
+    w0 = _sqrt(gm1 * gm2 / (cx * cy))
+    w0n = _sqrt(gm1 * gm2 / ((cx + cnic) * cy))
+    bw0 = gx / cx + gy / cy
+    bwn = (gx - gnic) / (cx + cnic) + gy / cy
+    gloss = gx + gy * (cx + cnic) / cy
+    return {"gm1_s": gm1, "gm2_s": gm2, "cgs1_f": cx, "cgs2_f": cy, "go1_s": m1["gds"], "goc_s": goc,
+            "gx_s": gx, "gy_s": gy,
             "gnic_s": gnic, "cnic_f": cnic, "gnic_over_gm1": gnic / gm1,
-            "gloss_s": gloss, "gnic_over_gloss": gnic / gloss, "qn_eq17_loss": qn_loss,
-            "rp_ohm": rp, "cp_f": cp, "lp_h": lp, "rs_ohm": rs,
-            "f0_eq14_hz": w0 / (2 * math.pi), "f0_with_cnic_hz": f0_nic, "q0_eq15": q0, "qn_eq17": qn}
+            "gloss_s": gloss, "gnic_over_gloss": gnic / gloss,
+            "qn_eq17_loss": w0n / bwn if bwn > 0 else float("inf"),
+            "rp_ohm": 1 / gx if gx > 0 else float("inf"), "cp_f": cx, "lp_h": cy / (gm1 * gm2),
+            "rs_ohm": gy / (gm1 * gm2),
+            "f0_eq14_hz": w0 / (2 * math.pi), "f0_with_cnic_hz": w0n / (2 * math.pi),
+            "q0_eq15": w0 / bw0 if bw0 > 0 else float("inf"),
+            "qn_eq17": w0n / bwn if bwn > 0 else float("inf")}
 
 
-UNITS = {"gm1_s": ("gm1", 1e3, "mS"), "gm2_s": ("gm2", 1e3, "mS"), "cgs1_f": ("Cgs1", 1e15, "fF"),
-         "cgs2_f": ("Cgs2", 1e15, "fF"), "go1_s": ("go1", 1e6, "uS"), "goc_s": ("goc", 1e6, "uS"),
+UNITS = {"gm1_s": ("gm1", 1e3, "mS"), "gm2_s": ("gm2", 1e3, "mS"), "cgs1_f": ("Cx (Cgs1)", 1e15, "fF"),
+         "cgs2_f": ("Cy (Cgs2)", 1e15, "fF"), "go1_s": ("gds of M1", 1e6, "uS"), "goc_s": ("cascode output g (M3)", 1e6, "uS"),
+         "gx_s": ("g_x (loss on x)", 1e6, "uS"), "gy_s": ("g_y (loss on y)", 1e6, "uS"),
          "gnic_s": ("g_nic", 1e3, "mS"), "cnic_f": ("C_nic", 1e15, "fF"), "gnic_over_gm1": ("g_nic/g_m1 (literal eq. 17)", 1, ""),
-         "gloss_s": ("g_loss on x", 1e3, "mS"), "gnic_over_gloss": ("g_nic/g_loss", 1, ""),
+         "gloss_s": ("g_loss referred to x", 1e3, "mS"), "gnic_over_gloss": ("g_nic/g_loss", 1, ""),
          "rp_ohm": ("Rp (10)", 1e-3, "kohm"), "cp_f": ("Cp (11)", 1e15, "fF"), "lp_h": ("Lp (12)", 1e9, "nH"),
          "rs_ohm": ("Rs (13)", 1, "ohm"), "f0_eq14_hz": ("f0 (14)", 1e-6, "MHz"),
          "f0_with_cnic_hz": ("f0 with C_nic", 1e-6, "MHz"), "q0_eq15": ("Q0 (15)", 1, ""),
-         "qn_eq17": ("Qn (17), literal", 1, ""), "qn_eq17_loss": ("Qn (17) with g_loss", 1, "")}
+         "qn_eq17": ("Qn (17)", 1, ""), "qn_eq17_loss": ("Qn (17), same", 1, "")}
 
 
 def table_markdown(per_corner: dict[str, dict[str, float]]) -> str:

@@ -13,9 +13,18 @@ KICK_SMALL_V = 1e-3   # differential kick amplitudes (V) at the input
 KICK_LARGE_V = 1e-2
 
 
+TANK_X = {"outxp", "outxn"}
+
+
+def _no_saturation(drain: str, source: str) -> bool:
+    """Devices with no saturation margin to check: MOS capacitors (drain tied to source) and the designed
+    triode loss between the two tank nodes (resonator RQ: drain and source on outxp/outxn)."""
+    return drain == source or {drain, source} == TANK_X
+
+
 def mos_list(circuit) -> list[dict]:
-    """MOS devices for the .op bench; MOS capacitors (drain tied to source) are marked."""
-    return [{"name": d.name, "model": MODEL[d.kind], "is_cap": d.nets[0] == d.nets[2]}
+    """MOS devices for the .op bench; capacitors and the triode loss device are marked (no headroom row)."""
+    return [{"name": d.name, "model": MODEL[d.kind], "is_cap": _no_saturation(d.nets[0], d.nets[2])}
             for d in circuit.devices if d.kind in ("nmos", "pmos")]
 
 
@@ -27,7 +36,7 @@ def extracted_mos_list(netlist: Path) -> list[dict]:
     for line in Path(netlist).read_text().splitlines():
         f = line.split()
         if len(f) > 5 and f[0][:1] in "Xx" and f[5] in MODEL.values():
-            out.append({"name": f[0][1:], "model": f[5], "is_cap": base(f[1]) == base(f[3])})
+            out.append({"name": f[0][1:], "model": f[5], "is_cap": _no_saturation(base(f[1]), base(f[3]))})
     return out
 
 

@@ -1,43 +1,39 @@
-"""Gyrator-C active-inductor band-pass resonator (paper Fig. 6) for IHP SG13G2, f0 = 300 MHz.
+"""Gyrator-C active-inductor band-pass resonator (paper Figs. 5 and 6) for IHP SG13G2, f0 = 300 MHz.
 
-Per half (p/n), following the paper's Fig. 5 naming used in eqs. (10)-(17):
-  M2   NMOS common-source, gate at the resonator node `x`, drain to the cascode;
-  M3   NMOS cascode on M2 (gate at vbc, a two-diode stack), drain at the gyrator node `y`;
-  PL   PMOS current-source load on `y` (g_oc of eq. 9);
-  M1   NMOS source follower, gate `y`, source `x`: its gm is the parallel loss
-       R_p = 1/g_m1 (eq. 10) that the NIC cancels (eq. 17);
-  NS   NMOS current sink on `x` (carries M1 + NIC + coupler current);
-  CX/CY  MOS capacitors (d=s=b tied) on `x` and `y` that set f0;
-  BUF/BS NMOS source-follower output buffer from `y` to outp/outn;
-  XB/XS  PMOS source-follower output buffer from `x` to outxp/outxn (x sits at about 0.4 V,
-       too low for an NMOS follower), its source current XS a copy of the load mirror.
-Pins (stable; the modulator reads them from this Circuit):
-  inp/inn      differential input (PMOS coupler gates, common mode vin_cm_v);
-  outp/outn    buffered gyrator node y: the loop model's low-pass ("inductor current", lp) output,
-               -90 deg from the input at f0 and with gain at DC;
-  outxp/outxn  buffered resonator node x: the loop model's band-pass (bp) output, in phase with the
-               input current at f0 (inverted in voltage: the PMOS coupler pulls x down for inp up)
-               and zero at DC. The bench measures |outx/out| and the phase of outx - out at f0;
-  ib_f0/ib_q   bias-current inputs (sunk by the cell's NMOS diodes): ib_f0 sets f0 (gyrator, loads,
-               coupler tail, NIC main tail, both buffers), ib_q the NIC side-pair tails (Q trim).
-Shared:
-  CP/CN + CT  PMOS input coupler pair (one device per side) with a PMOS tail;
-  NIC  PMOS multi-tanh: symmetric cross-coupled pair (NA/NB, tail T0) plus two
-       unbalanced cross-coupled pairs with a 2:1 size ratio, offset in opposite
-       directions (S1B/S1S tail T1, S2B/S2S tail T2), drains on x_p/x_n;
-  NQS  NMOS sink on x (from ib_q) returning the side-pair NIC current, so M1's
-       current (hence g_m1 and f0) does not move when ib_q is trimmed;
-  bias  ib_f0 -> NMOS diode NB0 -> NS, BS, and via NBP/PB0 -> PL, CT and the NIC
-        main tail T0 (fixed fraction of the loss cancellation that tracks g_m1);
-        ib_q  -> NMOS diode NQ0 -> NQS, and via NQ1/PQ0 -> side-pair tails T1/T2 (Q trim).
-Sizing: the coupler is strong (about 8.5 mS per side) so that the tank's noise current is
-referred to the input through a large gm (PORTING.md, item 8); the MOS capacitors CX/CY are
-sized for the extracted layout: the wiring adds about 200 fF per tank node, so CX/CY are half of
-what the schematic alone would need, and the schematic trims to 300 MHz at a lower ib_f0 than the
-extracted view. Measured figures: docs/resonator/datasheet.md.
-The common mode is self-biased: each half's DC loop (M2 -> y -> M1 -> x) is the
-gyrator at DC (an inductor, i.e. a short), so x and y settle at Vgs2 and Vgs2+Vgs1
-with all currents set by the mirrors; no CMFB amplifier is needed.
+Topology (PORTING.md, topology change 15): the paper's gyrator (M1 a source follower, M2 a common-source
+stage) could not hold the tank swing at 1.2 V: M1 carries the tank's circulating current (Q times the
+coupler's signal current) in weak inversion, and the input 1 dB point was 0.33 mVpp. Here both
+transconductors are NMOS differential pairs with their own tails (a pair compresses at about ten times
+the swing), and the nodes' common mode is held by common-mode feedback.
+
+Per half (p/n), node x = outxp/outxn (resonator node, band-pass output), node y = outp/outn (gyrator
+node, low-pass output):
+  M2P/M2N  Gm2: NMOS pair, gates on x, drains through the cascodes M3 onto y (inverting: y = -Gm2 x / sC);
+  M3P/M3N  NMOS cascodes of M2 (gate vbc: two stacked NMOS diodes fed from the low-density mirror vbpc);
+  M1P/M1N  Gm1: NMOS pair, gates on y crossed (M1P's gate on outn), drains on x (non-inverting:
+           x = +Gm1 y / sC), so w0 = sqrt(Gm1 Gm2 / (Cx Cy)) (eq. 14);
+  T1/T2    NMOS tails of the two pairs (from ib_f0): the f0 trim through the gyrator bias;
+  PLX/PLY  PMOS fixed loads (gate vbp); PFX/PFY the loads driven by the common-mode feedback (cfx/cfy);
+  KX*/KY*  CMFB: NMOS sense pair per node pair (drains to vdd) against a 2x reference device at vref
+           (drain cfx/cfy, PMOS diode PCX/PCY); vref (PR, NR1, NR2) follows the NMOS threshold, as the
+           tails' headroom below the nodes does;
+  CX/CY    NMOS MOS capacitors (gate on the node, d = s = b = vss, in inversion) that set f0;
+  CP/CN+CT PMOS input coupler pair with its PMOS tail on vbpc (low Vdsat); the coupler's DC current
+           feeds M1, so the x nodes need only a small load (less load noise);
+  NIC      NMOS multi-tanh NIC on x: a symmetric cross-coupled pair (NA/NB, tail T0) and two unbalanced
+           cross-coupled pairs of 2:1 size ratio with opposite offsets (S1B/S1S tail TS1, S2B/S2S tail
+           TS2), all tails from ib_q (Q trim); PQS returns the NIC's DC current into x so that the node
+           common mode does not move with the Q trim;
+  RQ       a PMOS in triode between outxp and outxn (gate at vss): a linear, designed loss, so that the
+           untrimmed Q is below the target at every corner and the NIC trims it up (the cascoded Gm2
+           alone leaves the tank above Q = 40 with no NIC at ff);
+  bias     ib_f0 -> NMOS diode NB0 (tails T1, T2, TCX, TCY), via NBP into the PMOS diode PB0 (vbp: loads,
+           vref source) and via NBC into the wide PMOS diode PBC (vbpc: coupler tail, vbc source);
+           ib_q -> NQ0 (NIC tails) and via NQ1 into the PMOS diode PQ0 (vbq: PQS).
+Outputs: the tank nodes themselves, at about 0.7-0.85 V (no follower: at 1.2 V an NMOS follower from
+0.75 V leaves no room for its sink and a PMOS one none for its source; the modulator's level shifters
+take the nodes down to the next coupler's 0.5 V input common mode). Measured figures:
+docs/resonator/datasheet.md.
 """
 from __future__ import annotations
 
@@ -47,99 +43,98 @@ from ..errors import SorezoError
 from ..netlist import Circuit, Device
 
 PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q", "outxp", "outxn")
+X = {"p": "outxp", "n": "outxn"}   # resonator node x (band-pass)
+Y = {"p": "outp", "n": "outn"}     # gyrator node y (low-pass)
 
 
 @dataclass(frozen=True)
 class ResonatorParams:
-    # gyrator follower M1 (loss g_m1), common-source M2, cascode M3
+    # gyrator transconductors: NMOS pairs Gm1 (y -> x) and Gm2 (x -> y), their NMOS cascodes and tails
     gm1_w_um: float = 2.0
     gm1_l_um: float = 0.25
-    gm1_nf: int = 16
+    gm1_nf: int = 18
     gm2_w_um: float = 2.0
     gm2_l_um: float = 0.25
-    gm2_nf: int = 12
-    casc_w_um: float = 1.0
-    casc_l_um: float = 0.13
-    casc_nf: int = 16
-    # cascode gate bias: two stacked NMOS diodes fed by a copy of the load mirror (vbc ~ 2 Vgs, so M3's
-    # saturation margin y - vbc + Vth3 tracks the corner instead of hitting vdd at ff; PORTING item 11)
-    cbias_w_um: float = 5.0
+    gm2_nf: int = 18
+    casc_w_um: float = 2.0
+    casc_l_um: float = 0.5
+    casc_nf: int = 52
+    tail_w_um: float = 4.0       # NMOS tails and the ib_f0 diode (w/l shared: mirror)
+    tail_l_um: float = 0.5
+    tail_nf: int = 48            # per pair; NB0 has bref_nf fingers
+    bref_nf: int = 3
+    # cascode gate bias: PMOS source into stacked NMOS diodes, decoupled
+    cbias_w_um: float = 6.0
     cbias_l_um: float = 4.0
     cbias_nf: int = 1
-    cbias_src_nf: int = 2      # PMOS source of the diode stack (w/l = load), current = nf/pref_nf * ib_f0
-    cbias_cap_nf: int = 2      # NMOS decoupling capacitor on vbc (w/l = cy)
-    cbias_stack: int = 2       # number of stacked NMOS diodes
-    # PMOS load on y, NMOS sink on x
+    cbias_stack: int = 2
+    cbias_src_nf: int = 16        # PMOS diode PBC of the low-density mirror vbpc (carries an NBC copy of ib_f0)
+    cbias_pc_nf: int = 4         # PMOS source PC of the vbc stack (gate vbpc)
+    cbias_cap_nf: int = 4        # NMOS decoupling capacitor on vbc (w/l = cap)
+    # PMOS loads (w/l shared with the PMOS diode PB0: mirror of vbp)
     load_w_um: float = 4.0
     load_l_um: float = 0.5
-    load_nf: int = 32
-    sink_w_um: float = 2.0
-    sink_l_um: float = 1.0
-    sink_nf: int = 19
-    qsink_nf: int = 8          # NMOS sink on x for the NIC current (w/l = qref)
-    # frequency-setting MOS capacitors (PMOS on x to vdd, NMOS on y to vss)
-    cx_w_um: float = 5.0
-    cx_l_um: float = 2.0
-    cx_nf: int = 2
-    cy_w_um: float = 5.0
-    cy_l_um: float = 2.0
-    cy_nf: int = 2
-    # output buffer follower and its sink
-    buf_w_um: float = 2.0
-    buf_l_um: float = 0.13
-    buf_nf: int = 16
-    bsink_w_um: float = 2.0
-    bsink_l_um: float = 1.0
-    bsink_nf: int = 1
-    # quadrature (x) output: PMOS follower, source current from the load mirror (w/l = load)
-    xbuf_w_um: float = 2.0
-    xbuf_l_um: float = 0.13
-    xbuf_nf: int = 16         # wide, so that |Vgs| is small and the source stays low (XS headroom)
-    xbuf_src_nf: int = 4      # ib_f0/4 per side
-    # input coupler pair and tail
+    loadx_nf: int = 1            # fixed load on each x node
+    loady_nf: int = 16           # fixed load on each y node
+    cmfx_nf: int = 6             # CMFB-driven load on each x node
+    cmfy_nf: int = 14             # CMFB-driven load on each y node
+    pref_nf: int = 4             # PB0, the vbp diode (carries the NBP copy of ib_f0)
+    # CMFB amplifiers (one for x, one for y)
+    cms_w_um: float = 2.0
+    cms_l_um: float = 0.25
+    cms_nf: int = 4              # each sense device; the reference device has 2x
+    cmtail_nf: int = 6           # NMOS tail (w/l = tail)
+    cmdiode_nf: int = 4          # PMOS diode (w/l = load)
+    # common-mode reference: a pair-like NMOS diode over a weak-inversion NMOS diode
+    vr1_w_um: float = 0.8
+    vr1_l_um: float = 0.25
+    vr2_w_um: float = 10.0
+    vr2_l_um: float = 1.0
+    vr2_nf: int = 6
+    # frequency-setting MOS capacitors (NMOS, gate on the node)
+    cap_w_um: float = 5.0
+    cap_l_um: float = 2.0
+    cx_nf: int = 16
+    cy_nf: int = 16
+    # input coupler pair and tail (tail w/l = load)
     cpl_w_um: float = 5.0
-    cpl_l_um: float = 0.13
+    cpl_l_um: float = 0.25
     cpl_nf: int = 60
-    ctail_w_um: float = 5.0
-    ctail_l_um: float = 0.5
-    ctail_nf: int = 162
-    # NIC: main pair, side pairs (big:small = 2:1), tails
-    nic_main_w_um: float = 4.0
-    nic_main_l_um: float = 0.25
-    nic_main_nf: int = 40
-    nic_side_w_um: float = 2.0
-    nic_side_l_um: float = 0.25
-    nic_side_big_nf: int = 40
-    nic_side_small_nf: int = 20
-    nic_tail_w_um: float = 4.0
-    nic_tail_l_um: float = 0.5
-    nic_tail_main_nf: int = 40
-    nic_tail_side_nf: int = 96   # 2x fingers (and PQ0 2x): same current per ib_q, lower Vdsat (PORTING item 2)
-    # bias mirrors
-    bref_w_um: float = 2.0       # NMOS diode for ib_f0 and its copy to the PMOS diode
-    bref_l_um: float = 1.0
-    bref_nf: int = 2
-    pref_w_um: float = 4.0       # PMOS diode for the load / coupler-tail mirror
-    pref_l_um: float = 0.5
-    pref_nf: int = 16
-    qref_w_um: float = 2.0       # NMOS diode for ib_q and its copy
+    ctail_l_um: float = 0.25
+    ctail_nf: int = 112           # on vbpc (low density: low Vdsat)
+    # NIC (NMOS): main symmetric pair and the 2:1 side pairs, tails from ib_q
+    nic_w_um: float = 2.0
+    nic_l_um: float = 0.5
+    nic_main_nf: int = 2
+    nic_side_big_nf: int = 4
+    nic_side_small_nf: int = 2
+    qref_w_um: float = 2.0       # NMOS diode for ib_q, its copy, and the NIC tails
     qref_l_um: float = 0.5
     qref_nf: int = 2
-    pqref_w_um: float = 4.0      # PMOS diode for the NIC tails
-    pqref_l_um: float = 0.5
-    pqref_nf: int = 24
+    nic_tail_main_nf: int = 2
+    nic_tail_side_nf: int = 4
+    pq_nf: int = 4               # PMOS diode for the NIC current return (w/l = load)
+    pqs_nf: int = 10             # PMOS return of the NIC current on each x node (w/l = load)
+    # designed linear loss: PMOS triode device between outxp and outxn
+    rq_w_um: float = 1.0
+    rq_l_um: float = 0.5
+    rq_nf: int = 2               # 0: no designed loss device
     # nominal bias currents (forced into ib_f0 / ib_q)
     ib_f0_nom_ua: float = 52.0
-    ib_q_nom_ua: float = 7.0
+    ib_q_nom_ua: float = 1.0
 
     # bench conditions the cell is specified for
-    vin_cm_v: float = 0.40        # input common mode (V) the previous stage (subtractor) provides
+    vin_cm_v: float = 0.5       # input common mode (V) the previous stage provides
     c_load_ff: float = 20.0      # load on each output (fF): the next stage's input
     q_target: float = 40.0       # Q the bias trim aims for (spec: Q >= 30, margin for mismatch)
 
     def __post_init__(self):
         for f in fields(self):
             v = getattr(self, f.name)
+            if f.name == "rq_nf":
+                if v < 0 or int(v) != v:
+                    raise SorezoError(f"ResonatorParams.{f.name}={v} must be a non-negative integer")
+                continue
             if v <= 0:
                 raise SorezoError(f"ResonatorParams.{f.name}={v} must be positive")
             if f.name.endswith(("_nf", "_stack")) and int(v) != v:
@@ -154,6 +149,7 @@ class ResonatorParams:
 
 NIC_DEVICE_NAMES = ("NA", "NB", "S1B", "S1S", "S2B", "S2S")
 GM1_DEVICE_NAMES = ("M1P", "M1N")
+# device roles for the hand analysis (hand.py): the p half
 HAND_ROLES = {
     "M1": "M1P",
     "M2": "M2P",
@@ -162,6 +158,7 @@ HAND_ROLES = {
     "nic_main": "NA",
     "nic_side_big": "S1B",
     "nic_side_small": "S1S",
+    "loss": "RQ",
 }
 
 
@@ -169,52 +166,72 @@ def build_circuit(p: ResonatorParams) -> Circuit:
     n = lambda name, d, g, s, w, l, nf, grp: Device(name, "nmos", (d, g, s, "vss"), w, l, nf, 1, grp)
     pm = lambda name, d, g, s, w, l, nf, grp: Device(name, "pmos", (d, g, s, "vdd"), w, l, nf, 1, grp)
     devs: list[Device] = []
-    nodes = ["vbc"] + [f"vcm{k}" for k in range(1, p.cbias_stack)] + ["vss"]   # diode stack nodes, top to bottom
-    for h in ("p", "n"):
+    for h, o in (("p", "n"), ("n", "p")):
         H = h.upper()
-        x, y, c, out = f"x{h}", f"y{h}", f"c{h}", f"out{h}"
+        x, y, yo = X[h], Y[h], Y[o]
         devs += [
-            n(f"M2{H}", c, x, "vss", p.gm2_w_um, p.gm2_l_um, p.gm2_nf, "gm2_pair"),
-            n(f"M3{H}", y, "vbc", c, p.casc_w_um, p.casc_l_um, p.casc_nf, "casc_pair"),
-            pm(f"PL{H}", y, "vbp", "vdd", p.load_w_um, p.load_l_um, p.load_nf, "mirror_load"),
-            n(f"M1{H}", "vdd", y, x, p.gm1_w_um, p.gm1_l_um, p.gm1_nf, "gm1_pair"),
-            n(f"NS{H}", x, "ib_f0", "vss", p.sink_w_um, p.sink_l_um, p.sink_nf, "mirror_f0"),
-            n(f"NQS{H}", x, "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.qsink_nf, "mirror_q_n"),
-            Device(f"CX{H}", "pmos", ("vdd", x, "vdd", "vdd"), p.cx_w_um, p.cx_l_um, p.cx_nf, 1, "cap_x"),
-            Device(f"CY{H}", "nmos", ("vss", y, "vss", "vss"), p.cy_w_um, p.cy_l_um, p.cy_nf, 1, "cap_y"),
-            n(f"BUF{H}", "vdd", y, out, p.buf_w_um, p.buf_l_um, p.buf_nf, "buf_pair"),
-            n(f"BS{H}", out, "ib_f0", "vss", p.bsink_w_um, p.bsink_l_um, p.bsink_nf, "mirror_f0"),
-            pm(f"XB{H}", "vss", x, f"outx{h}", p.xbuf_w_um, p.xbuf_l_um, p.xbuf_nf, "xbuf_pair"),
-            pm(f"XS{H}", f"outx{h}", "vbp", "vdd", p.load_w_um, p.load_l_um, p.xbuf_src_nf, "mirror_load"),
+            n(f"M2{H}", f"c{h}", x, "t2", p.gm2_w_um, p.gm2_l_um, p.gm2_nf, "gm2_pair"),
+            n(f"M3{H}", y, "vbc", f"c{h}", p.casc_w_um, p.casc_l_um, p.casc_nf, "casc_pair"),
+            n(f"M1{H}", x, yo, "t1", p.gm1_w_um, p.gm1_l_um, p.gm1_nf, "gm1_pair"),
+            pm(f"PLX{H}", x, "vbp", "vdd", p.load_w_um, p.load_l_um, p.loadx_nf, "load_x"),
+            pm(f"PLY{H}", y, "vbp", "vdd", p.load_w_um, p.load_l_um, p.loady_nf, "load_y"),
+            pm(f"PFX{H}", x, "cfx", "vdd", p.load_w_um, p.load_l_um, p.cmfx_nf, "cmf_x"),
+            pm(f"PFY{H}", y, "cfy", "vdd", p.load_w_um, p.load_l_um, p.cmfy_nf, "cmf_y"),
+            pm(f"PQS{H}", x, "vbq", "vdd", p.load_w_um, p.load_l_um, p.pqs_nf, "mirror_q_p"),
+            n(f"KX{H}", "vdd", x, "tcx", p.cms_w_um, p.cms_l_um, p.cms_nf, "cms_x"),
+            n(f"KY{H}", "vdd", y, "tcy", p.cms_w_um, p.cms_l_um, p.cms_nf, "cms_y"),
+            Device(f"CX{H}", "nmos", ("vss", x, "vss", "vss"), p.cap_w_um, p.cap_l_um, p.cx_nf, 1, "cap_x"),
+            Device(f"CY{H}", "nmos", ("vss", y, "vss", "vss"), p.cap_w_um, p.cap_l_um, p.cy_nf, 1, "cap_y"),
         ]
-    # input coupler: PMOS pair, inp -> x_p, inn -> x_n (current drive into the resonator nodes)
+    xp, xn = X["p"], X["n"]
+    stack = ["vbc"] + [f"vcm{k}" for k in range(1, p.cbias_stack)] + ["vss"]
     devs += [
-        pm("CP", "xp", "inp", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
-        pm("CN", "xn", "inn", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
-        pm("CT", "ct", "vbp", "vdd", p.ctail_w_um, p.ctail_l_um, p.ctail_nf, "mirror_load"),
-        # NIC main symmetric pair
-        pm("NA", "xp", "xn", "t0", p.nic_main_w_um, p.nic_main_l_um, p.nic_main_nf, "nic_main"),
-        pm("NB", "xn", "xp", "t0", p.nic_main_w_um, p.nic_main_l_um, p.nic_main_nf, "nic_main"),
-        # side pair 1: big device on the x_p side; side pair 2: big device on the x_n side
-        pm("S1B", "xp", "xn", "t1", p.nic_side_w_um, p.nic_side_l_um, p.nic_side_big_nf, "nic_side"),
-        pm("S1S", "xn", "xp", "t1", p.nic_side_w_um, p.nic_side_l_um, p.nic_side_small_nf, "nic_side"),
-        pm("S2B", "xn", "xp", "t2", p.nic_side_w_um, p.nic_side_l_um, p.nic_side_big_nf, "nic_side"),
-        pm("S2S", "xp", "xn", "t2", p.nic_side_w_um, p.nic_side_l_um, p.nic_side_small_nf, "nic_side"),
-        pm("T0", "t0", "vbp", "vdd", p.nic_tail_w_um, p.nic_tail_l_um, p.nic_tail_main_nf, "mirror_load"),
-        pm("T1", "t1", "vbq", "vdd", p.nic_tail_w_um, p.nic_tail_l_um, p.nic_tail_side_nf, "mirror_q"),
-        pm("T2", "t2", "vbq", "vdd", p.nic_tail_w_um, p.nic_tail_l_um, p.nic_tail_side_nf, "mirror_q"),
+        n("T1", "t1", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tails"),
+        n("T2", "t2", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tails"),
+        # CMFB: reference device (2x a sense device) and PMOS diode per node pair
+        n("KXR", "cfx", "vref", "tcx", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf, "cms_x"),
+        n("KYR", "cfy", "vref", "tcy", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf, "cms_y"),
+        pm("PCX", "cfx", "cfx", "vdd", p.load_w_um, p.load_l_um, p.cmdiode_nf, "cmf_x"),
+        pm("PCY", "cfy", "cfy", "vdd", p.load_w_um, p.load_l_um, p.cmdiode_nf, "cmf_y"),
+        n("TCX", "tcx", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.cmtail_nf, "tails_cm"),
+        n("TCY", "tcy", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.cmtail_nf, "tails_cm"),
+        # designed loss and the input coupler
+        *([Device("RQ", "pmos", (xp, "vss", xn, "vdd"), p.rq_w_um, p.rq_l_um, p.rq_nf, 1, "loss")] if p.rq_nf else []),
+        pm("CP", xp, "inp", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
+        pm("CN", xn, "inn", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
+        # coupler tail on the low-density mirror vbpc: little headroom between vdd and the coupler's source
+        pm("CT", "ct", "vbpc", "vdd", p.load_w_um, p.ctail_l_um, p.ctail_nf, "coupler_tail"),
+        # NIC: symmetric pair plus the two 2:1 side pairs with opposite offsets, NMOS, on x
+        n("NA", xp, xn, "t0", p.nic_w_um, p.nic_l_um, p.nic_main_nf, "nic_main"),
+        n("NB", xn, xp, "t0", p.nic_w_um, p.nic_l_um, p.nic_main_nf, "nic_main"),
+        n("S1B", xp, xn, "ts1", p.nic_w_um, p.nic_l_um, p.nic_side_big_nf, "nic_side"),
+        n("S1S", xn, xp, "ts1", p.nic_w_um, p.nic_l_um, p.nic_side_small_nf, "nic_side"),
+        n("S2B", xn, xp, "ts2", p.nic_w_um, p.nic_l_um, p.nic_side_big_nf, "nic_side"),
+        n("S2S", xp, xn, "ts2", p.nic_w_um, p.nic_l_um, p.nic_side_small_nf, "nic_side"),
+        n("T0", "t0", "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.nic_tail_main_nf, "mirror_q_n"),
+        n("TS1", "ts1", "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.nic_tail_side_nf, "mirror_q_n"),
+        n("TS2", "ts2", "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.nic_tail_side_nf, "mirror_q_n"),
         # bias: ib_f0
-        n("NB0", "ib_f0", "ib_f0", "vss", p.bref_w_um, p.bref_l_um, p.bref_nf, "mirror_f0"),
-        n("NBP", "vbp", "ib_f0", "vss", p.bref_w_um, p.bref_l_um, p.bref_nf, "mirror_f0"),
-        pm("PB0", "vbp", "vbp", "vdd", p.pref_w_um, p.pref_l_um, p.pref_nf, "mirror_load"),
-        # cascode gate bias: PMOS copy of the load mirror into two stacked NMOS diodes, decoupled
-        pm("PC", "vbc", "vbp", "vdd", p.load_w_um, p.load_l_um, p.cbias_src_nf, "mirror_load"),
-        *[n(f"NC{k + 1}", nodes[k], nodes[k], nodes[k + 1], p.cbias_w_um, p.cbias_l_um, p.cbias_nf, "casc_bias")
+        n("NB0", "ib_f0", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.bref_nf, "tails_cm"),
+        n("NBP", "vbp", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.bref_nf, "tails_cm"),
+        pm("PB0", "vbp", "vbp", "vdd", p.load_w_um, p.load_l_um, p.pref_nf, "mirror_p"),
+        # common-mode reference and cascode gate bias
+        # common-mode reference: PMOS copy of vbp into a pair-like NMOS diode over a weak-inversion NMOS diode:
+        # vref follows the NMOS threshold, as the tails' headroom below the nodes needs (PORTING.md)
+        pm("PR", "vref", "vbp", "vdd", p.load_w_um, p.load_l_um, 1, "bias_src"),
+        n("NR1", "vref", "vref", "vr", p.vr1_w_um, p.vr1_l_um, 1, "vref"),
+        n("NR2", "vr", "vr", "vss", p.vr2_w_um, p.vr2_l_um, p.vr2_nf, "vref"),
+        # cascode gate bias: PMOS copy of vbp into stacked NMOS diodes (tracks the NMOS stack below y), decoupled
+        # (its own low-density PMOS mirror, so the source PC needs little headroom: vbc sits near vdd - 0.2 V)
+        n("NBC", "vbpc", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.bref_nf, "tails_cm"),
+        pm("PBC", "vbpc", "vbpc", "vdd", p.load_w_um, p.load_l_um, p.cbias_src_nf, "bias_src_c"),
+        pm("PC", "vbc", "vbpc", "vdd", p.load_w_um, p.load_l_um, p.cbias_pc_nf, "bias_src_c"),
+        *[n(f"NC{k + 1}", stack[k], stack[k], stack[k + 1], p.cbias_w_um, p.cbias_l_um, p.cbias_nf, "casc_bias")
           for k in range(p.cbias_stack)],
-        Device("CB", "nmos", ("vss", "vbc", "vss", "vss"), p.cy_w_um, p.cy_l_um, p.cbias_cap_nf, 1, "cap_y"),
+        Device("CB", "nmos", ("vss", "vbc", "vss", "vss"), p.cap_w_um, p.cap_l_um, p.cbias_cap_nf, 1, "cap_b"),
         # bias: ib_q
         n("NQ0", "ib_q", "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.qref_nf, "mirror_q_n"),
         n("NQ1", "vbq", "ib_q", "vss", p.qref_w_um, p.qref_l_um, p.qref_nf, "mirror_q_n"),
-        pm("PQ0", "vbq", "vbq", "vdd", p.pqref_w_um, p.pqref_l_um, p.pqref_nf, "mirror_q"),
+        pm("PQ0", "vbq", "vbq", "vdd", p.load_w_um, p.load_l_um, p.pq_nf, "mirror_q_p"),
     ]
     return Circuit("resonator", PINS, tuple(devs))

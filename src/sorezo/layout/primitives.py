@@ -143,8 +143,17 @@ def tap_ring(sh: Shapes, x0: int, y0: int, x1: int, y1: int, kind: str) -> tuple
     # contacts on the straight sides only (keeps corners free)
     contact_line(sh, x0, Y0, x1, y0)
     contact_line(sh, x0, y1, x1, Y1)
-    contact_line(sh, X0, y0, x0, y1)
-    contact_line(sh, x1, y0, X1, y1)
+    # the corner contacts of a horizontal and a vertical side are diagonal neighbours: when both lines
+    # are centred with little slack they come closer than Cnt.b, so the vertical sides then keep one
+    # contact space clear at each end (rings with enough slack are drawn as before)
+    def _first_offset(a0, length):     # offset of a contact_line's first contact from its box start
+        n = (length + CONT_SP) // CONT_PITCH
+        return snap(a0 + (length - (n * CONT + (n - 1) * CONT_SP)) / 2) - a0
+    cc = (rw - CONT) // 2
+    dx, dy = _first_offset(x0, x1 - x0) + cc, _first_offset(y0, y1 - y0) + cc
+    e = CONT_SP if dx * dx + dy * dy < nm(R["Cnt_b"]) ** 2 else 0
+    contact_line(sh, X0, y0 + e, x0, y1 - e)
+    contact_line(sh, x1, y0 + e, X1, y1 - e)
     if kind == "ptap":
         e = nm(R["pSD_c1"])
         sh.region("pSD", db.Region(db.Box(X0 - e, Y0 - e, X1 + e, Y1 + e)) - db.Region(db.Box(x0 + e, y0 + e, x1 - e, y1 - e)))
