@@ -14,8 +14,8 @@ from pathlib import Path
 
 import pytest
 
-from sorezo.cells.modulator import (BIAS_CELL, HierCircuit, ModulatorParams, build_cell, build_circuit,
-                                    hier_lvs_netlist, hier_sim_netlist, quad_pins)
+from sorezo.cells.modulator import (BIAS_CELL, AttParams, HierCircuit, K0DivParams, ModulatorParams, build_att_circuit,
+                                    build_cell, build_circuit, hier_lvs_netlist, hier_sim_netlist, quad_pins)
 from sorezo.errors import SorezoError
 from sorezo.netlist import sim_netlist
 
@@ -42,8 +42,13 @@ def test_netlist_is_hierarchical_and_reads_the_cells():
     # the loop: quantizer q drives the DAC's d, the DAC's outputs are the subtractor's summing nodes
     assert ("Q", "q") in conn["q"] and ("DAC", "d") in conn["q"]
     assert ("DAC", "outp") in conn["fbp"] and ("SUB", "dacp") in conn["fbp"]
-    # direct path k0 on the adder output (dirp -> outn: y += |k0| v)
-    assert ("DAC", "dirp") in conn["yn"] and ("ADD", "outn") in conn["yn"]
+    # direct path k0 through its current divider onto the adder output (dirp -> outn: y += |k0| v)
+    assert ("DAC", "dirp") in conn["kdp"] and ("K0", "kp") in conn["kdp"]
+    assert ("K0", "op") in conn["yn"] and ("ADD", "outn") in conn["yn"]
+    # attenuators in front of every resonator
+    for k in (1, 2, 3):
+        assert (f"AT{k}", "outp") in conn[f"a{k}p"] and (f"R{k}", "inp") in conn[f"a{k}p"]
+    assert ("SUB", "outp") in conn["ep"] and ("AT1", "inp") in conn["ep"]
 
 
 def test_quadrature_tap_wiring_follows_the_resonator_pins():
@@ -53,15 +58,17 @@ def test_quadrature_tap_wiring_follows_the_resonator_pins():
     if quad:
         # band-pass tap -> level shifter -> next resonator and the A_H input
         assert ("LS1", "inp") in conn[f"r1_{quad[0]}"]
-        assert ("LS1", "outp") in conn["b1p"] and ("R2", "inp") in conn["b1p"] and ("ADD", "h1p") in conn["b1p"]
-        assert ("ADD", "l1n") in conn["r1p"]          # swap_l: the base output is -lp
-    h2 = build_circuit(ModulatorParams(tap_source="out"))
+        assert ("LS1", "outp") in conn["b1p"] and ("AT2", "inp") in conn["b1p"] and ("ADD", "h1p") in conn["b1p"]
+        # low-pass output -> its level shifter -> the A_L input (swap_l: the base output is -lp)
+        assert ("LSL1", "inp") in conn["r1p"] and ("ADD", "l1n") in conn["s1p"]
+    h2 = build_circuit(ModulatorParams(tap_source="out", att=(None, None, None), k0div=None))
     c2 = h2.connections()
     assert ("R2", "inp") in c2["r1p"] and ("ADD", "h1p") in c2["r1p"]
+    assert ("DAC", "dirp") in c2["yn"]
 
 
 @pytest.mark.parametrize("kw", [dict(n_decap=-1), dict(swap_h=(True,)), dict(tap_source="x"), dict(vin_cm_v=2.0),
-                                dict(resonator=object())])
+                                dict(resonator=object()), dict(att=(None,)), dict(k0div=0.1)])
 def test_bad_parameters_one_line_error(kw):
     with pytest.raises(SorezoError) as e:
         ModulatorParams(**kw)
@@ -151,3 +158,57 @@ def test_top_level_spacing_cut_caught_by_drc(tile):
                              [(g, d / "drc_good" / "run"), (f, d / "f_space" / "run")]))
     assert rg.errors == 0, rg.by_rule
     assert rf.errors > 0 and any(k.startswith("M4.b") for k in rf.by_rule), rf.by_rule
+
+
+@pytest.mark.parametrize("cls,kw", [(AttParams, dict(ratio=0.0)), (AttParams, dict(ratio=1.2)),
+                                    (AttParams, dict(ratio=0.002, sh_nf=1, sh_w_um=0.3, sh_l_um=1.0)),
+                                    (K0DivParams, dict(fraction=0.0)), (K0DivParams, dict(fraction=1e-4))])
+def test_scaling_cells_bad_parameters(cls, kw):
+    with pytest.raises(SorezoError) as e:
+        cls(**kw)
+    assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("ratio", [0.01, 0.05, 0.2, 0.5, 0.8])
+def test_attenuator_geometry_gives_its_ratio(ratio):
+    """The drawn (W, L) ratio of series and shunt devices is the divider ratio within the 0.01 um grid."""
+    a = AttParams(ratio)
+    assert abs(a.ratio_drawn() / ratio - 1) < 0.06
+    c = build_att_circuit(2, a)
+    assert c.name == "modulator_att2" and len(c.devices) == 3
+
+
+def test_loop_derivation_with_stage_lag():
+    """ct.derive with a lagging stage coupling: no lag is the old derivation; with a lag the 7 coefficients
+    still fit the NTF's loop-filter pulse response (the fit residual stays small)."""
+    import numpy as np
+    from sorezo.loop.ct import ct_pulse_response, derive
+    from sorezo.loop.ntf import design_bp, loop_filter_impulse
+    from sorezo.loop.ct import OSR
+    c0 = derive(g=(1.0, 0.5, 0.07))
+    c1 = derive(g=(1.0, 0.5, 0.07), g_lag_deg=(0.0, 0.0, 0.0))
+    assert np.allclose(c0.a_h, c1.a_h) and np.allclose(c0.a_l, c1.a_l)
+    _, ntf = design_bp(OSR)
+    target = loop_filter_impulse(ntf, 64)
+    for lag in ((0.0, -30.0, -100.0), (0.0, 40.0, 10.0)):
+        c = derive(g=(1.0, 0.5, 0.07), g_lag_deg=lag, d=0.9)
+        err = np.max(np.abs(ct_pulse_response(c, 64) - target))
+        assert err < 1e-6 * max(1.0, np.max(np.abs(target)))
+        assert not np.allclose(c.a_l, c0.a_l)
+
+
+def test_adder_weights_from_measured_phases():
+    """loop_in_place: with straight (0 deg) couplings and taps the weights are the model's A_H / A_L over the
+    measured tap gains; a 90 deg rotation of a tap moves its weight to the other state."""
+    import numpy as np
+    from sorezo.cells.modulator_scaling import loop_in_place
+    ins = {"att1_phase_deg": 0.0, "stage2_phase_deg": 0.0, "stage3_phase_deg": 0.0}
+    for k in (1, 2, 3):
+        ins[f"r{k}"] = {"phase_x_deg": 0.0, "kx": 2.0, "y_over_x": 2.0, "phase_y_minus_x_deg": 90.0}
+        ins[f"gs{k}"], ins[f"gs{k}_phase_deg"] = 0.5, 0.0
+        ins[f"gl{k}"], ins[f"gl{k}_phase_deg"] = 2.0, 90.0      # the A_L tap against outx
+    p = ModulatorParams(swap_l=(False, False, False))
+    co, a_h, a_l, m = loop_in_place(ins, p, (0.5, 0.07))
+    # H = 0.5 * 2 = 1 (real): w_h = A_H; L = 2 * 2 * e^{j90} = 4j -> -Im(L) w_l = A_L: w_l = -A_L / 4
+    assert np.allclose(np.array(a_h) * m, co.a_h, atol=1e-5)
+    assert np.allclose(np.array(a_l) * m, -np.array(co.a_l) / 4, atol=1e-5)

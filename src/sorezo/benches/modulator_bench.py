@@ -91,7 +91,7 @@ def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranS
             continue
         pre, bit = p.rsplit("_b", 1)
         kind = pre.split("_")[0]          # f0_1 -> f0, q_2 -> q, fs -> fs
-        on = (codes[kind] >> int(bit)) & 1
+        on = (codes.get(pre, codes[kind]) >> int(bit)) & 1   # per resonator (f0_2) when given
         conn.append("vcode" if on else "vss")
     lines.append(f"Xmod {' '.join(conn)} modulator")
     lines += ["Cq q 0 5f", "Cqb qb 0 5f"]

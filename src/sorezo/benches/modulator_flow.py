@@ -80,6 +80,21 @@ def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, la
     return v
 
 
+def _scaling_summary(rec: dict, seconds: float) -> dict:
+    """The figures of build/modulator/scaling.json that the report and the datasheet show."""
+    fin = rec["final"]
+    ins = fin["in_situ"]
+    return {"seconds": seconds, "v_u_mv": rec["v_u_v"] * 1e3, "input_fs_mv": rec["input_fs_v"] * 1e3,
+            "e_fs_mv": rec["e_fs_v"] * 1e3, "codes": rec["codes"], "delay": rec.get("delay"),
+            "loop": fin.get("loop"), "stage_max": rec.get("stage_max"), "want": fin["want"], "got": fin["got"],
+            "att_drawn": fin["params"]["att_drawn"], "k0_fraction": fin["params"]["k0_fraction"],
+            "k0_to_outn": fin["params"].get("k0_to_outn"), "a_h": fin["params"]["a_h"], "a_l": fin["params"]["a_l"],
+            "resonators": {k: ins[k] for k in ("r1", "r2", "r3")},
+            "shifter_gain": [ins[f"gs{k}"] for k in (1, 2, 3)], "kappa_per_weight": fin["kappa_per_weight"],
+            "resonator_report": {k: rec["resonator"][k] for k in ("source", "gain_x_f0", "gain_y_f0", "q", "kx",
+                                                                   "ky", "p1db_in_mv_pp")}}
+
+
 def _plain(o):
     if is_dataclass(o):
         return asdict(o)
@@ -90,21 +105,42 @@ def _plain(o):
 
 def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUILD_DIR, log=print,
                   p: ModulatorParams | None = None, do_layout: bool = True, extracted: bool = True,
-                  shaping_corner: str = "tt", jobs: int = 3, extracted_corners=None,
-                  extracted_shaping: bool = False) -> dict:
-    """extracted_shaping: the noise-shaping run (hundreds of cycles) on the extracted netlist too (slow:
-    the flat RC netlist); otherwise the extracted view gets the short power transients only."""
+                  shaping_corner: str = "tt", jobs: int = 2, extracted_corners=None,
+                  extracted_shaping: bool = False, scale: bool = True) -> dict:
+    """scale: the loop scaling (attenuators, adder weights, k0 divider, in-place trim codes, loop delay)
+    from the cells' measured gains first (cells/modulator_scaling.py; needs build/resonator/report.json),
+    and the in-place trim codes per corner. The extracted netlist gets PEX always; its transients only in
+    the long form (`--long`): the flat RC netlist runs some 20x slower per cycle than the schematic.
+    extracted_shaping: the noise-shaping run on the extracted netlist too (long form only)."""
     from ..flows.drc import run_drc
     from ..flows.lvs import run_lvs
     from ..flows.pex import run_pex
 
     t0 = time.time()
-    p = p or ModulatorParams()
     d = Path(build) / CELL
+    scaling, codes_by_corner, amp_v = None, {}, None
+    if p is None and scale:
+        from ..cells.modulator_scaling import design, per_corner_codes
+        from ..errors import SorezoError
+        try:
+            log(f"[{CELL}] loop scaling from the cells' measured gains (open-loop .ac / .op, schematic tt)")
+            ts = time.time()
+            p, rec = design(Path(build), "tt", iterations=6, log=log)
+            scaling = _scaling_summary(rec, time.time() - ts)
+            codes_by_corner["tt"] = rec["codes"]
+            amp_v = 0.5 * rec["input_fs_v"]          # -6 dBFS of the measured input full scale
+            for c in corners:
+                if c != "tt":
+                    codes_by_corner[c] = per_corner_codes(p, Path(build), c, log=log)
+        except SorezoError as e:
+            log(f"[{CELL}] loop scaling not done: {e}")
+            scaling = {"error": str(e)}
+    p = p or ModulatorParams()
     log(f"[{CELL}] generate views (every cell re-generated, layout of the tile, fill, LEF)")
     v = generate_views(p, build, layout=do_layout)
     h = v.circuit
     report = {"cell": CELL, "form": form, "has_layout": do_layout, "params": json.loads(json.dumps(p, default=_plain)),
+              "scaling": scaling,
               "instances": {i.name: i.cell for i in h.instances}, "n_devices": len(h.devices),
               "n_fingers": sum(x.nf * x.m for x in h.devices), "views": {}, "layout": {},
               "files": {"sim": str(v.sim), "cdl": str(v.cdl)}}
@@ -121,7 +157,7 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
     # the schematic transients run beside the layout checks (they need only the netlist)
     pool = ThreadPoolExecutor(1)
     sch_future = pool.submit(run_transients, {"schematic": v.sim}, h.pins, d / "bench", corners, form, log, build,
-                             shaping_corner, jobs)
+                             shaping_corner, jobs, True, codes_by_corner, amp_v)
     if do_layout:
         x0, y0, x1, y1 = v.top.bbox_um
         w, hh = x1 - x0, y1 - y0
@@ -151,11 +187,13 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
     write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
     ext = {k: v_ for k, v_ in views.items() if k != "schematic"}
     report["views"] = {}
-    if ext:
+    if ext and form == "long":
         ext_corners = corners if extracted_corners is None else extracted_corners
         report["views"].update(run_transients(ext, h.pins, d / "bench", ext_corners, form, log, build,
                                               shaping_corner if extracted_shaping else None,
-                                              max(1, jobs - 1)))
+                                              max(1, jobs - 1), True, codes_by_corner, amp_v))
+    elif ext:
+        log(f"[{CELL}] extracted transients: long form only (`sorezo run --cell modulator --long`)")
     report["views"].update(sch_future.result())
     pool.shutdown()
     for view, per in report["views"].items():
@@ -189,18 +227,27 @@ def tran_setups(form: str, view: str = "schematic") -> tuple[TranSetup, TranSetu
 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
-                   shaping_corner: str | None = "tt", jobs: int = 3, rerun: bool = True) -> dict:
-    """rerun=False: only re-read finished runs (a run not finished is left out of the result)."""
+                   shaping_corner: str | None = "tt", jobs: int = 2, rerun: bool = True,
+                   codes_by_corner: dict | None = None, amp_v: float | None = None) -> dict:
+    """rerun=False: only re-read finished runs (a run not finished is left out of the result).
+    codes_by_corner: trim codes per corner (the loop scaling's in-place codes) instead of codes_for();
+    amp_v: input amplitude (differential peak) instead of TranSetup's default."""
+    from dataclasses import replace as _replace
     plan = []
     for view, net in views.items():
         s_pow, s_shape = tran_setups(form, view)
+        if amp_v:
+            s_pow, s_shape = _replace(s_pow, amp_v=amp_v), _replace(s_shape, amp_v=amp_v)
         for c in corners:
             s = s_shape if c == shaping_corner else s_pow
             plan.append((view, c, net, s))
 
     def one(item):
         view, c, net, s = item
-        codes, src = codes_for(c, build)
+        if codes_by_corner and c in codes_by_corner:
+            codes, src = codes_by_corner[c], "loop scaling: trimmed in place (build/modulator/scaling.json)"
+        else:
+            codes, src = codes_for(c, build)
         t = time.time()
         wd = Path(workdir) / f"{view}_{c}"
         # resume: a finished run of the same deck (same netlist file, corner, codes, setup) is re-read
@@ -280,6 +327,35 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
     lines += ["", "Shaping: mean PSD of the output bits in 300 +-30 MHz (input tone's bins excluded) against the "
               "100..200 MHz offsets; `noise shaped` needs >= 6 dB and no bin above 10 % of the power (a limit cycle "
               "or tones also leave the band quiet). Views missing from the table were not measured."] + pngs
+    sc = report.get("scaling")
+    if sc and "error" not in sc:
+        rr = sc["resonator_report"]
+        lines += ["", "## Loop scaling from the measured cell gains (schematic tt)", "",
+                  "`src/sorezo/cells/modulator_scaling.py`: the attenuators, adder weights, k0 divider, in-place "
+                  "trim codes and the loop delay of this netlist, from build/resonator/report.json and open-loop "
+                  f".ac / .op / short closed-loop runs of the modulator itself ({sc['seconds']:.0f} s).", "",
+                  "| figure | wanted | measured in place |", "|---|---|---|",
+                  f"| resonator (report {rr['source']}) | | gain x/y at f0 {rr['gain_x_f0']:.1f} / "
+                  f"{rr['gain_y_f0']:.1f}, Q {rr['q']:.1f}, P1dB {rr['p1db_in_mv_pp']:.2f} mVpp |",
+                  f"| volts per model unit at resonator 1 input (V_u, mV) | {sc['want']['v_u_at_r1'] * 1e3:.3f} | "
+                  f"{sc['got']['v_u_at_r1'] * 1e3:.3f} |",
+                  f"| stage 2 gain outx1 -> R2 input | {sc['want']['stage2']:.4f} | {sc['got']['stage2']:.4f} |",
+                  f"| stage 3 gain outx2 -> R3 input | {sc['want']['stage3']:.4f} | {sc['got']['stage3']:.4f} |",
+                  f"| direct-path step at y (uV) | {sc['want']['y_dir_v'] * 1e6:.1f} | {sc['got']['y_dir_v'] * 1e6:.1f} |",
+                  f"| largest stage gains in place (no attenuator) | | {sc['stage_max']} |",
+                  f"| level shifter gain in place | | {', '.join(f'{x:.3f}' for x in sc['shifter_gain'])} |",
+                  f"| input full scale (mV, differential peak) | | {sc['input_fs_mv']:.1f} |",
+                  f"| excess loop delay | 1.4 T (model) | {sc['delay']['d_T']:.3f} T ({sc['delay']}) |" if sc.get("delay")
+                  else "| excess loop delay | 1.4 T | not measured |",
+                  f"| attenuators (drawn ratio) | | {', '.join('-' if a is None else f'{a:.3f}' for a in sc['att_drawn'])} |",
+                  f"| k0 divider fraction / wired to | | {sc['k0_fraction']:.4g} / {'outn' if sc['k0_to_outn'] else 'outp'} |",
+                  f"| adder weights a_h / a_l | | {sc['a_h']} / {sc['a_l']} |",
+                  f"| loop coefficients used | | {sc['loop']} |",
+                  f"| in-place trim codes | | {sc['codes']} |"]
+        for k in ("r1", "r2", "r3"):
+            r = sc["resonators"][k]
+            lines.append(f"| {k} in place | f0 300 MHz, Q {rr['q']:.1f} | {r['f_peak_mhz']:.2f} MHz, Q {r['q']:.1f}, "
+                         f"Kx {r['kx']:.2f}, |y/x| {r['y_over_x']:.2f} at {r['phase_y_minus_x_deg']:.0f} deg |")
     wc = report.get("wiring_check")
     if wc:
         lines += ["", "## Resonator output phases and the loop wiring", "", f"{wc}"]

@@ -140,7 +140,7 @@ def build_bias_circuit(p: BiasParams, sinks: dict[str, float], sources: dict[str
 class DecapParams:
     """Supply decoupling cell: NMOS (gate vdd, channel on vss) and PMOS (gate vss, channel on vdd) MOS
     capacitors, drawn by the assembler from raw layers. About 8 fF/um2 of gate (kit-facts)."""
-    w_um: float = 4.0
+    w_um: float = 2.0            # narrow fingers: the cell is low enough for the rows of small cells
     l_um: float = 2.0
     n_nf: int = 16
     p_nf: int = 16
@@ -192,6 +192,118 @@ def build_shift_circuit(p: ShiftParams, b: BiasParams) -> Circuit:
                         "fol"),
                  Device(f"S{H}", "nmos", (f"out{h}", "ibias", "vss", "vss"), w, b.n_l_um, nf, 1, "sink")]
     return Circuit(SHIFT_CELL, ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias"), tuple(devs))
+
+
+ATT_CELL = "modulator_att"      # + stage number: modulator_att1 .. modulator_att3
+K0_CELL = "modulator_k0div"
+
+
+@dataclass(frozen=True)
+class AttParams:
+    """Differential attenuator in front of a resonator input (the loop's inter-stage gain g_k, and the
+    front-end scale of the DAC full scale at resonator 1): a series triode MOS per side (inp -> outp,
+    inn -> outn) and a shunt triode MOS between outp and outn, all NMOS with the gate on vdd (the nodes sit
+    at 0.2..0.5 V, the subtractor's and the level shifters' output common modes). No DC current flows
+    (the loads are gates), so the common mode passes unchanged and only the difference is divided:
+        gain = R_sh / (R_sh + 2 R_s),   R proportional to L / W_total at the same V_gs (same common mode),
+    so the ratio is a ratio of geometries. ratio is the designed unloaded gain; the shunt is fixed (low
+    resistance: the next resonator's input capacitance sets the pole) and the series device is sized."""
+    ratio: float = 0.25
+    sh_w_um: float = 2.0
+    sh_l_um: float = 0.5
+    sh_nf: int = 6
+    s_w_min_um: float = 0.3       # series device: this width with a longer L for high resistance
+    s_l_min_um: float = 0.13
+    s_nf_max: int = 16
+
+    def __post_init__(self):
+        if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, float)) or not 0.002 <= self.ratio < 0.95:
+            raise SorezoError(f"AttParams.ratio={self.ratio!r} must be in 0.002..0.95")
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"AttParams.{f.name}={v!r} must be a positive number")
+        if int(self.sh_nf) != self.sh_nf or int(self.s_nf_max) != self.s_nf_max:
+            raise SorezoError("AttParams: finger counts must be integers")
+        self.series()
+
+    def series(self) -> tuple[float, float, int]:
+        """(W per finger um, L um, fingers) of the series device for R_s / R_sh = (1/ratio - 1) / 2."""
+        k = (1.0 / self.ratio - 1.0) / 2.0
+        sq_sh = self.sh_l_um / (self.sh_w_um * self.sh_nf)      # squares of the shunt
+        sq = k * sq_sh                                           # squares wanted in series
+        if sq * self.s_w_min_um >= self.s_l_min_um:              # long narrow device
+            w, l, nf = self.s_w_min_um, sq * self.s_w_min_um, 1
+        else:                                                    # short wide device, fingers in parallel
+            w_tot = self.s_l_min_um / sq
+            nf = max(1, min(self.s_nf_max, int(-(-w_tot // 5.0))))
+            w, l = w_tot / nf, self.s_l_min_um
+        l = round(l / 0.01) * 0.01
+        w = round(w / 0.01) * 0.01
+        if not (0.13 <= l <= 10 and 0.15 <= w <= 100):
+            raise SorezoError(f"AttParams: ratio {self.ratio} needs a series device W={w:.2f} L={l:.2f} um "
+                              f"outside the device range; change the shunt size")
+        return round(w, 4), round(l, 4), nf
+
+    def ratio_drawn(self) -> float:
+        w, l, nf = self.series()
+        k = (l / (w * nf)) / (self.sh_l_um / (self.sh_w_um * self.sh_nf))
+        return 1.0 / (1.0 + 2.0 * k)
+
+
+def build_att_circuit(stage: int, p: AttParams) -> Circuit:
+    w, l, nf = p.series()
+    return Circuit(f"{ATT_CELL}{stage}", ("vdd", "vss", "inp", "inn", "outp", "outn"), (
+        Device("RSP", "nmos", ("inp", "vdd", "outp", "vss"), w, l, nf, 1, "ser"),
+        Device("RSN", "nmos", ("inn", "vdd", "outn", "vss"), w, l, nf, 1, "ser"),
+        Device("RSH", "nmos", ("outp", "vdd", "outn", "vss"), p.sh_w_um, p.sh_l_um, p.sh_nf, 1, "sh")))
+
+
+@dataclass(frozen=True)
+class K0DivParams:
+    """Current divider on the DAC's direct path (k0): the direct-path switch drains (kp / kn) return to vdd
+    through a low-resistance triode PMOS (gate on vss) and feed the adder's summing node through a
+    high-resistance one, so the fraction ~ R_sh / (R_sh + R_s) of the direct-path current reaches y. This
+    sets the k0 weight against the adder taps (the DAC's direct tail alone is 50..100x too strong for the
+    resonator signal levels the resonators' linear range allows, see cells/modulator_scaling.py). The
+    drains then sit near vdd (more switch compliance than on the adder's 0.45 V node)."""
+    fraction: float = 0.05
+    sh_w_um: float = 2.0
+    sh_l_um: float = 0.13
+    sh_nf: int = 8
+    s_w_um: float = 0.3
+    s_l_max_um: float = 10.0
+
+    def __post_init__(self):
+        if isinstance(self.fraction, bool) or not isinstance(self.fraction, (int, float)) or \
+                not 0.0002 <= self.fraction <= 0.9:
+            raise SorezoError(f"K0DivParams.fraction={self.fraction!r} must be in 0.0002..0.9")
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"K0DivParams.{f.name}={v!r} must be a positive number")
+        self.series()
+
+    def series(self) -> tuple[float, float, int]:
+        """Series PMOS (W, L, series-stacked count 1) for R_s / R_sh = 1/fraction - 1."""
+        sq = (1.0 / self.fraction - 1.0) * self.sh_l_um / (self.sh_w_um * self.sh_nf)
+        l = max(0.13, sq * self.s_w_um)
+        w = self.s_w_um if l > 0.13 else max(0.15, 0.13 / sq)
+        l = round(l / 0.01) * 0.01
+        w = round(w / 0.01) * 0.01
+        if l > self.s_l_max_um:
+            raise SorezoError(f"K0DivParams: fraction {self.fraction} needs L={l:.2f} um > s_l_max_um")
+        return round(w, 4), round(l, 4), 1
+
+
+def build_k0div_circuit(p: K0DivParams) -> Circuit:
+    w, l, nf = p.series()
+    devs = []
+    for h in ("p", "n"):
+        H = h.upper()
+        devs += [Device(f"SH{H}", "pmos", (f"k{h}", "vss", "vdd", "vdd"), p.sh_w_um, p.sh_l_um, p.sh_nf, 1, "sh"),
+                 Device(f"SE{H}", "pmos", (f"o{h}", "vss", f"k{h}", "vdd"), w, l, nf, 1, "ser")]
+    return Circuit(K0_CELL, ("vdd", "vss", "kp", "kn", "op", "on"), tuple(devs))
 
 
 @dataclass(frozen=True)
@@ -278,7 +390,9 @@ class ModulatorParams:
     decap: DecapParams = DecapParams()
     shift: ShiftParams = ShiftParams()
     shift_bp: bool = True        # level shifters on the band-pass taps (when the resonator has them)
-    n_decap: int = 6             # decoupling cells (the floorplan puts them in the rows' spare length)
+    shift_lp: bool = True        # level shifters on the low-pass outputs too (they feed the adder's A_L
+                                 # pairs; the resonator's tank nodes sit at 0.7..0.85 V, the pairs want 0.4 V)
+    n_decap: int = 1             # decoupling cells (the floorplan puts them in the rows' spare length)
     # p/n orientation of connections (True = crossed): cascade r_k -> r_{k+1}, the adder's A_H / A_L taps
     swap_cascade: tuple = (False, False)
     swap_h: tuple = (False, False, False)
@@ -287,6 +401,12 @@ class ModulatorParams:
     # output when the resonator has one, else the base output; "out" = always the base output
     tap_source: str = "auto"
     k0_to_outn: bool = True      # dirp -> adder outn (y += |k0| v, ct.py k0 < 0), see module docstring
+    # loop scaling (cells/modulator_scaling.py derives these from the cells' measured gains; the defaults
+    # are only a structural placeholder for netlist/layout tests): attenuator in front of resonator k
+    # (None: wired straight), and the direct-path current divider (None: DAC dirp/dirn straight on y)
+    att: tuple = (AttParams(0.05), AttParams(0.3), AttParams(0.04))
+    k0div: object = K0DivParams()
+    open_loop: bool = False      # benches only: the DAC's d/db come from pins dq/dqb, not from q/qb
     # bench conditions
     vin_cm_v: float = 0.85       # input common mode (the subtractor's NMOS pair)
     fclk_mhz: float = 1200.0
@@ -311,6 +431,15 @@ class ModulatorParams:
                 raise SorezoError(f"ModulatorParams.{name}={v!r} must be a tuple of {n} booleans")
         if self.tap_source not in ("auto", "out"):
             raise SorezoError(f"ModulatorParams.tap_source={self.tap_source!r} must be 'auto' or 'out'")
+        if not (isinstance(self.att, tuple) and len(self.att) == 3 and
+                all(a is None or isinstance(a, AttParams) for a in self.att)):
+            raise SorezoError("ModulatorParams.att must be a tuple of 3 AttParams or None")
+        if self.k0div is not None and not isinstance(self.k0div, K0DivParams):
+            raise SorezoError("ModulatorParams.k0div must be a K0DivParams or None")
+        if not isinstance(self.shift_lp, bool):
+            raise SorezoError("ModulatorParams.shift_lp must be a boolean")
+        if not isinstance(self.open_loop, bool):
+            raise SorezoError("ModulatorParams.open_loop must be a boolean")
         if not isinstance(self.k0_to_outn, bool):
             raise SorezoError("ModulatorParams.k0_to_outn must be a boolean")
         if not 0.3 <= self.vin_cm_v <= 1.0:
@@ -386,6 +515,11 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     cin = ("ep", "en")
     taps_h, taps_l = [], []
     for k in (1, 2, 3):
+        if p.att[k - 1] is not None:     # inter-stage / front-end attenuator in front of resonator k
+            ac = build_att_circuit(k, p.att[k - 1])
+            cells[ac.name] = ac
+            add(f"AT{k}", ac.name, {**sup, "inp": cin[0], "inn": cin[1], "outp": f"a{k}p", "outn": f"a{k}n"})
+            cin = (f"a{k}p", f"a{k}n")
         conn = {**sup, "inp": cin[0], "inn": cin[1], "outp": f"r{k}p", "outn": f"r{k}n",
                 "ib_f0": f"ib_f0_{k}", "ib_q": f"ib_q_{k}"}
         extra = [x for x in res.pins if x not in RES_BASE_PINS]
@@ -399,6 +533,10 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
                                            "ibias": "ibias"})
                 bp = (f"b{k}p", f"b{k}n")
             lp = (f"r{k}p", f"r{k}n")
+            if p.shift_lp:
+                add(f"LSL{k}", SHIFT_CELL, {**sup, "inp": lp[0], "inn": lp[1], "outp": f"s{k}p", "outn": f"s{k}n",
+                                            "ibias": "ibias"})
+                lp = (f"s{k}p", f"s{k}n")
         else:
             bp = (f"r{k}p", f"r{k}n")
             lp = None
@@ -419,7 +557,13 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     add("CHAIN", "comparator_chain", {**sup, "inp": "yp", "inn": "yn", "outp": "cp", "outn": "cn", "ib": "ib_chain"})
     add("Q", "quantizer", {**sup, "inp": "cp", "inn": "cn", "clk": "clk", "clkb": "clkb", "q": "q", "qb": "qb"})
     dirp, dirn = ("yn", "yp") if p.k0_to_outn else ("yp", "yn")
-    add("DAC", "dac", {**sup, "d": "q", "db": "qb", "outp": "fbp", "outn": "fbn", "dirp": dirp, "dirn": dirn,
+    if p.k0div is not None:
+        kc = build_k0div_circuit(p.k0div)
+        cells[kc.name] = kc
+        add("K0", kc.name, {**sup, "kp": "kdp", "kn": "kdn", "op": dirp, "on": dirn})
+        dirp, dirn = "kdp", "kdn"
+    dq = ("dq", "dqb") if p.open_loop else ("q", "qb")
+    add("DAC", "dac", {**sup, "d": dq[0], "db": dq[1], "outp": "fbp", "outn": "fbn", "dirp": dirp, "dirn": dirn,
                        "ib_fs": "ib_dac"})
     code: list[str] = []
     for k in (1, 2, 3):
@@ -439,6 +583,7 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
         for k in range(p.n_decap):
             add(f"DC{k + 1}", DECAP_CELL, sup)
     add("BIAS", BIAS_CELL, {**sup, "ibias": "ibias", **{k: k for k in sinks}, **{k: k for k in sources}})
-    pins = ("vdd", "vss", "inp", "inn", "clk", "clkb", "q", "qb", "ibias") + tuple(code)
+    pins = ("vdd", "vss", "inp", "inn", "clk", "clkb", "q", "qb", "ibias") + \
+        (("dq", "dqb") if p.open_loop else ()) + tuple(code)
     used_cells = {i.cell: cells[i.cell] for i in inst}
     return HierCircuit("modulator", pins, tuple(inst), used_cells)

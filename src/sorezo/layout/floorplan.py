@@ -58,10 +58,13 @@ def rule(name: str) -> float:
 class FloorplanParams:
     # rows bottom to top: instance names (decap instances are added where there is room)
     # rows bottom to top as instance names; () = automatic: shelf packing of `order` to a near-square tile
-    rows: tuple = ()
-    order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS",
-                    "SUB", "R1", "LS1", "R2", "LS2", "R3", "LS3", "ADD", "CHAIN", "Q", "DAC")
-    row_allowance_um: float = 40.0    # channel height assumed per row by the automatic packing
+    rows: tuple = (("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS"),
+                   ("ADD", "SUB", "Q", "DAC", "CHAIN"),
+                   ("LS1", "LS2", "LS3", "LSL1", "LSL2", "LSL3", "AT1", "AT2", "AT3", "K0"),
+                   ("R1", "R2", "R3"))
+    order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS", "AT1", "AT2", "AT3", "K0",
+                    "SUB", "R1", "LS1", "R2", "LS2", "R3", "LS3", "LSL1", "LSL2", "LSL3", "ADD", "CHAIN", "Q", "DAC")
+    row_allowance_um: float = 24.0    # channel height assumed per row by the automatic packing
     bottom_row: tuple = ("TQ", "TF")  # instances (name prefixes) packed first, into the bottom row(s): the
                                       # trim DACs, whose code pins then leave through the bottom edge
     cell_gap_um: float = 4.0          # between cells in a row
@@ -71,12 +74,17 @@ class FloorplanParams:
     pin_gap_um: float = 2.0           # cell bottom to the first track / rail
     spine_pitch_um: float = 1.4       # Metal5 spine verticals (0.6 wide)
     spine_w_um: float = 0.6
-    rail_w_um: float = 6.0            # TopMetal1 supply rails per channel
-    strap_w_um: float = 12.0          # TopMetal2 straps
+    rail_w_um: float = 3.0            # TopMetal2 supply rails per channel (below the 5 um of TM2.bR)
+    strap_w_um: float = 6.0           # TopMetal1 straps
     strap_pitch_um: float = 160.0
     ring_margin_um: float = 3.0       # guard ring to the enclosed cells
     ring_cells: tuple = ("Q", "DAC")
     edge_um: float = 4.0              # margin left of the pins / around the tile
+    rails_over_tracks: bool = True    # TopMetal2 rails drawn over the channel's Metal4 tracks band
+    max_aspect: float = 2.5           # automatic packing: longest over shortest tile side at most this
+    shelve: bool = True               # empty the smallest rows into the upper part of taller rows (cells
+                                      # mirrored, pins on the channel above)
+    shelf_gap_um: float = 2.0         # between a shelf cell and the cell below it
 
     def __post_init__(self):
         for k in ("cell_gap_um", "track_w_um", "track_sp_um", "track_gap_um", "pin_gap_um", "spine_pitch_um",
@@ -88,7 +96,7 @@ class FloorplanParams:
             raise SorezoError("FloorplanParams: track width/space below the Metal4 rules")
         if self.spine_pitch_um - self.spine_w_um < R["Mn_e"]:
             raise SorezoError("FloorplanParams: spine space below the Metal5 rule")
-        if self.rail_w_um < rule("TM1_a") or self.strap_w_um < rule("TM2_a"):
+        if self.rail_w_um < rule("TM2_a") or self.strap_w_um < rule("TM1_a"):
             raise SorezoError("FloorplanParams: rail/strap below the top-metal width rules")
         names = [n for r in self.rows for n in r]
         if len(set(names)) != len(names):
@@ -263,15 +271,14 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         need = (side_count(a, "right") + side_count(b, "left")) * sp + nm(2.0)
         return max(gap0, need)
 
-    placed_rows = [list(r) for r in fp.rows] if fp.rows else _auto_rows(
+    # explicit rows name instances; names the circuit does not have are skipped (a stage without its
+    # attenuator), rows left empty are dropped
+    placed_rows = [x for x in ([n for n in r if n in inst] for r in fp.rows) if x] if fp.rows else _auto_rows(
         [n for n in fp.order if n in inst], size, gap0, ring_extra, fp)
     listed = {n for r in placed_rows for n in r}
     missing = [n for n in inst if n not in listed and inst[n].cell != "modulator_decap"]
     if missing:
         raise SorezoError(f"floorplan: instances not in any row: {missing}")
-    unknown = [n for n in listed if n not in inst]
-    if unknown:
-        raise SorezoError(f"floorplan: rows name unknown instances {unknown}")
     decaps = [n for n in inst if n not in listed]
 
     def row_width(r):
@@ -281,27 +288,15 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             w += 2 * ring_extra
         return w
 
+    # decoupling cells go where a row has room within the widest row; any left over widen the row with the
+    # most room
+    wmax0 = max(row_width(r) for r in placed_rows)
     for d in decaps:
-        wmax = max(row_width(r) for r in placed_rows)
-        s_, i = max((wmax - row_width(r), -i) for i, r in enumerate(placed_rows))
+        room = [(wmax0 - row_width(r) - size(d)[0] - gap0, -i) for i, r in enumerate(placed_rows)]
+        s_, i = max(room)
         placed_rows[-i].append(d)
-    # nets per row
-    pin_nets: list[dict[str, list]] = []
-    for r in placed_rows:
-        m: dict[str, list] = {}
-        for n in r:
-            c = h.cells[inst[n].cell]
-            for pin, net in zip(c.pins, inst[n].nets):
-                m.setdefault(net, []).append((n, pin))
-        pin_nets.append(m)
-    multi = sorted({net for m in pin_nets for net in m if net not in SUPPLIES
-                    and sum(net in mm for mm in pin_nets) > 1})
     tpins = [p for p in h.pins if p not in SUPPLIES]
-    spine_x0 = nm(fp.edge_um) + nm(2.0)
-    spp = nm(fp.spine_pitch_um)
-    order = sorted(multi, key=lambda n: (_pair_key(n) or n, n))
-    spine = {net: spine_x0 + i * spp for i, net in enumerate(order)}
-    x_cells = spine_x0 + len(order) * spp + nm(4.0)
+    x_cells = nm(fp.edge_um) + nm(2.0)
     # x placement
     place_x: dict[str, int] = {}
     for r in placed_rows:
@@ -319,6 +314,20 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             if k + 1 < len(r):
                 x += gap_between(n, r[k + 1])
 
+    # shelf cells: small cells in the upper part of a taller row, mirrored so that their pins face the
+    # channel above the row (fp.shelve); instance -> its host row (the list in placed_rows)
+    shelf: dict[str, list] = {}
+
+    def mirror_of(n):
+        return orient[inst[n].cell] ^ (n in shelf)
+
+    def edge_of(n, pin):
+        e = edges[inst[n].cell][pin]
+        return _flip(e) if n in shelf else e
+
+    def face(n):
+        return "top" if n in shelf else "bottom"
+
     # pin access points (x only first: the tracks need them)
     def pin_rect(n, pin, oy=0):
         """Pin rect in tile dbu (x only valid before y placement when oy=0)."""
@@ -326,24 +335,45 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         bx0, by0, bx1, by1 = lr.bbox_um
         layer, (a, b, c, d) = lr.pins[pin]
         x0, x1 = place_x[n] + nm(a - bx0), place_x[n] + nm(c - bx0)
-        if orient[inst[n].cell]:
+        if mirror_of(n):
             y0, y1 = oy + nm(by1 - d), oy + nm(by1 - b)
         else:
             y0, y1 = oy + nm(b - by0), oy + nm(d - by0)
         return layer, (x0, y0, x1, y1)
 
+    if fp.shelve:
+        _shelve(placed_rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_extra, x_cells,
+                row_width, side_count, sp, fp)
+
+    def row_h(r):
+        return max(size(n)[1] + (ring_extra if n in fp.ring_cells else 0) for n in r)
+    # the cells whose pins face channel c: row c's cells and the shelf cells of row c - 1
+    members: list[list[str]] = [list(r) + [n for n, hr in shelf.items() if ri > 0 and hr is placed_rows[ri - 1]]
+                                for ri, r in enumerate(placed_rows)]
+    # nets per channel
+    pin_nets: list[dict[str, list]] = []
+    for mem in members:
+        m: dict[str, list] = {}
+        for n in mem:
+            c = h.cells[inst[n].cell]
+            for pin, net in zip(c.pins, inst[n].nets):
+                m.setdefault(net, []).append((n, pin))
+        pin_nets.append(m)
+    multi = sorted({net for m in pin_nets for net in m if net not in SUPPLIES
+                    and sum(net in mm for mm in pin_nets) > 1})
+
     access_x: dict[tuple[str, str], int] = {}
-    for r in placed_rows:
-        for n in r:
+    for mem in members:
+        for n in mem:
             c = h.cells[inst[n].cell]
             cnt = {"left": 0, "right": 0}
             side_pins = {"left": [], "right": []}
             for pin in c.pins:
                 if pin in SUPPLIES:
                     continue
-                e = edges[inst[n].cell][pin]
+                e = edge_of(n, pin)
                 layer, (x0, y0, x1, y1) = pin_rect(n, pin)
-                if e == "bottom":
+                if e == face(n):
                     access_x[(n, pin)] = snap((x0 + x1) // 2)
                 else:
                     side_pins[e].append(pin)
@@ -353,6 +383,43 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                 for j, pin in enumerate(ps):
                     off = nm(1.0) + j * sp
                     access_x[(n, pin)] = snap(place_x[n] - off if side == "left" else place_x[n] + size(n)[0] + off)
+    # supply pins that drop to a rail with a TopMetal1 pad there: x intervals of those pads
+    supply_pads: dict[int, list[tuple[int, int]]] = {}     # channel -> TopMetal1 pad x extents
+    for ri, mem in enumerate(members):
+        for n in mem:
+            for pin in h.cells[inst[n].cell].pins:
+                if pin in SUPPLIES:
+                    layer, (x0, _, x1, _) = pin_rect(n, pin)
+                    if layer == "Metal5" and edge_of(n, pin) == face(n):
+                        supply_pads.setdefault(ri, []).append(_tm1_pad(x0, x1))
+    # supply taps of the other supply pins (edge rails of the trim cells, ...): x positions chosen now, so
+    # the spine verticals keep clear of them
+    row_sig = {ri: [access_x[(n, pin)] for n in mem for pin in h.cells[inst[n].cell].pins if pin not in SUPPLIES]
+               for ri, mem in enumerate(members)}
+    tap_plan: dict = {}
+    for ri, mem in enumerate(members):
+        for n in mem:
+            for pin in h.cells[inst[n].cell].pins:
+                if pin not in SUPPLIES:
+                    continue
+                layer, (x0, _, x1, _) = pin_rect(n, pin)
+                e = edge_of(n, pin)
+                if layer == "Metal5" and e == face(n):
+                    continue
+                if n in shelf and e != face(n):
+                    raise SorezoError(f"floorplan: shelf cell {n}: supply pin {pin} not on its channel's edge")
+                ci = ri if e == face(n) else ri + 1
+                pts = _tap_points(x0, x1, row_sig.get(ci, []), supply_pads.get(ci, []), layer)
+                tap_plan[(n, pin)] = pts
+                supply_pads.setdefault(ci, []).extend((p_ - RAIL_PAD // 2, p_ + RAIL_PAD // 2) for p_ in pts)
+    # the guard ring's tie to vss (drawn later) gets its TopMetal1 pad in the ring row's channel: keep it free
+    rc_ = [n for n in fp.ring_cells if n in place_x and n not in shelf]
+    if rc_:
+        ri_ring = next(i for i, r in enumerate(placed_rows) if rc_[0] in r)
+        bx0_ = min(place_x[n] for n in rc_) - nm(fp.ring_margin_um)
+        xt_ = snap((bx0_ - ring_w + bx0_) // 2)
+        supply_pads.setdefault(ri_ring, []).append(_tm1_pad(xt_ - nm(0.5), xt_ + nm(0.5)))
+    spine = _spine_x(multi, access_x, pin_nets, supply_pads, row_sig, x_cells, fp)
     tw, tsp, tgap = nm(fp.track_w_um), nm(fp.track_sp_um), nm(fp.track_gap_um)
     pitch = tw + tsp
     # top pins reached straight through the bottom edge: nets with one pin, in the bottom row
@@ -361,12 +428,12 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         conns = h.connections()
         for net in tpins:
             c_ = conns.get(net, [])
-            if len(c_) == 1 and c_[0][0] in placed_rows[0] and net not in spine:
+            if len(c_) == 1 and c_[0][0] in placed_rows[0] and c_[0][0] not in shelf and net not in spine:
                 bottom_pins.add(net)
     chans = []
-    for ri, r in enumerate(placed_rows):
+    for ri, mem in enumerate(members):
         xs: dict[str, list[int]] = {}
-        for n in r:
+        for n in mem:
             for pin, net in zip(h.cells[inst[n].cell].pins, inst[n].nets):
                 if net not in SUPPLIES and net not in bottom_pins:
                     xs.setdefault(net, []).append(access_x[(n, pin)])
@@ -393,7 +460,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         slot = _assign_tracks(items, tgap)
         chans.append({"xs": xs, "slot": slot, "n": (max(slot.values()) + 1) if slot else 0, "first": first_here})
     # y placement: channel r = rails band (vss, vdd) + tracks band, then row r; a rails band on top
-    rail_w, tm1_sp = nm(fp.rail_w_um), nm(rule("TM1_b"))
+    rail_w, tm1_sp = nm(fp.rail_w_um), nm(rule("TM2_b"))
     pgap = nm(fp.pin_gap_um)
     rails_h = 2 * rail_w + tm1_sp
     y = nm(fp.edge_um)
@@ -402,9 +469,12 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     for ri, r in enumerate(placed_rows):
         n_tr = chans[ri]["n"]
         y0 = y
+        # TopMetal2 rails over the Metal4 tracks (no shape of one meets the other); channel 0 keeps the
+        # tracks above its rails: its rails band holds the bottom pins' antenna diodes (Metal4 pads)
+        sep = not fp.rails_over_tracks
         g = {"y0": y0, "vss": (y0, y0 + rail_w), "vdd": (y0 + rail_w + tm1_sp, y0 + rails_h),
-             "track_y0": y0 + rails_h + nm(2.0) + tw // 2}
-        g["y1"] = g["track_y0"] + max(n_tr - 1, 0) * pitch + tw // 2
+             "track_y0": y0 + (rails_h + nm(2.0) if sep else nm(1.0)) + tw // 2}
+        g["y1"] = max(g["track_y0"] + max(n_tr - 1, 0) * pitch + tw // 2, y0 + rails_h)
         ch_geo.append(g)
         y = g["y1"] + pgap + nm(1.0)
         ring_here = any(n in fp.ring_cells for n in r)
@@ -413,12 +483,17 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         hmax = 0
         for n in r:
             place_y[n] = y
-            hmax = max(hmax, size(n)[1])
-        y += hmax + (ring_extra if ring_here else 0) + pgap
+            hmax = max(hmax, size(n)[1] + (ring_extra if n in fp.ring_cells else 0))
+        top_r = y + hmax - (ring_extra if ring_here else 0)
+        for n, hr in shelf.items():
+            if hr is r:
+                place_y[n] = top_r - size(n)[1]
+        y += hmax + pgap
     y0 = y
     ch_geo.append({"y0": y0, "vss": (y0, y0 + rail_w), "vdd": (y0 + rail_w + tm1_sp, y0 + rails_h), "y1": y0 + rails_h})
     y_top = y0 + rails_h + nm(fp.edge_um)
     x_right = max(place_x[r[-1]] + size(r[-1])[0] + side_count(r[-1], "right") * sp for r in placed_rows if r)
+    x_right = max([x_right] + [place_x[n] + size(n)[0] + side_count(n, "right") * sp for n in shelf])
     if any(any(n in fp.ring_cells for n in r) for r in placed_rows):
         x_right = max(x_right, max(place_x[n] + size(n)[0] for n in fp.ring_cells if n in place_x) + ring_extra)
     x_right += nm(fp.edge_um)
@@ -464,37 +539,53 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             if net in spine:
                 x = spine[net]
                 T.box("Via4", x - hv, yc - hv, x + hv, yc + hv)
-                T.box("Metal5", x - VIA_PAD // 2, yc - VIA_PAD // 2, x + VIA_PAD // 2, yc + VIA_PAD // 2)
-        sig_x = sorted(access_x[(n, pin)] for n in r for pin in h.cells[inst[n].cell].pins if pin not in SUPPLIES)
+                T.box("Metal4", x - VIA_PAD // 2, yc - tw // 2, x + VIA_PAD // 2, yc + tw // 2)
+                pm5 = SPINE_M5_PAD // 2
+                T.box("Metal5", x - pm5, yc - pm5, x + pm5, yc + pm5)
+                tv = nm(rule("TV1_a")) // 2
+                T.box("TopVia1", x - tv, yc - tv, x + tv, yc + tv)
+        sig_x = sorted(row_sig[ri])
         sig_x_row[ri] = sig_x
-        for n in r:
+        for n in members[ri]:
             cell = inst[n].cell
             oy = place_y[n]
             cy0, cy1 = oy, oy + size(n)[1]
+            up = n in shelf                     # pins on the top edge, channel above
             for pin, net in zip(h.cells[cell].pins, inst[n].nets):
                 layer, (x0, y0_, x1, y1_) = pin_rect(n, pin, oy)
-                e = edges[cell][pin]
+                e = edge_of(n, pin)
                 if net in SUPPLIES:
-                    ci = ri if e == "bottom" else ri + 1
+                    ci = ri if e == face(n) else ri + 1
                     r0, r1 = ch_geo[ci][net]
-                    if layer == "Metal5" and e == "bottom":
-                        T.box("Metal5", x0, r0, x1, y0_ + nm(0.5))
+                    if layer == "Metal5" and e == face(n):
+                        if up:
+                            T.box("Metal5", x0, y1_ - nm(0.5), x1, r1)
+                        else:
+                            T.box("Metal5", x0, r0, x1, y0_ + nm(0.5))
                         if x1 - x0 < nm(1.0):      # a narrow riser: a 1 um pad on the rail for the TopVia1
                             xc = snap((x0 + x1) // 2)
                             x0, x1 = xc - nm(0.5), xc + nm(0.5)
                             T.box("Metal5", x0, r0, x1, r1)
-                        _topvia1_array(T, x0, r0, x1, r1)
-                        occupied.setdefault(ci, []).append((x0, x1))
+                        occupied.setdefault(ci, []).append(_rail_stack(T, x0, x1, r0, r1))
                         continue
-                    tap_requests.append((layer, (x0, y0_, x1, y1_), e, ci, net, sig_x if e == "bottom" else None))
+                    tap_requests.append((layer, (x0, y0_, x1, y1_), e, ci, net, tap_plan[(n, pin)]))
                     continue
                 xa = access_x[(n, pin)]
                 if net in bottom_pins:
                     yc = VIA_PAD // 2          # the drop's lower end sits on the tile's bottom edge
-                    ydi = g["y0"] + rails_h // 2
+                    ydi = nm(fp.edge_um) // 2   # the antenna diode below channel 0 (tile edge margin)
                 else:
                     yc = ty[net]
-                if e == "bottom":
+                if e == "top" and up:
+                    if layer == "Metal5":
+                        T.box("Metal5", x0, y1_ - nm(0.5), x1, yc + VIA_PAD // 2)
+                    else:
+                        yv = cy1 + nm(0.8)
+                        wl = max(x1 - x0, VIA_PAD) // 2
+                        T.box(layer, xa - wl, y1_ - nm(0.1), xa + wl, yv + VIA_PAD // 2)
+                        via_stack(T.sh, xa, yv, layer, "Metal5")
+                        T.box("Metal5", xa - dw, yv - VIA_PAD // 2, xa + dw, yc + VIA_PAD // 2)
+                elif e == "bottom":
                     if layer == "Metal5":
                         T.box("Metal5", x0, yc - VIA_PAD // 2, x1, y0_ + nm(0.5))
                     else:
@@ -512,7 +603,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                         T.box(layer, x1 - nm(0.1), yp - hh, xa + VIA_PAD // 2, yp + hh)
                     if layer != "Metal5":
                         via_stack(T.sh, xa, yp, layer, "Metal5")
-                    T.box("Metal5", xa - dw, yc - VIA_PAD // 2, xa + dw, yp + VIA_PAD // 2)
+                    T.box("Metal5", xa - dw, min(yc, yp) - VIA_PAD // 2, xa + dw, max(yc, yp) + VIA_PAD // 2)
                 if net in bottom_pins:
                     T.box("Metal5.pin", xa - dw, 0, xa + dw, nm(1.0))
                     T.text("Metal5.text", net, xa, nm(0.5))
@@ -528,33 +619,25 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                 if net in need_diode and net not in diodes:
                     diodes[net] = (xa, yc)
     _antenna_diodes(T, list(diodes.values()))
+    spine_tm1: list[tuple[int, int]] = []
     for net, x in spine.items():
         ys = [ch_geo[ri]["track_y0"] + chans[ri]["slot"][net] * pitch for ri in range(len(placed_rows))
               if net in chans[ri]["slot"]]
-        w = nm(fp.spine_w_um)
-        T.box("Metal5", x - w // 2, min(ys) - VIA_PAD // 2, x + w // 2, max(ys) + VIA_PAD // 2)
+        w = nm(SPINE_TM1_W_UM)
+        T.box("TopMetal1", x - w // 2, min(ys) - w // 2, x + w // 2, max(ys) + w // 2)
+        spine_tm1.append((x - w // 2, x + w // 2))
+    for ci in range(len(ch_geo)):
+        occupied.setdefault(ci, []).extend(spine_tm1)
     for g in ch_geo:
         for net in SUPPLIES:
             r0, r1 = g[net]
-            T.box("TopMetal1", 0, r0, x_right, r1)
-    sw = nm(fp.strap_w_um)
-    xs_strap = list(range(x_cells, x_right - sw, nm(fp.strap_pitch_um)))
-    y_lo, y_hi = ch_geo[0]["vss"][0], ch_geo[-1]["vdd"][1]
-    for xs0 in xs_strap:
-        for net, off in (("vss", 0), ("vdd", sw + nm(rule("TM2_bR")) + nm(4.0))):
-            x0 = xs0 + off
-            if x0 + sw > x_right:
-                continue
-            T.box("TopMetal2", x0, y_lo, x0 + sw, y_hi)
-            for g in ch_geo:
-                r0, r1 = g[net]
-                _topvia2_array(T, x0, r0, x0 + sw, r1)
+            T.box("TopMetal2", 0, r0, x_right, r1)
     g0 = ch_geo[0]
     for net in SUPPLIES:
         r0, r1 = g0[net]
-        T.box("TopMetal1.pin", 0, r0, nm(2.0), r1)
-        T.text("TopMetal1.text", net, nm(1.0), (r0 + r1) // 2)
-        pins_out[net] = ("TopMetal1", (0.0, r0 / 1000, 2.0, r1 / 1000))
+        T.box("TopMetal2.pin", 0, r0, nm(2.0), r1)
+        T.text("TopMetal2.text", net, nm(1.0), (r0 + r1) // 2)
+        pins_out[net] = ("TopMetal2", (0.0, r0 / 1000, 2.0, r1 / 1000))
     ring_um = ()
     rc = [n for n in fp.ring_cells if n in place_x]
     if rc:
@@ -571,14 +654,38 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         via_stack(T.sh, xt, yt, "Metal1", "Metal5")
         r0, r1 = ch_geo[ri]["vss"]
         T.box("Metal5", xt - nm(0.5), r0, xt + nm(0.5), yt + VIA_PAD // 2)
-        _topvia1_array(T, xt - nm(0.5), r0, xt + nm(0.5), r1)
-        occupied.setdefault(ri, []).append((xt - nm(0.5), xt + nm(0.5)))
-    # supply taps of non-Metal5 supply pins, clear of every Metal5 already in the rails band they reach
-    # and (for taps crossing a tracks band) of the signal drops with their antenna diodes and ties
-    for layer, rect, e, ci, net, avoid in tap_requests:
+        occupied.setdefault(ri, []).append(_rail_stack(T, xt - nm(0.5), xt + nm(0.5), r0, r1))
+    # supply pads of the Metal5 supply pins (drawn in the rows loop) are in `occupied` already; supply taps of
+    # non-Metal5 supply pins, clear of every pad already in the rails band they reach and of the signal drops
+    # (with their antenna diodes and ties) of the row whose channel they cross
+    for layer, rect, e, ci, net, pts in tap_requests:
         r0, r1 = ch_geo[ci][net]
-        occupied.setdefault(ci, []).extend(
-            _supply_taps(T, layer, rect, e, (r0, r1), avoid or [], occupied.get(ci, [])))
+        occupied.setdefault(ci, []).extend(_supply_taps(T, layer, rect, e, (r0, r1), pts))
+    # TopMetal1 straps across all channels join the rails (TopVia2 on their own net's rails), where no
+    # TopMetal1 pad or spine vertical is in the way in any channel
+    taken = sorted(iv for ci in occupied for iv in occupied[ci])
+    sw = nm(fp.strap_w_um)
+    clear = nm(rule("TM1_b"))
+    y_lo, y_hi = ch_geo[0]["vss"][0], ch_geo[-1]["vdd"][1]
+    x = x_cells
+    want_next = x_cells
+    straps = []
+    while x + 2 * sw + clear <= x_right - nm(fp.edge_um):
+        pair = ((x, x + sw), (x + sw + clear, x + 2 * sw + clear))
+        if x >= want_next and all(b_ + clear <= pair[0][0] or a_ - clear >= pair[1][1] for a_, b_ in taken):
+            straps.append(pair)
+            want_next = x + nm(fp.strap_pitch_um)
+            x += 2 * sw + clear
+        else:
+            x += nm(0.5)
+    if not straps:
+        raise SorezoError("floorplan: no free place for a TopMetal1 supply strap")
+    for pair in straps:
+        for (x0, x1), net in zip(pair, ("vss", "vdd")):
+            T.box("TopMetal1", x0, y_lo, x1, y_hi)
+            for g in ch_geo:
+                r0, r1 = g[net]
+                _topvia2_array(T, x0, r0, x1, r1)
 
     ly = db.Layout()
     ly.dbu = 0.001
@@ -591,15 +698,15 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         c.copy_tree(src.cell(name))
         cells[name] = c
     placements = {}
-    for r in placed_rows:
+    for r in placed_rows + [list(shelf)]:
         for n in r:
             b = leaves[inst[n].cell].bbox_um
-            if orient[inst[n].cell]:
+            if mirror_of(n):
                 t = db.Trans(db.Trans.M0, place_x[n] - nm(b[0]), place_y[n] + nm(b[3]))
             else:
                 t = db.Trans(place_x[n] - nm(b[0]), place_y[n] - nm(b[1]))
             tc.insert(db.CellInstArray(cells[inst[n].cell].cell_index(), t))
-            placements[n] = (place_x[n] / 1000, place_y[n] / 1000, bool(orient[inst[n].cell]))
+            placements[n] = (place_x[n] / 1000, place_y[n] / 1000, bool(mirror_of(n)))
     T.write(ly, tc)
     bb = db.Box(0, 0, x_right, y_top)
     fill_area = draw_fill(ly, tc, bb) if fill else {}
@@ -611,23 +718,17 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
                      [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo], densities(ly, tc, bb))
 
 
-def _supply_taps(T: "Top", layer: str, rect, edge: str, rail: tuple[int, int], avoid_x: list[int],
-                 occupied: list[tuple[int, int]]) -> list[tuple[int, int]]:
-    """A supply pin shape on a cell edge (e.g. a Metal1 tie rail) joined to a TopMetal1 rail below
-    (edge bottom) or above (edge top): every SUPPLY_STEP_UM a pin-layer line to the rail, a stack up
-    to Metal5 and TopVia1. x positions keep 4 um from the signal drops in `avoid_x` (and so from the
-    antenna diodes and their substrate ties, which sit within 2.4 um of a drop) and 1.5 um from the
-    Metal5 intervals already `occupied` in the rails band. Returns the intervals it used."""
-    x0, y0, x1, y1 = rect
-    r0, r1 = rail
-    rc = (r0 + r1) // 2
-    half = nm(0.5)
-    clear = nm(1.5)
-    pts = []
+def _tap_points(x0: int, x1: int, avoid_x: list[int], occupied: list[tuple[int, int]], layer: str) -> list[int]:
+    """x positions (every SUPPLY_STEP_UM) of the taps of a supply pin shape x0..x1: 4 um from the signal
+    drops in `avoid_x` (the drops of the row whose channel the tap line crosses, with their antenna diodes
+    and ties) and the TopMetal1 space from the pads in `occupied`."""
+    ph = RAIL_PAD // 2
+    clear = nm(rule("TM1_b")) + nm(0.1)
+    pts: list[int] = []
 
     def free(x):
-        return all(abs(x - a) > nm(4.0) for a in avoid_x) and all(abs(x - p) > nm(3.0) for p in pts) and \
-            all(x + half + clear <= a or x - half - clear >= b for a, b in occupied)
+        return all(abs(x - a) > nm(4.0) for a in avoid_x) and all(abs(x - p) > RAIL_PAD + clear for p in pts) and \
+            all(x + ph + clear <= a or x - ph - clear >= b for a, b in occupied)
     x = x0 + nm(2.0)
     while x <= x1 - nm(2.0):
         if free(x):
@@ -637,16 +738,110 @@ def _supply_taps(T: "Top", layer: str, rect, edge: str, rail: tuple[int, int], a
             x += nm(0.5)
     if not pts:
         raise SorezoError(f"floorplan: no free place to tie a {layer} supply pin at x {x0 / 1000}..{x1 / 1000} um")
+    return pts
+
+
+def _supply_taps(T: "Top", layer: str, rect, edge: str, rail: tuple[int, int], pts: list[int]) -> list[tuple[int, int]]:
+    """A supply pin shape on a cell edge (e.g. a Metal1 tie rail) joined to a TopMetal2 rail below
+    (edge bottom) or above (edge top) at the x positions `pts` (`_tap_points`): a short pin-layer stub off
+    the edge, a stack up to Metal5 right beside the cell (outside the channel's Metal4 tracks band), a
+    Metal5 line to the rail and the rail stack (TopVia1, TopMetal1 pad, TopVia2). Returns the pads."""
+    x0, y0, x1, y1 = rect
+    r0, r1 = rail
+    half = nm(0.5)
+    out = []
     for xp in pts:
         if edge == "bottom":
-            T.box(layer, xp - half, rc - half, xp + half, y0 + nm(0.1))
+            yv = y0 - nm(0.8)
+            T.box(layer, xp - half, yv - half, xp + half, y0 + nm(0.1))
+            if layer != "Metal5":
+                via_stack(T.sh, xp, yv, layer, "Metal5")
+            T.box("Metal5", xp - half, r0, xp + half, yv + half)
         else:
-            T.box(layer, xp - half, y1 - nm(0.1), xp + half, rc + half)
-        if layer != "Metal5":
-            via_stack(T.sh, xp, rc, layer, "Metal5")
-        T.box("Metal5", xp - half, r0, xp + half, r1)
-        _topvia1_array(T, xp - half, r0, xp + half, r1)
-    return [(xp - half, xp + half) for xp in pts]
+            yv = y1 + nm(0.8)
+            T.box(layer, xp - half, y1 - nm(0.1), xp + half, yv + half)
+            if layer != "Metal5":
+                via_stack(T.sh, xp, yv, layer, "Metal5")
+            T.box("Metal5", xp - half, yv - half, xp + half, r1)
+        out.append(_rail_stack(T, xp - half, xp + half, r0, r1))
+    return out
+
+
+RAIL_PAD = nm(2.0)          # TopMetal1 pad between a supply drop (TopVia1) and a TopMetal2 rail (TopVia2)
+SPINE_TM1_W_UM = 1.64       # TopMetal1 verticals of the nets in more than one channel
+SPINE_PITCH_UM = 3.6
+SPINE_M5_PAD = nm(0.8)      # Metal5 under the spine's TopVia1 (0.42 + 2 x 0.1 enclosure, rounded up)
+
+
+def _tm1_pad(x0: int, x1: int) -> tuple[int, int]:
+    """x extent of the TopMetal1 pad that `_rail_stack` puts over a supply drop x0..x1 (it encloses the
+    drop's TopVia1 array by TV1.d on every side)."""
+    xc = (x0 + x1) // 2
+    w = max(x1 - x0 + 2 * nm(rule("TV1_d")), RAIL_PAD)
+    return snap(xc - w // 2), snap(xc - w // 2) + w
+
+
+def _rail_stack(T: "Top", x0: int, x1: int, r0: int, r1: int) -> tuple[int, int]:
+    """A Metal5 supply drop (x0..x1) onto the TopMetal2 rail r0..r1: TopVia1 array, a TopMetal1 pad at
+    least RAIL_PAD wide, TopVia2 array. Returns the TopMetal1 pad's x extent."""
+    _topvia1_array(T, x0, r0, x1, r1)
+    p0, p1 = _tm1_pad(x0, x1)
+    T.box("TopMetal1", p0, r0, p1, r1)
+    _topvia2_array(T, p0, r0, p1, r1)
+    return p0, p1
+
+
+def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: dict, x_min: int, fp) -> dict:
+    """x of each multi-channel net's TopMetal1 vertical: near the middle of its pins, on a SPINE_PITCH_UM
+    grid, clear (TopMetal1 space) of the supply TopMetal1 pads in the channels it spans, and (its Metal5
+    pad on each of its tracks keeps the Metal5 space) of the signal drops in the channels where it lands.
+    Two verticals share an x only if their channel ranges do not meet."""
+    import bisect
+    w = nm(SPINE_TM1_W_UM)
+    clear_tm1 = nm(rule("TM1_b")) + nm(0.1)
+    clear_m5 = SPINE_M5_PAD // 2 + nm(DROP_W_UM) // 2 + nm(0.4) + nm(0.1)
+    drops = {ci: sorted(v) for ci, v in row_sig.items()}
+    alld = sorted(access_x.values())
+    pitch = nm(SPINE_PITCH_UM)
+    x_max = (alld[-1] if alld else x_min) + pitch * 4
+    chans = {net: sorted(ci for ci, m in enumerate(pin_nets) if net in m) for net in multi}
+
+    def ok(x, cs):
+        if x < x_min + w:
+            return False
+        for ci in range(cs[0], cs[-1] + 1):
+            if any(not (x + w // 2 + clear_tm1 <= a or x - w // 2 - clear_tm1 >= b)
+                   for a, b in supply_pads.get(ci, [])):
+                return False
+        for ci in cs:
+            d = drops.get(ci, [])
+            i = bisect.bisect_left(d, x - clear_m5)
+            if i < len(d) and d[i] <= x + clear_m5:
+                return False
+        return True
+    pref = {}
+    for net in multi:
+        xs = [access_x[(n, pin)] for m in pin_nets for (n, pin) in m.get(net, [])]
+        pref[net] = sorted(xs)[len(xs) // 2]
+    used: list[tuple[int, int, int]] = []     # (x, first channel, last channel)
+    out = {}
+    for net in sorted(multi, key=lambda n_: (pref[n_], n_)):
+        cs = chans[net]
+        k0 = snap(pref[net] // pitch * pitch)
+        best = None
+        for d in range(0, (x_max - x_min) // pitch + 2):
+            for x in (k0 + d * pitch, k0 - d * pitch):
+                if x_min <= x <= x_max and ok(x, cs) and \
+                        all(abs(x - u) >= pitch or c1 < cs[0] - 1 or c0 > cs[-1] + 1 for u, c0, c1 in used):
+                    best = x
+                    break
+            if best is not None:
+                break
+        if best is None:
+            raise SorezoError(f"floorplan: no room for the TopMetal1 vertical of net {net} (channels {cs})")
+        used.append((best, cs[0], cs[-1]))
+        out[net] = best
+    return out
 
 
 def gate_only_nets(h) -> list[str]:
@@ -709,6 +904,92 @@ def _antenna_diodes(T: "Top", points: list[tuple[int, int]]):
         T.box("Metal1", xt - m, yt - m, xt + m, yt + m)
 
 
+def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_extra, x_min, row_width,
+            side_count, sp, fp):
+    """Empty whole rows into the upper part of taller rows: a row's cells go, mirrored (pins up, onto the
+    channel above their host row), where the host row's cells leave room below the host's top; never
+    above a cell with pins on its top edge, nor over the guard ring, nor into the topmost row (its channel
+    above has no tracks). A cell's pins keep 1.5 um in x from every pin of the row above (their Metal5
+    drops share that channel). Rows are tried smallest first; the bottom row (trim DACs) stays. Edits
+    rows / shelf / place_x in place."""
+    vgap = nm(fp.shelf_gap_um)
+    W = x_min + max(row_width(r) for r in rows)
+    clear = nm(1.5)
+
+    def rh(r):
+        return max(size(n)[1] + (ring_extra if n in fp.ring_cells else 0) for n in r)
+
+    def top_pins(b):
+        return any(v == "top" for v in edges[inst[b].cell].values())
+
+    def pins_x(n):
+        return [pin_rect(n, pn)[1][0::2] for pn in h.cells[inst[n].cell].pins]
+
+    def gap_of(n):
+        return max(gap0, (side_count(n, "left") + side_count(n, "right")) * sp + nm(2.0))
+
+    def fits(n, host, x, trial):
+        w, hc = size(n)
+        H = rh(host)
+        g = gap_of(n)
+        if x + w + side_count(n, "right") * sp > W:
+            return False
+        for b in host:
+            e = ring_extra if b in fp.ring_cells else 0
+            bx0, bx1 = place_x[b] - gap0 - e, place_x[b] + size(b)[0] + gap0 + e
+            if x < bx1 and x + w > bx0:
+                if top_pins(b) or size(b)[1] + e + vgap + hc > H:
+                    return False
+        for m, (hr, mx) in list(trial.items()) + [(k, (v, place_x[k])) for k, v in shelf.items()]:
+            if hr is host and x < mx + size(m)[0] + g and x + w + g > mx:
+                return False
+        above = rows[rows.index(host) + 1]
+        old = place_x.get(n)
+        place_x[n] = x
+        mine = pins_x(n)
+        place_x[n] = old
+        for b in above:
+            for a0, a1 in pins_x(b):
+                for m0, m1 in mine:
+                    if m0 < a1 + clear and m1 > a0 - clear:
+                        return False
+        return True
+    while True:
+        done = False
+        cand = [r for r in rows[1:-1] if not any(n in fp.ring_cells for n in r)]
+        for rc in sorted(cand, key=lambda r: sum(size(n)[0] * size(n)[1] for n in r)):
+            hosts = [r for r in rows[:-1] if r is not rc]
+            trial: dict = {}
+            ok = True
+            for n in sorted(rc, key=lambda n_: -size(n_)[0]):
+                spot = None
+                for host in sorted(hosts, key=lambda r: -rh(r)):
+                    x = x_min
+                    while x + size(n)[0] <= W:
+                        if fits(n, host, x, trial):
+                            spot = (host, x)
+                            break
+                        x += nm(0.5)
+                    if spot:
+                        break
+                if not spot:
+                    import os
+                    if os.environ.get("SOREZO_SHELF_DEBUG"):
+                        print(f"shelf: no spot for {n} (row {[x for x in rc]})")
+                    ok = False
+                    break
+                trial[n] = spot
+            if ok:
+                rows.remove(rc)
+                for n, (host, x) in trial.items():
+                    shelf[n] = host
+                    place_x[n] = x
+                done = True
+                break
+        if not done:
+            return
+
+
 def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
     """Shelf packing: blocks (the ring cells stay together) sorted by height, the row width chosen for the
     smallest estimated tile (cells plus a channel allowance per row, aspect ratio at most 2); rows bottom to
@@ -726,7 +1007,7 @@ def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
         return w + (2 * ring_extra if b[0] in fp.ring_cells else 0)
 
     def bh(b):
-        return max(size(n)[1] for n in b) + (2 * ring_extra if b[0] in fp.ring_cells else 0)
+        return max(size(n)[1] for n in b) + (ring_extra if b[0] in fp.ring_cells else 0)
 
     first = [b for b in blocks if b[0].startswith(tuple(fp.bottom_row))]
     order = sorted([b for b in blocks if b not in first], key=lambda b: (bh(b), names.index(b[0])))
@@ -746,19 +1027,42 @@ def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
             w += add
         return rows
 
+    def pack_fit(width):
+        """Best fit: the first (bottom-row) blocks in order, then the others tallest first, each into the row
+        where it raises the row height least and leaves the least width; rows then ordered by height."""
+        rows: list[list] = []
+        for b in first:
+            if rows and sum(bw(x) + gap for x in rows[-1]) + bw(b) <= width:
+                rows[-1].append(b)
+            else:
+                rows.append([b])
+        for b in sorted(order, key=lambda b: (-bh(b), names.index(b[0]))):
+            cand = []
+            for i, r in enumerate(rows):
+                left = width - sum(bw(x) + gap for x in r) - bw(b)
+                if left >= 0:
+                    cand.append((max(0, bh(b) - max(bh(x) for x in r)), left, i))
+            if cand:
+                rows[min(cand)[2]].append(b)
+            else:
+                rows.append([b])
+        nf = sum(1 for r in rows if r[0] in first)
+        return rows[:nf] + sorted(rows[nf:], key=lambda r: max(bh(x) for x in r))
+
     best = None
     wmin = max([bw(b) for b in blocks] + [sum(bw(b) + gap for b in first) - gap] if first else
                [bw(b) for b in blocks])
     wtot = sum(bw(b) + gap for b in blocks)
-    for k in range(40):
-        width = wmin + (wtot - wmin) * k // 39
-        rows = pack(width)
-        W = max(sum(bw(b) for b in r) + gap * (len(r) - 1) for r in rows)
-        H = sum(max(bh(b) for b in r) + allowance for r in rows)
-        if max(W, H) > 2 * min(W, H):
-            continue
-        if best is None or W * H < best[0]:
-            best = (W * H, rows)
+    for strategy in (pack, pack_fit):
+        for k in range(80):
+            width = wmin + (wtot - wmin) * k // 79
+            rows = strategy(width)
+            W = max(sum(bw(b) for b in r) + gap * (len(r) - 1) for r in rows)
+            H = sum(max(bh(b) for b in r) + allowance for r in rows)
+            if max(W, H) > fp.max_aspect * min(W, H):
+                continue
+            if best is None or W * H < best[0]:
+                best = (W * H, rows)
     rows = best[1] if best else pack(wtot)
     return [[n for b in r for n in b] for r in rows]
 
@@ -798,9 +1102,16 @@ FILL_SPECS = (
     # (GatPoly fill keeps GFil_d from any Activ); "grid": a second pass of small boxes in what is left.
     ("Activ", "AFil_a", "AFil_a", "AFil_b", None,
      [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "rows"),
-    ("GatPoly", "GFil_size_x", 2.0, "GFil_c", None,
+    ("Activ", "AFil_a", "AFil_a", "AFil_b", None,
+     [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "rows_b"),
+    ("Activ", "AFil_a", "AFil_a", "AFil_b", None,
+     [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "rows_b2"),
+    ("GatPoly", "GFil_size_x", 3.4, "GFil_c", None,
      [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
      "rows"),
+    ("GatPoly", "GFil_size_x", 3.4, "GFil_c", None,
+     [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
+     "rows_c"),
     ("Activ", 1.6, 1.6, "AFil_b", None,
      [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "grid"),
     ("GatPoly", 1.2, 1.2, "GFil_c", None,
@@ -840,17 +1151,25 @@ def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0) -> d
     fills: dict[str, db.Region] = {}
     area: dict[str, float] = {}
     a_h = _r(FILL_SPECS[0][2])
-    g_h = _r(FILL_SPECS[1][2])
+    g_h = _r(next(f[2] for f in FILL_SPECS if f[0] == "GatPoly"))
     for k, (layer, kw, kh, ksx, ksy, keep, pattern) in enumerate(FILL_SPECS):
         w, h = _r(kw), _r(kh)
         sx = max(_r(ksx), _r("MFil_c"))
         sy = _r(ksy) if ksy else sx
         yoff = 0
+        # rows: pairs of Activ rows (AFil_b apart), then a GatPoly row GFil_d from both; period P
+        period = 2 * a_h + _r("AFil_b") + 2 * _r("GFil_d") + g_h
         if pattern == "rows" and layer == "Activ":
-            sy = 2 * _r("GFil_d") + g_h
-        elif pattern == "rows" and layer == "GatPoly":
-            sy = 2 * _r("GFil_d") + a_h
+            sy = period - a_h
+        elif pattern in ("rows_b", "rows_b2"):   # a second Activ row in two of three periods (Activ
+            sy = 3 * period - a_h                   # density; the third period's gap takes GatPoly, rows_c)
+            yoff = a_h + _r("AFil_b") + nm(0.05) + (period if pattern == "rows_b2" else 0)
+        elif pattern == "rows_c":             # GatPoly where that second Activ row was left out
+            sy = period - g_h
             yoff = a_h + _r("GFil_d")
+        elif pattern == "rows" and layer == "GatPoly":
+            sy = period - g_h
+            yoff = 2 * a_h + _r("AFil_b") + nm(0.05) + _r("GFil_d")
         blocked = db.Region()
         for bl, kd in keep:
             d = _r(kd)

@@ -57,6 +57,8 @@ class LoopCoeffs:
     d: float          # excess loop delay the coefficients were derived for (units of T)
     q: tuple = (np.inf, np.inf, np.inf)
     dac_tau: float = 0.0  # DAC-path lag the coefficients were derived for (units of T)
+    g_lag_deg: tuple = (0.0, 0.0, 0.0)   # phase lag of the stage-k input at f0 (k = 2, 3; entry 0 unused):
+                                         # the narrow-band equivalent g (cos x1 + sin x2) of a lagging coupling
 
     @property
     def f_hz(self):
@@ -67,8 +69,10 @@ class LoopCoeffs:
                 "A_H": list(self.a_h), "A_L": list(self.a_l), "k0": self.k0, "d": self.d}
 
 
-def state_space(w, q, g):
-    """A (6x6) and the input vector b (6,) for e = u - dac entering resonator 1."""
+def state_space(w, q, g, g_lag_deg=(0.0, 0.0, 0.0)):
+    """A (6x6) and the input vector b (6,) for e = u - dac entering resonator 1. g_lag_deg[k] (k = 1, 2):
+    the coupling into stage k+1 lags by that phase at the resonance; with x2 = -j x1 there, the lagging
+    input g e^{-j phi} x1 is g (cos phi x1 + sin phi x2) (a narrow-band equivalent, fine for Q >> 1)."""
     A = np.zeros((6, 6))
     for k in range(3):
         i = 2 * k
@@ -77,7 +81,9 @@ def state_space(w, q, g):
         A[i, i + 1] = -wk
         A[i + 1, i] = wk
         if k > 0:                       # input of stage k = g_k * bp of stage k-1
-            A[i, i - 2] += wk * g[k]
+            ph = np.radians(g_lag_deg[k])
+            A[i, i - 2] += wk * g[k] * np.cos(ph)
+            A[i, i - 1] += wk * g[k] * np.sin(ph)
     b = np.zeros(6)
     b[0] = w[0] * g[0]
     return A, b
@@ -93,10 +99,10 @@ def _phi(A, b, tau):
     return E[:n, :n], E[:n, n]
 
 
-def tap_pulse_responses_lag(w, q, g, d, n, tau):
+def tap_pulse_responses_lag(w, q, g, d, n, tau, g_lag_deg=(0.0, 0.0, 0.0)):
     """As tap_pulse_responses, for a DAC whose output reaches the loop through a first-order lag
     of time constant tau (units of T), the direct path k0 included (the model's dac_tau)."""
-    A6, b6 = state_space(w, q, g)
+    A6, b6 = state_space(w, q, g, g_lag_deg)
     A = np.zeros((7, 7))
     A[:6, :6] = A6
     A[:6, 6] = -b6
@@ -118,12 +124,12 @@ def tap_pulse_responses_lag(w, q, g, d, n, tau):
     return R
 
 
-def tap_pulse_responses(w, q, g, d, n):
+def tap_pulse_responses(w, q, g, d, n, g_lag_deg=(0.0, 0.0, 0.0)):
     """Sampled responses y_i[m], m = 0..n-1, of the 6 states to a unit DAC pulse
     (dac = 1 on [d, d+1)) entering as e = -dac, plus the direct-path sample
     column (1 where d < m <= d+1, the quantizer seeing dac(m^-)).  Returns
     (n x 7) matrix: columns x1,x2 of H1, H2, H3, then -dac(m^-)."""
-    A, b = state_space(w, q, g)
+    A, b = state_space(w, q, g, g_lag_deg)
     b = -b
     R = np.zeros((n, 7))
     _, xend = _phi(A, b, 1.0)            # state at t = d + 1
@@ -141,7 +147,7 @@ def tap_pulse_responses(w, q, g, d, n):
 
 
 def derive(ntf: NTF | None = None, d: float = D_EXCESS, n_fit: int = 64,
-           g=(1.0, 1.0, 1.0), dac_tau: float = 0.0) -> LoopCoeffs:
+           g=(1.0, 1.0, 1.0), dac_tau: float = 0.0, g_lag_deg=(0.0, 0.0, 0.0)) -> LoopCoeffs:
     """Impulse-invariant design: choose (A_H, A_L, k0) so the sampled NRZ pulse
     response of the CT loop equals l1 = Z^-1{1 - 1/NTF} (eq. 2).  With dac_tau > 0
     the pulse is the NRZ pulse through a first-order lag (a band-limited DAC path);
@@ -152,13 +158,14 @@ def derive(ntf: NTF | None = None, d: float = D_EXCESS, n_fit: int = 64,
     w = tuple(sorted(float(np.angle(z)) for z in zk))
     assert len(w) == 3
     q = (np.inf,) * 3
-    R = (tap_pulse_responses_lag(w, q, g, d, n_fit, dac_tau) if dac_tau > 0 else
-         tap_pulse_responses(w, q, g, d, n_fit))
+    R = (tap_pulse_responses_lag(w, q, g, d, n_fit, dac_tau, g_lag_deg) if dac_tau > 0 else
+         tap_pulse_responses(w, q, g, d, n_fit, g_lag_deg))
     target = loop_filter_impulse(ntf, n_fit)
     c, *_ = np.linalg.lstsq(R, target, rcond=None)
     return LoopCoeffs(w=w, g=tuple(float(x) for x in g), a_h=tuple(float(x) for x in c[0:6:2]),
                       a_l=tuple(float(x) for x in c[1:6:2]),
-                      k0=float(c[6]), d=float(d), dac_tau=float(dac_tau))
+                      k0=float(c[6]), d=float(d), dac_tau=float(dac_tau),
+                      g_lag_deg=tuple(float(x) for x in g_lag_deg))
 
 
 def coeff_vector(c: LoopCoeffs) -> np.ndarray:
@@ -167,13 +174,13 @@ def coeff_vector(c: LoopCoeffs) -> np.ndarray:
 
 def ct_pulse_response(c: LoopCoeffs, n: int, d: float | None = None) -> np.ndarray:
     """Sampled pulse response of the CT loop (optionally at another delay)."""
-    R = tap_pulse_responses(c.w, c.q, c.g, c.d if d is None else d, n)
+    R = tap_pulse_responses(c.w, c.q, c.g, c.d if d is None else d, n, c.g_lag_deg)
     return R @ coeff_vector(c)
 
 
 def loop_tf(c: LoopCoeffs, s):
     """G(s) from dac to y (without the e^{-sd}), for plotting / checks."""
-    A, b = state_space(c.w, c.q, c.g)
+    A, b = state_space(c.w, c.q, c.g, c.g_lag_deg)
     C = coeff_vector(c)[:6]
     s = np.atleast_1d(np.asarray(s, complex))
     out = np.empty(len(s), complex)

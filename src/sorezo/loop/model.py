@@ -91,7 +91,7 @@ def _build(coeffs: LoopCoeffs, ni: NonIdeal, tone: Tone | None):
     w = tuple(wk * (1 + e) for wk, e in zip(coeffs.w, _tri(ni.f0_error)))
     q = _tri(ni.q)
     g = tuple(gk * (1 + ni.gain_error) for gk in coeffs.g)
-    A6, b6 = state_space(w, q, g)          # b6: input of e = u - dac
+    A6, b6 = state_space(w, q, g, getattr(coeffs, "g_lag_deg", (0.0, 0.0, 0.0)))   # b6: input of e = u - dac
     n = 6
     idx_w = idx_t = None
     if ni.dac_tau > 0:
