@@ -5,7 +5,7 @@ import pytest
 
 from sorezo.benches.adder_bench import AdderBench, weight_errors
 from sorezo.benches.resonator_flow import mos_list
-from sorezo.cells.adder import TERMS, AdderParams, build_circuit, sizes
+from sorezo.cells.adder import TERMS, AdderParams, build_circuit, layout_options, sizes
 from sorezo.errors import SorezoError
 from sorezo.flows.drc import run_drc
 from sorezo.flows.lvs import run_lvs
@@ -62,7 +62,7 @@ def adder_layout(tmp_path_factory):
     d = tmp_path_factory.mktemp("adder_layout")
     c = build_circuit(AdderParams())
     write_atomic(d / "adder.cdl", lvs_netlist(c))
-    good = layout_circuit(c, d / "good.gds", top="adder")
+    good = layout_circuit(c, d / "good.gds", top="adder", **layout_options(AdderParams()))   # the cell's layout
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(run_drc, good.gds, "adder", d / "drc")
         fl = ex.submit(run_lvs, good.gds, "adder", d / "adder.cdl", d / "lvs")

@@ -86,12 +86,17 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
         out.append(f"| {r.row.id} | {r.row.limit_text()} {r.row.unit} | {'PASS' if r.passed else 'FAIL'} |")
     worst = {c: views.get("schematic", {}).get(c, {}).get("worst_headroom_device") for c in ("tt", "ss", "ff")}
     out += ["", "## Notes", "",
-            f"- Smallest saturation margin by corner (schematic): {worst}. At ff the reference cascode NRC of the "
-            "wide-swing mirror leaves saturation (its margin and the tail's move in opposite directions with vbc).",
-            "- Extracted view: the assembler's wiring (about 80-150 fF per net, PORTING.md Feedback DAC item 7) "
-            "slows the switch gates and the outputs; the output crosses zero about 300 ps after the data edge and "
-            "does not settle to 0.5 LSB within the bit, so settling, glitch and output impedance fail after "
-            "extraction. The schematic meets them."]
+            f"- Smallest saturation margin by corner (schematic): {worst}. The cascodes are 1.4 um per finger "
+            "(low overdrive) and the cascode bias diode NBC is 0.3/0.85 um, so its Vgs tracks the short-channel "
+            "reference over the corners (with 0.5/2.2 um the reference cascode NRC had -11 mV at ff).",
+            "- Layout (compact, sym_tracks, short pin risers): switch core, cascodes and tails in band 0 (cs, cd, "
+            "t1, t2 inside one band), reference and bias in band 1; output risers innermost, supplies between "
+            "them and the data inputs.",
+            "- Extracted view, tt probe of the internal nodes (fourth session): the switch gates cross about 100 ps "
+            "after the data edge (d rises through the 1 kOhm driver resistance into about 40 fF), the switches' "
+            "common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output "
+            "overshoots by about 12 mV 200 ps after the edge; so settling to 0.5 LSB takes 400-500 ps and the error "
+            "area stays above its limit after extraction, while Zout passes."]
     out += ["", f"Run time of the whole chain: {rep.get('runtime_s', float('nan')):.0f} s.", ""]
     path = Path(docs) / "dac" / "datasheet.md"
     write_atomic(path, "\n".join(out))

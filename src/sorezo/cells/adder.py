@@ -172,3 +172,17 @@ def build_circuit(p: AdderParams) -> Circuit:
     ]
     return Circuit("adder", PINS, tuple(devs))
 
+
+
+# compact local-routing layout (issue 4, fourth session): one strip per partner device each side of the
+# axis, mirror-symmetric tracks, pin risers only as high as their highest track, and via pairs in every
+# device terminal stack. Measured (extracted tt, short form) against the default banded layout: summing
+# node bandwidth 1.1 -> 2.4 GHz, settling 698 -> 352 ps; with single vias the compact layout's largest
+# weight error was 11-13 % (the tails' source connections), with via pairs 4.0 %.
+def layout_options(p: AdderParams) -> dict:
+    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2}
+
+
+def draw_layout(circuit: Circuit, gds, top: str, p: AdderParams):
+    from ..layout import layout_circuit
+    return layout_circuit(circuit, gds, top=top, **layout_options(p))

@@ -103,7 +103,10 @@ RISER_ORDER = ("ib", "vss", "inp", "inn", "vdd", "outp", "outn")
 
 
 def layout_options(p: ComparatorChainParams) -> dict:
-    return {"compact": True, "min_pair_units": 1, "bands": 1, "riser_order": list(RISER_ORDER)}
+    # fourth session: mirror-symmetric tracks, short pin risers, via pairs in the device stacks (extracted tt:
+    # bandwidth 269 -> 287 MHz, 50 % delay 671 -> 611 ps)
+    return {"compact": True, "min_pair_units": 1, "bands": 1, "riser_order": list(RISER_ORDER),
+            "sym_tracks": True, "short_risers": True, "n_via": 2}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: ComparatorChainParams):

@@ -41,8 +41,9 @@ class DacParams:
     tail_nf: int = 24            # main tail NT
     dtail_nf: int = 7            # direct tail ND (k0 = 7/24)
     ref_nf: int = 3              # reference NR: I_fs = tail_nf / ref_nf * ib_fs
+    refc_nf: int = 3             # reference cascode NRC fingers (wider: less overdrive, more headroom)
     # cascodes (finger count follows the tails)
-    casc_w_um: float = 0.7
+    casc_w_um: float = 1.4       # wide: low overdrive, so the reference cascode keeps its saturation margin at ff
     casc_l_um: float = 0.13
     # switch pairs
     sw_w_um: float = 1.0
@@ -57,8 +58,8 @@ class DacParams:
     pb_w_um: float = 2.0
     pb_l_um: float = 0.5
     pb_nf: int = 2
-    nbc_w_um: float = 0.5
-    nbc_l_um: float = 2.2
+    nbc_w_um: float = 0.3        # NBC Vgs tracks the short-channel devices over the corners (2.2 um long
+    nbc_l_um: float = 0.85       # left NRC at -11 mV saturation margin at ff)
     nbc_nf: int = 1
     # bias decoupling MOS capacitors on the tail gate line (ib_fs) and the cascode gate (vbc): the
     # switching kicks couple into these slow nodes through the tails' and cascodes' Cgd/Cgs
@@ -121,7 +122,7 @@ def build_circuit(p: DacParams) -> Circuit:
     devs = [
         # bias
         n("NR", "nr", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.ref_nf, "mirror"),
-        n("NRC", "ib_fs", "vbc", "nr", p.casc_w_um, p.casc_l_um, p.ref_nf, "casc"),
+        n("NRC", "ib_fs", "vbc", "nr", p.casc_w_um, p.casc_l_um, p.refc_nf, "rcasc"),
         n("NB1", "pb", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.bcopy_nf, "mirror"),
         pm("PB", "pb", "pb", "vdd", p.pb_w_um, p.pb_l_um, p.pb_nf, "pbias"),
         pm("PB2", "vbc", "pb", "vdd", p.pb_w_um, p.pb_l_um, p.pb_nf, "pbias"),
@@ -129,12 +130,12 @@ def build_circuit(p: DacParams) -> Circuit:
         Device("CDI", "nmos", ("vss", "ib_fs", "vss", "vss"), p.dec_w_um, p.dec_l_um, p.dec_nf, 1, "dec"),
         Device("CDC", "nmos", ("vss", "vbc", "vss", "vss"), p.dec_w_um, p.dec_l_um, p.dec_nf, 1, "dec"),
         # main path
-        n("NT", "t1", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "mirror"),
+        n("NT", "t1", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tail"),
         n("NTC", "cs", "vbc", "t1", p.casc_w_um, p.casc_l_um, p.tail_nf, "casc"),
         n("NSP", "outp", "gp", "cs", p.sw_w_um, p.sw_l_um, p.sw_nf, "sw"),
         n("NSN", "outn", "gn", "cs", p.sw_w_um, p.sw_l_um, p.sw_nf, "sw"),
         # direct path (k0)
-        n("ND", "t2", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.dtail_nf, "mirror"),
+        n("ND", "t2", "ib_fs", "vss", p.tail_w_um, p.tail_l_um, p.dtail_nf, "tail"),
         n("NDC", "cd", "vbc", "t2", p.casc_w_um, p.casc_l_um, p.dtail_nf, "casc"),
         n("NDSP", "dirp", "gp", "cd", p.sw_w_um, p.sw_l_um, p.dsw_nf, "dsw"),
         n("NDSN", "dirn", "gn", "cd", p.sw_w_um, p.sw_l_um, p.dsw_nf, "dsw"),
@@ -162,13 +163,18 @@ def build_circuit(p: DacParams) -> Circuit:
 
 
 # compact local-routing layout (issue 4): the switch core (cascodes, switches, neutralisation, drivers)
-# in band 0 so the fast nets (cs, cd, outp/outn, dirp/dirn, gp/gn) stay inside one band; the
-# reference, cascode bias and the bias decoupling in band 1
+# and the tails in band 0 so the fast nets (cs, cd, t1, t2, outp/outn, dirp/dirn, gp/gn) stay inside one
+# band (t1/t2 through the edge risers: 90-100 fF, a 9 mV output overshoot 200 ps after each edge); the
+# reference NR/NRC, the cascode bias and the bias decoupling in band 1 (only ib_fs and vbc cross).
 BIAS_BAND = ("NR", "NRC", "NB1", "PB", "PB2", "NBC", "CDI", "CDC")
+# edge riser columns, inner first: the outputs innermost (short pin wiring), the supplies between them and
+# the data inputs (d beside outn coupled 13 fF of the data edge into the output)
+RISER_ORDER = ("outp", "outn", "dirp", "dirn", "vss", "vdd", "ib_fs", "d", "db")
 
 
 def layout_options(p: DacParams) -> dict:
-    return {"compact": True, "min_pair_units": 1, "band_of": {n: 1 for n in BIAS_BAND}}
+    return {"compact": True, "min_pair_units": 1, "band_of": {n: 1 for n in BIAS_BAND},
+            "sym_tracks": True, "short_risers": True, "riser_order": list(RISER_ORDER), "n_via": 2}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: DacParams):

@@ -126,7 +126,9 @@ def build_circuit(p: SubtractorParams) -> Circuit:
 # chosen for short wiring (measured: summing nodes dacp/dacn 213 -> 158 fF, inputs 52 -> 20 fF, outputs
 # 140 -> 100 fF against the default banded layout); bands chosen by area as before.
 def layout_options(p: SubtractorParams) -> dict:
-    return {"compact": True, "min_pair_units": 1}
+    # fourth session: mirror-symmetric tracks, short pin risers, via pairs in the device stacks (extracted tt:
+    # bandwidth 0.62 -> 0.66 GHz, gain 0.535 -> 0.551)
+    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: SubtractorParams):
