@@ -66,6 +66,7 @@ RES_BASE_PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ib_f0", "ib_q")
 BIAS_CELL = "modulator_bias"
 DECAP_CELL = "modulator_decap"
 SHIFT_CELL = "modulator_shift"
+SHIFT_L_CELL = "modulator_shift_l"
 
 
 def _default_params(cell: str):
@@ -183,7 +184,7 @@ class ShiftParams:
             raise SorezoError("ShiftParams.fol_nf must be an integer")
 
 
-def build_shift_circuit(p: ShiftParams, b: BiasParams) -> Circuit:
+def build_shift_circuit(p: ShiftParams, b: BiasParams, name: str = SHIFT_CELL) -> Circuit:
     w, nf = b.mirror(p.i_ua, "level shifter sink", b.n_w_um)
     devs = []
     for h in ("p", "n"):
@@ -191,7 +192,7 @@ def build_shift_circuit(p: ShiftParams, b: BiasParams) -> Circuit:
         devs += [Device(f"F{H}", "nmos", ("vdd", f"in{h}", f"out{h}", "vss"), p.fol_w_um, p.fol_l_um, p.fol_nf, 1,
                         "fol"),
                  Device(f"S{H}", "nmos", (f"out{h}", "ibias", "vss", "vss"), w, b.n_l_um, nf, 1, "sink")]
-    return Circuit(SHIFT_CELL, ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias"), tuple(devs))
+    return Circuit(name, ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias"), tuple(devs))
 
 
 ATT_CELL = "modulator_att"      # + stage number: modulator_att1 .. modulator_att3
@@ -389,6 +390,8 @@ class ModulatorParams:
     bias: BiasParams = BiasParams()
     decap: DecapParams = DecapParams()
     shift: ShiftParams = ShiftParams()
+    # the low-pass taps' shifters drive only the adder's A_L pairs (small gates): less current, smaller cell
+    shift_l: ShiftParams = ShiftParams(fol_nf=4, i_ua=20.0)
     shift_bp: bool = True        # level shifters on the band-pass taps (when the resonator has them)
     shift_lp: bool = True        # level shifters on the low-pass outputs too (they feed the adder's A_L
                                  # pairs; the resonator's tank nodes sit at 0.7..0.85 V, the pairs want 0.4 V)
@@ -407,6 +410,10 @@ class ModulatorParams:
     att: tuple = (AttParams(0.05), AttParams(0.3), AttParams(0.04))
     k0div: object = K0DivParams()
     open_loop: bool = False      # benches only: the DAC's d/db come from pins dq/dqb, not from q/qb
+    # the adder's pair / tail widths (its largest weight) relative to the cell's defaults, when `adder` is not
+    # given: with a 1-bit quantizer only the weights' ratios and the k0 level matter (the k0 divider is sized
+    # against the adder's measured gain), so half width halves its current and cuts its height 173 -> 110 um
+    adder_scale: float = 0.5
     # bench conditions
     vin_cm_v: float = 0.85       # input common mode (the subtractor's NMOS pair)
     fclk_mhz: float = 1200.0
@@ -421,6 +428,8 @@ class ModulatorParams:
                 raise SorezoError(f"ModulatorParams.{name} must be a {want.__name__}, got {type(v).__name__}")
         if not isinstance(self.bias, BiasParams):
             raise SorezoError("ModulatorParams.bias must be a BiasParams")
+        if not isinstance(self.shift, ShiftParams) or not isinstance(self.shift_l, ShiftParams):
+            raise SorezoError("ModulatorParams.shift / shift_l must be ShiftParams")
         if not isinstance(self.decap, DecapParams):
             raise SorezoError("ModulatorParams.decap must be a DecapParams")
         if isinstance(self.n_decap, bool) or not isinstance(self.n_decap, int) or not 0 <= self.n_decap <= 64:
@@ -438,6 +447,9 @@ class ModulatorParams:
             raise SorezoError("ModulatorParams.k0div must be a K0DivParams or None")
         if not isinstance(self.shift_lp, bool):
             raise SorezoError("ModulatorParams.shift_lp must be a boolean")
+        if isinstance(self.adder_scale, bool) or not isinstance(self.adder_scale, (int, float)) or \
+                not 0.1 <= self.adder_scale <= 1.0:
+            raise SorezoError(f"ModulatorParams.adder_scale={self.adder_scale!r} must be in 0.1..1")
         if not isinstance(self.open_loop, bool):
             raise SorezoError("ModulatorParams.open_loop must be a boolean")
         if not isinstance(self.k0_to_outn, bool):
@@ -449,6 +461,11 @@ class ModulatorParams:
 
     def cell_params(self, cell: str):
         v = getattr(self, cell)
+        if v is None and cell == "adder" and self.adder_scale != 1.0:
+            d = _default_params(cell)
+            from dataclasses import replace as _replace
+            return _replace(d, pair_w_max_um=round(d.pair_w_max_um * self.adder_scale, 2),
+                            tail_w_max_um=round(d.tail_w_max_um * self.adder_scale, 2))
         return v if v is not None else _default_params(cell)
 
 
@@ -534,7 +551,9 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
                 bp = (f"b{k}p", f"b{k}n")
             lp = (f"r{k}p", f"r{k}n")
             if p.shift_lp:
-                add(f"LSL{k}", SHIFT_CELL, {**sup, "inp": lp[0], "inn": lp[1], "outp": f"s{k}p", "outn": f"s{k}n",
+                if SHIFT_L_CELL not in cells:
+                    cells[SHIFT_L_CELL] = build_shift_circuit(p.shift_l, p.bias, SHIFT_L_CELL)
+                add(f"LSL{k}", SHIFT_L_CELL, {**sup, "inp": lp[0], "inn": lp[1], "outp": f"s{k}p", "outn": f"s{k}n",
                                             "ibias": "ibias"})
                 lp = (f"s{k}p", f"s{k}n")
         else:

@@ -59,8 +59,8 @@ class FloorplanParams:
     # rows bottom to top: instance names (decap instances are added where there is room)
     # rows bottom to top as instance names; () = automatic: shelf packing of `order` to a near-square tile
     rows: tuple = (("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS"),
-                   ("ADD", "SUB", "Q", "DAC", "CHAIN"),
-                   ("LS1", "LS2", "LS3", "LSL1", "LSL2", "LSL3", "AT1", "AT2", "AT3", "K0"),
+                   ("ADD", "SUB", "Q", "DAC", "CHAIN", "LS1"),
+                   ("LS2", "LS3", "LSL1", "LSL2", "LSL3", "AT1", "AT2", "AT3", "K0"),
                    ("R1", "R2", "R3"))
     order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS", "AT1", "AT2", "AT3", "K0",
                     "SUB", "R1", "LS1", "R2", "LS2", "R3", "LS3", "LSL1", "LSL2", "LSL3", "ADD", "CHAIN", "Q", "DAC")
@@ -69,17 +69,17 @@ class FloorplanParams:
                                       # trim DACs, whose code pins then leave through the bottom edge
     cell_gap_um: float = 4.0          # between cells in a row
     track_w_um: float = 0.4           # Metal4 channel track
-    track_sp_um: float = 0.5
+    track_sp_um: float = 0.4
     track_gap_um: float = 2.0         # end-to-end gap of two nets sharing a track
-    pin_gap_um: float = 2.0           # cell bottom to the first track / rail
+    pin_gap_um: float = 1.5           # cell bottom to the first track / rail
     spine_pitch_um: float = 1.4       # Metal5 spine verticals (0.6 wide)
     spine_w_um: float = 0.6
-    rail_w_um: float = 3.0            # TopMetal2 supply rails per channel (below the 5 um of TM2.bR)
+    rail_w_um: float = 2.0            # TopMetal2 supply rails per channel (TM2.a; TopVia2 array fits)
     strap_w_um: float = 6.0           # TopMetal1 straps
     strap_pitch_um: float = 160.0
     ring_margin_um: float = 3.0       # guard ring to the enclosed cells
     ring_cells: tuple = ("Q", "DAC")
-    edge_um: float = 4.0              # margin left of the pins / around the tile
+    edge_um: float = 3.0              # margin left of the pins / around the tile
     rails_over_tracks: bool = True    # TopMetal2 rails drawn over the channel's Metal4 tracks band
     max_aspect: float = 2.5           # automatic packing: longest over shortest tile side at most this
     shelve: bool = True               # empty the smallest rows into the upper part of taller rows (cells
@@ -119,6 +119,7 @@ class TopLayout:
     track_w_um: float = 0.0
     channels_um: list = field(default_factory=list)   # (y0, y1) of each routing channel body
     density: dict = field(default_factory=dict)
+    conn_x: dict = field(default_factory=dict)   # channel -> {net: sorted x um of its pins / vertical on the track}
 
 
 def _layer(ly: db.Layout, name: str) -> int:
@@ -506,6 +507,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     diodes: dict[str, tuple[int, int]] = {}
     pins_out: dict[str, tuple] = {}
     tracks_um: dict[int, dict[str, float]] = {}
+    conn_um: dict[int, dict[str, list]] = {}
     spans_um: dict[int, dict[str, tuple]] = {}
     hv = VIA // 2
     dw = nm(DROP_W_UM) // 2
@@ -516,6 +518,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         spans: dict[str, list[int]] = {}
         for net, xs in ch["xs"].items():
             spans[net] = list(xs) + ([spine[net]] if net in spine else []) + ([0] if net in ch["first"] else [])
+            conn_um.setdefault(ri, {})[net] = sorted(v / 1000 for v in spans[net])
         for net in list(spans):
             pk = _pair_key(net)
             if pk is None:
@@ -715,7 +718,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
     return TopLayout(gds, top, (0.0, 0.0, x_right / 1000, y_top / 1000), pins_out, placements,
                      {k: v.gds for k, v in leaves.items()}, tracks_um, {k: v / 1000 for k, v in spine.items()},
                      ring_um, fill_area, spans_um, fp.track_w_um,
-                     [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo], densities(ly, tc, bb))
+                     [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo], densities(ly, tc, bb), conn_um)
 
 
 def _tap_points(x0: int, x1: int, avoid_x: list[int], occupied: list[tuple[int, int]], layer: str) -> list[int]:
@@ -943,7 +946,7 @@ def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_ext
         for m, (hr, mx) in list(trial.items()) + [(k, (v, place_x[k])) for k, v in shelf.items()]:
             if hr is host and x < mx + size(m)[0] + g and x + w + g > mx:
                 return False
-        above = rows[rows.index(host) + 1]
+        above = [r for r in rows[rows.index(host) + 1:] if r is not trial_row][0]
         old = place_x.get(n)
         place_x[n] = x
         mine = pins_x(n)
@@ -954,12 +957,15 @@ def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_ext
                     if m0 < a1 + clear and m1 > a0 - clear:
                         return False
         return True
+    trial_row = None
     while True:
         done = False
         cand = [r for r in rows[1:-1] if not any(n in fp.ring_cells for n in r)]
         for rc in sorted(cand, key=lambda r: sum(size(n)[0] * size(n)[1] for n in r)):
-            hosts = [r for r in rows[:-1] if r is not rc]
+            hosts = [r for r in rows[:-1] if r is not rc and
+                     [x for x in rows[rows.index(r) + 1:] if x is not rc]]
             trial: dict = {}
+            trial_row = rc
             ok = True
             for n in sorted(rc, key=lambda n_: -size(n_)[0]):
                 spot = None
@@ -1161,9 +1167,9 @@ def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0) -> d
         period = 2 * a_h + _r("AFil_b") + 2 * _r("GFil_d") + g_h
         if pattern == "rows" and layer == "Activ":
             sy = period - a_h
-        elif pattern in ("rows_b", "rows_b2"):   # a second Activ row in two of three periods (Activ
-            sy = 3 * period - a_h                   # density; the third period's gap takes GatPoly, rows_c)
-            yoff = a_h + _r("AFil_b") + nm(0.05) + (period if pattern == "rows_b2" else 0)
+        elif pattern in ("rows_b", "rows_b2"):   # a second Activ row in every period (Activ density);
+            sy = period - a_h                       # rows_c puts GatPoly where it does not fit
+            yoff = a_h + _r("AFil_b") + nm(0.05)
         elif pattern == "rows_c":             # GatPoly where that second Activ row was left out
             sy = period - g_h
             yoff = a_h + _r("GFil_d")

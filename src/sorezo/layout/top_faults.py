@@ -66,8 +66,16 @@ def _track(top_layout, net: str) -> tuple[float, float, float]:
 
 
 def open_track(gds: Path, out: Path, top, top_layout, net="ep") -> tuple[Path, str]:
+    """A 1 um gap in the net's Metal4 track half-way between two of its connection points (pins, its
+    TopMetal1 vertical), so the cut separates them (the track may run on past them beside its partner)."""
     lo, hi, y = _track(top_layout, net)
     xm = (lo + hi) / 2
+    for ch, nets in getattr(top_layout, "conn_x", {}).items():
+        if net in nets and len(nets[net]) >= 2 and top_layout.spans.get(ch, {}).get(net, (0, 0, None))[2] == y:
+            xs = nets[net]
+            i = max(range(len(xs) - 1), key=lambda k: xs[k + 1] - xs[k])
+            xm = (xs[i] + xs[i + 1]) / 2
+            break
     w = top_layout.track_w_um
 
     def fn(ly, tc):
