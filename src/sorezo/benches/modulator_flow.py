@@ -328,6 +328,13 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
               "100..200 MHz offsets; `noise shaped` needs >= 6 dB and no bin above 10 % of the power (a limit cycle "
               "or tones also leave the band quiet). Views missing from the table were not measured."] + pngs
     sc = report.get("scaling")
+    if sc and "error" in sc:
+        lines += ["", "## Loop scaling from the measured cell gains (schematic tt)", "",
+                  f"Not done in this run: {sc['error']}", "",
+                  "The transients above then use the structural defaults of ModulatorParams (attenuator "
+                  "ratios, k0 fraction and adder weights not sized for these cells): their power is measured, "
+                  "their spectra say nothing about the loop. Figures of the scaling measured on the previous "
+                  "resonator: PORTING.md, 'Whole modulator', items 8-11."]
     if sc and "error" not in sc:
         rr = sc["resonator_report"]
         lines += ["", "## Loop scaling from the measured cell gains (schematic tt)", "",

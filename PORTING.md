@@ -629,21 +629,30 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
 4. **Direct path k0.** The DAC's dirp/dirn are summed on the adder output (its NMOS diode loads, about 0.45 V);
    dirp goes to the adder's outn so that y gains +|k0| v as in ct.py (k0 < 0). The DAC was benched with
    250 ohm loads to vdd: here its direct-path switches have about 0.45 V at their drains.
-5. **Floorplan.** Rows of cells, a routing channel under each row (Metal4 tracks, one per net; Metal5 drops
-   from the pins; differential pairs on adjacent tracks with one common span), a Metal5 spine left of the
-   rows for nets in several channels, TopMetal1 vss/vdd rails in every channel with TopMetal2 straps across,
-   decoupling MOS-capacitor cells (`modulator_decap`) in the rows' spare length, a p+ guard ring around the
-   clocked cells (quantizer, DAC) tied to vss, an N+ antenna diode (with a substrate tie beside it for LU.b)
-   on every top-level net that reaches only gates (the trim code pins, clocks, inputs: Ant.b), and fill
-   (Activ rows with GatPoly rows between them, then small boxes, metals and top metals on grids, each at
-   the kit's fill distances). The trim DACs sit in the bottom row so their 59 code pins leave through the
-   bottom edge without channel tracks.
-6. **Area.** The cells alone are about 0.21 mm2 (three resonators 0.082, adder 0.031, trims 0.041,
-   bias/shifters/decaps 0.04, rest 0.025); the channels, rails and spine add the rest. See the measured
-   figures in docs/modulator/datasheet.md; the row-channel routing does not reach the 0.3 mm2 limit with these
-   cells. Routing over the cells on TopMetal (the cells use Metal1..Metal5 only) instead of channels is the
-   next step.
-7. **Measured (2026-12-16, short form; `build/modulator/report.json`, docs/modulator/datasheet.md).** Tile
+5. **Floorplan (revised in the fourth session: routing over the cells).** Rows of cells with a routing
+   channel under each row (Metal4 tracks, one per net; Metal5 drops from the pins; differential pairs on
+   adjacent tracks with one common span). The cells use Metal1..Metal5 only, so the top metals run over them:
+   a net in several channels gets a TopMetal1 vertical over the cells (x near the middle of its pins, clear
+   of the supply pads and the signal drops of the channels it lands in; Via4 + Metal5 pad + TopVia1 on each of
+   its tracks) instead of the old Metal5 spine left of the rows (about 60 um of tile width); the vss/vdd rails
+   are TopMetal2 (2 um, TM2.a) drawn over the channel's Metal4 tracks instead of a band of their own, each
+   Metal5 supply drop reaching its rail through TopVia1, a TopMetal1 pad (TV1.d enclosure) and TopVia2;
+   TopMetal1 straps across all channels join the rails where no pad or vertical is in the way. Small cells go
+   on "shelves": the upper part of a taller row, mirrored so that their pins face the channel above the row
+   (`_shelve`: never above a cell with top-edge pins, nor over the guard ring, pins 1.5 um in x from the
+   drops of the row above). The row assignment is by instance name (`FloorplanParams.rows`); every size and
+   pin position is read from the cells' GDS, so a grown cell grows the tile. Decoupling (`modulator_decap`,
+   narrower fingers so it fits the small rows), the p+ guard ring around quantizer and DAC, the N+ antenna
+   diodes (bottom-edge pins: below channel 0) and our fill as before; the Activ fill now comes in pairs of
+   rows (a second row AFil.b from the first) with GatPoly rows where the second row is left out, because the
+   smaller tile has less of the cells' own Activ (global Activ fell to 33-34 % with one Activ row per period).
+6. **Area.** Present cells (the resonator of the working tree at 15:25 UTC, after ab33de9, adder at half its
+   default widths, see 9): tile 715.0 x 397.9 um = 0.2845 mm2 (was 908.1 x 490.8 = 0.446); the same floorplan
+   measured 726.4 x 396.1 = 0.288 mm2 with the resonator of ab33de9 (236.8 x 138.5 um). Slack to the
+   0.3 mm2 limit: about 0.015 mm2, i.e. some 20 um more resonator height, or 7 um more resonator width (the
+   three resonators side by side set the tile width). The area follows the cells' GDS: a resonator with
+   larger node capacitors grows the tile by these rates.
+7. **Measured (third session, 2026-12-16, first tile; superseded by 6 and 13). `build/modulator/report.json`, docs/modulator/datasheet.md).** Tile
    908.1 x 490.8 um = 0.446 mm2 (limit 0.3: FAIL). Full DRC deck with density after our fill: 0 errors (fill
    brings Activ to 36 %, GatPoly 22 %, Metal1..5 39-47 %, TopMetal1/2 47/50 %). LVS of the whole hierarchy
    (filled tile): match. PEX (Magic, flat): 11681 devices, 53091 C (42.6 pF), 117594 R, 28 min. Power from the
@@ -656,3 +665,64 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    Causes still open: trim codes are the resonator-alone calibration currents (no in-loop calibration), the
    cascade has no inter-stage gain scaling (the loop's g2, g3 = 0.53, 0.066 against resonator gains of
    about 45 at the peak), and the adder weights were derived without the level shifters' gain.
+8. **Loop scaling from the cells' measured gains (`cells/modulator_scaling.py`, fourth session).** The model
+   (loop/ct.py) is in units of the DAC full scale with unit-coefficient resonators; the circuit maps onto it
+   with one voltage scale V_u (volts at a resonator input per model unit) and measured gains only:
+   Kx, Ky, Q and P1dB from build/resonator/report.json (V_u = 0.5 Q P1dB_peak / largest model state at
+   -6 dBFS), and, measured on the modulator netlist itself, the subtractor's output per DAC full scale (.op,
+   data high vs low), the open-loop stage transfers at 300 MHz (.ac of the modulator with the DAC data held:
+   every node against the input), the adder's gain per unit weight and the direct path's step at y (.ac /
+   .op of the adder with its neighbours). New cells of our own carry the scaling: `modulator_att<k>` (a
+   differential divider of triode NMOS, series per side and one shunt, gate on vdd: no DC current, the common
+   mode passes, the gain is a ratio of geometries) in front of each resonator, and `modulator_k0div` (a triode
+   PMOS current divider on the DAC's direct-path drains: the direct tail alone is 50-100x too strong for the
+   signal levels the resonators' linear range allows). The flow iterates: trim in place (Newton on f_peak and
+   1/Q against the two codes per resonator, sensitivities from two perturbed .ac runs: the resonator-alone
+   codes put the resonators at 340 MHz, Q 20 in place), the largest stage gains in place, the loop re-derived
+   for the gains that exist, attenuators retuned by a secant on their in-place gain, the k0 fraction scaled
+   to the measured step, the excess loop delay measured in a 48-cycle closed-loop run (chain delay by
+   cross-correlation, clock-to-q, DAC-to-subtractor step), then a re-trim and a final check. The adder
+   weights solve, per resonator, a 2x2 system from the measured complex tap transfers (narrow-band: a
+   phase phi on a band-pass signal is cos(phi) x1 + sin(phi) x2), and ct.derive takes the measured stage
+   lags (`g_lag_deg`, a new LoopCoeffs field, 0 by default: the old derivation is unchanged).
+9. **Adder at half width.** With the weights the scaling asks for (several near the largest) the adder at
+   its default widths grew to 237 x 144 um; `ModulatorParams.adder_scale` = 0.5 halves the largest pair and
+   tail (176 x 110 um, half the current). Only the weights' ratios and the k0 level matter with a 1-bit
+   quantizer, and the k0 divider is sized against the adder's measured gain.
+10. **Measured with the previous resonator (follower outputs, commit 045cde8; schematic tt).** Design
+   converged in 7 iterations (638 s): V_u 1.41 mV (wanted 1.68; P1dB 0.33 mVpp), stage 2 gain 0.0419 (0.0407),
+   stage 3 0.0384 (0.0420), direct-path step 22.8 uV (19.6). In place the followers drive the next resonator's
+   Miller-loaded input: the largest stage gain is 0.051 (g = 0.10 against the dynamic-range 0.53), so the
+   loop was re-derived for g2 0.082, g3 0.084; stage lags -26 and -108 deg. Excess loop delay in place
+   0.91 T (chain 510 ps, clock-to-q 161 ps, DAC + subtractor 88 ps) against the 1.4 T the coefficients
+   assumed: a 0.5 T error, outside the +-0.1 T tolerance (behavioural model: 20.5 dB SNDR with that error).
+   Behavioural model with the in-place Q and lags: 72.4 dB at -6 dBFS (d = 0.93 T). Transistor transients,
+   320 cycles, -6 dBFS: with the 1.4 T coefficients in-band PSD 16.1 dB below the flanks but one bin (141 MHz)
+   holds 52 % of the power; with the measured delay 4.5 dB, largest bin 17 % at 132 MHz, 9.43 mW. Not
+   noise-shaped in either: the model and the circuit still differ by more than the figures above explain
+   (open: the k0 divider's settling, the chain's gain compression at y = 25-29 mV rms). PSDs:
+   docs/modulator/psd_prev_resonator_scaled_d1p4_tt.png, psd_prev_resonator_scaled_d0p91_tt.png.
+11. **The redesigned resonator in the loop (commit ab33de9).** Its outputs are the tank nodes (0.72 /
+   0.77 V) and its input coupler wants 0.5 V. In place the input common modes are 0.34 V (subtractor) and
+   0.29 V (NMOS-follower shifters), and the resonators cannot be trimmed (R1 338 MHz Q 4.5, R2/R3 at the
+   250 MHz edge of the sweep, Q 2-3). Resonator alone (tt, .ac, trimmed currents): Q 41.5 at 0.50 V input
+   common mode, 15.9 at 0.40 V, 5.1 at 0.34 V, 1.7 at 0.29 V. The scaling stops with that message, the flow
+   carries on with the structural defaults. Needed: an interface that takes 0.72-0.77 V down to 0.5 V
+   with low output impedance (an NMOS follower gives 0.29 V), or a resonator input that accepts 0.3 V.
+   The A_L taps now get shifters too (`modulator_shift_l`, 20 uA): the low-pass node sits at 0.77 V, the
+   adder's PMOS pairs want 0.4 V.
+12. **make run.** The modulator's extracted transients are long form only (`sorezo run --cell modulator
+   --long`); the short form runs the scaling, the tile DRC/LVS/PEX and the schematic transients. Measured
+   (this machine, load 9-20): scaling design 638 s (previous resonator; 95-190 s to stop on the new one),
+   closed-loop schematic transient 96 cycles 181 s, 320 cycles 436-1152 s, ss power (48 cycles) 237-344 s,
+   full-deck DRC of the filled tile 346 s.
+13. **Measured sign-off of the present tile (short form, 2026-12-16 15:28-15:40 UTC, build/modulator/report.json).**
+   Tile 715.0 x 397.9 um = 0.2845 mm2 (limit 0.3: pass). Full DRC deck with density after our fill: 0 errors
+   (230 s; Activ 37.2 %, GatPoly 16.8 %, Metal1..5 35-46 %, TopMetal1/2 39/42 %). LVS of the whole hierarchy:
+   match (67 s). PEX (Magic, flat): 10576 devices, 43970 C (36.4 pF), 88821 R (187 s). Schematic power
+   (supply current, structural default parameters because the scaling stopped, see 11): tt 12.13 mW (320
+   cycles; the loop latched, ones 100 %), ss 10.98 mW, ff 13.18 mW (48 cycles). The modulator's short form
+   took 723 s in all (the transients run beside DRC/LVS/PEX). Extracted transients were not run (long form).
+   Planted top-level faults (tests/test_modulator.py) on this floorplan: short, open (now cut between two of
+   the net's connection points: a pair's shared span can run past them), mis-sized bias mirror, spacing cut:
+   all caught, good tile clean.

@@ -91,11 +91,15 @@ array layout (`cells/trim_layout.py`). `python -m sorezo.trim_docs [--dac-mc]` w
 `python -m sorezo.cli run --cell modulator` (the last cell of `make run`) re-generates every cell from its
 generator, writes the hierarchical netlists (`build/modulator/modulator.spice`, X instances of our cells;
 `modulator.cdl` for LVS), lays the tile out (`src/sorezo/layout/floorplan.py`: the cells' own GDS placed as
-instances, channel routing, TopMetal rails, decoupling, guard ring around the clocked cells, antenna diodes,
-our fill), writes the LEF, runs the full DRC with the density rules, the hierarchical LVS, Magic PEX of the
-flat tile, and transistor-level transients (power at tt/ss/ff; the noise-shaping run at tt with a PSD plot
-`build/modulator/psd_schematic_tt.png`), then `build/modulator/report.json` (rows power_total and
-area_total) and `docs/modulator/datasheet.md`. It takes about an hour and a half on the development machine
-(DRC 15 min, LVS of the filled tile 11 min, PEX 35 min, the 320-cycle transient 30+ min); `make test` runs
+instances, channel routing with TopMetal1 verticals over the cells, TopMetal2 rails, decoupling, guard ring
+around the clocked cells, antenna diodes, our fill), writes the LEF, first sizes the loop from the cells'
+measured gains (`src/sorezo/cells/modulator_scaling.py`; it stops with a one-line reason when the resonators
+cannot be trimmed in place), runs the full DRC with the density rules, the hierarchical LVS, Magic PEX of the
+flat tile, and schematic transistor-level transients (power at tt/ss/ff; the noise-shaping run at tt with a
+PSD plot `build/modulator/psd_schematic_tt.png`), then `build/modulator/report.json` (rows power_total and
+area_total) and `docs/modulator/datasheet.md`. Measured 723 s on the development machine (2026-12-16, load
+about 13: DRC 230 s, LVS 67 s, PEX 187 s, the 320-cycle tt transient 505 s beside them). The extracted
+transients are long form only (`python -m sorezo.cli run --cell modulator --long`): the flat RC netlist runs
+some 20x slower per cycle (earlier 6-cycle extracted runs did not finish in 45 min); `make test` runs
 the cheap top-level forms (`tests/test_modulator.py`: netlist checks, the LVS of the unfilled tile with three
 planted faults, the spacing fault on a DRC window), about 10 min.
