@@ -61,7 +61,7 @@ def chain_sheet(rep: dict) -> str:
         "Source: src/sorezo/cells/comparator_chain.py; benches src/sorezo/benches/comparator_chain_*.py.", "",
         _table(rep, rows), "", _layout(rep), "",
         "Delay split of the 1.4 T = 1166.7 ps excess loop delay: chain + quantizer clock-to-Q + 50 ps allocated "
-        "to the DAC (not measured: no DAC cell yet). Tolerance +-0.1 T from src/sorezo/loop/model.py "
+        "to the DAC (the DAC cell exists now; its data-edge-to-output delay is not yet part of this row). Tolerance +-0.1 T from src/sorezo/loop/model.py "
         "sndr_vs_delay_error (see PORTING.md). Status and open issues: PORTING.md, 'Comparator chain and "
         "quantizer'.", ""])
 

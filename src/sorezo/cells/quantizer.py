@@ -143,8 +143,10 @@ def build_circuit(p: QuantizerParams, cross_coupled: bool = True) -> Circuit:
 RISER_ORDER = ("vss", "inp", "inn", "vdd", "q", "qb", "clk", "clkb")
 # mirror-symmetric tracks (sym_tracks): partner nets on mirrored tracks, crossing pairs (lp/ln, qi/qbi,
 # lpb/lnb) between grounded shields; the analog nets below the pairs, the clocks and outputs above them
-# row order: the latch and SR-latch nodes weigh more (their wiring set the extracted clock-to-Q)
-NET_WEIGHT = {"qi": 4, "qbi": 4, "lpb": 3, "lnb": 3, "lp": 3, "ln": 3}
+# row order: the latch and SR-latch nodes weigh more (their wiring set the extracted clock-to-Q); the inputs
+# outermost and the outputs light, so no output-inverter drain stub crosses the input tracks (that gave 0.1 fF
+# from q to inp: a 1-2 mV residue on the input at the next decision after a late (ss) decision)
+NET_WEIGHT = {"qi": 4, "qbi": 4, "lpb": 3, "lnb": 3, "lp": 3, "ln": 3, "inp": 5, "inn": 5, "q": 0.3, "qb": 0.3}
 TRACK_SIDE = {"inp": "n", "inn": "n", "ts": "n", "dip": "n", "din": "n",
               "clk": "p", "clkb": "p", "q": "p", "qb": "p", "tl": "p"}
 

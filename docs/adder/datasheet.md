@@ -63,37 +63,37 @@ by `python -m sorezo.subadd_docs`.
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 178.8 x 173.0 um (0.0309 mm2); PEX: 369 fingers, 5259 C (6094 fF total), 11181 R
-- flow wall time 289 s (short form)
+- size 185.8 x 131.7 um (0.0245 mm2); PEX: 369 fingers, 4379 C (3927 fF total), 9622 R
+- flow wall time 310 s (short form)
 
 ## Measured (generated from build/adder/report.json)
 
 | figure | unit | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| largest weight error (common scale removed) | % | 0.33 | 0.24 | 0.48 | 3.00 | 2.90 | 3.14 |
+| largest weight error (common scale removed) | % | 0.33 | 0.24 | 0.48 | 4.01 | 3.81 | 4.31 |
 | all weight signs right |  | yes | yes | yes | yes | yes | yes |
-| common scale (V/V per unit weight) |  | 0.837 | 0.836 | 0.823 | 0.782 | 0.777 | 0.776 |
-| -3 dB bandwidth (slowest input) | GHz | 9.10 | 8.57 | 10.09 | 1.12 | 1.08 | 1.18 |
-| delay at 300 MHz (largest) | ps | 36.5 | 37.6 | 34.8 | 224.3 | 231.2 | 213.9 |
-| 1 % settling, 50 mV step on A_H1 | ps | 122 | 126 | 114 | 698 | 724 | 660 |
-| summing-node transresistance (current in), 300 MHz | ohm | 170.8 | 176.8 | 160.7 | 176.9 | 182.2 | 167.7 |
-| k0 as a current into the summing nodes | uA per V | 1435.7 | 1385.3 | 1500.0 | 1295.1 | 1248.4 | 1355.0 |
-| output step | mV | -22.71 | -22.64 | -22.33 | -23.33 | -23.25 | -22.99 |
-| output common mode | V | 0.520 | 0.570 | 0.471 | 0.527 | 0.576 | 0.478 |
+| common scale (V/V per unit weight) |  | 0.837 | 0.836 | 0.823 | 0.829 | 0.827 | 0.818 |
+| -3 dB bandwidth (slowest input) | GHz | 9.10 | 8.57 | 10.09 | 2.39 | 2.31 | 2.54 |
+| delay at 300 MHz (largest) | ps | 36.5 | 37.6 | 34.8 | 112.3 | 115.6 | 107.3 |
+| 1 % settling, 50 mV step on A_H1 | ps | 122 | 126 | 114 | 352 | 364 | 334 |
+| summing-node transresistance (current in), 300 MHz | ohm | 170.8 | 176.8 | 160.7 | 195.5 | 201.3 | 185.6 |
+| k0 as a current into the summing nodes | uA per V | 1435.7 | 1385.3 | 1500.0 | 1241.9 | 1202.4 | 1290.0 |
+| output step | mV | -22.71 | -22.64 | -22.33 | -23.01 | -22.94 | -22.67 |
+| output common mode | V | 0.520 | 0.570 | 0.471 | 0.529 | 0.578 | 0.481 |
 | power (incl. bias input) | mW | 1.22 | 1.15 | 1.30 | 1.22 | 1.15 | 1.30 |
-| smallest vds - vdsat | mV | 130 | 73 | 184 | 124 | 68 | 175 |
-| device with it |  | L2T | L2T | L2T | 252 | 34 | 252 |
+| smallest vds - vdsat | mV | 130 | 73 | 184 | 122 | 66 | 173 |
+| device with it |  | L2T | L2T | L2T | 304 | 304 | 304 |
 
 ## Spec rows (spec/spec.yaml)
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| add_weight_err | <= 5 | % | 3.145 | PASS |
+| add_weight_err | <= 5 | % | 4.307 | PASS |
 | add_weight_sign | >= 1 | - | 1.000 | PASS |
-| add_bw | >= 3 | GHz | 1.079 | FAIL |
-| add_settle | <= 208 | ps | 724.000 | FAIL |
-| add_power | <= 2 | mW | 1.298 | PASS |
-| add_headroom | >= 50 | mV | 68.104 | PASS |
+| add_bw | >= 3 | GHz | 2.306 | FAIL |
+| add_settle | <= 208 | ps | 364.000 | FAIL |
+| add_power | <= 2 | mW | 1.297 | PASS |
+| add_headroom | >= 50 | mV | 66.263 | PASS |
 | add_drc | <= 0 | - | 0.000 | PASS |
 | add_lvs | >= 1 | - | 1.000 | PASS |
 
@@ -101,12 +101,12 @@ by `python -m sorezo.subadd_docs`.
 
 | input | weight | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| h1 | -0.553896 | +0.00 | +0.00 | +0.01 | +1.37 | +1.33 | +1.43 |
-| l1 | -0.040498 | +0.16 | +0.09 | +0.26 | -0.44 | -0.52 | -0.35 |
-| h2 | -0.227541 | -0.14 | -0.14 | -0.15 | -0.34 | -0.33 | -0.33 |
-| l2 | +0.007238 | +0.03 | +0.22 | -0.04 | +0.56 | +0.66 | +0.58 |
-| h3 | -0.365112 | +0.05 | +0.05 | +0.04 | -3.00 | -2.90 | -3.14 |
-| l3 | +0.029390 | -0.33 | -0.24 | -0.48 | -2.65 | -2.83 | -2.45 |
+| h1 | -0.553896 | +0.00 | +0.00 | +0.01 | -0.18 | -0.19 | -0.15 |
+| l1 | -0.040498 | +0.16 | +0.09 | +0.26 | +4.01 | +3.81 | +4.31 |
+| h2 | -0.227541 | -0.14 | -0.14 | -0.15 | +1.44 | +1.39 | +1.46 |
+| l2 | +0.007238 | +0.03 | +0.22 | -0.04 | +1.99 | +2.10 | +1.99 |
+| h3 | -0.365112 | +0.05 | +0.05 | +0.04 | -0.22 | -0.16 | -0.29 |
+| l3 | +0.029390 | -0.33 | -0.24 | -0.48 | +2.86 | +2.99 | +2.62 |
 
 Drawn sizes (pair finger W x nf, L 0.13 um; tail finger W x nf):
 

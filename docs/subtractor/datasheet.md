@@ -60,54 +60,48 @@ benches: `src/sorezo/benches/subtractor_bench.py` / `subtractor_flow.py`. Regene
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 121.6 x 72.6 um (0.0088 mm2); PEX: 444 fingers, 2618 C (1927 fF total), 5715 R
-- flow wall time 195 s (short form)
+- size 115.4 x 69.0 um (0.0080 mm2); PEX: 444 fingers, 2141 C (1350 fF total), 6050 R
+- flow wall time 101 s (short form)
 
 ## Measured (generated from build/subtractor/report.json)
 
 | figure | unit | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| gain u->out at 300 MHz | V/V | 0.661 | 0.663 | 0.683 | 0.558 | 0.558 | 0.577 |
-| gain at 10 MHz | V/V | 0.675 | 0.677 | 0.696 | 0.625 | 0.625 | 0.645 |
-| DAC current -> out transresistance, 300 MHz | ohm | 159.8 | 161.1 | 158.4 | 165.0 | 165.0 | 165.0 |
-| DAC full scale referred to u (I_fs 200 uA) | mVpp | 96.6 | 97.1 | 92.8 | 118.3 | 118.3 | 114.5 |
-| DAC path -3 dB bandwidth | GHz | 1.28 | 1.27 | 1.30 | 0.55 | 0.55 | 0.55 |
-| DAC path delay at 300 MHz | ps | 149 | 150 | 146 | 356 | 356 | 352 |
-| summing node (DAC output) voltage | V | 0.752 | 0.684 | 0.814 | 0.749 | 0.681 | 0.811 |
-| -3 dB bandwidth | GHz | 1.28 | 1.28 | 1.30 | 0.55 | 0.55 | 0.56 |
-| u path delay at 300 MHz | ps | 155 | 156 | 152 | 377 | 378 | 373 |
-| input noise, 300 MHz +- 5 MHz | uVrms | 17.8 | 17.8 | 17.2 | 23.5 | 23.4 | 22.9 |
-| input noise density at 300 MHz | nV/rtHz | 5.64 | 5.64 | 5.44 | 7.44 | 7.40 | 7.23 |
+| gain u->out at 300 MHz | V/V | 0.661 | 0.663 | 0.683 | 0.551 | 0.552 | 0.568 |
+| gain at 10 MHz | V/V | 0.675 | 0.677 | 0.696 | 0.595 | 0.596 | 0.613 |
+| DAC current -> out transresistance, 300 MHz | ohm | 159.8 | 161.1 | 158.4 | 173.2 | 173.5 | 172.9 |
+| DAC full scale referred to u (I_fs 200 uA) | mVpp | 96.6 | 97.1 | 92.8 | 125.7 | 125.7 | 121.7 |
+| DAC path -3 dB bandwidth | GHz | 1.28 | 1.27 | 1.30 | 0.66 | 0.66 | 0.67 |
+| DAC path delay at 300 MHz | ps | 149 | 150 | 146 | 296 | 296 | 293 |
+| summing node (DAC output) voltage | V | 0.752 | 0.684 | 0.814 | 0.746 | 0.678 | 0.808 |
+| -3 dB bandwidth | GHz | 1.28 | 1.28 | 1.30 | 0.66 | 0.66 | 0.67 |
+| u path delay at 300 MHz | ps | 155 | 156 | 152 | 318 | 318 | 315 |
+| input noise, 300 MHz +- 5 MHz | uVrms | 17.8 | 17.8 | 17.2 | 24.4 | 24.2 | 23.7 |
+| input noise density at 300 MHz | nV/rtHz | 5.64 | 5.64 | 5.44 | 7.71 | 7.67 | 7.50 |
 | input 1 dB compression, 300 MHz | mVpp | 400 | 400 | 400 | - | - | - |
 | HD3 at 50 mVpp (-6 dBFS), 300 MHz | dBc | -60.1 | -59.7 | -59.8 | - | - | - |
 | input offset sigma (MC) | mV | 4.49 | 4.54 | 4.57 | - | - | - |
 | largest abs offset (MC) | mV | 7.03 | 7.59 | 7.57 | - | - | - |
 | MC runs (seeds 1..N) |  | 8 | 8 | 8 | - | - | - |
-| output common mode | V | 0.345 | 0.233 | 0.447 | 0.333 | 0.222 | 0.434 |
-| power (incl. bias input) | mW | 1.73 | 1.62 | 1.83 | 1.60 | 1.50 | 1.68 |
-| smallest vds - vdsat | mV | 146 | 70 | 195 | 129 | 38 | 177 |
-| device with it |  | TA | SP | TA | 88 | 72 | 88 |
+| output common mode | V | 0.345 | 0.233 | 0.447 | 0.336 | 0.225 | 0.437 |
+| power (incl. bias input) | mW | 1.73 | 1.62 | 1.83 | 1.61 | 1.52 | 1.70 |
+| smallest vds - vdsat | mV | 146 | 70 | 195 | 128 | 43 | 176 |
+| device with it |  | TA | SP | TA | 397 | 346 | 397 |
 
 ## Spec rows (spec/spec.yaml)
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| sub_gain | 0.4..1.2 | V/V | 0.558 | PASS |
-| sub_dac_fs | 80..120 | mVpp | 118.315 | PASS |
-| sub_bw | >= 1 | GHz | 0.551 | FAIL |
-| sub_delay | <= 167 | ps | 356.441 | FAIL |
-| sub_noise_in | <= 16 | uVrms | 23.516 | FAIL |
+| sub_gain | 0.4..1.2 | V/V | 0.551 | PASS |
+| sub_dac_fs | 80..120 | mVpp | 125.700 | FAIL |
+| sub_bw | >= 1 | GHz | 0.662 | FAIL |
+| sub_delay | <= 167 | ps | 296.497 | FAIL |
+| sub_noise_in | <= 16 | uVrms | 24.379 | FAIL |
 | sub_p1db | >= 100 | mVpp | 400.000 | PASS |
 | sub_hd3 | <= -40 | dBc | -59.683 | PASS |
 | sub_offset | <= 3 | mV | 4.573 | FAIL |
-| sub_out_cm | 0.2..0.5 | V | 0.222 | PASS |
+| sub_out_cm | 0.2..0.5 | V | 0.225 | PASS |
 | sub_power | <= 2.5 | mW | 1.830 | PASS |
-| sub_headroom | >= 50 | mV | 37.897 | FAIL |
+| sub_headroom | >= 50 | mV | 42.663 | FAIL |
 | sub_drc | <= 0 | - | 0.000 | PASS |
 | sub_lvs | >= 1 | - | 1.000 | PASS |
-
-## Layout revision (issue 4, third session; written by hand)
-The subtractor now uses the assembler's compact mode (3 bands, 114 x 65 um). Measured on that layout: DRC 0,
-LVS match, PEX 444 fingers, 1516 fF total C (default layout: 1986 fF); summing nodes dacp/dacn 211-213 ->
-150-158 fF, inputs 50-52 -> 19-20 fF, outputs 136-142 -> 96-103 fF. The benches were not rerun on it in
-this session: the figures above are from the previous layout.
