@@ -603,6 +603,96 @@ Here it is a 1-bit NRZ current-steering DAC (`cells/dac.py`, datasheet `docs/dac
    trapezoidal run of the compact layout's netlist stopped with "timestep too small" at a data edge on
    ib_fs (the resonator's extracted transients use Gear for the same reason).
 
+## Fast cells after layout, fourth session: symmetric tracks, via pairs, DAC bias (issue 4)
+
+All figures measured in this session (short bench form, Magic RC extraction unless stated).
+
+1. **Assembler options (opt-in, all in `layout/assemble.py`; the default path is unchanged: the resonator,
+   the three trim DACs and the default adder, subtractor and chain layouts generated with and without the
+   change XOR to 0 shapes).**
+   - `sym_tracks`: mirror-symmetric Metal3 track allocation. Self-symmetric nets get spans symmetric about
+     the axis; a partner pair whose spans do not overlap shares one slot; a *crossing* pair (both nets cross
+     the axis: lp/ln, qi/qbi, lpb/lnb in the quantizer) takes two adjacent slots between full-width vss
+     shield tracks (tapped at the vss risers), so each net of a pair sees the other and a grounded track.
+     The right riser columns are the mirror images of the left ones, and a partner pin's riser goes on the
+     side where its devices are. `track_side` puts a net below (analog) or above (clocks, digital) the pairs.
+     Measured (quantizer, C-only PEX, per-net totals): lp/ln 25.29/24.90 fF before, 22.72/22.60 after;
+     tl-lp/tl-ln coupling 3.44/1.91 fF before, 2.03/2.03 after; inp/inn 15.31/16.40 before, 14.06/14.07 after.
+   - `short_risers`: a pin riser climbs only to its net's highest track (the pin stays at the bottom edge,
+     as the floorplan requires); supplies keep full height.
+   - `n_via` (here 2): a horizontal pair of vias per level in every device terminal stack
+     (`primitives.via_stack(n=)`, `mos.draw_mos(n_via=)`). Magic's resistance is 9 ohm per via, 17 ohm per
+     diffusion contact (kit extract tech).
+2. **Quantizer.** The track symmetry alone did not make 1 mV resolve: the extracted staircase offset was
+   already small (0.75 mV before, 0.25 mV after), and the failing 1 mV decisions were a memory effect, the
+   previous decision biasing the next. Found by probes and by editing the extracted netlist:
+   (a) the SR-latch pull-down driver on each latch node has a state-dependent gate load (its drain is high or
+   low with the stored bit); 2 um x 2 drivers left 0.3 mV failing in the schematic, 1 um x 1 resolves 0.3 mV
+   (schematic tt); (b) the input hold capacitors (2 x 2/0.5 um x 4) slowed the 2.5 kOhm input's recovery
+   from the kickback, so the residue reached the next decision; 2 fingers resolve 1 mV at tt after extraction,
+   4 do not; (c) the SR latch and output-inverter nodes' wiring: deleting their wiring C alone made 1 mV
+   resolve at extracted ss; the keeper and output inverter are now named so that every device on qbi (qi)
+   sits on one side of the axis, with heavier net weights for the latch and SR nodes; (d) an output
+   inverter's drain stub crossed the input track (0.096 fF from q to inp): after a late decision at ss the
+   input still carried 1-2 mV of it at the next decision; with the inputs outermost in the row order it is
+   gone (0.2 mV), though 1 mV at extracted ss still fails.
+   Flow run (build/quantizer/report.json): layout 89.4 x 26.9 um, DRC 0, LVS match, PEX 68 fingers, 329 fF.
+   | view, corner | smallest resolved | clock-to-Q 10 mV | power | kickback diff. |
+   |---|---|---|---|---|
+   | schematic tt / ss / ff | 0.3 / 0.3 / 1 mV | 213 / 266 / 170 ps | 0.275 / 0.287 / 0.276 mW | 5.4 / 5.3 / 3.8 mV |
+   | extracted tt / ss / ff | 1 / 10 / 1 mV | 410 / 498 / 332 ps | 0.455 / 0.442 / 0.466 mW | 3.2 / 4.0 / 2.7 mV |
+   MC offset sigma (schematic tt, 20 seeds): 5.56 mV (limit 5: FAIL, as before). Still failing: 1 mV at
+   extracted ss, clock-to-Q at extracted ss (498 ps), metastability (P >= 0.0015, a lower bound).
+   At extracted ss the failing decisions are all -1 inputs decided +1 after a +1 decision (the same with the
+   pattern negated), while the rising staircase trips at +0.125 mV: a decision-dependent bias of about
+   0.8 mV in fast operation. Mirrored substrate/well tie columns (ties on both sides) did not change it.
+   Diagnosis of extracted ss: with a 10 ohm source instead of 2.5 kOhm it resolves 1 mV (t_cq 633 ps), so the
+   input's kickback residue behind the chain's output resistance sets it. Tried without gain (extracted):
+   wider input pair (6 or 8 fingers), stronger keeper, 6-finger latch NMOS, 1 or 6 hold fingers, via pairs
+   (n_via 2: 413 ps at tt, cell 13 % wider), cross-coupled kickback-neutralisation capacitors (4 more devices,
+   117 um wide: 444 ps, 1 mV failed at tt), a narrower latch reset device (0.6 um: 10 mV failed at ss).
+   Extracted delay split (tt, 10 mV, ps after clk): dip/din 50 % 175-186 (schematic 104-109), latch node
+   0.6 V at 165-171 (94), qi/qbi 297-333 (158-171), q/qb 382-416 (198-213). Sensitivities (extracted tt
+   t_cq 415 ps, one change each): wiring C of lpb/lnb/qi/qbi deleted 339 ps, of lp/ln/tl 385, of q/qb 396,
+   of dip/din/ts 405; all R / 1000 365, supply R / 1000 394, analog-net R / 1000 397.
+3. **PEX finding (flows/pex.py, shared file; not changed).** On the same quantizer GDS, the C-only Magic
+   extraction gives lp 23.1, qi 22.1, ts 19.9 fF; the RC extraction (extresist) gives lp 13.5, qi 11.9,
+   ts 7.7 fF and has no signal-to-signal coupling on these nets (e.g. lp-ln 4.7 fF in C-only, none in RC;
+   their caps go to vss). The extracted quantizer with full C and no R: tt t_cq 443 ps (RC: 407), 1 mV still
+   resolved. So the RC view is optimistic on internal nodes; the owner of pex.py should look at how the
+   coupling capacitors of extresist-split nets are written.
+4. **DAC.** Layout: switch core, cascodes and tails in band 0 (cs, cd, t1, t2 inside one band: t1/t2 had
+   90-100 fF through the edge risers), reference and bias in band 1, outputs' risers innermost with the
+   supplies between them and d/db (d's riser beside outn coupled 12.8 fF), sym_tracks, short risers, via
+   pairs. Bias: cascodes 1.4 um per finger (was 0.7) and the cascode-bias diode NBC 0.3/0.85 um (was 0.5/2.2):
+   the long NBC's Vgs did not track the short-channel reference over the corners and left the reference
+   cascode NRC at -11 mV saturation margin at ff; the reference branch's two margins cannot both reach 30 mV
+   at ff by moving vbc alone (their sum was about 35-40 mV there), so the cascodes' overdrive had to drop.
+   Schematic smallest margin now 36.6 / 44.9 / 30.4 mV (tt/ss/ff, PASS), settling 197 / 204 / 190 ps (was
+   169-183: the wider cascodes load cs). Extracted (tt/ss/ff): Zout 12.7 / 12.8 / 12.7 kOhm (was 6.5, PASS),
+   settling 462 / 483 / 438 ps (was not settled, FAIL), glitch area 3.39 / 3.85 / 3.00 pV*s (was 8.2, FAIL),
+   full-scale error -3.3 / -4.2 / -2.3 % (via pairs; single vias -5.1 %), k0 +1.7 %. Layout 119.6 x 48.7 um,
+   DRC 0, LVS match. Extracted probe at tt: the switch gates cross about 100 ps after the data edge (d rises
+   through the bench's 1 kOhm into about 40 fF) at about 0.8 V, the common node cs dips by about 100 mV and
+   recovers over about 200 ps, and the output overshoots by about 12 mV 200 ps after the edge. Tried without
+   gain: two driver stages (540 ps), a stronger skew (6/1 fingers: 484 ps, glitch 2.91), net weights on the
+   outputs (478 ps). Even with ideal switching, 250 ohm x (50 fF load + about 35 fF own output C) needs
+   6.9 tau = 147 ps after the switching ends.
+5. **Adder: compact layout now DRC clean.** The compact mode with sym_tracks, short risers and via pairs:
+   DRC 0, LVS match, 185.8 x 131.7 um (default 178.8 x 173.0). Extracted tt/ss/ff: weight error 4.0 / 3.8 /
+   4.3 % (PASS; with single vias the compact layout gave 11-13 %: the tails' source stacks), bandwidth 2.39 /
+   2.31 / 2.54 GHz (default layout 1.12 / 1.08 / 1.19; limit 3: FAIL), settling 352 / 364 / 334 ps (default
+   698 / 724 / 660; limit 208: FAIL). The 32 Cnt.b errors of the previous session did not reappear with the
+   present adder parameters.
+6. **Subtractor and comparator chain rebenched on their compact layouts (with sym_tracks, short risers, via
+   pairs).** Subtractor extracted tt/ss/ff: gain 0.551 / 0.552 / 0.568, bandwidth 0.66 / 0.66 / 0.67 GHz
+   (limit 1: FAIL; 0.62 before the options), delay 296 / 297 / 293 ps (FAIL), DAC-equivalent full scale
+   126 / 126 / 122 mVpp (FAIL, 80..120), noise 24.4 / 24.3 / 23.7 uVrms (FAIL), headroom 128 / 43 / 176 mV
+   (FAIL at ss); DRC 0, LVS match, 115.4 x 69.0 um. Chain extracted tt/ss/ff: gain 9.44 / 9.23 / 9.18
+   (FAIL, >= 10), bandwidth 287 / 189 / 337 MHz (FAIL at tt/ss, 269 / 180 / 314 before the options), 50 %
+   delay 611 / 838 / 536 ps; loop delay with the extracted quantizer 1.02 / 1.34 / 0.87 ns (limit
+   1.033..1.2: FAIL at every corner, tt just below). DRC 0, LVS match, 117.2 x 23.5 um.
+
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
 Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),
