@@ -646,6 +646,9 @@ All figures measured in this session (short bench form, Magic RC extraction unle
    At extracted ss the failing decisions are all -1 inputs decided +1 after a +1 decision (the same with the
    pattern negated), while the rising staircase trips at +0.125 mV: a decision-dependent bias of about
    0.8 mV in fast operation. Mirrored substrate/well tie columns (ties on both sides) did not change it.
+   With the extracted cell's ports swapped (inp<->inn, q<->qb) the sticky output swaps too, so the bias
+   belongs to one physical side of the layout; balancing the RC netlist's remaining lp/ln (13.59/13.49 fF) and
+   lpb/lnb (7.59/7.51 fF) difference with added caps did not change it. Not found this session.
    Diagnosis of extracted ss: with a 10 ohm source instead of 2.5 kOhm it resolves 1 mV (t_cq 633 ps), so the
    input's kickback residue behind the chain's output resistance sets it. Tried without gain (extracted):
    wider input pair (6 or 8 fingers), stronger keeper, 6-finger latch NMOS, 1 or 6 hold fingers, via pairs
