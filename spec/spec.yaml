@@ -81,7 +81,7 @@ rows:
     unit: ""
     brief: null
     limit: {max: 1.0}
-    conditions: "op at the trimmed bias; g_loss = gm1 + gmb1 + gds on the node (M1 is a follower here; PORTING.md)"
+    conditions: "op at the trimmed bias; g_loss = output conductances on x and y referred to x (pair gyrator, hand.py); leaves out the cascode's excess phase, so the .ac Q and the kick are the stability proof (PORTING.md, item 15)"
     views: [schematic]   # hand analysis needs the schematic's device roles (.op by device name)
     bench: op
   - id: res_ringdown

@@ -42,9 +42,21 @@ def test_good_resonator_passes_stability_rows(tmp_path, trimmed_bias):
 
 def test_oversized_nic_self_oscillates_and_fails(tmp_path, trimmed_bias):
     p = ResonatorParams()
-    # 20 % more NIC (main pair and its tail): g_nic/g_loss goes from about 0.94 to 1.13 and the
-    # tank grows into a limit cycle (a 3x NIC latches instead of oscillating)
-    bad = replace(p, nic_main_nf=round(p.nic_main_nf * 1.2), nic_tail_main_nf=round(p.nic_tail_main_nf * 1.2))
+    # NIC main pair and its tail 12x at the trimmed ib_q (about 1 uA): the tank grows into a limit cycle.
+    # The simulated stability rows (.ac Q with the sign of the phase slope, the kick) fail it. The hand
+    # ratio g_nic/g_loss (res_gnic_ratio) reads about 0.42 here: the .op hand model has no term for the
+    # excess phase of the cascoded Gm2 that enhances Q (PORTING.md, topology change 15), so it is checked
+    # against a grossly oversized NIC below.
+    k = 12
+    bad = replace(p, nic_main_nf=p.nic_main_nf * k, nic_tail_main_nf=p.nic_tail_main_nf * k)
     verdict, m = _check(bad, tmp_path, trimmed_bias)
     assert m["kick_oscillates"], m
-    assert not any(verdict.values()), (verdict, m)
+    assert not verdict["res_q"] and not verdict["res_ringdown"], (verdict, m)
+
+
+def test_hand_stability_ratio_can_fail(tmp_path, trimmed_bias):
+    p = ResonatorParams()
+    k = 40
+    bad = replace(p, nic_main_nf=p.nic_main_nf * k, nic_tail_main_nf=p.nic_tail_main_nf * k)
+    verdict, m = _check(bad, tmp_path, trimmed_bias)
+    assert not verdict["res_gnic_ratio"], (verdict, m)

@@ -39,6 +39,7 @@ from pathlib import Path
 
 from . import BUILD_DIR
 from .benches import dsp
+from .benches.resonator_flow import bench_load_ff
 from .errors import SorezoError
 from .flows.spice import Corner, run_deck
 from .netlist import MODEL, sim_netlist, write_atomic
@@ -131,7 +132,7 @@ class ResonatorTrimBench:
             "Vsf if0 ib_f0 0", "Vsq iq ib_q 0",
             drive,
             "Ein inp cmn vd 0 0.5", "Eip cmn 0 vcmn 0 1", f"Vcm vcmn 0 {self.p.vin_cm_v}", "Ein2 inn cmn vd 0 -0.5",
-            *[f"Cl{x} {x} 0 {self.p.c_load_ff}f" for x in self.res_pins if x.startswith("out")],
+            *[f"Cl{x} {x} 0 {bench_load_ff(self.p, self.extracted)}f" for x in self.res_pins if x.startswith("out")],
             "Xres " + " ".join(self.res_pins) + " resonator",
             *opts, ".control", c.control_lines().rstrip(), *control, ".endc", ".end", ""])
 

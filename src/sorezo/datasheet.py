@@ -93,14 +93,17 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
     res = [r for r in evaluate(corners, rows, build) if r.row.cell == "resonator"]
     lay = rep.get("layout", {})
     ds = ["# Resonator datasheet", "",
-          "Gyrator-C active-inductor band-pass resonator, fully differential, with PMOS input coupler, "
-          "cascoded M2 and a multi-tanh NIC (symmetric pair plus two 2:1 side pairs). IHP SG13G2, 1.2 V.",
+          "Gyrator-C active-inductor band-pass resonator, fully differential: two NMOS differential-pair "
+          "transconductors (Gm2 cascoded) with common-mode feedback, PMOS input coupler, NMOS multi-tanh NIC "
+          "(symmetric pair plus two 2:1 side pairs) and a designed triode loss; MOS capacitors on the tank "
+          "nodes (PORTING.md, topology change 15). IHP SG13G2, 1.2 V. Schematic benches carry the layout "
+          "estimate `c_layout_est_ff` on each tank node; the extracted benches carry the extracted netlist only.",
           f"Bench form: {rep.get('form')}. Written from `build/resonator/report.json`.", "",
           "## Pins", "", "| pin | function |", "|---|---|",
-          "| vdd, vss | 1.2 V supply, ground (substrate) |", "| inp, inn | differential input (gates of the PMOS coupler) |",
-          "| outp, outn | buffered gyrator node y (NMOS followers): the loop model's low-pass (lp) output, -90 deg from the input at f0 |",
-          "| outxp, outxn | buffered resonator node x (PMOS followers): the band-pass (bp) output, in phase with the input current at f0 |",
-          "| ib_f0 | bias current input (into an NMOS diode): sets f0 |", "| ib_q | bias current input: sets Q (NIC side pairs) |",
+          "| vdd, vss | 1.2 V supply, ground (substrate) |", "| inp, inn | differential input (gates of the PMOS coupler), common mode 0.50 V |",
+          "| outp, outn | gyrator node y (the tank node itself, about 0.7-0.85 V): the loop model's low-pass (lp) output |",
+          "| outxp, outxn | resonator node x (the tank node itself, about 0.7-0.76 V): the band-pass (bp) output |",
+          "| ib_f0 | bias current input (into an NMOS diode): sets f0 |", "| ib_q | bias current input: sets Q (all NIC tails) |",
           "", "## Layout", "",
           f"- size {_v(lay.get('width_um'))} x {_v(lay.get('height_um'))} um, DRC errors (full deck, no density) "
           f"{lay.get('drc_errors')}, LVS {'match' if lay.get('lvs_match') else 'MISMATCH'}",

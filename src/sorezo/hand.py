@@ -93,14 +93,15 @@ def _node_loss(circuit: Circuit, devs: dict, net: str, exclude=(), cascodes: dic
     return g
 
 
-def analyse(circuit: Circuit, roles: dict[str, str], nic_names, devs: dict) -> dict[str, float]:
+def analyse(circuit: Circuit, roles: dict[str, str], nic_names, devs: dict, node_extra_f: float = 0.0) -> dict[str, float]:
+    """node_extra_f: capacitance the bench adds on each tank node (F): the outputs are the tank nodes."""
     m1, m2 = devs[roles["M1"]], devs[roles["M2"]]
     gm1, gm2 = m1["gm"], m2["gm"]
     by_name = {d.name: d for d in circuit.devices}
     node_x = by_name[roles["M2"]].nets[1]
     node_y = by_name[roles["M3"]].nets[0] if "M3" in roles else _partner(by_name[roles["M1"]].nets[1])
-    cx = node_capacitance(circuit, devs, node_x, exclude=nic_names)
-    cy = node_capacitance(circuit, devs, node_y)
+    cx = node_capacitance(circuit, devs, node_x, exclude=nic_names) + node_extra_f
+    cy = node_capacitance(circuit, devs, node_y) + node_extra_f
     gnic = nic_conductance(circuit, nic_names, devs)
     cnic = node_capacitance(circuit, devs, node_x, only=nic_names)
     casc = {roles["M3"]: roles["M2"]} if "M3" in roles else {}

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import BUILD_DIR
 from .benches.resonator_bench import BiasPoint, ResonatorBench
+from .benches.resonator_flow import bench_load_ff
 from .cells.resonator import ResonatorParams, build_circuit
 from .flows.spice import Corner
 from .netlist import sim_netlist, write_atomic
@@ -33,7 +34,7 @@ def resonator_mc(n_runs: int = 8, corner: str = "tt", first_seed: int = 1, bias:
 
     def one(seed):
         b = ResonatorBench(dut, d / f"seed{seed}", Corner(corner, mismatch=True, seed=seed), vin_cm_v=p.vin_cm_v,
-                           c_load_ff=p.c_load_ff)
+                           c_load_ff=bench_load_ff(p, False))
         r = b.ac_wide(bias)
         q = r["q_3db"] if r["damped"] else float("nan")
         log(f"  mc seed {seed}: f0 {r['f0_hz'] / 1e6:.2f} MHz  Q {q:.1f}  {'damped' if r['damped'] else 'NOT DAMPED'}")

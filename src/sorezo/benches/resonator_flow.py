@@ -40,13 +40,19 @@ def extracted_mos_list(netlist: Path) -> list[dict]:
     return out
 
 
+def bench_load_ff(params, extracted: bool) -> float:
+    """Capacitance per output pin in the benches (fF): the next stage's load, plus on the schematic the
+    layout estimate of the tank nodes (the outputs are the tank nodes; the extracted netlist has its own)."""
+    return params.c_load_ff + (0.0 if extracted else getattr(params, "c_layout_est_ff", 0.0))
+
+
 def measure_corner(circuit, params, module, dut: Path, workdir: Path, corner: Corner, form, log=print,
                    start_bias: BiasPoint | None = None, extracted: bool = False) -> dict:
     """All benches at one corner. On an extracted netlist the .op covers every extracted finger (headroom,
     power) but the hand analysis, which needs the schematic's device roles, is not evaluated."""
     mos = extracted_mos_list(dut) if extracted else mos_list(circuit)
     bench = ResonatorBench(dut, workdir, corner, mos_devices=mos, vin_cm_v=params.vin_cm_v,
-                           c_load_ff=params.c_load_ff, form=form, klu=extracted)
+                           c_load_ff=bench_load_ff(params, extracted), form=form, klu=extracted)
     nominal = BiasPoint(params.ib_f0_nom_ua, params.ib_q_nom_ua)
     m: dict = {}
     ac_nom = bench.ac_wide(nominal)
@@ -65,7 +71,7 @@ def measure_corner(circuit, params, module, dut: Path, workdir: Path, corner: Co
               "worst_headroom_device": min(devs, key=lambda n: devs[n]["sat_margin_v"])})
     hand = None
     if not extracted:
-        hand = analyse(circuit, module.HAND_ROLES, module.NIC_DEVICE_NAMES, devs)
+        hand = analyse(circuit, module.HAND_ROLES, module.NIC_DEVICE_NAMES, devs, bench_load_ff(params, False) * 1e-15)
         m.update({"gnic_over_gm1": hand["gnic_over_gm1"], "gnic_over_gloss": hand["gnic_over_gloss"],
                   "f0_hand_mhz": hand["f0_with_cnic_hz"] / 1e6,
                   "f0_ac_over_hand": ac["f0_hz"] / hand["f0_with_cnic_hz"], "qn_hand": hand["qn_eq17"]})
@@ -141,11 +147,11 @@ def stability_check(circuit, params, dut: Path, workdir: Path, corner: Corner, b
     the quick form used by the planted-fault test and by CI."""
     from ..cells import resonator as module
     bench = ResonatorBench(dut, workdir, corner, mos_devices=mos_list(circuit), vin_cm_v=params.vin_cm_v,
-                           c_load_ff=params.c_load_ff)
+                           c_load_ff=bench_load_ff(params, False))
     bias = bias or BiasPoint(params.ib_f0_nom_ua, params.ib_q_nom_ua)
     ac = bench.ac_wide(bias)
     op = bench.op(bias)
-    hand = analyse(circuit, module.HAND_ROLES, module.NIC_DEVICE_NAMES, op["devices"])
+    hand = analyse(circuit, module.HAND_ROLES, module.NIC_DEVICE_NAMES, op["devices"], bench_load_ff(params, False) * 1e-15)
     f0 = ac["f0_hz"] if not ac["peak_at_edge"] else 300e6
     kick = bench.kick(bias, f0, KICK_SMALL_V)
     kick_l = bench.kick(bias, f0, KICK_LARGE_V)
