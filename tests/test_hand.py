@@ -41,3 +41,17 @@ def test_hand_analysis_against_hand_calculation():
     # Lp = Cy/(gm1 gm2) = 100 nH, Rs = g_y/(gm1 gm2) = 0.4 ohm
     assert h["lp_h"] == pytest.approx(1e-7, rel=1e-9)
     assert h["rs_ohm"] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_stability_row_fails_when_the_nic_exceeds_the_loss():
+    from sorezo.spec import load_spec
+    devs = {"M1": _op(1e-3, gds=10e-6), "M2": _op(1e-3, gds=20e-6), "M3": _op(2e-3, gds=40e-6),
+            "NA": _op(30e-6), "NB": _op(30e-6), "RQ": _op(gds=5e-6),
+            "CX": _op(cgg=100e-15), "CY": _op(cgg=100e-15)}
+    h = analyse(_circuit(), {"M1": "M1", "M2": "M2", "M3": "M3"}, ("NA", "NB"), devs)
+    _, rows = load_spec()
+    row = next(r for r in rows if r.id == "res_gnic_ratio")
+    assert h["gnic_over_gloss"] == pytest.approx(30 / 20.4, rel=1e-9)
+    assert not row.within(h["gnic_over_gloss"])
+    devs["NA"] = devs["NB"] = _op(15e-6)
+    assert row.within(analyse(_circuit(), {"M1": "M1", "M2": "M2", "M3": "M3"}, ("NA", "NB"), devs)["gnic_over_gloss"])

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sorezo.benches.resonator_bench import BiasPoint, ResonatorBench, trim_bias
-from sorezo.benches.resonator_flow import stability_check
+from sorezo.benches.resonator_flow import bench_load_ff, stability_check
 from sorezo.cells.resonator import ResonatorParams, build_circuit
 from sorezo.flows.spice import Corner
 from sorezo.netlist import sim_netlist, write_atomic
@@ -20,7 +20,8 @@ def trimmed_bias(tmp_path_factory):
     p = ResonatorParams()
     d = tmp_path_factory.mktemp("trim")
     write_atomic(d / "resonator.spice", sim_netlist(build_circuit(p)))
-    bench = ResonatorBench(d / "resonator.spice", d / "w", Corner("tt"), vin_cm_v=p.vin_cm_v, c_load_ff=p.c_load_ff)
+    bench = ResonatorBench(d / "resonator.spice", d / "w", Corner("tt"), vin_cm_v=p.vin_cm_v,
+                           c_load_ff=bench_load_ff(p, False))
     bias, ac, _ = trim_bias(bench, BiasPoint(p.ib_f0_nom_ua, p.ib_q_nom_ua), q_target=p.q_target)
     assert ac["damped"] and abs(ac["q_3db"] / p.q_target - 1) < 0.05
     return bias
@@ -44,19 +45,12 @@ def test_oversized_nic_self_oscillates_and_fails(tmp_path, trimmed_bias):
     p = ResonatorParams()
     # NIC main pair and its tail 12x at the trimmed ib_q (about 1 uA): the tank grows into a limit cycle.
     # The simulated stability rows (.ac Q with the sign of the phase slope, the kick) fail it. The hand
-    # ratio g_nic/g_loss (res_gnic_ratio) reads about 0.42 here: the .op hand model has no term for the
-    # excess phase of the cascoded Gm2 that enhances Q (PORTING.md, topology change 15), so it is checked
-    # against a grossly oversized NIC below.
+    # ratio g_nic/g_loss (res_gnic_ratio) stays below 1 here: the .op hand model has no term for the
+    # excess phase of the cascoded Gm2 that enhances Q (PORTING.md, topology change 15); a NIC large
+    # enough to pass 1 latches the DC operating point, so the row's ability to fail is checked in
+    # tests/test_hand.py on a hand-built operating point.
     k = 12
     bad = replace(p, nic_main_nf=p.nic_main_nf * k, nic_tail_main_nf=p.nic_tail_main_nf * k)
     verdict, m = _check(bad, tmp_path, trimmed_bias)
     assert m["kick_oscillates"], m
     assert not verdict["res_q"] and not verdict["res_ringdown"], (verdict, m)
-
-
-def test_hand_stability_ratio_can_fail(tmp_path, trimmed_bias):
-    p = ResonatorParams()
-    k = 40
-    bad = replace(p, nic_main_nf=p.nic_main_nf * k, nic_tail_main_nf=p.nic_tail_main_nf * k)
-    verdict, m = _check(bad, tmp_path, trimmed_bias)
-    assert not verdict["res_gnic_ratio"], (verdict, m)

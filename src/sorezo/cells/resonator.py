@@ -82,7 +82,7 @@ class ResonatorParams:
     # CMFB amplifiers (one for x, one for y)
     cms_w_um: float = 2.0
     cms_l_um: float = 0.25
-    cms_nf: int = 4              # each sense device; the reference device has 2x
+    cms_nf: int = 8              # each sense device; the reference device has 2x
     cmtail_nf: int = 6           # NMOS tail (w/l = tail)
     cmdiode_nf: int = 4          # PMOS diode (w/l = load)
     # common-mode reference: a pair-like NMOS diode over a weak-inversion NMOS diode
@@ -91,15 +91,16 @@ class ResonatorParams:
     vr2_w_um: float = 10.0
     vr2_l_um: float = 1.0
     vr2_nf: int = 6
-    # frequency-setting MOS capacitors (NMOS, gate on the node)
+    # frequency-setting MOS capacitors (NMOS, gate on the node). Sized for the extracted cell: the layout adds
+    # about as much again (junctions and wiring), so the schematic alone trims at a lower ib_f0
     cap_w_um: float = 5.0
     cap_l_um: float = 2.0
-    cx_nf: int = 16
-    cy_nf: int = 16
+    cx_nf: int = 6
+    cy_nf: int = 6
     # input coupler pair and tail (tail w/l = load)
     cpl_w_um: float = 5.0
     cpl_l_um: float = 0.25
-    cpl_nf: int = 60
+    cpl_nf: int = 72
     ctail_l_um: float = 0.25
     ctail_nf: int = 112           # on vbpc (low density: low Vdsat)
     # NIC (NMOS): main symmetric pair and the 2:1 side pairs, tails from ib_q
@@ -118,7 +119,7 @@ class ResonatorParams:
     # designed linear loss: PMOS triode device between outxp and outxn
     rq_w_um: float = 1.0
     rq_l_um: float = 0.5
-    rq_nf: int = 2               # 0: no designed loss device
+    rq_nf: int = 4               # 0: no designed loss device
     # nominal bias currents (forced into ib_f0 / ib_q)
     ib_f0_nom_ua: float = 52.0
     ib_q_nom_ua: float = 1.0
@@ -126,6 +127,11 @@ class ResonatorParams:
     # bench conditions the cell is specified for
     vin_cm_v: float = 0.5       # input common mode (V) the previous stage provides
     c_load_ff: float = 20.0      # load on each output (fF): the next stage's input
+    # layout estimate added on each tank node in the SCHEMATIC benches only (fF): the extracted cell's
+    # nodes carry about this much more than the schematic's (wiring 0.6-0.75 pF from PEX plus the drawn
+    # devices' extra junction and overlap capacitance; PORTING.md item 15). The extracted benches add
+    # nothing: the capacitance is in their netlist.
+    c_layout_est_ff: float = 1200.0
     q_target: float = 40.0       # Q the bias trim aims for (spec: Q >= 30, margin for mismatch)
 
     def __post_init__(self):

@@ -160,6 +160,93 @@ project's benches unless marked as hand analysis.
      about 0.25 mA per transconductor: that is the next session's redesign, not drawn here. The
      alternative is on the loop side (the loop section below: the requirement scales with V_FS).
 
+15. **The gyrator redesigned with differential-pair transconductors (fourth session; this supersedes
+   items 1-3, 5-7 and 11 for the drawn cell, which keep the history of the follower design).**
+   - *Topology.* Gm1 (y -> x, gates crossed) and Gm2 (x -> y, cascoded by M3) are NMOS differential
+     pairs with their own tails T1, T2 from ib_f0 (f0 trim). The tank nodes carry NMOS MOS capacitors
+     (1.9 pF per node in the gate of 16 fingers of 5 x 2 um; 2.2 pF per node with the devices). PMOS
+     loads, part fixed (PLX/PLY on vbp) and part driven by a common-mode feedback per node pair (NMOS
+     sense pair against a 2x reference device at vref, PMOS diode PCX/PCY). The PMOS coupler's DC
+     current feeds Gm1's pair on x, so the x nodes need almost no load of their own (the loads are the
+     largest noise source after the coupler and the pairs). The multi-tanh NIC (symmetric pair plus
+     the two 2:1 side pairs) is NMOS on x, all its tails from ib_q; PQS returns its DC current. RQ, a
+     PMOS in triode between outxp and outxn, is a designed linear loss: the cascoded Gm2 has enough
+     excess phase (its cascode node: about 250 fF over gm3 = 5.3 mS, about 0.08 rad at 300 MHz) that
+     the tank alone stood above Q = 40 at ff with no NIC, and the NIC can only add.
+   - *Why pairs (measured on the way, schematic tt, trimmed, short form).* The compression is a
+     softening of f0 (a ring-down from 40 mV shows -0.5 % in f0 and -4 % in Q). A differential pair
+     at Vov about 0.15 V loses 0.5 % of its fundamental gm at about 40 mV peak differential, where the
+     follower lost it at a few mV. DC sweeps of one transconductor at the same current (650 uA):
+     plain pairs give a(0.5 %) = 33-60 mV, multi-tanh doublets (8:4 .. 20:4) 40-55 mV at a lower
+     gm/I, no gain at equal current. A pseudo-differential inverter (Nauta) transconductor is far more
+     linear at a fixed rail (+0.07 % at 50 mV) and twice as efficient, but on a current-fed rail (the
+     f0 trim) its even-order current pulls the rail down and it compressed like a pair; with its
+     common-mode inverters its noise at equal power was worse (41.8 uV at 1.05 mW against 16.5 uV at
+     2.34 mW for pairs; P1dB 2.1 against 1.9 mVpp). The PMOS-pair mirror of this cell (nodes at
+     0.4 V) needs the coupler current sunk by NMOS loads, which doubled the x-node load noise.
+   - *Headroom.* At 1.2 V every branch is three devices under the PMOS load: tail (about 0.2 V),
+     pair, cascode. The window for vbc (M2 in saturation below, the vbc source above) was 20 mV wide
+     with a 0.13 um cascode; the cascode is now 0.5 um long (its Vgs is 50 mV lower), its gate stack
+     is fed from a wide PMOS diode PBC (vbpc, a quarter of vbp's current density, low Vdsat), and the
+     coupler tail CT is on vbpc too, so the coupler stack fits between vdd and the x nodes. vref (PMOS
+     copy into a pair-like NMOS diode over a weak-inversion NMOS diode) follows the NMOS threshold as
+     the tails below the nodes need; a PMOS-over-NMOS diode reference moved the other way (the tails
+     went into triode at ss). The coupler input common mode is 0.50 V (was 0.40): the x nodes sit at
+     0.69-0.78 V (schematic), and the PMOS coupler must stay saturated (x <= vin_cm + |Vthp|).
+   - *Layout and the schematic benches.* The first drawn cell (16-finger capacitors, 2.2 pF per node)
+     trimmed nowhere after extraction: f0 179 MHz at the nominal bias, 264 MHz at 134 uA. The layout adds
+     about as much again on each tank node: 0.4 pF of wiring to ground, 0.12 pF between the two x nodes
+     (0.08 pF between the y nodes), and the drawn devices' junctions and overlaps (an extracted netlist
+     with every parasitic capacitor removed still ran at 228 MHz against 299 MHz for the schematic at the
+     same bias). The capacitors are now 6 fingers per node, sized for the extracted cell, and the
+     schematic benches add `c_layout_est_ff` = 1.2 pF per tank node (a bench load, not part of the cell)
+     so that the schematic view trims at the same bias as the layout: 53.6 / 54.2 / 52.5 uA against
+     58.0 / 57.2 / 59.3 uA extracted (tt/ss/ff). The tank's Q leans on the cascode's excess phase, which
+     scales with frequency: at the detuned 179 MHz the first layout's Q fell to 7.
+   - *Measured (short form, trimmed, tt/ss/ff; schematic | extracted).*
+
+     | row | schematic | extracted | limit |
+     |---|---|---|---|
+     | f0 (MHz) | 299.8 / 299.8 / 299.8 | 299.7 / 299.8 / 300.0 | 297..303 |
+     | Q | 38.8 / 39.8 / 39.4 | 38.5 / 39.3 / 40.0 | >= 30 |
+     | input noise (uVrms, f0 +- 5 MHz) | 16.6 / 17.8 / 15.8 | 18.9 / 20.1 / 18.2 | <= 22 |
+     | power (mW) | 2.51 / 2.49 / 2.51 | 2.32 / 2.26 / 2.44 | <= 3 |
+     | input P1dB (mVpp) | 1.75 / 1.88 / 1.59 | not run | >= 4 |
+     | smallest saturation margin (mV) | 73 / 43 / 53 | 15 / 11 / 5 | >= 50 |
+     | trimmed ib_f0, ib_q (uA) | 53.6, 7.0 / 54.2, 8.3 / 52.5, 6.0 | 58.0, 6.5 / 57.2, 8.2 / 59.3, 8.4 | |
+     | x, y common mode (V) | 0.74, 0.76 / 0.78, 0.85 / 0.69, 0.68 | 0.81, 0.82 / 0.86, 0.89 / 0.78, 0.74 | |
+
+     Layout 216.6 x 139.7 um (0.030 mm2), DRC 0 (full deck, no density), LVS match; PEX 815 devices,
+     6.45 pF, 12131 R. The follower cell measured P1dB 0.33 / 0.40 / 0.28 mVpp.
+     Two rows fail. res_linear_range: see the trade below. res_headroom: after extraction the tank
+     nodes sit 50-90 mV above the schematic's (the CMFB holds them at vref in both views; doubling the
+     sense pair, this session's last change, moved the extracted nodes by less than 20 mV), and the
+     coupler (PMOS, drain on x) and M2 lose their margin; schematic ss is limited by the CMFB reference
+     device KXR (43 mV). The cause of the extracted common-mode shift is not found yet.
+   - *Trade measured on the way (schematic tt, without the layout estimate).* Power 2.0 mW:
+     P1dB 1.74 mVpp at 17.7 uV; 2.5 mW: 2.36 mVpp at 20.2 uV; a 15 % larger coupler: -10 % in P1dB and
+     -10 % in noise. By these figures the row needs about twice the dynamic range (P1dB over noise) of
+     this cell at 3 mW: the input P1dB goes as the transconductors' current over the coupler gm, the
+     noise as the square root of the transconductors' gm over the coupler gm, and the overdrive that
+     would buy linearity is not available at 1.2 V with three devices under each load.
+   - *Interfaces changed.* Outputs are the tank nodes themselves (no followers: an NMOS follower from
+     0.75 V has no room for its sink, a PMOS one none for its source); the previous stage must give
+     0.50 V common mode at the coupler. Measured by the modulator session: Q 41.5 at 0.50 V input common
+     mode, 15.9 at 0.40 V, 5.1 at 0.34 V (the coupler leaves saturation). In the modulator the inputs
+     sit at 0.34 V (subtractor) and 0.26-0.29 V (NMOS-follower shifters): the interface (a 0.25 V
+     down-shift from the tank nodes, an up-shift from the subtractor) is open.
+   - *Hand analysis.* Rewritten for the pair gyrator (src/sorezo/hand.py), with the bench's capacitance
+     on the tank nodes: eq. (14) gives 315.8 / 315.2 / 316.5 MHz, .ac over eq. (14) 0.961 / 0.963 / 0.958.
+     The .op loss model (gds on each node, RQ twice, the cascode's gds3 gds2 / gm3) gives Q0 = 4.7 and
+     Qn (17) = 7.3 at the trimmed NIC, against .ac Q 39-40: the gap is excess phase (the cascode node
+     alone, about 250 fF over gm3, accounts for about 0.08 rad at 300 MHz), which the .op model leaves
+     out. First cell (16-finger capacitors, no layout estimate): Q0 6.2 against a measured tank of about
+     35 without NIC. So res_gnic_ratio (0.35 / 0.37 / 0.33) is no longer a stability proof here: a 12x
+     NIC oscillates (kick, Q) well below a hand ratio of 1; the planted-fault test checks that the
+     simulated rows (.ac Q with its phase slope, the kick) catch it (a 40x NIC latches the DC operating
+     point, where the hand ratio means nothing; the row's ability to fail is tested on a hand-built
+     operating point in tests/test_hand.py).
+
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
 every device terminal on the node (the large coupler's drain junction and overlaps are a third of
