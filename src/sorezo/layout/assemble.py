@@ -64,6 +64,22 @@ ORDER_EVALS = 300                               # compact mode: row-order trials
 DEV_GAP = max(nm(R["Gat_b"]), nm(R["Mn_b"]), nm(R["Act_b"])) + 400
 
 
+
+def _first_fit(ends: list[int], lo: int, hi: int, w: int) -> int:
+    """First-fit track allocation: the lowest slot i whose w adjacent tracks are free from x = lo on
+    (their last use ends TRACK_GAP before lo); claims them up to hi and returns i. `ends` holds each
+    track's last x and grows as needed."""
+    i = 0
+    while True:
+        while len(ends) < i + w:
+            ends.append(-10 ** 12)
+        if all(ends[j] + TRACK_GAP <= lo for j in range(i, i + w)):
+            break
+        i += 1
+    for j in range(i, i + w):
+        ends[j] = hi
+    return i
+
 @dataclass
 class LayoutResult:
     gds: Path
@@ -257,17 +273,7 @@ def _draw_band(nrow, prow, ring_left: int, ring_right: int, axis: int, nsub, wel
     # track allocation: weight-w nets take w adjacent slots; wide nets nearest the rows' middle
     for n in sorted(spans if sym is None else [], key=lambda k: (-weight.get(k, 1), spans[k][0], k)):
         lo, hi = spans[n]
-        w = weight.get(n, 1)
-        i = 0
-        while True:
-            while len(tracks) < i + w:
-                tracks.append(-10 ** 12)
-            if all(tracks[j] + TRACK_GAP <= lo for j in range(i, i + w)):
-                break
-            i += 1
-        for j in range(i, i + w):
-            tracks[j] = hi
-        slot_of[n] = i
+        slot_of[n] = _first_fit(tracks, lo, hi, weight.get(n, 1))
     ty: dict[str, tuple[int, int]] = {}   # net -> (y0, y1) of its track
     for n, i in slot_of.items():
         w = weight.get(n, 1)
@@ -377,15 +383,7 @@ def _sym_slots(spans: dict[str, tuple[int, int]], weight: dict[str, int], axis: 
         ends: list[int] = []
         for nets, lo, hi in sorted(its, key=lambda t: (-max(weight.get(x, 1) for x in t[0]), t[1], t[0])):
             w = max(weight.get(x, 1) for x in nets)
-            j = 0
-            while True:
-                while len(ends) < j + w:
-                    ends.append(-10 ** 12)
-                if all(ends[q] + TRACK_GAP <= lo for q in range(j, j + w)):
-                    break
-                j += 1
-            for q in range(j, j + w):
-                ends[q] = hi
+            j = _first_fit(ends, lo, hi, w)
             for x in nets:
                 slot_of[x] = (j, w)
         n = len(ends)
