@@ -45,7 +45,7 @@ from ..netlist import Circuit, Device
 from .mos import COL_PITCH, RING_MARGIN, draw_mos
 from .placement import mirror_partners, orient, plan_row
 from .primitives import _G as GRID_DBU
-from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, nm, tap_ring, via_stack, write_gds_atomic
+from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, first_fit, nm, tap_ring, via_stack, write_gds_atomic
 
 RING_W = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
 RAIL_W = 1000                                   # extra Metal1 rail width outside each ring
@@ -66,19 +66,8 @@ DEV_GAP = max(nm(R["Gat_b"]), nm(R["Mn_b"]), nm(R["Act_b"])) + 400
 
 
 def _first_fit(ends: list[int], lo: int, hi: int, w: int) -> int:
-    """First-fit track allocation: the lowest slot i whose w adjacent tracks are free from x = lo on
-    (their last use ends TRACK_GAP before lo); claims them up to hi and returns i. `ends` holds each
-    track's last x and grows as needed."""
-    i = 0
-    while True:
-        while len(ends) < i + w:
-            ends.append(-10 ** 12)
-        if all(ends[j] + TRACK_GAP <= lo for j in range(i, i + w)):
-            break
-        i += 1
-    for j in range(i, i + w):
-        ends[j] = hi
-    return i
+    """First-fit allocation of w adjacent channel tracks (primitives.first_fit with the cell's track gap)."""
+    return first_fit(ends, lo, hi, w, TRACK_GAP)
 
 @dataclass
 class LayoutResult:

@@ -31,7 +31,7 @@ import klayout.db as db
 from ..errors import SorezoError
 from ..kit.layers import LAYERS
 from ..kit.rules import R, json_path
-from .primitives import AREA_PAD, VIA, VIA_PAD, nm, snap, tap_ring, via_stack, write_gds_atomic, Shapes
+from .primitives import AREA_PAD, VIA, VIA_PAD, first_fit, nm, snap, tap_ring, via_stack, write_gds_atomic, Shapes
 
 # top-metal layers (kit sg13g2.lyp: TopVia1 125/0, TopMetal1 126/0, TopVia2 133/0, TopMetal2 134/0,
 # pin datatype 2, text 25, filler 22)
@@ -192,16 +192,8 @@ def _assign_tracks(items: list[tuple[tuple[str, ...], int, int]], gap: int) -> d
     ends: list[int] = []
     slot: dict[str, int] = {}
     for nets, lo, hi in sorted(items, key=lambda t: (t[1], -t[2])):
-        k = len(nets)
-        i = 0
-        while True:
-            while len(ends) < i + k:
-                ends.append(-10 ** 15)
-            if all(ends[j] + gap <= lo for j in range(i, i + k)):
-                break
-            i += 1
+        i = first_fit(ends, lo, hi, len(nets), gap)
         for j, n in enumerate(nets):
-            ends[i + j] = hi
             slot[n] = i + j
     return slot
 

@@ -162,6 +162,22 @@ def tap_ring(sh: Shapes, x0: int, y0: int, x1: int, y1: int, kind: str) -> tuple
     return X0, Y0, X1, Y1
 
 
+def first_fit(ends: list[int], lo: int, hi: int, w: int, gap: int) -> int:
+    """First-fit track allocation: the lowest slot i whose w adjacent tracks are free from x = lo on
+    (their last use ends at least `gap` before lo); claims them up to hi and returns i. `ends` holds each
+    track's last x and grows as needed."""
+    i = 0
+    while True:
+        while len(ends) < i + w:
+            ends.append(-10 ** 15)
+        if all(ends[j] + gap <= lo for j in range(i, i + w)):
+            break
+        i += 1
+    for j in range(i, i + w):
+        ends[j] = hi
+    return i
+
+
 def write_gds_atomic(ly: db.Layout, gds_path) -> Path:
     """Write a layout to gds_path through a temporary file in the same folder, so a failed write
     never leaves a half-written GDS behind."""
