@@ -222,7 +222,13 @@ project's benches unless marked as hand analysis.
      nodes sit 50-90 mV above the schematic's (the CMFB holds them at vref in both views; doubling the
      sense pair, this session's last change, moved the extracted nodes by less than 20 mV), and the
      coupler (PMOS, drain on x) and M2 lose their margin; schematic ss is limited by the CMFB reference
-     device KXR (43 mV). The cause of the extracted common-mode shift is not found yet.
+     device KXR (43 mV). Cause, measured on the extracted operating point at tt (ib_f0 58 uA): the Gm1
+     pair carries 343 uA per side against 395 uA in the schematic at 53.6 uA, because the tails' sources
+     sit on the vss wiring 25 mV above ground and the ib_f0 diode NB0's at 12 mV (13 mV of difference
+     at the tails' overdrive is about 13 % of current). The x node's current balance then needs less
+     from the CMFB loads, so the nodes settle above vref (+22 mV, against -36 mV in the schematic; vref
+     itself is 20 mV higher). Next step: strap the cell's vss (the 1.5 mA of tail current runs through
+     the assembler's tie rails) or give the tail mirror more overdrive, then re-measure.
    - *Trade measured on the way (schematic tt, without the layout estimate).* Power 2.0 mW:
      P1dB 1.74 mVpp at 17.7 uV; 2.5 mW: 2.36 mVpp at 20.2 uV; a 15 % larger coupler: -10 % in P1dB and
      -10 % in noise. By these figures the row needs about twice the dynamic range (P1dB over noise) of
