@@ -51,8 +51,8 @@ Each bench has a short form (CI) and a long form (sign-off, `make spec` or `--lo
 form sweeps .ac and .noise with four to five times the points, nine linearity amplitudes instead of
 four, and longer transients. `make test` runs the resonator chain with schematic benches at
 tt/ss/ff and the extracted netlist at tt; `make run` benches the extracted netlist at tt/ss/ff.
-Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop) measured 27 min wall and 62 min of CPU on the 8-core development machine on a clean clone (2026-12-16, third session, 132 tests, with the modulator and extracted-resonator calibration tests), so about 35-45 min on a 2-core CI machine: close to the 60 min budget. Measured wall times on the 8-core development machine are in
-`docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 900 fingers, 11k R, 5k C)
+Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 18 min wall and 41 min of CPU (user 2374 s, system 87 s) on the 8-core development machine on a clean clone (2026-12-16, fourth session, 147 tests, `/usr/bin/time .ci/run`), so about 25-35 min on a 2-core CI machine, within the 60 min budget. Measured wall times on the 8-core development machine are in
+`docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 5k C)
 dominates.
 
 ## Behavioural loop
