@@ -227,8 +227,11 @@ project's benches unless marked as hand analysis.
      sit on the vss wiring 25 mV above ground and the ib_f0 diode NB0's at 12 mV (13 mV of difference
      at the tails' overdrive is about 13 % of current). The x node's current balance then needs less
      from the CMFB loads, so the nodes settle above vref (+22 mV, against -36 mV in the schematic; vref
-     itself is 20 mV higher). Next step: strap the cell's vss (the 1.5 mA of tail current runs through
-     the assembler's tie rails) or give the tail mirror more overdrive, then re-measure.
+     itself is 20 mV higher). Tried: the ib_f0 diode NB0 placed among the tails' fingers (same group,
+     4 + 64 + 64 fingers): extracted headroom -1 / 2 / -28 mV and ib_q 20-37 uA (worse; not kept: the
+     other copies of ib_f0, NBP, NBC and the CMFB tails, then sit on a different vss than NB0). Next
+     step: strap the cell's vss (the 1.5 mA of tail current runs through the assembler's tie rails) or
+     give the tail mirror more overdrive, then re-measure.
    - *Trade measured on the way (schematic tt, without the layout estimate).* Power 2.0 mW:
      P1dB 1.74 mVpp at 17.7 uV; 2.5 mW: 2.36 mVpp at 20.2 uV; a 15 % larger coupler: -10 % in P1dB and
      -10 % in noise. By these figures the row needs about twice the dynamic range (P1dB over noise) of
