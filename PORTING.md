@@ -314,6 +314,13 @@ Three parameter sets, registered as cells `trim_f0`, `trim_q`, `trim_fs`; figure
   over-compensated code is 3..4 codes above; on the extracted resonator the codes are larger for the
   same Q (ib_q 5..26 uA). The old 0.04 uA LSB was finer, but its 20.4 uA range was too short for the
   extracted view. **trim_fs: 8 bits x 0.15 uA** (unchanged): codes 164..168 at every corner.
+  **Fourth session (differential-pair resonator, PORTING item 15): trim_f0 now 9 bits x 0.2 uA =
+  0..102.2 uA.** Measured needs (ideal-bias trim, short form, tt/ss/ff): schematic benches with the
+  layout estimate 53.6 / 54.2 / 52.5 uA, extracted 58.0 / 57.2 / 59.3 uA; ib_q 6.0-8.4 uA in both views
+  (trim_q unchanged). Half the f0 range (51.1 uA) is below every extracted need, so the planted
+  half-range fault still fails. The code tables in docs/trim/datasheet.md are of the previous resonator
+  until `make run` recalibrates; sf/fs, temperature and the MC were not rerun on the new cell.
+  tests/test_trim.py (schematic tt calibration, 2-seed MC, the fault at extracted ff): 10 passed.
 - **Unit cell and matching.** A unit cell is two fingers of 0.3 x 6 um PMOS sharing one drain contact
   (trim_fs 0.3 x 10 um). 0.3 um is the narrowest contacted finger; the length is what the unit current
   needs for a saturation voltage of about 0.2 V: .op at tt, 27 C: 0.125 uA per 0.3/6 finger gives
