@@ -29,7 +29,7 @@ import numpy as np
 from scipy.linalg import expm
 
 from .ct import LoopCoeffs
-from .model import FS, NonIdeal, SimResult, Tone, _build
+from .model import FS, NonIdeal, SimResult, Tone, _build, split_delay
 
 SETTLE = 256
 
@@ -63,13 +63,7 @@ def simulate_fine(u, coeffs: LoopCoeffs, ni: NonIdeal, n: int | None = None) -> 
         uz = uz + ni.input_noise_rms * rng.standard_normal(N)
     dj = rng.standard_normal(N) * (ni.jitter_rms * FS) if ni.jitter_rms > 0 else None
 
-    d = coeffs.d + ni.delay_error
-    if d < 0:
-        raise ValueError("total loop delay must be >= 0")
-    D = int(np.floor(d + 1e-12))
-    dd = d - D
-    if dd < 1e-12:
-        dd = 0.0
+    D, dd = split_delay(coeffs, ni)
     m = int(ni.substeps)
     parts = []                                    # (n_sub, Phi, G1, G2) per sub-interval
     for length in (dd, 1.0 - dd):

@@ -120,6 +120,16 @@ def _build(coeffs: LoopCoeffs, ni: NonIdeal, tone: Tone | None):
     return Ac, Bd, Bu, C, idx_w, idx_t
 
 
+def split_delay(coeffs: LoopCoeffs, ni: NonIdeal) -> tuple[int, float]:
+    """Total loop delay (in T) split into whole periods D and the fraction dd (0 when within 1e-12)."""
+    d = coeffs.d + ni.delay_error
+    if d < 0:
+        raise ValueError("total loop delay must be >= 0")
+    D = int(np.floor(d + 1e-12))
+    dd = d - D
+    return D, (0.0 if dd < 1e-12 else dd)
+
+
 def _disc(Ac, B, tau):
     """Phi = e^{Ac tau}, Gamma_j = int_0^tau e^{Ac s} ds B[:, j]."""
     n, m = Ac.shape[0], B.shape[1]
@@ -149,13 +159,7 @@ def simulate(u, coeffs: LoopCoeffs, nonideal: NonIdeal = NonIdeal(), n: int | No
         N = len(uz)
     Ac, Bd, Bu, C, idx_w, idx_t = _build(coeffs, ni, tone)
     ns = Ac.shape[0]
-    d = coeffs.d + ni.delay_error
-    if d < 0:
-        raise ValueError("total loop delay must be >= 0")
-    D = int(np.floor(d + 1e-12))
-    dd = d - D
-    if dd < 1e-12:
-        dd = 0.0
+    D, dd = split_delay(coeffs, ni)
     B = np.column_stack([Bd, Bu])
     if dd > 0:
         P1, G1 = _disc(Ac, B, dd)
