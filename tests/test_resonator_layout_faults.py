@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from sorezo import faults
-from sorezo.cells.resonator import ResonatorParams, build_circuit
+from sorezo.cells.resonator import LAYOUT_N_VIA, ResonatorParams, build_circuit
 from sorezo.flows.drc import run_drc
 from sorezo.flows.lvs import run_lvs
 from sorezo.layout import layout_circuit
@@ -25,7 +25,7 @@ def good(tmp_path_factory):
     c = build_circuit(ResonatorParams())
     cdl = d / "resonator.cdl"
     write_atomic(cdl, lvs_netlist(c))
-    res = layout_circuit(c, d / "resonator.gds", top=TOP)
+    res = layout_circuit(c, d / "resonator.gds", top=TOP, n_via=LAYOUT_N_VIA)   # as the cell draws it
     return d, c, cdl, res
 
 
@@ -37,8 +37,8 @@ def lvs_runs(good):
         "good": res.gds,
         "short": faults.short_pins(res.gds, d / "short.gds", TOP, res.pins, "outp", "outn"),
         "missized": layout_circuit(faults.resize_device(c, "M1P", 2 * c.devices[[x.name for x in c.devices].index("M1P")].nf),
-                                   d / "missized.gds", top=TOP).gds,
-        "open": layout_circuit(faults.open_terminal(c, "M2P", 1), d / "open.gds", top=TOP).gds,
+                                   d / "missized.gds", top=TOP, n_via=LAYOUT_N_VIA).gds,
+        "open": layout_circuit(faults.open_terminal(c, "M2P", 1), d / "open.gds", top=TOP, n_via=LAYOUT_N_VIA).gds,
     }
     with ThreadPoolExecutor(4) as ex:
         futs = {k: ex.submit(run_lvs, g, TOP, cdl, d / f"lvs_{k}") for k, g in views.items()}

@@ -53,18 +53,19 @@ class ResonatorParams:
     gm1_w_um: float = 2.0
     gm1_l_um: float = 0.25
     gm1_nf: int = 18
-    gm2_w_um: float = 2.0
+    gm2_w_um: float = 3.0
     gm2_l_um: float = 0.25
-    gm2_nf: int = 18
-    casc_w_um: float = 2.0
+    gm2_nf: int = 18             # 1.5x Gm1's width: lower Vgs2, so the x node's stack (tail, pair, coupler, its tail) fits
+    casc_w_um: float = 4.0
     casc_l_um: float = 0.5
-    casc_nf: int = 52
+    casc_nf: int = 26
     tail_w_um: float = 4.0       # NMOS tails and the ib_f0 diode (w/l shared: mirror)
-    tail_l_um: float = 0.5
+    tail_l_um: float = 0.35      # short: low Vdsat of the tails under the x node
     tail_nf: int = 48            # per pair; NB0 has bref_nf fingers
+    tail_split: int = 4          # each tail drawn as this many parallel devices (more source via stacks: less vss drop)
     bref_nf: int = 3
     # cascode gate bias: PMOS source into stacked NMOS diodes, decoupled
-    cbias_w_um: float = 6.0
+    cbias_w_um: float = 5.5
     cbias_l_um: float = 4.0
     cbias_nf: int = 1
     cbias_stack: int = 2
@@ -85,12 +86,15 @@ class ResonatorParams:
     cms_nf: int = 8              # each sense device; the reference device has 2x
     cmtail_nf: int = 6           # NMOS tail (w/l = tail)
     cmdiode_nf: int = 4          # PMOS diode (w/l = load)
+    kxr_vbpc_nf: int = 0         # the same for the x reference device KXR (second device KXQ on vbpc)
+    kyr_vbpc_nf: int = 8         # fingers of the y reference device KYR moved to a second device KYQ on vbpc:
+                                 # y settles near the mean of vref and vbpc (less spread over corners)
     # common-mode reference: a pair-like NMOS diode over a weak-inversion NMOS diode
-    vr1_w_um: float = 0.8
+    vr1_w_um: float = 1.4
     vr1_l_um: float = 0.25
     vr2_w_um: float = 10.0
     vr2_l_um: float = 1.0
-    vr2_nf: int = 6
+    vr2_nf: int = 4
     # frequency-setting MOS capacitors (NMOS, gate on the node). Sized for the extracted cell: the layout adds
     # about as much again (junctions and wiring), so the schematic alone trims at a lower ib_f0
     cap_w_um: float = 5.0
@@ -103,6 +107,7 @@ class ResonatorParams:
     cpl_nf: int = 72
     ctail_l_um: float = 0.25
     ctail_nf: int = 112           # on vbpc (low density: low Vdsat)
+    ctail_split: int = 2          # the coupler tail drawn as this many parallel devices (less vdd and ct wiring drop)
     # NIC (NMOS): main symmetric pair and the 2:1 side pairs, tails from ib_q
     nic_w_um: float = 2.0
     nic_l_um: float = 0.5
@@ -119,25 +124,25 @@ class ResonatorParams:
     # designed linear loss: PMOS triode device between outxp and outxn
     rq_w_um: float = 1.0
     rq_l_um: float = 0.5
-    rq_nf: int = 4               # 0: no designed loss device
+    rq_nf: int = 8               # 0: no designed loss device
     # nominal bias currents (forced into ib_f0 / ib_q)
-    ib_f0_nom_ua: float = 52.0
+    ib_f0_nom_ua: float = 43.0
     ib_q_nom_ua: float = 1.0
 
     # bench conditions the cell is specified for
-    vin_cm_v: float = 0.5       # input common mode (V) the previous stage provides
+    vin_cm_v: float = 0.48      # input common mode (V) the previous stage provides
     c_load_ff: float = 20.0      # load on each output (fF): the next stage's input
     # layout estimate added on each tank node in the SCHEMATIC benches only (fF): the extracted cell's
     # nodes carry about this much more than the schematic's (wiring 0.6-0.75 pF from PEX plus the drawn
     # devices' extra junction and overlap capacitance; PORTING.md item 15). The extracted benches add
     # nothing: the capacitance is in their netlist.
-    c_layout_est_ff: float = 1200.0
+    c_layout_est_ff: float = 1000.0
     q_target: float = 40.0       # Q the bias trim aims for (spec: Q >= 30, margin for mismatch)
 
     def __post_init__(self):
         for f in fields(self):
             v = getattr(self, f.name)
-            if f.name == "rq_nf":
+            if f.name in ("rq_nf", "kxr_vbpc_nf", "kyr_vbpc_nf"):
                 if v < 0 or int(v) != v:
                     raise SorezoError(f"ResonatorParams.{f.name}={v} must be a non-negative integer")
                 continue
@@ -149,6 +154,13 @@ class ResonatorParams:
                 raise SorezoError(f"ResonatorParams.{f.name}={v} below the 0.13 um minimum length")
             if f.name.endswith("_w_um") and not 0.15 <= v <= 100:
                 raise SorezoError(f"ResonatorParams.{f.name}={v} finger width outside 0.15..100 um")
+        for k in ("kxr_vbpc_nf", "kyr_vbpc_nf"):
+            if not 0 <= getattr(self, k) < 2 * self.cms_nf:
+                raise SorezoError(f"{k} {getattr(self, k)} outside 0..{2 * self.cms_nf - 1}")
+        if self.ctail_nf % self.ctail_split:
+            raise SorezoError(f"ctail_nf {self.ctail_nf} not divisible by ctail_split {self.ctail_split}")
+        if self.tail_nf % self.tail_split:
+            raise SorezoError(f"tail_nf {self.tail_nf} not divisible by tail_split {self.tail_split}")
         if self.nic_side_big_nf != 2 * self.nic_side_small_nf:
             raise SorezoError(f"NIC side pairs must be 2:1, got nf {self.nic_side_big_nf}:{self.nic_side_small_nf}")
 
@@ -192,11 +204,13 @@ def build_circuit(p: ResonatorParams) -> Circuit:
     xp, xn = X["p"], X["n"]
     stack = ["vbc"] + [f"vcm{k}" for k in range(1, p.cbias_stack)] + ["vss"]
     devs += [
-        n("T1", "t1", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tails"),
-        n("T2", "t2", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tails"),
+        *[n(f"T{k}{chr(65 + j) if p.tail_split > 1 else ''}", f"t{k}", "ib_f0", "vss", p.tail_w_um, p.tail_l_um,
+            p.tail_nf // p.tail_split, "tails") for k in (1, 2) for j in range(p.tail_split)],
         # CMFB: reference device (2x a sense device) and PMOS diode per node pair
-        n("KXR", "cfx", "vref", "tcx", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf, "cms_x"),
-        n("KYR", "cfy", "vref", "tcy", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf, "cms_y"),
+        n("KXR", "cfx", "vref", "tcx", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf - p.kxr_vbpc_nf, "cms_x"),
+        *([n("KXQ", "cfx", "vbpc", "tcx", p.cms_w_um, p.cms_l_um, p.kxr_vbpc_nf, "cms_x")] if p.kxr_vbpc_nf else []),
+        n("KYR", "cfy", "vref", "tcy", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf - p.kyr_vbpc_nf, "cms_y"),
+        *([n("KYQ", "cfy", "vbpc", "tcy", p.cms_w_um, p.cms_l_um, p.kyr_vbpc_nf, "cms_y")] if p.kyr_vbpc_nf else []),
         pm("PCX", "cfx", "cfx", "vdd", p.load_w_um, p.load_l_um, p.cmdiode_nf, "cmf_x"),
         pm("PCY", "cfy", "cfy", "vdd", p.load_w_um, p.load_l_um, p.cmdiode_nf, "cmf_y"),
         n("TCX", "tcx", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, p.cmtail_nf, "tails_cm"),
@@ -206,7 +220,8 @@ def build_circuit(p: ResonatorParams) -> Circuit:
         pm("CP", xp, "inp", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
         pm("CN", xn, "inn", "ct", p.cpl_w_um, p.cpl_l_um, p.cpl_nf, "coupler"),
         # coupler tail on the low-density mirror vbpc: little headroom between vdd and the coupler's source
-        pm("CT", "ct", "vbpc", "vdd", p.load_w_um, p.ctail_l_um, p.ctail_nf, "coupler_tail"),
+        *[pm(f"CT{chr(65 + j) if p.ctail_split > 1 else ''}", "ct", "vbpc", "vdd", p.load_w_um, p.ctail_l_um,
+             p.ctail_nf // p.ctail_split, "coupler_tail") for j in range(p.ctail_split)],
         # NIC: symmetric pair plus the two 2:1 side pairs with opposite offsets, NMOS, on x
         n("NA", xp, xn, "t0", p.nic_w_um, p.nic_l_um, p.nic_main_nf, "nic_main"),
         n("NB", xn, xp, "t0", p.nic_w_um, p.nic_l_um, p.nic_main_nf, "nic_main"),
@@ -241,3 +256,14 @@ def build_circuit(p: ResonatorParams) -> Circuit:
         pm("PQ0", "vbq", "vbq", "vdd", p.load_w_um, p.load_l_um, p.pq_nf, "mirror_q_p"),
     ]
     return Circuit("resonator", PINS, tuple(devs))
+
+
+# terminal via stacks with two vias per level (the assembler's opt-in n_via): the tails (1.5 mA) and the coupler
+# tail (0.6 mA) lost 10-25 mV in single via stacks and their wiring (PORTING.md, item 16)
+LAYOUT_N_VIA = 2
+
+
+def draw_layout(circuit: Circuit, gds, top: str, params: ResonatorParams):
+    """The generic assembler with two vias per stack level (cell-local option; other cells keep the default)."""
+    from ..layout import layout_circuit
+    return layout_circuit(circuit, gds, top=top, n_via=LAYOUT_N_VIA)
