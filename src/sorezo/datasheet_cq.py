@@ -56,7 +56,7 @@ def chain_sheet(rep: dict) -> str:
             ("rout_ohm", "output resistance per side (ohm)")]
     return "\n".join([
         "# Comparator chain: datasheet (measured)", "",
-        f"{p['n_stages']} PMOS-input differential stages with NMOS diode loads, the last {p['last_scale']}x wider; "
+        f"{p['n_stages']} PMOS-input differential stages: {p['n_stages'] - 1} with NMOS triode loads on a replica bias (W/L {p['tri_w_um']}/{p['tri_l_um']} um), the last with NMOS diode loads; "
         f"bias {p['ib_nom_ua']} uA into `ib`, input common mode {p['vin_cm_v']} V, {p['c_load_ff']} fF per output. "
         "Source: src/sorezo/cells/comparator_chain.py; benches src/sorezo/benches/comparator_chain_*.py.", "",
         _table(rep, rows), "", _layout(rep), "",
