@@ -45,10 +45,12 @@ def test_good_subtractor_ac_and_noise_rows(good_sub):
 
 
 def test_planted_fault_missized_input_pair_fails_full_scale(tmp_path, good_sub):
-    """Input pair drawn at half its width: its gm falls, the DAC full scale referred to the input
-    (I_fs / gm) grows past the sub_dac_fs window while the good design sits inside it."""
+    """Input pair drawn at a quarter of its width: its gm falls, the DAC full scale referred to the input
+    (I_fs / gm) grows past the sub_dac_fs window while the good design sits inside it. (The pair runs near
+    weak inversion since the fifth session, so half its width moves gm by only about 20 %, which the
+    row's +-20 % window allows by design: measured 104.5 mVpp at half width, 137 mVpp at a quarter.)"""
     p = SubtractorParams()
-    _, _, fs_bad = _ac(replace(p, pair_nf=p.pair_nf // 2), tmp_path)
+    _, _, fs_bad = _ac(replace(p, pair_nf=p.pair_nf // 4), tmp_path)
     assert ROW["sub_dac_fs"].within(good_sub[2])
     assert not ROW["sub_dac_fs"].within(fs_bad), fs_bad
 

@@ -11,9 +11,26 @@ from .subtractor_bench import LONG, SHORT, F0_HZ, SubtractorBench
 T_CLK_S = 1 / 1.2e9
 
 
+def _triode_marked(mos: list[dict], circuit, dut: Path, extracted: bool) -> list[dict]:
+    """Designed triode resistors (the load and common-mode PMOS with the gate on vss, cells/subtractor.py
+    TRIODE_DEVICES) have no saturation margin to check, like the MOS capacitors: marked is_cap. On the
+    extracted netlist they are found by their gate net (a PMOS finger whose gate is vss is always on)."""
+    if extracted:
+        base = lambda n: n.split(".")[0].rstrip("#")
+        on = set()
+        for line in Path(dut).read_text().splitlines():
+            f = line.split()
+            if len(f) > 5 and f[0][:1] in "Xx" and f[5] == "sg13_lv_pmos" and base(f[2]) == "vss":
+                on.add(f[0][1:])
+    else:
+        from ..cells.subtractor import TRIODE_DEVICES
+        on = {d.name for d in circuit.devices if d.name.split("_")[0] in TRIODE_DEVICES}
+    return [{**m, "is_cap": m["is_cap"] or m["name"] in on} for m in mos]
+
+
 def measure_corner(circuit, params, dut: Path, workdir: Path, corner: Corner, form, log=print,
                    extracted: bool = False) -> dict:
-    mos = extracted_mos_list(dut) if extracted else mos_list(circuit)
+    mos = _triode_marked(extracted_mos_list(dut) if extracted else mos_list(circuit), circuit, dut, extracted)
     b = SubtractorBench(dut, workdir, corner, params, mos, form, klu=extracted)
     op = b.op(("vds", "vdss") if extracted else ("vds", "vdss", "gm", "ids", "vgs", "vth"))
     devs = op["devices"]

@@ -4,30 +4,32 @@ e = u - dac, delivered to the first resonator's PMOS input coupler.
 
 Choice (docs/subtractor/datasheet.md, PORTING.md): the feedback DAC is a *current into the
 subtractor's load*. The project's DAC (cells/dac.py) is current-steering with NMOS switches whose
-outputs need loads returned to vdd; the pins dacp/dacn are this cell's summing nodes (the PMOS loads),
-so the DAC current subtracts from the input pair's signal current there and out = R (gm u - i_dac).
-One differential pair instead of two: half the pair noise and power, and no pair-to-pair matching;
-the price is that the DAC's full scale referred to the input, I_fs / gm, follows gm (a full-scale and
-STF-gain spread, not an NTF change: the DAC-to-output path does not go through gm). A version with the
-DAC as a voltage into a second matched pair was built and measured first (PORTING.md).
+outputs need loads returned to vdd; the pins dacp/dacn are this cell's summing nodes, so the DAC
+current subtracts from the input pair's signal current there and out = A_f R (gm u - i_dac).
+One differential pair: the DAC's full scale referred to the input, 2 I_fs / gm, pins gm at about
+4.7 mS (the 80..120 mVpp row).
 
-  PA/NA  input pair (NMOS), drains on an/ap so that outp rises with inp;
-  TA     NMOS tail (mirrored from `ib`);
-  LP/LN  PMOS diode loads on the summing nodes ap (= pin dacp) / an (= pin dacn), and
-  XP/XN  a cross-coupled PMOS pair beside them (weaker than the diodes, so no latch). For the
-         common mode both act as diodes: the wide total sets a low |Vgs| and lifts ap/an (and the
-         follower output); differentially the cross pair subtracts its gm, which raises the gain.
-         Self-biased common mode, no CMFB amplifier. A first design with PMOS current sources beside
-         the diodes was dropped: the signal current then switched a diode off (gain expansion of
-         +1.2 dB and HD3 of -28 dBc at 200 mVpp);
-  BP/BN  NMOS source followers (the buffer) from ap/an to outp/outn, sinks SP/SN from `ib`;
+Fifth session (issue 4): the summing nodes are low-capacitance resistive nodes and the followers are
+small and fast (the previous PMOS diode + cross-pair load, 192 um diodes and 320 um followers, put about
+1 pF on the summing nodes after layout: 0.66 GHz, 296 ps extracted).
+
+  PA/NA  input pair (NMOS, 96 um, 245 uA each), drains on dacn/dacp so that outp rises with inp;
+  TA     NMOS tail (mirrored from `ib`, 500 uA);
+  RP/RN  load resistors: PMOS in deep triode (gate on vss) from the common node vc to the summing nodes
+         dacp/dacn (about 270 ohm, 90 mV drop). A resistor instead of a diode: a PMOS diode at this current
+         sits 0.55 V below vdd, and the NMOS follower's Vgs (0.6 V) would put the output at 0.05 V;
+  RC     common-mode drop: one PMOS triode from vdd to vc (about 100 ohm, 70 mV) so the output common mode
+         stays below 0.5 V at ff; it carries the pair and DAC currents of both sides, so its noise is common
+         mode (no differential noise, no differential gain change);
+  BP/BN  NMOS source followers from dacp/dacn to outp/outn (32 um, 600 uA each: output pole about 2 GHz
+         into the 400 fF coupler), sinks SP/SN (long, so their noise current is small) from `ib`;
   NB0    NMOS diode for the bias input current `ib`.
-DAC sign: current drawn out of dacp (the DAC's d-high side) lowers ap and outp, i.e. subtracts.
+The triode devices RP, RN, RC are resistors by design (gate on a rail): their saturation margin is not a
+headroom figure (subtractor_flow.TRIODE_NETS).
+DAC sign: current drawn out of dacp (the DAC's d-high side) lowers dacp and outp, i.e. subtracts.
 Interface: modulator input common mode vin_cm_v = 0.85 V (NMOS pair with NMOS tail). dacp/dacn sit
-at about 0.75 V: the DAC's output compliance. The output common mode (0.2..0.45 V over the corners) is
-at or below the resonator's bench input common mode (0.45 V); the resonator's PMOS coupler stays
-saturated down to 0.2 V (its tail gains headroom), and its f0/Q move with the input common mode, which
-the bias trim absorbs (measured at nominal bias, tt: f0 369.5 / 354.7 / 346.5 MHz at 0.45 / 0.3 / 0.2 V).
+at about 1.03 V (the DAC's output compliance, more than its 250 ohm bench load leaves). The output common
+mode is 0.37..0.49 V (ss..ff, schematic).
 """
 from __future__ import annotations
 
@@ -41,30 +43,31 @@ PINS = ("vdd", "vss", "inp", "inn", "dacp", "dacn", "outp", "outn", "ib")   # da
 
 @dataclass(frozen=True)
 class SubtractorParams:
-    pair_w_um: float = 2.0
+    pair_w_um: float = 4.0
     pair_l_um: float = 0.13
-    pair_nf: int = 24
+    pair_nf: int = 27
     tail_w_um: float = 2.0
     tail_l_um: float = 0.5
-    tail_nf: int = 48
-    load_w_um: float = 4.0
-    load_l_um: float = 0.13
-    load_nf: int = 48
-    cross_w_um: float = 2.0       # cross-coupled PMOS pair beside the diodes (see build_circuit)
-    cross_l_um: float = 0.13
-    cross_nf: int = 20
-    buf_w_um: float = 4.0
+    tail_nf: int = 20            # 12.5 uA/um like NB0: 500 uA
+    load_w_um: float = 2.0        # triode PMOS load resistors RP/RN (gate on vss)
+    load_l_um: float = 0.3
+    load_nf: int = 12
+    cm_w_um: float = 2.0          # common-mode drop RC (triode PMOS, gate on vss)
+    cm_l_um: float = 0.13
+    cm_nf: int = 8
+    buf_w_um: float = 4.0         # NMOS source followers
     buf_l_um: float = 0.13
-    buf_nf: int = 80
+    buf_nf: int = 8
     bsink_w_um: float = 2.0
     bsink_l_um: float = 0.5
-    bsink_nf: int = 24
+    bsink_nf: int = 24           # 600 uA each
     bref_w_um: float = 2.0
     bref_l_um: float = 0.5
-    bref_nf: int = 4
-    strip_nf: int = 1000          # most fingers per drawn strip (wider devices: parallel strips); default
-                                  # off: 8 measured less noise (19.8 vs 23.5 uVrms extracted, tt) but less
-                                  # bandwidth (0.51 vs 0.55 GHz), see PORTING.md
+    bref_nf: int = 2             # 50 uA in 4 um: 12.5 uA/um in the tail and sinks (sink vdsat < 0.25 V at ss)
+    strip_nf: int = 8             # most fingers per drawn strip (wider devices: parallel strips, each with
+                                  # its own source/drain via stack: no strip's stack degenerates the pair)
+    buf_strip_nf: int = 4         # the same for the followers: the kit's per-instance length mismatch (2 nm
+                                  # at L 0.13, 1.5 % of the current) averages over the strips (offset)
     ib_nom_ua: float = 50.0       # bias input current (ideal bench source, like the resonator's ib_f0)
     # bench conditions
     vin_cm_v: float = 0.85        # common mode of the modulator input
@@ -83,52 +86,52 @@ class SubtractorParams:
                 raise SorezoError(f"SubtractorParams.{f.name}={v} below the 0.13 um minimum length")
             if f.name.endswith("_w_um") and not 0.15 <= v <= 100:
                 raise SorezoError(f"SubtractorParams.{f.name}={v} finger width outside 0.15..100 um")
-        if self.cross_nf * self.cross_w_um / self.cross_l_um >= self.load_nf * self.load_w_um / self.load_l_um:
-            raise SorezoError("SubtractorParams: cross-coupled load as strong as the diode load (latches)")
         if not 0.3 <= self.vin_cm_v <= 1.0:
             raise SorezoError(f"SubtractorParams.vin_cm_v={self.vin_cm_v} outside 0.3..1.0 V")
+
+
+# designed triode devices (resistors by construction, gate on a rail): no saturation margin to check
+TRIODE_DEVICES = ("RP", "RN", "RC")
 
 
 def build_circuit(p: SubtractorParams) -> Circuit:
     n = lambda name, d, g, s, w, l, nf, grp: Device(name, "nmos", (d, g, s, "vss"), w, l, nf, 1, grp)
     pm = lambda name, d, g, s, w, l, nf, grp: Device(name, "pmos", (d, g, s, "vdd"), w, l, nf, 1, grp)
     devs = [
-        # input pair: inp's drain on an -> more current in LN -> an falls, ap rises -> outp rises
-        n("PA", "an", "inp", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
-        n("NA", "ap", "inn", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
+        # input pair: inp's drain on dacn -> more current in RN -> dacn falls -> outn falls, outp relatively up
+        n("PA", "dacn", "inp", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
+        n("NA", "dacp", "inn", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
         n("TA", "ta", "ib", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tail"),
-        pm("LP", "ap", "ap", "vdd", p.load_w_um, p.load_l_um, p.load_nf, "load"),
-        pm("LN", "an", "an", "vdd", p.load_w_um, p.load_l_um, p.load_nf, "load"),
-        pm("XP", "ap", "an", "vdd", p.cross_w_um, p.cross_l_um, p.cross_nf, "cross"),
-        pm("XN", "an", "ap", "vdd", p.cross_w_um, p.cross_l_um, p.cross_nf, "cross"),
-        n("BP", "vdd", "ap", "outp", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),
-        n("BN", "vdd", "an", "outn", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),
+        pm("RP", "dacp", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load"),
+        pm("RN", "dacn", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load"),
+        pm("RC", "vc", "vss", "vdd", p.cm_w_um, p.cm_l_um, p.cm_nf, "cmres"),
+        n("BP", "vdd", "dacp", "outp", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),
+        n("BN", "vdd", "dacn", "outn", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),
         n("SP", "outp", "ib", "vss", p.bsink_w_um, p.bsink_l_um, p.bsink_nf, "bsink"),
         n("SN", "outn", "ib", "vss", p.bsink_w_um, p.bsink_l_um, p.bsink_nf, "bsink"),
         n("NB0", "ib", "ib", "vss", p.bref_w_um, p.bref_l_um, p.bref_nf, "bref"),
     ]
-    # the summing nodes are the DAC pins
-    ren = {"ap": "dacp", "an": "dacn"}
-    devs = [Device(d.name, d.kind, tuple(ren.get(x, x) for x in d.nets), d.w_um, d.l_um, d.nf, d.m, d.group)
-            for d in devs]
     # wide devices as parallel strips of at most strip_nf fingers: each strip has its own source/drain
     # contact and via stack, so the stack resistance does not degenerate the pair, loads and followers
     out = []
     for d in devs:
-        k = -(-d.nf // p.strip_nf)
+        k = -(-d.nf // (p.buf_strip_nf if d.name in ("BP", "BN") else p.strip_nf))
         for i in range(k):
             nf = d.nf // k + (1 if i < d.nf % k else 0)
             out.append(Device(d.name + (f"_{i}" if i else ""), d.kind, d.nets, d.w_um, d.l_um, nf, d.m, d.group))
     return Circuit("subtractor", PINS, tuple(out))
 
 
-# compact local-routing layout (issue 4): partner devices one strip each side of the axis, group order
-# chosen for short wiring (measured: summing nodes dacp/dacn 213 -> 158 fF, inputs 52 -> 20 fF, outputs
-# 140 -> 100 fF against the default banded layout); bands chosen by area as before.
+# bands (fifth session): the summing nodes dacp/dacn stay inside band 0 (pair drains, load resistors, follower
+# gates); the tail, the follower sinks and the bias diode (slow, wide, L 0.5) in band 1
+SLOW_BAND = ("TA", "SP", "SN", "NB0")
+
+
 def layout_options(p: SubtractorParams) -> dict:
-    # fourth session: mirror-symmetric tracks, short pin risers, via pairs in the device stacks (extracted tt:
-    # bandwidth 0.62 -> 0.66 GHz, gain 0.535 -> 0.551)
-    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2}
+    # compact mode, mirror-symmetric tracks, short pin risers, via pairs in the device stacks
+    band_of = {d.name: (1 if d.name.split("_")[0] in SLOW_BAND else 0) for d in build_circuit(p).devices}
+    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2,
+            "band_of": band_of}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: SubtractorParams):
