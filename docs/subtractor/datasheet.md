@@ -3,105 +3,94 @@
 `e = u - dac`, delivered to the first resonator's PMOS input coupler. Cell: `src/sorezo/cells/subtractor.py`,
 benches: `src/sorezo/benches/subtractor_bench.py` / `subtractor_flow.py`. Regenerate the tables with
 `python -m sorezo.cli run --cell subtractor` then `python -m sorezo.subadd_docs` (tables are written from
-`build/subtractor/report.json`; this text is written by hand from the same run, short bench form).
+`build/subtractor/report.json`; this text is written by hand from the same runs, short bench form).
 
-## Circuit and interface choices
-- **The DAC is a current into the subtractor's load.** The project's DAC (`cells/dac.py`) is current-steering
-  with NMOS switches that need loads returned to vdd; the pins `dacp`/`dacn` are this cell's summing nodes
-  (the PMOS loads). One NMOS differential pair (2 um x 24 fingers, L 0.13 um, 300 uA per device) converts u,
-  the DAC current subtracts from its signal current on the load, `out = R (gm u - i_dac)`. A current drawn out
-  of `dacp` (the DAC's d-high side) lowers `outp`.
-  The DAC's full scale referred to the input is `2 I_fs R_dac / G_u` = 97 mVpp at I_fs = 200 uA (schematic):
-  it follows gm (STF gain and full-scale spread, not an NTF change). The DAC outputs sit at 0.68 / 0.75 /
-  0.81 V (ss / tt / ff): that is the DAC's required output compliance.
-- A first version with the DAC as a *voltage into a second matched pair* was built and measured (DRC 0, LVS
-  match; gain 0.56, bandwidth 1.13 GHz schematic / 0.59 GHz extracted, noise 22.8 uVrms, DAC/u balance 0 % /
-  +1.8 % extracted, 1.94 mW). It was replaced because the project's DAC is a current output, and one pair
-  halves the pair noise and saves about 0.2 mW.
-- **Load**: PMOS diodes (4 um x 48) plus a weaker cross-coupled PMOS pair (2 um x 20): self-biased common
-  mode, no CMFB amplifier. The wide total lifts the summing nodes; the cross pair raises the gain to about 0.66.
-  A version with PMOS current sources beside the diodes was dropped: the signal current switched a diode off
-  (+1.2 dB gain expansion, HD3 -28 dBc at 200 mVpp).
-- **Buffer**: NMOS source followers (4 um x 80, 300 uA each), sized for 400 fF per side (the resonator's
-  5 um x 60 finger PMOS input coupler).
-- **Common modes**: modulator input at 0.85 V. Output common mode 0.23 / 0.34 / 0.45 V at ss / tt / ff, at or
-  below the resonator's bench 0.45 V: the resonator's coupler stays saturated down to 0.2 V, and its f0/Q move
-  with the input common mode (nominal bias, tt: f0 369.5 / 354.7 / 346.5 MHz, Q 21.6 / 44.9 / 60.2 at 0.45 /
-  0.30 / 0.20 V). The trim absorbs this, so the resonator should be trimmed at the common mode this cell
-  delivers.
-- Bias: one input current `ib` (50 uA nominal, an ideal bench source like the resonator's `ib_f0`).
-- The power row includes the DAC's 200 uA flowing from vdd through this cell's loads (0.24 mW of the
-  1.62-1.83 mW); the bench draws it with ideal current sinks, so the DAC's own power is not double-counted
-  only if the DAC's report leaves out its load current.
+## Circuit and interface choices (fifth session, issue 4)
+- **The DAC is a current into the subtractor's summing nodes.** The project's DAC (`cells/dac.py`) is
+  current-steering with NMOS switches that need loads returned to vdd; the pins `dacp`/`dacn` are this cell's
+  summing nodes. One NMOS differential pair (4 um x 26 fingers, L 0.13 um, 250 uA per device, near weak
+  inversion) converts u; the DAC current subtracts from its signal current, `out = A_f R (gm u - i_dac)`. A
+  current drawn out of `dacp` (the DAC's d-high side) lowers `outp`. The DAC full scale referred to the input is
+  `2 I_fs / gm`: the 80..120 mVpp row pins gm near 4.8 mS (schematic 81-83 mVpp, extracted 91-92 mVpp: the
+  layout's source resistance costs about 10 % of gm).
+- **Summing-node loads: PMOS resistors in deep triode** (RP/RN, 2.05 um x 13 fingers, L 0.3 um, gate on vss,
+  about 270 ohm) from a common node `vc`, and one more triode PMOS (RC, gate on vss) from vdd to `vc` for the
+  common-mode drop (about 70 mV). The previous cell's PMOS diodes (192 um) and cross-coupled pair put about
+  1 pF on the summing nodes after layout (0.66 GHz, 296 ps); the triode resistors are small (L 0.3: the kit's
+  2 nm per-instance length mismatch is 0.7 % of R; at L 0.2 the offset sigma was 3.4 mV, at L 0.13 the gain
+  spread ss/ff was 1.68). A PMOS diode at this current sits 0.55 V below vdd and the follower's Vgs would put
+  the output near 0.05 V. RC carries the pair and DAC currents of both sides: its noise is common mode.
+- **Buffer**: NMOS source followers (4 um x 8, two strips, 600 uA each) into the 400 fF coupler, long sinks
+  (L 0.5 um) from `ib`. Output common mode 0.37 / 0.43 / 0.50 V (ss / tt / ff, schematic), 0.32..0.45 V
+  extracted. The summing nodes (DAC outputs) sit at about 1.03 V.
+- The designed triode devices (RP, RN, RC) are resistors by construction: the headroom row excludes them like
+  the MOS capacitors (`subtractor_flow._triode_marked`; on the extracted netlist a PMOS finger with its gate on
+  vss).
+- Layout: compact assembler mode with designer's bands: band 0 = pair, followers and load resistors (the
+  summing nodes stay inside one band: 65 fF of wiring each, was 158-178 fF), band 1 = tail, sinks and the bias
+  diode with 4 um fingers (83.6 x 36.6 um; 121.6 um wide with 2 um fingers; the previous cell 115.4 x 69.0 um).
 
 ## What fails, and why (measured)
-- **Extracted view: bandwidth 0.55 GHz, DAC-path delay at 300 MHz about 355 ps (0.43 T)**, against 1.28 GHz
-  and 149 ps in the schematic. The summing nodes are already slow in the extracted view: v(dacp) - v(dacn)
-  has 0.70 GHz bandwidth (schematic 1.74 GHz). Their differential conductance is small on purpose
-  (diode minus cross pair), and the extracted wiring adds about 185 fF per node (245 fF per output). Trading
-  gain for bandwidth (a weaker cross pair) or a smaller follower (less gate capacitance, but a lower output
-  common mode and ss headroom) are the levers; neither is adopted in this run. The delay adds to the loop's
-  excess delay: the loop model must include it (`derive(..., dac_tau=)`).
-- **Input noise 17.8 uVrms (schematic) / 23.5 uVrms (extracted)** in 300 MHz +- 5 MHz, against 16 uVrms: with a
-  100 mVpp full scale the -6 dBFS tone is 17.7 mVrms, 55 dB leaves 31.5 uVrms, half of the power for thermal
-  noise 22 uVrms, and the resonator's 11.7 uVrms referred through the gain 0.66 (17.7 uVrms) leaves 16 uVrms.
-  More pair current (gm) or a larger full scale (more DAC current) are the levers.
-- **Offset**: sigma 4.5 mV over 8 fixed seeds (mos_<corner>_mismatch), against 3 mV. DC is outside the
-  300 MHz band; it unbalances the resonator coupler.
-- **Headroom**: 38 mV (extracted, ss), 70 mV (schematic, ss); the follower sinks.
-- **Issue 4 trials (tt, not adopted; PORTING.md item 6)**: extracted netlist with all R shorted: 0.65 GHz,
-  18.1 uVrms; with all C removed: 0.91 GHz, 23.0 uVrms (the capacitance costs the bandwidth, the resistance
-  the noise, through gain lost to strip source degeneration). Wide devices as <= 8-finger strips
-  (`strip_nf=8`): 0.51 GHz, 19.8 uVrms, gain 0.58; plus follower 48 and load 40 fingers: 0.56 GHz, 18.8 uVrms.
-  More pair current (900 uA tail, 96 um pair): 13.1 uVrms and 1.42 GHz in the schematic, but the DAC full
-  scale falls to 59 mVpp (row 80..120): that row pins gm near 4 mS, so the summing-node capacitance (about
-  1 pF extracted) has to come down; a redesign is left.
-- Linearity: no 1 dB compression up to 400 mVpp (the sweep's top: lower bound), HD3 -60 dBc at 50 mVpp.
+- **Input noise, 300 MHz +- 5 MHz: 15.6-17.8 uVrms schematic, 16.7-19.2 uVrms extracted** (limit 16).
+  Breakdown at tt (schematic, per device, uVrms referred to u): each load resistor about 7.3, each pair device
+  5.2, each follower 4.0, each sink 3.8. The kit's PSP triode device shows about twice the thermal noise of an
+  ideal resistor of the same small-signal resistance (idid noise 10.5 uVrms for a 4kT/R estimate of 5.1), so
+  the loads dominate; with the pair gm fixed by the full-scale row, only a higher load resistance (more gain:
+  the gain row's 1.2 limit at ss, and slower: the delay row) or a quieter resistor lowers it. A poly resistor
+  (rppd; the netlist writer supports it, the assembler does not place resistors yet) is the way out.
+- **Offset sigma 4.9-6.0 mV over 8 seeds** (limit 3; other sizings of this session measured 2.2-5.6 mV: 8 seeds
+  scatter a lot): a delvto-only sensitivity analysis (1 mV on each gate)
+  gives 2.8-3.3 mV, two thirds from the followers (16 um L 0.13 um instances, 2.7 mV each, referred through a
+  pre-follower gain of about 1); the kit's 2 nm length mismatch per instance adds. Larger followers lower it
+  (4 um x 16: 1.9 mV from them) but lower Vgs lifts the output common mode past 0.5 V at ff, and more
+  common-mode drop raises the triode loads' corner spread (gain 1.33 at ss).
+- **DAC-path delay passes at the limit** (166 ps at ss extracted; runs of this session with 12 load fingers or
+  larger followers measured 167-172 ps there): a lower load resistance is faster and noisier.
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 115.4 x 69.0 um (0.0080 mm2); PEX: 444 fingers, 2141 C (1350 fF total), 6050 R
-- flow wall time 101 s (short form)
+- size 83.6 x 36.6 um (0.0031 mm2); PEX: 137 fingers, 760 C (496 fF total), 1232 R
+- flow wall time 62 s (short form)
 
 ## Measured (generated from build/subtractor/report.json)
 
 | figure | unit | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| gain u->out at 300 MHz | V/V | 0.661 | 0.663 | 0.683 | 0.551 | 0.552 | 0.568 |
-| gain at 10 MHz | V/V | 0.675 | 0.677 | 0.696 | 0.595 | 0.596 | 0.613 |
-| DAC current -> out transresistance, 300 MHz | ohm | 159.8 | 161.1 | 158.4 | 173.2 | 173.5 | 172.9 |
-| DAC full scale referred to u (I_fs 200 uA) | mVpp | 96.6 | 97.1 | 92.8 | 125.7 | 125.7 | 121.7 |
-| DAC path -3 dB bandwidth | GHz | 1.28 | 1.27 | 1.30 | 0.66 | 0.66 | 0.67 |
-| DAC path delay at 300 MHz | ps | 149 | 150 | 146 | 296 | 296 | 293 |
-| summing node (DAC output) voltage | V | 0.752 | 0.684 | 0.814 | 0.746 | 0.678 | 0.808 |
-| -3 dB bandwidth | GHz | 1.28 | 1.28 | 1.30 | 0.66 | 0.66 | 0.67 |
-| u path delay at 300 MHz | ps | 155 | 156 | 152 | 318 | 318 | 315 |
-| input noise, 300 MHz +- 5 MHz | uVrms | 17.8 | 17.8 | 17.2 | 24.4 | 24.2 | 23.7 |
-| input noise density at 300 MHz | nV/rtHz | 5.64 | 5.64 | 5.44 | 7.71 | 7.67 | 7.50 |
-| input 1 dB compression, 300 MHz | mVpp | 400 | 400 | 400 | - | - | - |
-| HD3 at 50 mVpp (-6 dBFS), 300 MHz | dBc | -60.1 | -59.7 | -59.8 | - | - | - |
-| input offset sigma (MC) | mV | 4.49 | 4.54 | 4.57 | - | - | - |
-| largest abs offset (MC) | mV | 7.03 | 7.59 | 7.57 | - | - | - |
+| gain u->out at 300 MHz | V/V | 0.805 | 0.927 | 0.712 | 0.853 | 0.981 | 0.761 |
+| gain at 10 MHz | V/V | 0.812 | 0.935 | 0.717 | 0.872 | 1.005 | 0.776 |
+| DAC current -> out transresistance, 300 MHz | ohm | 166.2 | 189.6 | 143.7 | 197.1 | 223.6 | 172.7 |
+| DAC full scale referred to u (I_fs 200 uA) | mVpp | 82.5 | 81.8 | 80.7 | 92.4 | 91.2 | 90.8 |
+| DAC path -3 dB bandwidth | GHz | 2.07 | 1.98 | 2.22 | 1.29 | 1.22 | 1.38 |
+| DAC path delay at 300 MHz | ps | 96 | 101 | 89 | 156 | 166 | 146 |
+| summing node (DAC output) voltage | V | 1.038 | 1.017 | 1.063 | 0.995 | 0.974 | 1.019 |
+| -3 dB bandwidth | GHz | 2.10 | 2.00 | 2.26 | 1.30 | 1.23 | 1.39 |
+| u path delay at 300 MHz | ps | 106 | 111 | 99 | 176 | 185 | 166 |
+| input noise, 300 MHz +- 5 MHz | uVrms | 16.8 | 15.6 | 17.8 | 18.1 | 16.7 | 19.2 |
+| input noise density at 300 MHz | nV/rtHz | 5.32 | 4.93 | 5.62 | 5.73 | 5.29 | 6.06 |
+| input 1 dB compression, 300 MHz | mVpp | 185 | 179 | 187 | - | - | - |
+| HD3 at 50 mVpp (-6 dBFS), 300 MHz | dBc | -51.6 | -51.3 | -51.6 | - | - | - |
+| input offset sigma (MC) | mV | 5.46 | 4.92 | 5.97 | - | - | - |
+| largest abs offset (MC) | mV | 9.45 | 8.73 | 10.04 | - | - | - |
 | MC runs (seeds 1..N) |  | 8 | 8 | 8 | - | - | - |
-| output common mode | V | 0.345 | 0.233 | 0.447 | 0.336 | 0.225 | 0.437 |
-| power (incl. bias input) | mW | 1.73 | 1.62 | 1.83 | 1.61 | 1.52 | 1.70 |
-| smallest vds - vdsat | mV | 146 | 70 | 195 | 128 | 43 | 176 |
-| device with it |  | TA | SP | TA | 397 | 346 | 397 |
+| output common mode | V | 0.431 | 0.368 | 0.498 | 0.383 | 0.321 | 0.449 |
+| power (incl. bias input) | mW | 2.36 | 2.27 | 2.45 | 2.20 | 2.12 | 2.28 |
+| smallest vds - vdsat | mV | 188 | 139 | 221 | 151 | 91 | 203 |
+| device with it |  | TA | TA | NB0 | 13 | 13 | 103 |
 
 ## Spec rows (spec/spec.yaml)
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| sub_gain | 0.4..1.2 | V/V | 0.551 | PASS |
-| sub_dac_fs | 80..120 | mVpp | 125.700 | FAIL |
-| sub_bw | >= 1 | GHz | 0.662 | FAIL |
-| sub_delay | <= 167 | ps | 296.497 | FAIL |
-| sub_noise_in | <= 16 | uVrms | 24.379 | FAIL |
-| sub_p1db | >= 100 | mVpp | 400.000 | PASS |
-| sub_hd3 | <= -40 | dBc | -59.683 | PASS |
-| sub_offset | <= 3 | mV | 4.573 | FAIL |
-| sub_out_cm | 0.2..0.5 | V | 0.225 | PASS |
-| sub_power | <= 2.5 | mW | 1.830 | PASS |
-| sub_headroom | >= 50 | mV | 42.663 | FAIL |
+| sub_gain | 0.4..1.2 | V/V | 0.981 | PASS |
+| sub_dac_fs | 80..120 | mVpp | 80.704 | PASS |
+| sub_bw | >= 1 | GHz | 1.227 | PASS |
+| sub_delay | <= 167 | ps | 165.883 | PASS |
+| sub_noise_in | <= 16 | uVrms | 19.168 | FAIL |
+| sub_p1db | >= 100 | mVpp | 179.174 | PASS |
+| sub_hd3 | <= -40 | dBc | -51.338 | PASS |
+| sub_offset | <= 3 | mV | 5.973 | FAIL |
+| sub_out_cm | 0.2..0.5 | V | 0.498 | PASS |
+| sub_power | <= 2.5 | mW | 2.450 | PASS |
+| sub_headroom | >= 50 | mV | 91.151 | PASS |
 | sub_drc | <= 0 | - | 0.000 | PASS |
 | sub_lvs | >= 1 | - | 1.000 | PASS |
