@@ -47,11 +47,13 @@ class AdderParams:
     # the largest |weight| gets this pair (total width) and tail; the others scale down from it
     pair_w_max_um: float = 64.0
     pair_l_um: float = 0.13
-    pair_finger_um: float = 2.0     # finger width target (fewer fingers for small weights)
+    pair_finger_um: float = 4.0     # finger width target (fewer fingers for small weights)
     pair_strip_nf: int = 8          # most fingers per drawn strip (parallel strips beyond, see build_circuit)
-    tail_strip_nf: int = 4
+    tail_strip_nf: int = 6
     tail_w_max_um: float = 256.0
     tail_l_um: float = 0.3
+    tail_finger_um: float = 4.0     # tail finger width target (8 um measured 1.8 % schematic error on A_L2, whose
+                                    # 3.35 um tail is one narrower finger)
     load_w_um: float = 2.0
     load_l_um: float = 0.13
     load_nf: int = 24
@@ -61,6 +63,12 @@ class AdderParams:
     bcopy_nf: int = 1
     pref_w_um: float = 10.0         # per-term PMOS diode (length tail_l_um), beside its tail
     pref_nf: int = 2
+    # bleed (fifth session): PMOS current sources into the summing nodes raise the NMOS diode loads' current
+    # and so their gm (summing-node bandwidth) without widening them; common mode, so the weights (ratios of
+    # the pairs' gm on the common load) do not move. bleed_nf = 0: none.
+    bleed_w_um: float = 4.0         # per finger, length tail_l_um; its reference: one bleed_ref_w_um finger
+    bleed_nf: int = 5               # on a PMOS diode fed by one NMOS copy of ib (bref finger)
+    bleed_ref_w_um: float = 2.0
     antenna_gate_um2: float = 1.0   # an input pin whose pair gate is smaller gets a MOS-capacitor gate
                                     # beside it (antenna rule Ant.b on the long Metal5 pin riser)
     ib_nom_ua: float = 50.0
@@ -82,7 +90,7 @@ class AdderParams:
             if f.name in ("a_h", "a_l", "scale_fault"):
                 continue
             v = getattr(self, f.name)
-            if not isinstance(v, (int, float)) or v <= 0:
+            if not isinstance(v, (int, float)) or v < 0 or (v == 0 and f.name != "bleed_nf"):
                 raise SorezoError(f"AdderParams.{f.name}={v!r} must be a positive number")
             if f.name.endswith("_nf") and int(v) != v:
                 raise SorezoError(f"AdderParams.{f.name}={v} must be an integer")
@@ -120,7 +128,7 @@ def sizes(p: AdderParams) -> dict[str, dict]:
     for t, a in ws.items():
         r = abs(a) / amax
         pw, pnf = _split(p.pair_w_max_um * r * fault.get(t, 1.0), p.pair_finger_um)
-        tw, tnf = _split(p.tail_w_max_um * r, 4.0)
+        tw, tnf = _split(p.tail_w_max_um * r, p.tail_finger_um)
         out[t] = {"weight": a, "pair_w_um": pw, "pair_nf": pnf, "tail_w_um": tw, "tail_nf": tnf,
                   "ratio_drawn": pw * pnf / p.pair_w_max_um, "ratio_tail_drawn": tw * tnf / p.tail_w_max_um}
     return out
@@ -165,6 +173,13 @@ def build_circuit(p: AdderParams) -> Circuit:
             cw, cnf = 2.0, max(1, math.ceil((p.antenna_gate_um2 - area) / (2.0 * p.pair_l_um)))
             devs += [Device(f"{T}AP", "pmos", ("vdd", f"{t}p", "vdd", "vdd"), cw, p.pair_l_um, cnf, 1, "ant_cap"),
                      Device(f"{T}AN", "pmos", ("vdd", f"{t}n", "vdd", "vdd"), cw, p.pair_l_um, cnf, 1, "ant_cap")]
+    if p.bleed_nf:
+        devs += [
+            pm("BLP", "outp", "vbbl", "vdd", p.bleed_w_um, p.tail_l_um, p.bleed_nf, "bleed"),
+            pm("BLN", "outn", "vbbl", "vdd", p.bleed_w_um, p.tail_l_um, p.bleed_nf, "bleed"),
+            pm("BLD", "vbbl", "vbbl", "vdd", p.bleed_ref_w_um, p.tail_l_um, 1, "bleedref"),
+            n("BLB", "vbbl", "ib", "vss", p.bref_w_um, p.bref_l_um, p.bcopy_nf, "bref"),
+        ]
     devs += [
         n("LP", "outp", "outp", "vss", p.load_w_um, p.load_l_um, p.load_nf, "load"),
         n("LN", "outn", "outn", "vss", p.load_w_um, p.load_l_um, p.load_nf, "load"),
@@ -180,7 +195,18 @@ def build_circuit(p: AdderParams) -> Circuit:
 # node bandwidth 1.1 -> 2.4 GHz, settling 698 -> 352 ps; with single vias the compact layout's largest
 # weight error was 11-13 % (the tails' source connections), with via pairs 4.0 %.
 def layout_options(p: AdderParams) -> dict:
-    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2}
+    # fifth session: designer's bands. Band 0 holds every pair, the NMOS diode loads and the bleed sources, so
+    # the summing nodes outp/outn stay inside one band (they had 272 fF of wiring each spread over four bands);
+    # the tails with their local reference diodes (one group per term, so a tail and its diode stay on the
+    # same stretch of vdd) in band 1 (A_H1) and band 2 (A_H2, A_H3); the small terms' tails, the bias copies
+    # and the antenna capacitors in band 3.
+    def band(d):
+        g = d.group
+        if g.startswith("pair_") or g in ("load", "bleed"):
+            return 0
+        return {"tail_h1": 1, "tail_h2": 2, "tail_h3": 2, "tail_l1": 0, "tail_l2": 0, "tail_l3": 0}.get(g, 3)
+    return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2,
+            "band_of": {d.name: band(d) for d in build_circuit(p).devices}}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: AdderParams):
