@@ -96,7 +96,14 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
             "after the data edge (d rises through the 1 kOhm driver resistance into about 40 fF), the switches' "
             "common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output "
             "overshoots by about 12 mV 200 ps after the edge; so settling to 0.5 LSB takes 400-500 ps and the error "
-            "area stays above its limit after extraction, while Zout passes."]
+            "area stays above its limit after extraction, while Zout passes.",
+            "- Fifth session (PORTING.md): on an extracted netlist with the wiring capacitance deleted net by net the "
+            "settling fell from 429 ps to 368 (d/db), 382 (cs), 399 (switch gates), 414 (outputs), 415 (bias lines), "
+            "and to 260 ps with all wiring C deleted (R kept). The output alone needs 6.9 x 250 ohm x (50 fF + about "
+            "38 fF of its own) = 152 ps after the current has switched, so 208 ps needs about 10 fF on d and on each "
+            "output (a hand-drawn switch core); wider fingers, a two-stage driver and stronger drivers were measured "
+            "and not kept (443-471 ps). Every device of a mirror needs the same finger width: a 2 um-finger direct "
+            "tail carried 28 % less current per um than a 6 um-finger main tail (k0 0.210)."]
     out += ["", f"Run time of the whole chain: {rep.get('runtime_s', float('nan')):.0f} s.", ""]
     path = Path(docs) / "dac" / "datasheet.md"
     write_atomic(path, "\n".join(out))
