@@ -97,7 +97,8 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
             "common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output "
             "overshoots by about 12 mV 200 ps after the edge; so settling to 0.5 LSB takes 400-500 ps and the error "
             "area stays above its limit after extraction, while Zout passes.",
-            "- Fifth session (PORTING.md): on an extracted netlist with the wiring capacitance deleted net by net the "
+            "- Fifth session (PORTING.md): on the extracted netlist of a wide-finger variant (443 ps in its flow run; a 0.6 ns "
+            "window, edges 4 and 8) with the wiring capacitance deleted net by net the "
             "settling fell from 429 ps to 368 (d/db), 382 (cs), 399 (switch gates), 414 (outputs), 415 (bias lines), "
             "and to 260 ps with all wiring C deleted (R kept). The output alone needs 6.9 x 250 ohm x (50 fF + about "
             "38 fF of its own) = 152 ps after the current has switched, so 208 ps needs about 10 fF on d and on each "

@@ -49,6 +49,6 @@ Bench load per side: 250 ohm to 1.2 V || 50 fF (outp/outn), 250 ohm || 20 fF (di
 - Smallest saturation margin by corner (schematic): {'tt': 'NR', 'ss': 'NT', 'ff': 'NR'}. The cascodes are 1.4 um per finger (low overdrive) and the cascode bias diode NBC is 0.3/0.85 um, so its Vgs tracks the short-channel reference over the corners (with 0.5/2.2 um the reference cascode NRC had -11 mV at ff).
 - Layout (compact, sym_tracks, short pin risers): switch core, cascodes and tails in band 0 (cs, cd, t1, t2 inside one band), reference and bias in band 1; output risers innermost, supplies between them and the data inputs.
 - Extracted view, tt probe of the internal nodes (fourth session): the switch gates cross about 100 ps after the data edge (d rises through the 1 kOhm driver resistance into about 40 fF), the switches' common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output overshoots by about 12 mV 200 ps after the edge; so settling to 0.5 LSB takes 400-500 ps and the error area stays above its limit after extraction, while Zout passes.
-- Fifth session (PORTING.md): on an extracted netlist with the wiring capacitance deleted net by net the settling fell from 429 ps to 368 (d/db), 382 (cs), 399 (switch gates), 414 (outputs), 415 (bias lines), and to 260 ps with all wiring C deleted (R kept). The output alone needs 6.9 x 250 ohm x (50 fF + about 38 fF of its own) = 152 ps after the current has switched, so 208 ps needs about 10 fF on d and on each output (a hand-drawn switch core); wider fingers, a two-stage driver and stronger drivers were measured and not kept (443-471 ps). Every device of a mirror needs the same finger width: a 2 um-finger direct tail carried 28 % less current per um than a 6 um-finger main tail (k0 0.210).
+- Fifth session (PORTING.md): on the extracted netlist of a wide-finger variant (443 ps in its flow run; a 0.6 ns window, edges 4 and 8) with the wiring capacitance deleted net by net the settling fell from 429 ps to 368 (d/db), 382 (cs), 399 (switch gates), 414 (outputs), 415 (bias lines), and to 260 ps with all wiring C deleted (R kept). The output alone needs 6.9 x 250 ohm x (50 fF + about 38 fF of its own) = 152 ps after the current has switched, so 208 ps needs about 10 fF on d and on each output (a hand-drawn switch core); wider fingers, a two-stage driver and stronger drivers were measured and not kept (443-471 ps). Every device of a mirror needs the same finger width: a 2 um-finger direct tail carried 28 % less current per um than a 6 um-finger main tail (k0 0.210).
 
 Run time of the whole chain: 505 s.
