@@ -57,6 +57,7 @@ class AdderParams:
     load_w_um: float = 2.0
     load_l_um: float = 0.13
     load_nf: int = 24
+    load_strip_nf: int = 4
     bref_w_um: float = 2.0          # NMOS diode for ib (bref_nf fingers) and its copies (bcopy_nf) into
     bref_l_um: float = 0.5          # the per-term PMOS diodes
     bref_nf: int = 2
@@ -180,11 +181,14 @@ def build_circuit(p: AdderParams) -> Circuit:
             pm("BLD", "vbbl", "vbbl", "vdd", p.bleed_ref_w_um, p.tail_l_um, 1, "bleedref"),
             n("BLB", "vbbl", "ib", "vss", p.bref_w_um, p.bref_l_um, p.bcopy_nf, "bref"),
         ]
-    devs += [
-        n("LP", "outp", "outp", "vss", p.load_w_um, p.load_l_um, p.load_nf, "load"),
-        n("LN", "outn", "outn", "vss", p.load_w_um, p.load_l_um, p.load_nf, "load"),
-        n("NB0", "ib", "ib", "vss", p.bref_w_um, p.bref_l_um, p.bref_nf, "bref"),
-    ]
+    # NMOS diode loads as parallel strips of at most load_strip_nf fingers (fifth session): one 24-finger strip's
+    # source and gate-drain via stacks put about 60 ohm in series with its 1/gm (extracted summing-node
+    # transresistance 189 ohm against 122 ohm in the schematic)
+    for i, nf in enumerate(_chunks(p.load_nf, p.load_strip_nf)):
+        u = f"_{i}" if i else ""
+        devs += [n(f"L{u}P", "outp", "outp", "vss", p.load_w_um, p.load_l_um, nf, "load"),
+                 n(f"L{u}N", "outn", "outn", "vss", p.load_w_um, p.load_l_um, nf, "load")]
+    devs += [n("NB0", "ib", "ib", "vss", p.bref_w_um, p.bref_l_um, p.bref_nf, "bref")]
     return Circuit("adder", PINS, tuple(devs))
 
 
