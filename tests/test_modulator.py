@@ -14,8 +14,10 @@ from pathlib import Path
 
 import pytest
 
-from sorezo.cells.modulator import (BIAS_CELL, AttParams, HierCircuit, K0DivParams, ModulatorParams, build_att_circuit,
-                                    build_cell, build_circuit, hier_lvs_netlist, hier_sim_netlist, quad_pins)
+from sorezo.cells.modulator import (BIAS_CELL, AttParams, FolParams, HierCircuit, K0DivParams, ModulatorParams,
+                                    TapCapParams, VrefParams, bench_sim_netlist, build_att_circuit, build_ca_circuit,
+                                    build_cell, build_circuit, build_cs_circuit, hier_lvs_netlist, hier_sim_netlist,
+                                    mim_ff, mim_side_um, quad_pins)
 from sorezo.errors import SorezoError
 from sorezo.netlist import sim_netlist
 
@@ -45,14 +47,27 @@ def test_netlist_is_hierarchical_and_reads_the_cells():
     # direct path k0 through its current divider onto the adder output (dirp -> outn: y += |k0| v)
     assert ("DAC", "dirp") in conn["kdp"] and ("K0", "kp") in conn["kdp"]
     assert ("K0", "op") in conn["yn"] and ("ADD", "outn") in conn["yn"]
-    # attenuators in front of every resonator
+    # AC-coupled drivers in front of every resonator: MIM series pair -> follower gate -> resonator input
     for k in (1, 2, 3):
-        assert (f"AT{k}", "outp") in conn[f"a{k}p"] and (f"R{k}", "inp") in conn[f"a{k}p"]
-    assert ("SUB", "outp") in conn["ep"] and ("AT1", "inp") in conn["ep"]
+        assert (f"FO{k}", "outp") in conn[f"a{k}p"] and (f"R{k}", "inp") in conn[f"a{k}p"]
+        assert (f"CS{k}", "outp") in conn[f"g{k}p"] and (f"FO{k}", "gp") in conn[f"g{k}p"]
+        assert (f"FO{k}", "ib") in conn[f"ib_fol{k}"] and ("BIAS", f"ib_fol{k}") in conn[f"ib_fol{k}"]
+        # the adder taps through their MIM pair, biased by the reference cell
+        assert {("CA" + str(k), "ohp"), (f"VR{k}", "hp"), ("ADD", f"h{k}p")} <= set(conn[f"b{k}p"])
+        assert {("CA" + str(k), "olp"), (f"VR{k}", "lp"), ("ADD", f"l{k}p")} <= set(conn[f"s{k}p"])
+    assert ("SUB", "outp") in conn["ep"] and ("CS1", "inp") in conn["ep"]
+    # the MIM cells hold capacitors only, in the LVS netlist as cap_cmim
+    assert all(d.kind == "cmim" for d in h.cells["modulator_cs1"].devices)
+    assert "cap_cmim" in cdl.split(".SUBCKT modulator_ca1 ")[1].split(".ENDS")[0]
+    # the fourth session's DC interface (level shifters, triode attenuators) still builds
+    hd = build_circuit(ModulatorParams(interface="dc"))
+    cd = hd.connections()
+    for k in (1, 2, 3):
+        assert (f"AT{k}", "outp") in cd[f"a{k}p"] and (f"R{k}", "inp") in cd[f"a{k}p"]
 
 
 def test_quadrature_tap_wiring_follows_the_resonator_pins():
-    h = build_circuit(ModulatorParams())
+    h = build_circuit(ModulatorParams(interface="dc"))
     quad = quad_pins(build_cell("resonator"))
     conn = h.connections()
     if quad:
@@ -61,7 +76,7 @@ def test_quadrature_tap_wiring_follows_the_resonator_pins():
         assert ("LS1", "outp") in conn["b1p"] and ("AT2", "inp") in conn["b1p"] and ("ADD", "h1p") in conn["b1p"]
         # low-pass output -> its level shifter -> the A_L input (swap_l: the base output is -lp)
         assert ("LSL1", "inp") in conn["r1p"] and ("ADD", "l1n") in conn["s1p"]
-    h2 = build_circuit(ModulatorParams(tap_source="out", att=(None, None, None), k0div=None))
+    h2 = build_circuit(ModulatorParams(interface="dc", tap_source="out", att=(None, None, None), k0div=None))
     c2 = h2.connections()
     assert ("R2", "inp") in c2["r1p"] and ("ADD", "h1p") in c2["r1p"]
     assert ("DAC", "dirp") in c2["yn"]
@@ -162,7 +177,10 @@ def test_top_level_spacing_cut_caught_by_drc(tile):
 
 @pytest.mark.parametrize("cls,kw", [(AttParams, dict(ratio=0.0)), (AttParams, dict(ratio=1.2)),
                                     (AttParams, dict(ratio=0.002, sh_nf=1, sh_w_um=0.3, sh_l_um=1.0)),
-                                    (K0DivParams, dict(fraction=0.0)), (K0DivParams, dict(fraction=1e-4))])
+                                    (K0DivParams, dict(fraction=0.0)), (K0DivParams, dict(fraction=1e-4)),
+                                    (FolParams, dict(ratio=0.0)), (FolParams, dict(ratio=1.0)),
+                                    (FolParams, dict(c_par_ff=300.0)), (FolParams, dict(fol_nf=2.5)),
+                                    (TapCapParams, dict(c_h_ff=1.0)), (VrefParams, dict(pd_nf=0))])
 def test_scaling_cells_bad_parameters(cls, kw):
     with pytest.raises(SorezoError) as e:
         cls(**kw)
@@ -211,4 +229,52 @@ def test_adder_weights_from_measured_phases():
     co, a_h, a_l, m = loop_in_place(ins, p, (0.5, 0.07))
     # H = 0.5 * 2 = 1 (real): w_h = A_H; L = 2 * 2 * e^{j90} = 4j -> -Im(L) w_l = A_L: w_l = -A_L / 4
     assert np.allclose(np.array(a_h) * m, co.a_h, atol=1e-5)
-    assert np.allclose(np.array(a_l) * m, -np.array(co.a_l) / 4, atol=1e-5)
+    # weights below 1/MIN_WEIGHT_RATIO of the largest are drawn at that size (sign kept)
+    from sorezo.cells.modulator_scaling import MIN_WEIGHT_RATIO
+    want = -np.array(co.a_l) / 4 / m
+    want = np.where(np.abs(want) >= 1 / MIN_WEIGHT_RATIO, want, np.where(want >= 0, 1, -1) / MIN_WEIGHT_RATIO)
+    assert np.allclose(np.array(a_l), want, atol=1e-5)
+
+
+@pytest.mark.parametrize("c_ff", [3.0, 25.0, 100.0, 400.0])
+def test_mim_size_gives_its_capacitance(c_ff):
+    """The square cap_cmim side is the kit model's area + perimeter capacitance within the 0.01 um grid."""
+    a = mim_side_um(c_ff)
+    assert abs(mim_ff(a) / c_ff - 1) < 0.01 or a == mim_side_um(0.0)
+    c = build_cs_circuit(2, FolParams(0.4))
+    assert [d.kind for d in c.devices] == ["cmim", "cmim"] and c.devices[0].nets == ("outp", "inp")
+
+
+def test_bench_netlist_adds_the_resonator_layout_estimate_only_in_the_bench_view():
+    p = ModulatorParams()
+    h = build_circuit(p)
+    b = bench_sim_netlist(h, p)
+    est = p.cell_params("resonator").c_layout_est_ff
+    for n in ("r1_outxp", "r2p", "r3_outxn"):
+        assert f"Cest_{n} {n} vss {est:g}f" in b
+    assert "Cest_" not in hier_sim_netlist(h) and "Cest_" not in hier_lvs_netlist(h)
+
+
+@pytest.mark.skipif(not TOOLS, reason="klayout not available")
+def test_mim_cell_drc_lvs_and_a_missized_capacitor(tmp_path):
+    """The MIM-only cell (layout/mim.py): full DRC deck clean, LVS match; one capacitor drawn 20 % larger
+    (layout only) is caught by LVS."""
+    from sorezo.flows.drc import run_drc
+    from sorezo.flows.lvs import run_lvs
+    from sorezo.layout.mim import draw_mim_cell
+    from sorezo.netlist import Device, Circuit, lvs_netlist
+    c = build_ca_circuit(1, TapCapParams(c_h_ff=60.0, c_l_ff=30.0))
+    lr = draw_mim_cell(c, tmp_path / "good" / f"{c.name}.gds")
+    cdl = tmp_path / "ca.cdl"
+    cdl.write_text(lvs_netlist(c))
+    devs = tuple(Device(d.name, d.kind, d.nets, round(d.w_um * 1.2, 2), round(d.l_um * 1.2, 2)) if d.name == "CHP" else d
+                 for d in c.devices)
+    bad = draw_mim_cell(Circuit(c.name, c.pins, devs), tmp_path / "bad" / f"{c.name}.gds")
+    with ThreadPoolExecutor(3) as ex:
+        fd = ex.submit(run_drc, lr.gds, c.name, tmp_path / "drc")
+        fg = ex.submit(run_lvs, lr.gds, c.name, cdl, tmp_path / "lvs_good")
+        fb = ex.submit(run_lvs, bad.gds, c.name, cdl, tmp_path / "lvs_bad")
+        drc, good, badr = fd.result(), fg.result(), fb.result()
+    assert drc.errors == 0, drc.by_rule
+    assert good.match, good.reasons[:10]
+    assert not badr.match

@@ -14,12 +14,13 @@ from dataclasses import asdict, dataclass, is_dataclass
 from pathlib import Path
 
 from .. import BUILD_DIR
-from ..cells.modulator import ModulatorParams, build_circuit, hier_lvs_netlist, hier_sim_netlist
+from ..cells.modulator import ModulatorParams, bench_sim_netlist, build_circuit, hier_lvs_netlist, hier_sim_netlist
 from ..flows.spice import Corner
 from ..netlist import write_atomic
 from .modulator_bench import TranSetup, analyse_tran, codes_for, psd_plot, run_tran
 
 CELL = "modulator"
+AMP_FS = 0.5          # noise-shaping run: input tone at -6 dBFS of the measured input full scale
 
 
 @dataclass
@@ -30,6 +31,7 @@ class ModViews:
     gds: Path | None = None
     lef: Path | None = None
     top: object = None
+    sim_bench: Path | None = None    # schematic benches: sim + the resonators' tank layout estimate
 
 
 def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, layout: bool = True, fp=None,
@@ -48,6 +50,8 @@ def generate_views(p: ModulatorParams | None = None, build: Path = BUILD_DIR, la
     write_atomic(sim, hier_sim_netlist(h))
     write_atomic(cdl, hier_lvs_netlist(h))
     v = ModViews(h, sim, cdl)
+    v.sim_bench = d / f"{CELL}_sch_bench.spice"
+    write_atomic(v.sim_bench, bench_sim_netlist(h, p))
     if layout:
         lay = circuit or h
         if leaves is None:
@@ -95,6 +99,59 @@ def _scaling_summary(rec: dict, seconds: float) -> dict:
                                                                    "ky", "p1db_in_mv_pp")}}
 
 
+def behavioural_same_stimulus(rec: dict, s, amp_fs: float, n_long: int = 2 ** 14) -> dict:
+    """The behavioural loop (src/sorezo/loop) with the coefficients the transistor-level loop was scaled for
+    (build/modulator/scaling.json final: g, A_H, A_L, k0, the measured excess delay and stage lags) and the
+    resonators as measured in place (each stage's peak frequency and Q, `in_situ_ac`), on the transient's
+    stimulus: the same tone (f0 + fs / n_rec, amp_fs of the input full scale), the same number of cycles,
+    the same settling cut and the same PSD measures (`psd_metrics`). Also a long run (n_long cycles) for the
+    model's SNDR in 10 MHz with this record length's coarseness removed."""
+    import numpy as np
+    from ..loop.ct import FS, LoopCoeffs
+    from ..loop.model import NonIdeal, Tone, run_tone, simulate
+    from .modulator_bench import psd_metrics
+    lp = rec["final"]["loop"]
+    ins = rec["final"]["in_situ"]
+    c = LoopCoeffs(w=tuple(2 * np.pi * f * 1e6 / FS for f in lp["f_res_MHz"]), g=tuple(lp["g"]), a_h=tuple(lp["A_H"]),
+                   a_l=tuple(lp["A_L"]), k0=float(lp["k0"]), d=float(lp["d"]),
+                   g_lag_deg=tuple(lp.get("g_lag_deg", (0.0, 0.0, 0.0))))
+    q = tuple(float(ins[f"r{k}"]["q"]) for k in (1, 2, 3))
+    f0e = tuple(float(ins[f"r{k}"]["f_peak_mhz"]) / float(lp["f_res_MHz"][k - 1]) - 1.0 for k in (1, 2, 3))
+    out = {"coeffs": lp, "q_in_place": q, "f0_error_in_place": f0e, "amp_fs": amp_fs}
+    for tag, ni in (("ideal_resonators", NonIdeal()), ("in_place_q_f0", NonIdeal(q=q, f0_error=f0e))):
+        r = simulate(Tone(amp_fs, s.n_rec + 4, 4 * s.n_rec, phase=0.0), c, ni, n=s.n_cycles)
+        m = psd_metrics(np.asarray(r.v, float), s)
+        sndr_long, _ = run_tone(c, 20 * np.log10(amp_fs), ni, N=n_long)
+        out[tag] = {k: m[k] for k in ("shaping_db", "inband_psd_db", "flank_psd_db", "sndr_coarse_db",
+                                      "max_bin_share", "f_max_bin_mhz", "noise_shaped", "ones_fraction")}
+        out[tag]["sndr_10mhz_long_db"] = float(sndr_long)
+        out[tag]["n_long"] = n_long
+        if tag == "in_place_q_f0":
+            out["_psd"] = m
+    return out
+
+
+def psd_compare_plot(m_ckt: dict, m_beh: dict, path: Path, title: str):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for m, lab in ((m_ckt, "transistor level"), (m_beh, "behavioural model")):
+        f = np.array(m["freq_hz"]) / 1e6
+        ax.plot(f, 10 * np.log10(np.array(m["psd"]) + 1e-12), lw=0.8,
+                label=f"{lab}: shaping {m['shaping_db']:.1f} dB, SNDR(+-30 MHz) {m['sndr_coarse_db']:.1f} dB")
+    ax.axvspan(270, 330, color="orange", alpha=0.15)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("PSD of output bits (dB, Hann)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="lower right", fontsize=8)
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 def _plain(o):
     if is_dataclass(o):
         return asdict(o)
@@ -118,7 +175,7 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
 
     t0 = time.time()
     d = Path(build) / CELL
-    scaling, codes_by_corner, amp_v = None, {}, None
+    scaling, codes_by_corner, amp_v, scaling_rec = None, {}, None, None
     if p is None and scale:
         from ..cells.modulator_scaling import design, per_corner_codes
         from ..errors import SorezoError
@@ -126,9 +183,10 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
             log(f"[{CELL}] loop scaling from the cells' measured gains (open-loop .ac / .op, schematic tt)")
             ts = time.time()
             p, rec = design(Path(build), "tt", iterations=6, log=log)
+            scaling_rec = rec
             scaling = _scaling_summary(rec, time.time() - ts)
             codes_by_corner["tt"] = rec["codes"]
-            amp_v = 0.5 * rec["input_fs_v"]          # -6 dBFS of the measured input full scale
+            amp_v = AMP_FS * rec["input_fs_v"]       # -6 dBFS of the measured input full scale
             for c in corners:
                 if c != "tt":
                     codes_by_corner[c] = per_corner_codes(p, Path(build), c, log=log)
@@ -143,8 +201,8 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
               "scaling": scaling,
               "instances": {i.name: i.cell for i in h.instances}, "n_devices": len(h.devices),
               "n_fingers": sum(x.nf * x.m for x in h.devices), "views": {}, "layout": {},
-              "files": {"sim": str(v.sim), "cdl": str(v.cdl)}}
-    views = {"schematic": v.sim}
+              "files": {"sim": str(v.sim), "sim_bench": str(v.sim_bench), "cdl": str(v.cdl)}}
+    views = {"schematic": v.sim_bench}
     try:
         from .modulator_bench import resonator_phases, resonator_wiring_check
         ph = resonator_phases(d / "phases")
@@ -156,7 +214,7 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
         report["wiring_check"] = {"error": str(e).splitlines()[0][:200]}
     # the schematic transients run beside the layout checks (they need only the netlist)
     pool = ThreadPoolExecutor(1)
-    sch_future = pool.submit(run_transients, {"schematic": v.sim}, h.pins, d / "bench", corners, form, log, build,
+    sch_future = pool.submit(run_transients, {"schematic": v.sim_bench}, h.pins, d / "bench", corners, form, log, build,
                              shaping_corner, jobs, True, codes_by_corner, amp_v)
     if do_layout:
         x0, y0, x1, y1 = v.top.bbox_um
@@ -196,6 +254,16 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
         log(f"[{CELL}] extracted transients: long form only (`sorezo run --cell modulator --long`)")
     report["views"].update(sch_future.result())
     pool.shutdown()
+    beh_psd = None
+    if scaling_rec is not None and shaping_corner in report["views"].get("schematic", {}):
+        try:
+            beh = behavioural_same_stimulus(scaling_rec, tran_setups(form)[1], AMP_FS)
+            beh_psd = beh.pop("_psd")
+            report["behavioural_same_stimulus"] = beh
+            log(f"[{CELL}] behavioural loop on the same stimulus and coefficients: "
+                f"{ {k: beh[k] for k in ('ideal_resonators', 'in_place_q_f0')} }")
+        except Exception as e:
+            report["behavioural_same_stimulus"] = {"error": str(e).splitlines()[0][:200]}
     for view, per in report["views"].items():
         for c, r in per.items():
             if "psd" in r.get("_full", {}):
@@ -204,6 +272,11 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
                 psd_plot(full["psd"], png, f"modulator {view} {c}: {full['n_cycles']} clock cycles, "
                                            f"shaping {full['psd']['shaping_db']:.1f} dB")
                 r["psd_png"] = str(png)
+                if beh_psd is not None and view == "schematic" and c == shaping_corner:
+                    cmp_png = d / f"psd_compare_{view}_{c}.png"
+                    psd_compare_plot(full["psd"], beh_psd, cmp_png, f"{view} {c} transistor level vs behavioural "
+                                     f"loop, {full['n_cycles']} cycles, same tone and coefficients")
+                    r["psd_compare_png"] = str(cmp_png)
             r.pop("_full", None)
     report["runtime_s"] = time.time() - t0
     write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
@@ -379,7 +452,7 @@ def finish_from_report(corners=("tt", "ss", "ff"), form: str = "short", build: P
     d = Path(build) / CELL
     report = json.loads((d / "report.json").read_text())
     pins = build_circuit(ModulatorParams()).pins
-    views = {"schematic": Path(report["files"]["sim"])}
+    views = {"schematic": Path(report["files"].get("sim_bench", report["files"]["sim"]))}
     out = run_transients(views, pins, d / "bench", corners, form, log, build, shaping_corner, jobs, rerun)
     if "pex" in report.get("files", {}):
         out.update(run_transients({"extracted": Path(report["files"]["pex"])}, pins, d / "bench", corners, form,

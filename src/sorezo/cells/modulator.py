@@ -307,6 +307,200 @@ def build_k0div_circuit(p: K0DivParams) -> Circuit:
     return Circuit(K0_CELL, ("vdd", "vss", "kp", "kn", "op", "on"), tuple(devs))
 
 
+# --- AC-coupled interfaces (issue 6, fifth session) -------------------------------------------------------
+FOL_CELL = "modulator_fol"      # + stage number: modulator_fol1 .. modulator_fol3 (resonator input drivers)
+CS_CELL = "modulator_cs"        # + stage number: MIM series capacitors in front of each driver
+CA_CELL = "modulator_ca"        # + resonator number: MIM series capacitors into the adder's A_H / A_L pairs
+VREF_CELL = "modulator_vref"    # common-mode reference and bias resistors of the adder inputs
+MIM_FF_UM2 = 1.5                # cap_cmim area density (kit: cmim_caspec 1.5 fF/um2)
+MIM_FF_UM = 0.04                # cap_cmim perimeter density (kit: cmim_cpspec 40 aF/um)
+MIM_MIN_UM = 1.14               # smallest MIM side (kit rule Mim_a; layout/mim.py reads the rule table)
+MOSCAP_FF_UM2 = 8.0             # NMOS gate capacitance per area in inversion (kit-facts), for sizing only
+
+
+def mim_side_um(c_ff: float) -> float:
+    """Side (um, 0.01 grid) of a square cap_cmim of c_ff (area and perimeter terms of the kit model)."""
+    a = (-4 * MIM_FF_UM + ((4 * MIM_FF_UM) ** 2 + 4 * MIM_FF_UM2 * c_ff) ** 0.5) / (2 * MIM_FF_UM2)
+    return round(max(MIM_MIN_UM, round(a / 0.01) * 0.01), 4)
+
+
+def mim_ff(side_um: float) -> float:
+    return MIM_FF_UM2 * side_um ** 2 + 4 * MIM_FF_UM * side_um
+
+
+@dataclass(frozen=True)
+class FolParams:
+    """Resonator input driver (stage k): the previous node (subtractor output or tank node x of R_{k-1}, at
+    0.34..0.8 V) is AC coupled by a MIM series capacitor Cs (cell modulator_cs<k>) onto the gate g of an
+    NMOS source follower whose output is the resonator's input (the coupler wants about 0.5..0.6 V and a low
+    source impedance: its Cgd sees the tank's full swing, and a capacitive source turns that Miller current
+    into tank loss; a follower keeps the coupler's gate at a few hundred ohms). The gate is biased at vdd by
+    a PMOS triode resistor (gate on vss, W/L 0.6/6: about 0.15 Mohm, no DC current), and an NMOS MOS capacitor from g to
+    vss (in strong inversion at vdd: nearly linear) is the shunt of the capacitive divider that carries the
+    stage gain:  gain ~ Cs / (Cs + Csh + Cpar) x follower gain.  The followers' sinks are a local NMOS
+    mirror (L 0.5 um: the bias cell's L = 2 um unit would need 400 um of width per sink) whose diode takes
+    ib_ua from the bias cell (a PMOS source there)."""
+    ratio: float = 0.3            # designed divider Cs / C_tot
+    c_tot_ff: float = 150.0       # Cs + Csh + Cpar (small: Cs also couples the next stage back onto the tank)
+    c_par_ff: float = 12.0        # follower gate's own capacitance (bootstrapped Cgs, Cgd, resistor), estimate
+    fol_w_um: float = 4.0
+    fol_l_um: float = 0.13
+    fol_nf: int = 4
+    i_ua: float = 400.0
+    rb_w_um: float = 0.6          # PMOS triode bias resistor (gate vss) vdd -> g; S/D diffusion > 0.16 um2 (antenna)
+    rb_l_um: float = 6.0
+    csh_w_um: float = 2.0         # NMOS MOS shunt capacitor fingers
+    csh_l_um: float = 2.0
+    ib_ua: float = 10.0           # reference into the local sink diode (from the bias cell)
+    sink_w_um: float = 5.0        # sink fingers; the diode is one finger of sink_w_um * ib_ua / i_ua x ...
+    sink_l_um: float = 0.5
+    diode_w_um: float = 2.0       # local diode: one finger; the sinks have i_ua / ib_ua times its width
+
+    def __post_init__(self):
+        if isinstance(self.ratio, bool) or not isinstance(self.ratio, (int, float)) or not 0.005 <= self.ratio <= 0.95:
+            raise SorezoError(f"FolParams.ratio={self.ratio!r} must be in 0.005..0.95")
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"FolParams.{f.name}={v!r} must be a positive number")
+        if int(self.fol_nf) != self.fol_nf:
+            raise SorezoError("FolParams.fol_nf must be an integer")
+        if self.c_par_ff >= self.c_tot_ff:
+            raise SorezoError("FolParams: c_par_ff must be below c_tot_ff")
+
+    def cs_ff(self) -> float:
+        return self.ratio * self.c_tot_ff
+
+    def csh_nf(self) -> int:
+        """Fingers of the MOS shunt (0: none, the follower's own gate capacitance is the shunt)."""
+        c = self.c_tot_ff * (1.0 - self.ratio) - self.c_par_ff
+        return max(0, int(round(c / (MOSCAP_FF_UM2 * self.csh_w_um * self.csh_l_um))))
+
+
+    def sink_nf(self) -> int:
+        nf = self.diode_w_um * self.i_ua / self.ib_ua / self.sink_w_um
+        if abs(nf - round(nf)) > 1e-6 or round(nf) < 1:
+            raise SorezoError(f"FolParams: i_ua / ib_ua x diode_w_um = {self.diode_w_um * self.i_ua / self.ib_ua} um "
+                              f"is not a whole number of {self.sink_w_um} um sink fingers")
+        return int(round(nf))
+
+
+def build_fol_circuit(stage: int, p: FolParams, b: BiasParams) -> Circuit:
+    w, nf = p.sink_w_um, p.sink_nf()
+    devs = [Device("ND", "nmos", ("ib", "ib", "vss", "vss"), p.diode_w_um, p.sink_l_um, 1, 1, "sink")]
+    for h in ("p", "n"):
+        H = h.upper()
+        devs += [Device(f"F{H}", "nmos", ("vdd", f"g{h}", f"out{h}", "vss"), p.fol_w_um, p.fol_l_um, p.fol_nf, 1,
+                        "fol"),
+                 Device(f"S{H}", "nmos", (f"out{h}", "ib", "vss", "vss"), w, p.sink_l_um, nf, 1, "sink"),
+                 Device(f"R{H}", "pmos", (f"g{h}", "vss", "vdd", "vdd"), p.rb_w_um, p.rb_l_um, 1, 1, "rbias")]
+        if p.csh_nf():
+            devs.append(Device(f"C{H}", "nmos", ("vss", f"g{h}", "vss", "vss"), p.csh_w_um, p.csh_l_um,
+                               p.csh_nf(), 1, "csh"))
+    return Circuit(f"{FOL_CELL}{stage}", ("vdd", "vss", "gp", "gn", "outp", "outn", "ib"), tuple(devs))
+
+
+def build_cs_circuit(stage: int, p: FolParams) -> Circuit:
+    """The stage's MIM series pair: bottom plate (MINUS, Metal5) on the driving node, top plate on g."""
+    a = mim_side_um(p.cs_ff())
+    return Circuit(f"{CS_CELL}{stage}", ("inp", "inn", "outp", "outn"), (
+        Device("CP", "cmim", ("outp", "inp"), a, a, 1, 1, "cs"),
+        Device("CN", "cmim", ("outn", "inn"), a, a, 1, 1, "cs")))
+
+
+CN_CELL = "modulator_cn"        # neutralisation capacitors of a resonator's input coupler
+
+
+def build_cn_circuit(c_ff: float) -> Circuit:
+    """Cross-coupled neutralisation of the resonator's input coupler (cell modulator_cn, one per resonator):
+    a MIM capacitor from each tank node x to the opposite input (outxn -> inp, outxp -> inn), of the
+    coupler's gate-drain capacitance. The coupler's drain is the tank, so its Cgd carries the tank's full
+    swing into the input (Miller: measured input capacitance 0.66 pF off the peak, 7.5 pF at it, with a
+    negative input conductance beside the peak); a driver with a few hundred ohms of output resistance then
+    forms a second, badly damped resonance with it (the in-place trim did not converge: stage 1's Q from
+    the subtractor output jumped 22..125 between neighbouring codes). The cross-coupled pair injects the
+    opposite current (differential swing), so the input sees Cgs + 2 Cgd only. Bottom plates on the tank."""
+    a = mim_side_um(c_ff)
+    return Circuit(CN_CELL, ("xp", "xn", "ap", "an"), (
+        Device("CNP", "cmim", ("ap", "xn"), a, a, 1, 1, "cn"),
+        Device("CNN", "cmim", ("an", "xp"), a, a, 1, 1, "cn")))
+
+
+@dataclass(frozen=True)
+class TapCapParams:
+    """MIM series capacitors from resonator k's tank nodes into the adder's A_H (x node) and A_L (y node)
+    pairs; the adder gates (a few tens of fF) and the bias resistor are the divider's other side, so the
+    coupling is 0.3..0.8 (pair size) and the weights are solved from the measured in-place transfers."""
+    c_h_ff: float = 30.0          # small: the adder's input pairs (their Cgd from the summing node y, which
+    c_l_ff: float = 30.0          # carries R2 / R3) couple back onto the tank through these (measured: 300 fF
+                                  # split R1's peak in two, 30 fF leaves one peak)
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not 2.0 <= v <= 2000.0:
+                raise SorezoError(f"TapCapParams.{f.name}={v!r} must be in 2..2000 fF")
+
+
+def build_ca_circuit(k: int, p: TapCapParams) -> Circuit:
+    ah, al = mim_side_um(p.c_h_ff), mim_side_um(p.c_l_ff)
+    return Circuit(f"{CA_CELL}{k}", ("hp", "hn", "lp", "ln", "ohp", "ohn", "olp", "oln"), (
+        Device("CHP", "cmim", ("ohp", "hp"), ah, ah, 1, 1, "ch"),
+        Device("CHN", "cmim", ("ohn", "hn"), ah, ah, 1, 1, "ch"),
+        Device("CLP", "cmim", ("olp", "lp"), al, al, 1, 1, "cl"),
+        Device("CLN", "cmim", ("oln", "ln"), al, al, 1, 1, "cl")))
+
+
+@dataclass(frozen=True)
+class VrefParams:
+    """Common-mode reference of the adder's PMOS input pairs (about 0.4 V) and their bias resistors: a PMOS
+    diode (long, narrow) over an NMOS diode set vref where their currents meet (a few uA, no bias pin; it
+    tracks the NMOS threshold as the adder's NMOS-diode loads do), a PMOS MOS capacitor decouples it (gate on
+    vref, in inversion), and one NMOS triode resistor (gate on vdd, W/L 0.6/6: about 0.1 Mohm, no DC current)
+    from vref to each adder input node. The resistors' noise is filtered by the node capacitance (high-pass
+    corner about 10 MHz, 2 deg at f0, measured in place with the taps) and the reference's noise is common to both halves of each pair."""
+    pd_w_um: float = 0.5
+    pd_l_um: float = 2.0
+    pd_nf: int = 1
+    nd_w_um: float = 1.0
+    nd_l_um: float = 2.0
+    nd_nf: int = 1
+    dec_w_um: float = 2.0
+    dec_l_um: float = 2.0
+    dec_nf: int = 4
+    rb_w_um: float = 0.6           # S/D diffusion above the antenna deck's 0.16 um2 diode area: protects the node
+    rb_l_um: float = 6.0
+
+    def __post_init__(self):
+        for f in fields(self):
+            v = getattr(self, f.name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v or v <= 0:
+                raise SorezoError(f"VrefParams.{f.name}={v!r} must be a positive number")
+        for f in ("pd_nf", "nd_nf", "dec_nf"):
+            if int(getattr(self, f)) != getattr(self, f):
+                raise SorezoError(f"VrefParams.{f} must be an integer")
+
+
+VREF_PINS = ("hp", "hn", "lp", "ln")     # one reference cell per resonator's four adder inputs
+
+
+def build_vref_circuit(p: VrefParams, nodes: tuple[str, ...] = VREF_PINS) -> Circuit:
+    devs = [Device("PD", "pmos", ("vref", "vref", "vdd", "vdd"), p.pd_w_um, p.pd_l_um, p.pd_nf, 1, "ref"),
+            Device("ND", "nmos", ("vref", "vref", "vss", "vss"), p.nd_w_um, p.nd_l_um, p.nd_nf, 1, "ref"),
+            Device("CD", "pmos", ("vdd", "vref", "vdd", "vdd"), p.dec_w_um, p.dec_l_um, p.dec_nf, 1, "dec")]
+    devs += [Device(f"RB_{x}", "nmos", (x, "vdd", "vref", "vss"), p.rb_w_um, p.rb_l_um, 1, 1, "rbias")
+             for x in nodes]
+    return Circuit(VREF_CELL, ("vdd", "vss") + tuple(nodes), tuple(devs))
+
+
+def leaf_layout_options(cell: str) -> dict:
+    """Assembler options of the modulator's own small cells: the follower drivers and the reference are drawn
+    as one flat band (low cells fit on the floorplan's shelves above the shorter cells of a row)."""
+    if cell.startswith((FOL_CELL, VREF_CELL)):
+        return {"bands": 1}
+    return {}
+
+
 @dataclass(frozen=True)
 class Instance:
     name: str              # instance name without the X prefix
@@ -363,6 +557,30 @@ def hier_sim_netlist(h: HierCircuit) -> str:
     return "\n".join(parts) + "\n" + "\n".join(top) + "\n"
 
 
+def bench_sim_netlist(h: HierCircuit, p: "ModulatorParams") -> str:
+    """The simulation netlist for the SCHEMATIC benches of the modulator: hier_sim_netlist plus, on each
+    resonator's four tank nodes, the resonator cell's own layout estimate (ResonatorParams.c_layout_est_ff,
+    the capacitance the extracted resonator adds to its tank nodes; the resonator's schematic benches carry
+    the same). Without it the schematic resonators sit far above 300 MHz in place (their capacitors are sized
+    for the extracted cell) and no trim code reaches f0. Bench annotation only: the LVS netlist, the layout and
+    the extracted views do not have it."""
+    c_ff = float(getattr(p.cell_params("resonator"), "c_layout_est_ff", 0.0) or 0.0)
+    text = hier_sim_netlist(h)
+    if c_ff <= 0:
+        return text
+    nodes = []
+    for i in h.instances:
+        if i.cell != "resonator":
+            continue
+        pins = dict(zip(h.cells["resonator"].pins, i.nets))
+        nodes += [pins[x] for x in ("outp", "outn", "outxp", "outxn") if x in pins]
+    lines = ["* bench only: layout estimate of the resonator tank nodes (ResonatorParams.c_layout_est_ff)"]
+    lines += [f"Cest_{n} {n} vss {c_ff:g}f" for n in nodes]
+    end = f".ends {h.name}\n"
+    k = text.rfind(end)
+    return text[:k] + "\n".join(lines) + "\n" + text[k:]
+
+
 def hier_lvs_netlist(h: HierCircuit) -> str:
     parts = [lvs_netlist(h.cells[c]) for c in _cell_order(h)]
     top = [f"* {h.name}: hierarchical LVS netlist written by sorezo", f".SUBCKT {h.name} {' '.join(h.pins)}"]
@@ -409,6 +627,17 @@ class ModulatorParams:
     # (None: wired straight), and the direct-path current divider (None: DAC dirp/dirn straight on y)
     att: tuple = (AttParams(0.05), AttParams(0.3), AttParams(0.04))
     k0div: object = K0DivParams()
+    # inter-cell interfaces: "ac" (fifth session) = MIM series capacitors with on-chip bias: into each
+    # resonator through a source follower (modulator_cs<k> + modulator_fol<k>: the capacitive divider carries
+    # the stage gain), into the adder pairs through modulator_ca<k> with modulator_vref's bias resistors;
+    # "dc" = the level shifters and triode attenuators of the fourth session (att, shift, shift_l, shift_*)
+    interface: str = "ac"
+    fol: tuple = (FolParams(0.1), FolParams(0.4), FolParams(0.1))
+    tapc: TapCapParams = TapCapParams()
+    vref: VrefParams = VrefParams()
+    # neutralisation capacitors (fF; None: none) = the resonator coupler's Cgd; the loop scaling measures it
+    # on the resonator's operating point (cgdol + cgd of its coupler device) in every run and uses that
+    neut_ff: float | None = 145.0
     open_loop: bool = False      # benches only: the DAC's d/db come from pins dq/dqb, not from q/qb
     # the adder's pair / tail widths (its largest weight) relative to the cell's defaults, when `adder` is not
     # given: with a 1-bit quantizer only the weights' ratios and the k0 level matter (the k0 divider is sized
@@ -443,6 +672,15 @@ class ModulatorParams:
         if not (isinstance(self.att, tuple) and len(self.att) == 3 and
                 all(a is None or isinstance(a, AttParams) for a in self.att)):
             raise SorezoError("ModulatorParams.att must be a tuple of 3 AttParams or None")
+        if self.interface not in ("ac", "dc"):
+            raise SorezoError(f"ModulatorParams.interface={self.interface!r} must be 'ac' or 'dc'")
+        if not (isinstance(self.fol, tuple) and len(self.fol) == 3 and all(isinstance(a, FolParams) for a in self.fol)):
+            raise SorezoError("ModulatorParams.fol must be a tuple of 3 FolParams")
+        if self.neut_ff is not None and (isinstance(self.neut_ff, bool) or not isinstance(self.neut_ff, (int, float))
+                                         or not 2.0 <= self.neut_ff <= 2000.0):
+            raise SorezoError(f"ModulatorParams.neut_ff={self.neut_ff!r} must be None or in 2..2000 fF")
+        if not isinstance(self.tapc, TapCapParams) or not isinstance(self.vref, VrefParams):
+            raise SorezoError("ModulatorParams.tapc / vref must be TapCapParams / VrefParams")
         if self.k0div is not None and not isinstance(self.k0div, K0DivParams):
             raise SorezoError("ModulatorParams.k0div must be a K0DivParams or None")
         if not isinstance(self.shift_lp, bool):
@@ -506,6 +744,8 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     sinks["iref_fs"] = tp["trim_fs"].iref_ua
     sinks["ib_chain"] = p.bias.chain_ua
     sources = {"ib_sub": p.bias.sub_ua, "ib_add": p.bias.add_ua}
+    if p.interface == "ac":
+        sources.update({f"ib_fol{k}": p.fol[k - 1].ib_ua for k in (1, 2, 3)})
     bias = build_bias_circuit(p.bias, sinks, sources)
     cells[BIAS_CELL] = bias
 
@@ -531,7 +771,42 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
     # resonators: base output r<k>p/n, band-pass tap (if any) b<k>p/n
     cin = ("ep", "en")
     taps_h, taps_l = [], []
-    for k in (1, 2, 3):
+    if p.interface == "ac":
+        if not quad:
+            raise SorezoError("modulator: the AC-coupled interface needs the resonator's band-pass pin pair")
+        for k in (1, 2, 3):
+            fp_ = p.fol[k - 1]
+            cc, fc = build_cs_circuit(k, fp_), build_fol_circuit(k, fp_, p.bias)
+            cells[cc.name], cells[fc.name] = cc, fc
+            add(f"CS{k}", cc.name, {"inp": cin[0], "inn": cin[1], "outp": f"g{k}p", "outn": f"g{k}n"})
+            add(f"FO{k}", fc.name, {**sup, "gp": f"g{k}p", "gn": f"g{k}n", "outp": f"a{k}p", "outn": f"a{k}n",
+                                    "ib": f"ib_fol{k}"})
+            conn = {**sup, "inp": f"a{k}p", "inn": f"a{k}n", "outp": f"r{k}p", "outn": f"r{k}n",
+                    "ib_f0": f"ib_f0_{k}", "ib_q": f"ib_q_{k}"}
+            for x in res.pins:
+                if x not in RES_BASE_PINS:
+                    conn[x] = f"r{k}_{x}"
+            add(f"R{k}", "resonator", conn)
+            bp = (f"r{k}_{quad[0]}", f"r{k}_{quad[1]}")
+            if p.neut_ff:
+                if CN_CELL not in cells:
+                    cells[CN_CELL] = build_cn_circuit(p.neut_ff)
+                add(f"CN{k}", CN_CELL, {"xp": bp[0], "xn": bp[1], "ap": f"a{k}p", "an": f"a{k}n"})
+            hp, hn = _pair(*bp, p.swap_h[k - 1])
+            lp_, ln_ = _pair(f"r{k}p", f"r{k}n", p.swap_l[k - 1])
+            ca = build_ca_circuit(k, p.tapc)
+            cells[ca.name] = ca
+            add(f"CA{k}", ca.name, {"hp": hp, "hn": hn, "lp": lp_, "ln": ln_, "ohp": f"b{k}p", "ohn": f"b{k}n",
+                                    "olp": f"s{k}p", "oln": f"s{k}n"})
+            taps_h.append((f"b{k}p", f"b{k}n"))
+            taps_l.append((f"s{k}p", f"s{k}n"))
+            if k < 3:
+                cin = _pair(*bp, p.swap_cascade[k - 1])
+        vc = build_vref_circuit(p.vref)
+        cells[vc.name] = vc
+        for k in (1, 2, 3):     # one small cell per resonator (flat: fits the floorplan's low rows)
+            add(f"VR{k}", vc.name, {**sup, "hp": f"b{k}p", "hn": f"b{k}n", "lp": f"s{k}p", "ln": f"s{k}n"})
+    for k in ((1, 2, 3) if p.interface == "dc" else ()):
         if p.att[k - 1] is not None:     # inter-stage / front-end attenuator in front of resonator k
             ac = build_att_circuit(k, p.att[k - 1])
             cells[ac.name] = ac
@@ -565,6 +840,10 @@ def build_circuit(p: ModulatorParams = ModulatorParams()) -> HierCircuit:
             cin = _pair(*bp, p.swap_cascade[k - 1])
     aconn = {**sup, "outp": "yp", "outn": "yn", "ib": "ib_add"}
     for k in range(3):
+        if p.interface == "ac":     # the p/n orientation is taken at the coupling capacitors
+            aconn[f"h{k + 1}p"], aconn[f"h{k + 1}n"] = taps_h[k]
+            aconn[f"l{k + 1}p"], aconn[f"l{k + 1}n"] = taps_l[k]
+            continue
         hp, hn = _pair(*taps_h[k], p.swap_h[k])
         aconn[f"h{k + 1}p"], aconn[f"h{k + 1}n"] = hp, hn
         if taps_l[k] is not None:

@@ -34,9 +34,16 @@ import numpy as np
 from ..errors import SorezoError
 from ..flows.spice import Corner, run_deck
 from ..netlist import write_atomic
-from .modulator import AttParams, K0DivParams, ModulatorParams, build_circuit, hier_sim_netlist
+from .modulator import (AttParams, FolParams, K0DivParams, ModulatorParams, bench_sim_netlist, build_circuit,
+                        hier_sim_netlist)
 
 F0_HZ = 300e6
+FOL_RATIO_MAX = 0.9      # follower stages: the capacitive divider's range (FolParams)
+# stages 2 and 3: the series capacitor also couples the next resonator back onto the tank through the follower
+# (measured, c_tot 250 fF: stage-2 ratio 0.02 left R1 one peak, 0.4 a dip at R2's frequency, 0.9 two peaks)
+FOL_RATIO_MAX_CASCADE = 0.4
+FOL_RATIO_MIN = 0.005
+MIN_WEIGHT_RATIO = 100.0  # smallest adder weight against the largest (the adder's narrowest pair)
 
 
 def resonator_gains(build: Path, corner: str = "tt", view: str = "schematic") -> dict:
@@ -57,6 +64,33 @@ def resonator_gains(build: Path, corner: str = "tt", view: str = "schematic") ->
             "gain_y_f0": float(v["gain_y_f0"]), "kx": float(v["gain_x_f0"]) / q, "ky": float(v["gain_y_f0"]) / q,
             "p1db_in_mv_pp": float(v["p1db_in_mv_pp"]), "ib_f0_ua": v.get("ib_f0_ua"), "ib_q_ua": v.get("ib_q_ua"),
             "inoise_spot_nv_rthz": v.get("inoise_spot_nv_rthz"), "outx_cm_v": v.get("outx_cm_v")}
+
+
+def coupler_cgd_ff(build: Path, corner: str = "tt", view: str = "schematic") -> dict:
+    """The resonator coupler's gate-drain capacitance (cgdol + cgd of its device, .op of the resonator cell at
+    the report's trimmed bias and its input common mode): the value of the neutralisation capacitors."""
+    from ..cells.modulator import build_cell
+    from ..cells import resonator as resmod
+    from ..netlist import sim_netlist
+    rg = resonator_gains(build, corner, view)
+    rp = resmod.ResonatorParams()
+    dev = resmod.HAND_ROLES["coupler"]
+    res = build_cell("resonator", rp)
+    wd = Path(build) / "modulator" / "scaling" / f"cgd_{corner}"
+    wd.mkdir(parents=True, exist_ok=True)
+    write_atomic(wd / "resonator.spice", sim_netlist(res))
+    c = Corner(corner)
+    kind = next(d.kind for d in res.devices if d.name == dev)
+    mdl = "nsg13_lv_pmos" if kind == "pmos" else "nsg13_lv_nmos"
+    ins = {"inp": "inp", "inn": "inn", "ib_f0": "ib_f0", "ib_q": "ib_q"}
+    lines = [f"* coupler cgd, {corner}", _lib(c), ".include resonator.spice", f"Vdd vdd 0 {c.vdd_v}", "Vss vss 0 0",
+             f"Ibf vdd ib_f0 {rg['ib_f0_ua'] or rp.ib_f0_nom_ua}u", f"Ibq vdd ib_q {rg['ib_q_ua'] or rp.ib_q_nom_ua}u",
+             f"Vp inp 0 {rp.vin_cm_v}", f"Vn inn 0 {rp.vin_cm_v}",
+             f"Xres {' '.join(ins.get(x, x) for x in res.pins)} resonator", ".control", "op",
+             f"let cg = @n.xres.x{dev.lower()}.{mdl}[cgdol] + @n.xres.x{dev.lower()}.{mdl}[cgd]",
+             'echo "SOREZO cgd $&cg"', ".endc", ".end"]
+    r = run_deck("\n".join(lines) + "\n", wd, "cgd")
+    return {"device": dev, "cgd_ff": float(r["cgd"]) * 1e15, "corner": corner}
 
 
 def model_targets(q: float, amp_db: float = -6.0, n: int = 2 ** 13) -> dict:
@@ -88,7 +122,7 @@ def _codes_conn(pins, codes: dict, vcode="vcode") -> list[str]:
 def _open_deck(p: ModulatorParams, spice: Path, corner: Corner, codes: dict, analysis: list[str],
                vin_cm: float, d_high: bool = True, ac_in: bool = True) -> str:
     h = build_circuit(replace(p, open_loop=True))
-    write_atomic(spice, hier_sim_netlist(h))
+    write_atomic(spice, bench_sim_netlist(h, p))
     v = corner.vdd_v
     conn = _codes_conn(h.pins, codes)
     lines = [f"* modulator open loop, corner {corner.name}", _lib(corner), f".include {spice.resolve()}",
@@ -112,8 +146,9 @@ def open_loop_ac(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
     workdir.mkdir(parents=True, exist_ok=True)
     pairs = sorted({n[:-1] for n in AC_NODES})
     # a stage without its attenuator: its input pair is the previous node (e, or the shifter output)
-    alias = {f"a{k}": ("e" if k == 1 else f"b{k - 1}") for k in (1, 2, 3) if p.att[k - 1] is None}
-    if not p.shift_lp:              # no low-pass shifters: the A_L taps are the resonator outputs themselves
+    alias = {f"a{k}": ("e" if k == 1 else f"b{k - 1}") for k in (1, 2, 3)
+             if p.interface == "dc" and p.att[k - 1] is None}
+    if p.interface == "dc" and not p.shift_lp:              # no low-pass shifters: the A_L taps are the resonator outputs themselves
         alias.update({f"s{k}": f"r{k}" for k in (1, 2, 3)})
     vec = " ".join(f"v(xmod.{alias.get(x, x)}p)-v(xmod.{alias.get(x, x)}n)" for x in pairs)
     an = ["ac lin 1041 250e6 380e6", f"wrdata ol_ac.dat {vec}", 'echo "SOREZO done 1"']
@@ -141,11 +176,16 @@ def frontend_op(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, 
               "let bcm = (v(xmod.b1p)+v(xmod.b1n))/2", 'echo "SOREZO b_cm $&bcm"',
               "let rcm = (v(xmod.r1p)+v(xmod.r1n))/2", 'echo "SOREZO r_cm $&rcm"',
               "let xcm = (v(xmod.r1_outxp)+v(xmod.r1_outxn))/2", 'echo "SOREZO x_cm $&xcm"']
+        if p.interface == "ac":
+            an += ["let scm = (v(xmod.s1p)+v(xmod.s1n))/2", 'echo "SOREZO s_cm $&scm"',
+                   "let acm = (v(xmod.a1p)+v(xmod.a1n))/2", 'echo "SOREZO a_cm $&acm"',
+                   "let a2cm = (v(xmod.a2p)+v(xmod.a2n))/2", 'echo "SOREZO a2_cm $&a2cm"']
         deck = _open_deck(p, workdir / "modulator_ol.spice", corner, codes, an, vin_cm, d_high=hi, ac_in=False)
         res[tag] = run_deck(deck, workdir / tag, "op", timeout_s=1800)
     return {"e_fs_v": abs(res["hi"]["e_diff"] - res["lo"]["e_diff"]) / 2,
             "e_step_sign_d_high": float(np.sign(res["hi"]["e_diff"] - res["lo"]["e_diff"])), "e_cm_v": res["hi"]["e_cm"],
-            "b_cm_v": res["hi"]["b_cm"], "r_cm_v": res["hi"]["r_cm"], "x_cm_v": res["hi"]["x_cm"]}
+            "b_cm_v": res["hi"]["b_cm"], "r_cm_v": res["hi"]["r_cm"], "x_cm_v": res["hi"]["x_cm"],
+            "s_cm_v": res["hi"].get("s_cm"), "a1_cm_v": res["hi"].get("a_cm"), "a2_cm_v": res["hi"].get("a2_cm")}
 
 
 def backend(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, tap_cm: dict) -> dict:
@@ -210,8 +250,11 @@ def _peak_q(f, hmag):
     return float(f[k]), float(pk), float(f[k] / bw) if bw > 0 else float("nan")
 
 
-def in_situ(ac: dict) -> dict:
-    """Stage gains from the open-loop .ac: at 300 MHz (complex ratios) and each resonator's peak / Q."""
+def in_situ(ac: dict, p: ModulatorParams | None = None, kx_ref: float = 1.0) -> dict:
+    """Stage gains from the open-loop .ac: at 300 MHz (complex ratios) and each resonator's peak / Q.
+    With the AC-coupled interface (p.interface == "ac") see `in_situ_ac`."""
+    if p is not None and p.interface == "ac":
+        return in_situ_ac(ac, kx_ref)
     f = ac["f"]
     i0 = int(np.argmin(abs(f - F0_HZ)))
     g = lambda a, b: ac[a][i0] / ac[b][i0]
@@ -234,6 +277,45 @@ def in_situ(ac: dict) -> dict:
     return out
 
 
+def in_situ_ac(ac: dict, kx_ref: float) -> dict:
+    """In-place stages of the AC-coupled interface. The follower's output impedance and the resonator's
+    resonant (Miller) input admittance make the resonator input node a itself resonant (measured: a1 / e
+    peaks at 296 MHz, and outx / a is not what the loop sees: outx1 / e peaked at 296.5 MHz with Q 74 while
+    outx1 / a1 showed 300.5 MHz, Q 40). So each stage is measured from its source node, which no later
+    stage loads back: T_1 = outx_1 / e, T_k = outx_k / outx_(k-1). Its peak and Q are the stage's (the trim
+    targets them); its phase at 300 MHz is the stage's rotation; its effective gain (peak / Q) over kx_ref
+    (the resonator-alone report's gain per Q) is the stage gain in the scaling's units: V_u = E_fs x att1,
+    g_k = stage_k x kx_ref. Every resonator's output is normalised with kx_ref (`kx`), the stage couplings
+    carry no separate phase (their phase is in the next stage's T_k)."""
+    f = ac["f"]
+    i0 = int(np.argmin(abs(f - F0_HZ)))
+    g = lambda a, b: ac[a][i0] / ac[b][i0]
+    ang = lambda z: float(np.angle(z, deg=True))
+    src = {1: "e", 2: "r1_outx", 3: "r2_outx"}
+    out = {"g_sub": abs(ac["e"][i0]), "att1_phase_deg": 0.0, "a1_over_e": abs(g("a1", "e")),
+           "a1_over_e_phase_deg": ang(g("a1", "e")), "kx_ref": kx_ref}
+    for k in (1, 2, 3):
+        T = ac[f"r{k}_outx"] / ac[src[k]]
+        fx, pk, q = _peak_q(f, abs(T))
+        eff = (pk / q) / kx_ref
+        out[f"r{k}"] = {"f_peak_mhz": fx / 1e6, "gain_x_pk": pk, "q": q, "kx": kx_ref, "kx_stage": pk / q,
+                        "y_over_x": abs(g(f"r{k}", f"r{k}_outx")),
+                        "phase_y_minus_x_deg": float(np.angle(g(f"r{k}", f"r{k}_outx"), deg=True)),
+                        "phase_x_deg": ang(T[i0]), "gain_300": abs(T[i0]),
+                        "x_over_a": abs(g(f"r{k}_outx", f"a{k}")), "source": src[k]}
+        if k == 1:
+            out["att1"] = eff
+        else:
+            out[f"stage{k}"] = eff
+            out[f"stage{k}_phase_deg"] = 0.0
+            out[f"a{k}_over_src"] = abs(g(f"a{k}", src[k]))
+        out[f"gs{k}"] = abs(g(f"b{k}", f"r{k}_outx"))
+        out[f"gs{k}_phase_deg"] = ang(g(f"b{k}", f"r{k}_outx"))
+        out[f"gl{k}"] = abs(g(f"s{k}", f"r{k}_outx"))
+        out[f"gl{k}_phase_deg"] = ang(g(f"s{k}", f"r{k}_outx"))
+    return out
+
+
 def loop_in_place(ins: dict, p: ModulatorParams, g_mag: tuple, d: float | None = None) -> tuple:
     """The loop coefficients for the measured phases, and the adder weights that realise them.
 
@@ -249,6 +331,13 @@ def loop_in_place(ins: dict, p: ModulatorParams, g_mag: tuple, d: float | None =
     rad = np.radians
     rot = {1: ins["att1_phase_deg"] + ins["r1"]["phase_x_deg"], 2: ins["r2"]["phase_x_deg"],
            3: ins["r3"]["phase_x_deg"]}
+    if p.interface == "ac":
+        # the stage phases are measured at 300 MHz; a resonator tuned to f_k != 300 MHz (the loop's spread
+        # resonators) has its own detuning phase there, which the model's resonator has too: the rotation is
+        # what is left after the phase of a resonator at the stage's measured peak and Q
+        for k in (1, 2, 3):
+            fk, qk = ins[f"r{k}"]["f_peak_mhz"] * 1e6, ins[f"r{k}"]["q"]
+            rot[k] -= float(np.degrees(-np.arctan(qk * (F0_HZ / fk - fk / F0_HZ))))
     lag = (0.0, -(rot[1] + ins["stage2_phase_deg"]), -(rot[2] + ins["stage3_phase_deg"]))
     from ..loop.ct import D_EXCESS
     co = derive(d=D_EXCESS if d is None else d, g=(1.0,) + tuple(g_mag),
@@ -266,7 +355,11 @@ def loop_in_place(ins: dict, p: ModulatorParams, g_mag: tuple, d: float | None =
         a_h.append(float(wh))
         a_l.append(float(wl))
     m = max(abs(x) for x in a_h + a_l)
-    return co, tuple(round(x / m, 6) for x in a_h), tuple(round(x / m, 6) for x in a_l), m
+    # a weight far below the largest is kept at the smallest the adder can draw (1/MIN_WEIGHT_RATIO of the
+    # largest, its sign kept): its contribution is below the loop's coefficient accuracy anyway
+    lo = 1.0 / MIN_WEIGHT_RATIO
+    clip = lambda x: round((x / m) if abs(x / m) >= lo else (lo if x >= 0 else -lo), 6)
+    return co, tuple(clip(x) for x in a_h), tuple(clip(x) for x in a_l), m
 
 
 def codes_from_report(rg: dict, corner: str, build: Path) -> tuple[dict, str]:
@@ -297,7 +390,7 @@ def measure_delay(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict
     workdir.mkdir(parents=True, exist_ok=True)
     h = _bc(p)
     spice = workdir / "modulator.spice"
-    write_atomic(spice, hier_sim_netlist(h))
+    write_atomic(spice, bench_sim_netlist(h, p))
     s = TranSetup(n_cycles=n_cycles, n_settle=8, amp_v=1e-4, fclk_hz=fclk_hz, vin_cm_v=vin_cm, max_step_ps=5.0)
     dk = tran_deck(spice, h.pins, corner, codes, s, "tran.dat")
     dk = dk.replace("wrdata tran.dat v(q)-v(qb) v(xmod.yp)-v(xmod.yn) v(xmod.ep)-v(xmod.en)",
@@ -343,11 +436,14 @@ def measure_delay(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict
 
 
 def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, vin_cm: float,
-                 q_target: float, f_target_hz: float = F0_HZ, steps: int = 6, log=print) -> tuple[dict, dict]:
+                 q_target: float, f_target_hz: float | tuple = F0_HZ, steps: int = 12,
+                 log=print) -> tuple[dict, dict]:
     """Per-resonator f0 / Q codes found on the open-loop modulator itself (the resonator-alone codes put the
-    resonators elsewhere in place: other loads, other trim references). Newton steps on (f_peak, 1/Q) in
-    (code_f0, code_q) with the 2x2 sensitivity measured by two perturbed .ac runs at the start; returns
-    (codes with f0_k / q_k entries, record)."""
+    resonators elsewhere in place: other loads, other trim references). Secant steps on f_peak in code_f0,
+    then on 1/Q in code_q, then f again (one axis at a time, slopes first from two perturbed .ac runs); the
+    best codes seen are kept. f_target_hz: one frequency for all, or one per resonator (the loop's resonator
+    frequencies: the NTF's zeros are spread, 296 / 300 / 304 MHz). Returns (codes with f0_k / q_k entries,
+    record)."""
     from ..benches.modulator_bench import _lsbs
     mx = {k: v.max_code for k, v in _lsbs().items()}
     c = dict(codes)
@@ -357,7 +453,7 @@ def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
     wd = Path(workdir)
 
     def meas(cc, tag):
-        ins = in_situ(open_loop_ac(p, wd / tag, corner, cc, vin_cm))
+        ins = in_situ(open_loop_ac(p, wd / tag, corner, cc, vin_cm), p)
         return ins, {k: np.array([ins[f"r{k}"]["f_peak_mhz"] * 1e6, 1.0 / ins[f"r{k}"]["q"]]) for k in (1, 2, 3)}
 
     ins, m0 = meas(c, "base")
@@ -367,32 +463,72 @@ def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
     cq = {**c, **{f"q_{k}": min(mx["q"], c[f"q_{k}"] + dq) for k in (1, 2, 3)}}
     _, mq = meas(cq, "dq")
     J = {k: np.column_stack([(mf[k] - m0[k]) / df, (mq[k] - m0[k]) / dq]) for k in (1, 2, 3)}
-    target = np.array([f_target_hz, 1.0 / q_target])
+    ft = {k: float(f_target_hz[k - 1] if isinstance(f_target_hz, (tuple, list)) else f_target_hz) for k in (1, 2, 3)}
+    tgt = {k: np.array([ft[k], 1.0 / q_target]) for k in (1, 2, 3)}
     hist = {k: [(c[f"f0_{k}"], c[f"q_{k}"], float(m0[k][0]), float(1 / m0[k][1]))] for k in (1, 2, 3)}
     m = m0
+
+    def err(k, mk):
+        return abs(mk[0] / ft[k] - 1) / 0.002 + abs(mk[1] * q_target - 1) / 0.1
+
+    # one axis at a time (measured: Q is smooth and monotonic in the Q code at a fixed f0 code, about 0.55 per
+    # code near Q 30, but moves by tens between neighbouring f0 codes, and f hardly moves with the Q code):
+    # secant steps on f0 with the Q codes held until every f is within 0.2 %, then on 1/Q with the f0 codes held
+    # until every Q is within 10 %, then one more f0 pass. Slopes from the two perturbed runs, then secants.
+    sl = {k: [J[k][0, 0], J[k][1, 1]] for k in (1, 2, 3)}
+    prev = {k: (c[f"f0_{k}"], c[f"q_{k}"], m0[k].copy()) for k in (1, 2, 3)}
+    best = {k: (err(k, m0[k]), c[f"f0_{k}"], c[f"q_{k}"]) for k in (1, 2, 3)}
+    f_ok = lambda k: abs(m[k][0] / ft[k] - 1) < 0.002
+    q_ok = lambda k: abs(m[k][1] * q_target - 1) < 0.1
+    phases = ["f", "q", "f"]
+    ph = 0
     for it in range(steps):
-        done = True
-        for k in (1, 2, 3):
-            f, iq = m[k]
-            if abs(f / f_target_hz - 1) < 0.002 and abs(iq * q_target - 1) < 0.1:
-                continue
-            done = False
-            try:
-                step = np.linalg.solve(J[k], target - m[k])
-            except np.linalg.LinAlgError:
-                step = np.zeros(2)
-            step[0] = np.clip(step[0], -0.25 * c[f"f0_{k}"], 0.25 * c[f"f0_{k}"])
-            step[1] = np.clip(step[1], -max(4, 0.5 * c[f"q_{k}"]), max(4, 0.5 * c[f"q_{k}"]))
-            c[f"f0_{k}"] = int(min(mx["f0"], max(1, round(c[f"f0_{k}"] + step[0]))))
-            c[f"q_{k}"] = int(min(mx["q"], max(0, round(c[f"q_{k}"] + step[1]))))
-        if done or all(hist[k][-1][:2] == (c[f"f0_{k}"], c[f"q_{k}"]) for k in (1, 2, 3)):
+        while ph < len(phases) and all((f_ok if phases[ph] == "f" else q_ok)(k) for k in (1, 2, 3)):
+            ph += 1
+        if ph >= len(phases):
             break
+        axis = 0 if phases[ph] == "f" else 1
+        key = "f0" if axis == 0 else "q"
+        moved = False
+        for k in (1, 2, 3):
+            if (f_ok if axis == 0 else q_ok)(k):
+                continue
+            slope = sl[k][axis]
+            if not np.isfinite(slope) or slope == 0:
+                continue
+            st = (tgt[k][axis] - m[k][axis]) / slope
+            lim = 0.25 * c[f"{key}_{k}"] if axis == 0 else max(4, 0.5 * c[f"q_{k}"])
+            st = float(np.clip(st, -lim, lim))
+            if abs(st) < 0.5:
+                st = float(np.sign(st))          # at least one code
+            new = int(min(mx[key], max(1 if axis == 0 else 0, round(c[f"{key}_{k}"] + st))))
+            if new != c[f"{key}_{k}"]:
+                c[f"{key}_{k}"] = new
+                moved = True
+        if not moved:
+            ph += 1
+            continue
         ins, m = meas(c, f"step{it}")
         for k in (1, 2, 3):
             hist[k].append((c[f"f0_{k}"], c[f"q_{k}"], float(m[k][0]), float(1 / m[k][1])))
-        log(f"[modulator scaling] trim {it}: " + "; ".join(
+            dcode = c[f"{key}_{k}"] - (prev[k][0] if axis == 0 else prev[k][1])
+            dm = m[k][axis] - prev[k][2][axis]
+            if dcode != 0 and dm != 0 and np.sign(dm / dcode) == np.sign(sl[k][axis]):
+                sl[k][axis] = dm / dcode
+            prev[k] = (c[f"f0_{k}"], c[f"q_{k}"], m[k].copy())
+            e = err(k, m[k])
+            if e < best[k][0]:
+                best[k] = (e, c[f"f0_{k}"], c[f"q_{k}"])
+        log(f"[modulator scaling] trim {it} ({key}): " + "; ".join(
             f"R{k} {hist[k][-1][2] / 1e6:.1f} MHz Q {hist[k][-1][3]:.1f} codes {hist[k][-1][0]}/{hist[k][-1][1]}"
             for k in (1, 2, 3)))
+    # the best codes seen per resonator (the last step may have overshot)
+    if any((c[f"f0_{k}"], c[f"q_{k}"]) != best[k][1:] for k in (1, 2, 3)):
+        for k in (1, 2, 3):
+            c[f"f0_{k}"], c[f"q_{k}"] = best[k][1:]
+        ins, m = meas(c, "best")
+        log("[modulator scaling] trim best: " + "; ".join(
+            f"R{k} {m[k][0] / 1e6:.1f} MHz Q {1 / m[k][1]:.1f} codes {c[f'f0_{k}']}/{c[f'q_{k}']}" for k in (1, 2, 3)))
     return c, {"history": hist, "jacobian": {k: J[k].tolist() for k in J}, "in_situ": ins}
 
 
@@ -410,9 +546,15 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
     codes, csrc = codes_from_report(rg, corner, build)
     p = p0 or ModulatorParams()
     vin_cm = p.vin_cm_v
-    codes, trim = trim_in_situ(p, wd / "trim", c, codes, vin_cm, rg["q"], log=log)
+    cgd = None
+    if p.interface == "ac" and p.neut_ff:      # neutralisation: the coupler's Cgd as measured on its op point
+        cgd = coupler_cgd_ff(build, corner)
+        p = replace(p, neut_ff=round(cgd["cgd_ff"], 1))
+        log(f"[modulator scaling] coupler {cgd['device']} Cgd {cgd['cgd_ff']:.1f} fF: neutralisation capacitors")
+    f_res = tuple(float(x) for x in co.f_hz)       # each resonator at the loop's resonator frequency
+    codes, trim = trim_in_situ(p, wd / "trim", c, codes, vin_cm, rg["q"], f_res, log=log)
     csrc += "; then trimmed in place (open-loop .ac, per resonator)"
-    bad = [k for k in (1, 2, 3) if not (abs(trim["in_situ"][f"r{k}"]["f_peak_mhz"] / (F0_HZ / 1e6) - 1) < 0.03
+    bad = [k for k in (1, 2, 3) if not (abs(trim["in_situ"][f"r{k}"]["f_peak_mhz"] * 1e6 / f_res[k - 1] - 1) < 0.03
                                          and trim["in_situ"][f"r{k}"]["q"] > 0.5 * rg["q"])]
     if bad:
         fe = frontend_op(p, wd / "trim_op", c, codes, vin_cm)
@@ -421,11 +563,17 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
             "loop scaling: the resonators cannot be trimmed in place (" + ", ".join(
                 f"R{k} {trim['in_situ'][f'r{k}']['f_peak_mhz']:.0f} MHz Q {trim['in_situ'][f'r{k}']['q']:.1f}"
                 for k in (1, 2, 3)) + f"; resonator-alone Q {rg['q']:.1f}); input common modes in place: "
-            f"R1 {fe['e_cm_v']:.2f} V (subtractor), R2/R3 {fe['b_cm_v']:.2f} V (level shifters) against the "
+            + (f"R1 {fe['a1_cm_v']:.2f} V, R2 {fe['a2_cm_v']:.2f} V (followers)" if p.interface == "ac" else
+               f"R1 {fe['e_cm_v']:.2f} V (subtractor), R2/R3 {fe['b_cm_v']:.2f} V (level shifters)") + " against the "
             f"resonator's vin_cm_v {getattr(rp, 'vin_cm_v', float('nan')):.2f} V; tank nodes at "
             f"{fe['x_cm_v']:.2f} V")
     # the largest inter-stage gains the cells give in place (shifter straight into the next resonator)
-    ins_max = in_situ(open_loop_ac(replace(p, att=(p.att[0], None, None)), wd / "stage_max", c, codes, vin_cm))
+    if p.interface == "ac":
+        pmax = replace(p, fol=(p.fol[0], replace(p.fol[1], ratio=FOL_RATIO_MAX_CASCADE),
+                               replace(p.fol[2], ratio=FOL_RATIO_MAX_CASCADE)))
+    else:
+        pmax = replace(p, att=(p.att[0], None, None))
+    ins_max = in_situ(open_loop_ac(pmax, wd / "stage_max", c, codes, vin_cm), pmax, rg["kx"])
     from ..loop.ct import derive
     kx = rg["kx"]
     g2 = min(co.g[1], margin_stage * ins_max["stage2"] * kx)
@@ -435,7 +583,7 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
             f"(g {ins_max['stage2'] * kx:.3f} / {ins_max['stage3'] * kx:.3f}); loop re-derived for g2 {g2:.3f}, "
             f"g3 {g3:.4f} (dynamic-range values {co.g[1]:.3f} / {co.g[2]:.4f})")
         co = derive(g=(1.0, g2, g3))
-    rec = {"resonator": rg, "stage_max": {k: ins_max[k] for k in ins_max if k.startswith("stage")},
+    rec = {"resonator": rg, "coupler_cgd": cgd, "stage_max": {k: ins_max[k] for k in ins_max if k.startswith("stage")},
            "model": {"g": list(co.g), "A_H": list(co.a_h), "A_L": list(co.a_l), "k0": co.k0,
                                       "state_max": mt["state_max"], "sndr_db_q": mt["sndr_db"]},
            "margin": margin, "v_u_v": v_u, "codes": codes, "codes_source": csrc, "trim": trim, "iterations": []}
@@ -444,11 +592,14 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
     d_loop = None                     # excess loop delay: the model's 1.4 T until measured in place
     for it in range(iterations + 1):
         ac = open_loop_ac(p, wd / f"it{it}", c, codes, vin_cm)
-        ins = in_situ(ac)
+        ins = in_situ(ac, p, rg["kx"])
         fe = frontend_op(p, wd / f"it{it}", c, codes, vin_cm)
-        be = backend(p, wd / f"it{it}" / "backend", c, codes, {"h": fe["b_cm_v"], "l": fe["r_cm_v"]})
+        be = backend(p, wd / f"it{it}" / "backend", c, codes,
+                     {"h": fe["b_cm_v"], "l": fe["s_cm_v"] if p.interface == "ac" else fe["r_cm_v"]})
         kap = be["kappa_per_weight"]
-        step = {"params": {"att": [a.ratio if a else None for a in p.att],
+        step = {"params": {"interface": p.interface, "fol_full": [asdict(a) for a in p.fol], "neut_ff": p.neut_ff,
+                           "fol": [a.ratio for a in p.fol],
+                           "att": [a.ratio if a else None for a in p.att],
                            "att_drawn": [a.ratio_drawn() if a else None for a in p.att],
                            "att_full": [asdict(a) if a else None for a in p.att],
                            "k0_fraction": p.k0div.fraction if p.k0div else None, "k0_to_outn": p.k0_to_outn,
@@ -458,11 +609,15 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
         # what the loop asks of this netlist, in the measured units
         gs = float(np.mean([ins[f"gs{k}"] for k in (1, 2, 3)]))
         kx = rg["kx"]
-        co_it, a_h, a_l, wscale = loop_in_place(ins, p, (co.g[1], co.g[2]), d_loop)
+        # the AC interface: the loop is derived for the stage gains and the input scale that this netlist
+        # realises (measured), so the weights fit the cascade as it is even before the dividers converge
+        g_real = (ins["stage2"] * kx, ins["stage3"] * kx) if p.interface == "ac" else (co.g[1], co.g[2])
+        v_u_real = fe["e_fs_v"] * ins["att1"] if p.interface == "ac" else v_u
+        co_it, a_h, a_l, wscale = loop_in_place(ins, p, g_real, d_loop)
         step["loop"] = co_it.as_dict() | {"g_lag_deg": list(co_it.g_lag_deg), "weight_scale": wscale}
         # adder output per unit model state: kappa (per unit weight) x the weights' common scale 1 / wscale
         want = {"v_u_at_r1": v_u, "stage2": co.g[1] / kx, "stage3": co.g[2] / kx,
-                "y_dir_v": kap * v_u * abs(co_it.k0) / wscale}
+                "y_dir_v": kap * v_u_real * abs(co_it.k0) / wscale}
         got = {"v_u_at_r1": fe["e_fs_v"] * ins["att1"], "stage2": ins["stage2"], "stage3": ins["stage3"],
                "y_dir_v": abs(be["y_dir_v"])}
         step["want"], step["got"] = want, got
@@ -473,25 +628,32 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
         # next parameters
         # attenuator k: in place its gain is 1 / (1/ratio_drawn + c), c = 2 R_source / R_sh (the driving
         # stage's output resistance against the shunt), measured here; the wanted in-place gain follows
-        att_want = (want["v_u_at_r1"] / fe["e_fs_v"], want["stage2"] / ins["gs1"], want["stage3"] / ins["gs2"])
-        att_got = (ins["att1"], ins["att2"], ins["att3"])
+        if p.interface == "ac":     # the follower stages: the divider ratio against the stage's in-place gain
+            att_want = (want["v_u_at_r1"] / fe["e_fs_v"], want["stage2"], want["stage3"])
+            att_got = (ins["att1"], ins["stage2"], ins["stage3"])
+        else:
+            att_want = (want["v_u_at_r1"] / fe["e_fs_v"], want["stage2"] / ins["gs1"], want["stage3"] / ins["gs2"])
+            att_got = (ins["att1"], ins["att2"], ins["att3"])
         frac = p.k0div.fraction * want["y_dir_v"] / max(got["y_dir_v"], 1e-12)
         k0_outn = co_it.k0 < 0         # ct.py: y = taps - k0 dac; k0 < 0 adds |k0| v: dirp on the adder's outn
         if k0_outn != p.k0_to_outn:
             log(f"[modulator scaling] k0 = {co_it.k0:.3f}: direct path wired to the adder's "
                 f"{'outn' if k0_outn else 'outp'}")
         adder = replace(p.cell_params("adder"), a_h=a_h, a_l=a_l)
+        stages = p.fol if p.interface == "ac" else p.att
         for j in range(3):
-            if p.att[j] is not None:
-                att_hist[j].append((1.0 / p.att[j].ratio, att_got[j]))
-        p = replace(p, att=tuple(_retune(a, w, hst) for a, w, hst in zip(p.att, att_want, att_hist)),
+            if stages[j] is not None:
+                att_hist[j].append((1.0 / stages[j].ratio, att_got[j]))
+        new = tuple(_retune(a, w, hst, FOL_RATIO_MAX if j == 0 else FOL_RATIO_MAX_CASCADE)
+                    for j, (a, w, hst) in enumerate(zip(stages, att_want, att_hist)))
+        p = replace(p, **({"fol": new} if p.interface == "ac" else {"att": new}),
                     k0div=replace(p.k0div, fraction=min(0.9, max(0.0002, frac))), adder=adder, k0_to_outn=k0_outn)
-        if it == iterations - 2:     # the loop delay of this netlist (closed loop), used from now on
+        if it == iterations - (4 if p.interface == "ac" else 2):    # the loop delay of this netlist (closed loop)
             rec["delay"] = measure_delay(p, wd / "delay", c, codes, vin_cm)
             d_loop = rec["delay"]["d_T"]
             log(f"[modulator scaling] excess loop delay in place {d_loop:.3f} T ({rec['delay']})")
-        if it == iterations - 1:     # the attenuators load the resonators: trim again before the last check
-            codes, rec["retrim"] = trim_in_situ(p, wd / "retrim", c, codes, vin_cm, rg["q"], log=log)
+        if it == iterations - (3 if p.interface == "ac" else 1):    # the dividers load the resonators: trim again
+            codes, rec["retrim"] = trim_in_situ(p, wd / "retrim", c, codes, vin_cm, rg["q"], f_res, log=log)
             rec["codes"] = codes
     rec["final"] = rec["iterations"][-1]
     rec["e_fs_v"] = rec["final"]["frontend"]["e_fs_v"]
@@ -507,7 +669,7 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
     return p, rec
 
 
-def _retune(a: AttParams | None, want: float, hist: list) -> AttParams | None:
+def _retune(a: AttParams | None, want: float, hist: list, rmax: float = FOL_RATIO_MAX) -> AttParams | None:
     """Next drawn ratio of an attenuator for the in-place gain `want`, from its history of (1/ratio drawn,
     in-place gain): the in-place gain is not the drawn ratio (the driving stage's output resistance, the
     resonator input's Miller-multiplied capacitance at resonance), so a secant on 1/gain against 1/ratio.
@@ -515,6 +677,15 @@ def _retune(a: AttParams | None, want: float, hist: list) -> AttParams | None:
     (no attenuator) when even the largest ratio gives less than wanted."""
     if a is None:
         return None
+    if isinstance(a, FolParams):        # a capacitive divider: clipped to its range, never removed
+        x, g = hist[-1]
+        if len(hist) >= 2 and abs(hist[-1][0] - hist[-2][0]) > 1e-9 and hist[-1][1] != hist[-2][1]:
+            (x0, g0), (x1, g1) = hist[-2], hist[-1]
+            sl = (1 / g1 - 1 / g0) / (x1 - x0)
+            xn = x1 + (1 / want - 1 / g1) / sl if sl > 0 else x1 * g1 / want
+        else:
+            xn = x * g / want
+        return replace(a, ratio=float(min(rmax, max(FOL_RATIO_MIN, 1.0 / xn))))
     x, g = hist[-1]
     if len(hist) >= 2 and abs(hist[-1][0] - hist[-2][0]) > 1e-9 and hist[-1][1] != hist[-2][1]:
         (x0, g0), (x1, g1) = hist[-2], hist[-1]
@@ -558,6 +729,8 @@ def params_from_scaling(build: Path) -> ModulatorParams:
         raise SorezoError(f"{path} missing: run the loop scaling first (sorezo.cells.modulator_scaling.design)")
     fin = json.loads(path.read_text())["final"]["params"]
     p = ModulatorParams()
+    if fin.get("interface", "dc") == "ac":
+        p = replace(p, interface="ac", fol=tuple(FolParams(**a) for a in fin["fol_full"]), neut_ff=fin.get("neut_ff"))
     return replace(p, att=tuple(AttParams(**a) if a else None for a in fin["att_full"]),
                    k0div=K0DivParams(fin["k0_fraction"]) if fin["k0_fraction"] else None,
                    k0_to_outn=bool(fin.get("k0_to_outn", True)),
@@ -575,9 +748,11 @@ def _adder_from(fin: dict, base):
 
 def per_corner_codes(p: ModulatorParams, build: Path, corner: str, log=print) -> dict:
     """In-place trim codes of the scaled modulator at another corner: the resonator report's codes for that
-    corner as the start, then `trim_in_situ` on the open-loop modulator (f0 300 MHz, Q of the report)."""
+    corner as the start, then `trim_in_situ` on the open-loop modulator (the loop's resonator frequencies, Q of
+    the report)."""
     rg = resonator_gains(build, corner)
     codes, _ = codes_from_report(rg, corner, build)
+    from ..loop.ct import derive
     c, rec = trim_in_situ(p, Path(build) / "modulator" / "scaling" / f"trim_{corner}", Corner(corner), codes,
-                          p.vin_cm_v, rg["q"], log=log)
+                          p.vin_cm_v, rg["q"], tuple(float(x) for x in derive().f_hz), log=log)
     return c

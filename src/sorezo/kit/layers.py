@@ -29,6 +29,10 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Metal4": (50, 0),      # Metal4.drawing
     "Via4": (66, 0),        # Via4.drawing
     "Metal5": (67, 0),      # Metal5.drawing
+    "MIM": (36, 0),         # MIM.drawing (cap_cmim dielectric; drawn only by layout/mim.py)
+    "Vmim": (129, 0),       # Vmim.drawing (MIM top-plate via)
+    "TopVia1": (125, 0),    # TopVia1.drawing
+    "TopMetal1": (126, 0),  # TopMetal1.drawing
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),

@@ -66,6 +66,20 @@ R: dict[str, float] = {
     "Vn_c": 0.005,    # V2.c..V4.c min lower-metal enclosure
     "Vn_c1": 0.05,    # V2.c1..V4.c1 min lower-metal endcap enclosure
     "M2_c1": 0.05,    # M2.c1..M5.c1 (json Vn_c1 family) upper-metal endcap enclosure
+    # MIM capacitor -- beol/6_11_mim.drc and sg13g2_maximal.drc (MIM.*), TopVia1 / TopMetal1 (TV1.*, TM1.*)
+    "Mim_a": 1.14,    # MIM.a min MIM width
+    "Mim_b": 0.60,    # MIM.b min MIM space
+    "Mim_c": 0.60,    # MIM.c min Metal5 enclosure of MIM
+    "Mim_d": 0.36,    # MIM.d min MIM enclosure of TopVia1 (Vmim)
+    "Mim_e": 0.60,    # MIM.e min TopMetal1 space to MIM
+    "Mim_f": 1.30,    # MIM.f min MIM area per device (um2)
+    "Mim_g": 5625.0,  # MIM.g max MIM area per device (um2)
+    "TV1_a": 0.42,    # TV1.a TopVia1 width (min = max); Vmim has the same size
+    "TV1_b": 0.42,    # TV1.b min TopVia1 space
+    "TV1_c": 0.10,    # TV1.c min Metal5 enclosure of TopVia1
+    "TV1_d": 0.42,    # TV1.d min TopMetal1 enclosure of TopVia1
+    "TM1_a": 1.64,    # TM1.a min TopMetal1 width
+    "TM1_b": 1.64,    # TM1.b min TopMetal1 space
     # latch-up -- feol/7_2_latchup.drc
     "LU_a": 20.0,     # LU.a max space P+Activ in NWell to nSD-NWell tie
     "LU_b": 20.0,     # LU.b max space N+Activ in PWell to pSD-PWell tie

@@ -54,16 +54,22 @@ def rule(name: str) -> float:
     return float(r[name])
 
 
+# the fourth session's hand-made rows (the DC interface's cells; names a circuit lacks are skipped)
+ROWS_FOURTH_SESSION = (("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS"),
+                       ("ADD", "SUB", "Q", "DAC", "CHAIN", "LS1"),
+                       ("LS2", "LS3", "LSL1", "LSL2", "LSL3", "AT1", "AT2", "AT3", "K0"),
+                       ("R1", "R2", "R3"))
+
+
 @dataclass(frozen=True)
 class FloorplanParams:
-    # rows bottom to top: instance names (decap instances are added where there is room)
     # rows bottom to top as instance names; () = automatic: shelf packing of `order` to a near-square tile
-    rows: tuple = (("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS"),
-                   ("ADD", "SUB", "Q", "DAC", "CHAIN", "LS1"),
-                   ("LS2", "LS3", "LSL1", "LSL2", "LSL3", "AT1", "AT2", "AT3", "K0"),
-                   ("R1", "R2", "R3"))
-    order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS", "AT1", "AT2", "AT3", "K0",
-                    "SUB", "R1", "LS1", "R2", "LS2", "R3", "LS3", "LSL1", "LSL2", "LSL3", "ADD", "CHAIN", "Q", "DAC")
+    # (the default since the fifth session: with the AC-coupled interface cells it gives 679 x 435 um against
+    # 768 x 447 um for the hand rows ROWS_FOURTH_SESSION)
+    rows: tuple = ()
+    order: tuple = ("TQ1", "TQ2", "TQ3", "TF01", "TF02", "TF03", "TFS", "BIAS", "AT1", "AT2", "AT3", "K0", "CS1",
+                    "CS2", "CS3", "CN1", "CN2", "CN3", "FO1", "FO2", "FO3", "CA1", "CA2", "CA3", "VR1", "VR2", "VR3", "SUB", "R1", "LS1", "R2", "LS2", "R3",
+                    "LS3", "LSL1", "LSL2", "LSL3", "ADD", "CHAIN", "Q", "DAC")
     row_allowance_um: float = 24.0    # channel height assumed per row by the automatic packing
     bottom_row: tuple = ("TQ", "TF")  # instances (name prefixes) packed first, into the bottom row(s): the
                                       # trim DACs, whose code pins then leave through the bottom edge
@@ -85,6 +91,8 @@ class FloorplanParams:
     shelve: bool = True               # empty the smallest rows into the upper part of taller rows (cells
                                       # mirrored, pins on the channel above)
     shelf_gap_um: float = 2.0         # between a shelf cell and the cell below it
+    auto_candidates: int = 40         # automatic rows: build this many of the best estimated row sets, keep
+                                      # the smallest tile (1: the estimate's best only)
 
     def __post_init__(self):
         for k in ("cell_gap_um", "track_w_um", "track_sp_um", "track_gap_um", "pin_gap_um", "spine_pitch_um",
@@ -165,6 +173,7 @@ def leaf_layouts(h, out_dir: Path, params: dict | None = None) -> dict:
 
     from ..cells.modulator import CELL_MODULES
     from .assemble import layout_circuit
+    from .mim import draw_mim_cell, is_mim_cell
     res = {}
     for name, c in h.cells.items():
         gds = Path(out_dir) / f"{name}.gds"
@@ -176,8 +185,11 @@ def leaf_layouts(h, out_dir: Path, params: dict | None = None) -> dict:
             from ..cells.modulator import _default_params
             p = (params or {}).get(name) or _default_params(name)
             res[name] = custom(c, gds, name, p)
+        elif is_mim_cell(c):          # capacitor-only cells (the AC-coupling MIM capacitors)
+            res[name] = draw_mim_cell(c, gds, name)
         else:
-            res[name] = layout_circuit(c, gds, top=name)
+            from ..cells.modulator import leaf_layout_options
+            res[name] = layout_circuit(c, gds, top=name, **leaf_layout_options(name))
     return res
 
 
@@ -266,8 +278,24 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
 
     # explicit rows name instances; names the circuit does not have are skipped (a stage without its
     # attenuator), rows left empty are dropped
+    if not fp.rows and fp.auto_candidates > 1:
+        # the estimate knows no shelves: build the best few estimated row sets and keep the smallest tile that
+        # routes (the fifth session's cells: estimate-best 735 x 460 um, built-best below 0.3 mm2)
+        from dataclasses import replace as _rp
+        tried = []
+        for rows_c in _auto_rows([n for n in fp.order if n in inst], size, gap0, ring_extra, fp, fp.auto_candidates):
+            try:
+                t = build_top(h, _rp(fp, rows=tuple(tuple(r) for r in rows_c)), out_dir / ".auto", top, leaves,
+                              fill=False)
+            except SorezoError:
+                continue
+            x0_, y0_, x1_, y1_ = t.bbox_um
+            tried.append(((x1_ - x0_) * (y1_ - y0_), rows_c))
+        if tried:
+            best_rows = min(tried, key=lambda t_: t_[0])[1]
+            return build_top(h, _rp(fp, rows=tuple(tuple(r) for r in best_rows)), out_dir, top, leaves, fill)
     placed_rows = [x for x in ([n for n in r if n in inst] for r in fp.rows) if x] if fp.rows else _auto_rows(
-        [n for n in fp.order if n in inst], size, gap0, ring_extra, fp)
+        [n for n in fp.order if n in inst], size, gap0, ring_extra, fp)[0]
     listed = {n for r in placed_rows for n in r}
     missing = [n for n in inst if n not in listed and inst[n].cell != "modulator_decap"]
     if missing:
@@ -412,7 +440,14 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         bx0_ = min(place_x[n] for n in rc_) - nm(fp.ring_margin_um)
         xt_ = snap((bx0_ - ring_w + bx0_) // 2)
         supply_pads.setdefault(ri_ring, []).append(_tm1_pad(xt_ - nm(0.5), xt_ + nm(0.5)))
-    spine = _spine_x(multi, access_x, pin_nets, supply_pads, row_sig, x_cells, fp)
+    # cells with TopMetal1 of their own (MIM capacitors, layout/mim.py): no TopMetal1 vertical or strap of ours
+    # over their x extent (the check adds the TopMetal1 space)
+    row_of = {n: ri for ri, r in enumerate(placed_rows) for n in r}
+    row_of.update({n: next(ri for ri, r in enumerate(placed_rows) if r is hr) for n, hr in shelf.items()})
+    tm1_rows = [(place_x[n], place_x[n] + size(n)[0], row_of[n]) for n in place_x
+                if "TopMetal1" in getattr(leaves[inst[n].cell], "obstructions", ())]
+    tm1_keep = [(a_, b_) for a_, b_, _ in tm1_rows]
+    spine = _spine_x(multi, access_x, pin_nets, supply_pads, row_sig, x_cells, fp, tm1_rows)
     tw, tsp, tgap = nm(fp.track_w_um), nm(fp.track_sp_um), nm(fp.track_gap_um)
     pitch = tw + tsp
     # top pins reached straight through the bottom edge: nets with one pin, in the bottom row
@@ -658,21 +693,26 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
         occupied.setdefault(ci, []).extend(_supply_taps(T, layer, rect, e, (r0, r1), pts))
     # TopMetal1 straps across all channels join the rails (TopVia2 on their own net's rails), where no
     # TopMetal1 pad or spine vertical is in the way in any channel
-    taken = sorted(iv for ci in occupied for iv in occupied[ci])
-    sw = nm(fp.strap_w_um)
+    taken = sorted([iv for ci in occupied for iv in occupied[ci]] + tm1_keep)
     clear = nm(rule("TM1_b"))
     y_lo, y_hi = ch_geo[0]["vss"][0], ch_geo[-1]["vdd"][1]
-    x = x_cells
-    want_next = x_cells
     straps = []
-    while x + 2 * sw + clear <= x_right - nm(fp.edge_um):
-        pair = ((x, x + sw), (x + sw + clear, x + 2 * sw + clear))
-        if x >= want_next and all(b_ + clear <= pair[0][0] or a_ - clear >= pair[1][1] for a_, b_ in taken):
-            straps.append(pair)
-            want_next = x + nm(fp.strap_pitch_um)
-            x += 2 * sw + clear
-        else:
-            x += nm(0.5)
+    # strap width: fp.strap_w_um, narrower (down to 2 um) only when no pair of that width finds a free place
+    # (cells with TopMetal1 of their own and the verticals can leave no 13.6 um window)
+    for sw_um in (fp.strap_w_um, 4.0, 3.0, 2.0):
+        sw = nm(sw_um)
+        x = x_cells
+        want_next = x_cells
+        while x + 2 * sw + clear <= x_right - nm(fp.edge_um):
+            pair = ((x, x + sw), (x + sw + clear, x + 2 * sw + clear))
+            if x >= want_next and all(b_ + clear <= pair[0][0] or a_ - clear >= pair[1][1] for a_, b_ in taken):
+                straps.append(pair)
+                want_next = x + nm(fp.strap_pitch_um)
+                x += 2 * sw + clear
+            else:
+                x += nm(0.5)
+        if straps:
+            break
     if not straps:
         raise SorezoError("floorplan: no free place for a TopMetal1 supply strap")
     for pair in straps:
@@ -786,11 +826,14 @@ def _rail_stack(T: "Top", x0: int, x1: int, r0: int, r1: int) -> tuple[int, int]
     return p0, p1
 
 
-def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: dict, x_min: int, fp) -> dict:
+def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: dict, x_min: int, fp,
+             keep_rows: list | None = None) -> dict:
     """x of each multi-channel net's TopMetal1 vertical: near the middle of its pins, on a SPINE_PITCH_UM
     grid, clear (TopMetal1 space) of the supply TopMetal1 pads in the channels it spans, and (its Metal5
     pad on each of its tracks keeps the Metal5 space) of the signal drops in the channels where it lands.
-    Two verticals share an x only if their channel ranges do not meet."""
+    Two verticals share an x only if their channel ranges do not meet. keep_rows: (x0, x1, row) of cells with
+    TopMetal1 of their own: a vertical that crosses that row (channels row and row + 1 or further apart) keeps
+    the TopMetal1 space from them."""
     import bisect
     w = nm(SPINE_TM1_W_UM)
     clear_tm1 = nm(rule("TM1_b")) + nm(0.1)
@@ -807,6 +850,9 @@ def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: 
         for ci in range(cs[0], cs[-1] + 1):
             if any(not (x + w // 2 + clear_tm1 <= a or x - w // 2 - clear_tm1 >= b)
                    for a, b in supply_pads.get(ci, [])):
+                return False
+        for a, b, r in keep_rows or ():
+            if cs[0] <= r < cs[-1] and not (x + w // 2 + clear_tm1 <= a or x - w // 2 - clear_tm1 >= b):
                 return False
         for ci in cs:
             d = drops.get(ci, [])
@@ -827,12 +873,17 @@ def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: 
         for d in range(0, (x_max - x_min) // pitch + 2):
             for x in (k0 + d * pitch, k0 - d * pitch):
                 if x_min <= x <= x_max and ok(x, cs) and \
-                        all(abs(x - u) >= pitch or c1 < cs[0] - 1 or c0 > cs[-1] + 1 for u, c0, c1 in used):
+                        all(abs(x - u) >= pitch or c1 < cs[0] or c0 > cs[-1] for u, c0, c1 in used):
                     best = x
                     break
             if best is not None:
                 break
         if best is None:
+            import os
+            if os.environ.get("SOREZO_SPINE_DEBUG"):
+                free = [x for x in range(x_min, x_max, pitch) if ok(x, cs)]
+                print("spine debug", net, cs, sorted(multi), {n_: chans[n_] for n_ in multi}, x_min, x_max, len(free),
+                      keep_rows)
             raise SorezoError(f"floorplan: no room for the TopMetal1 vertical of net {net} (channels {cs})")
         used.append((best, cs[0], cs[-1]))
         out[net] = best
@@ -988,11 +1039,11 @@ def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_ext
             return
 
 
-def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
+def _auto_rows(names, size, gap, ring_extra, fp, n_best: int = 1) -> list[list[list[str]]]:
     """Shelf packing: blocks (the ring cells stay together) sorted by height, the row width chosen for the
     smallest estimated tile (cells plus a channel allowance per row, aspect ratio at most 2); rows bottom to
     top from the lowest blocks, so the small trim DACs, whose code pins leave through the bottom edge,
-    sit in the bottom row."""
+    sit in the bottom row. Returns the n_best distinct row sets by estimated area (smallest first)."""
     blocks: list[list[str]] = []
     for n in names:
         if n in fp.ring_cells and blocks and blocks[-1][-1] in fp.ring_cells:
@@ -1047,7 +1098,7 @@ def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
         nf = sum(1 for r in rows if r[0] in first)
         return rows[:nf] + sorted(rows[nf:], key=lambda r: max(bh(x) for x in r))
 
-    best = None
+    cands = {}
     wmin = max([bw(b) for b in blocks] + [sum(bw(b) + gap for b in first) - gap] if first else
                [bw(b) for b in blocks])
     wtot = sum(bw(b) + gap for b in blocks)
@@ -1059,10 +1110,11 @@ def _auto_rows(names, size, gap, ring_extra, fp) -> list[list[str]]:
             H = sum(max(bh(b) for b in r) + allowance for r in rows)
             if max(W, H) > fp.max_aspect * min(W, H):
                 continue
-            if best is None or W * H < best[0]:
-                best = (W * H, rows)
-    rows = best[1] if best else pack(wtot)
-    return [[n for b in r for n in b] for r in rows]
+            key = tuple(tuple(n for b in r for n in b) for r in rows)
+            cands[key] = min(W * H, cands.get(key, W * H))
+    if not cands:
+        return [[[n for b in r for n in b] for r in pack(wtot)]][:n_best]
+    return [[list(r) for r in key] for key, _ in sorted(cands.items(), key=lambda kv: kv[1])][:n_best]
 
 
 def _via_array(T: Top, layer: str, x0, y0, x1, y1, size: int, space: int, enc: int):
