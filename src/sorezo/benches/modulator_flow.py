@@ -88,20 +88,30 @@ def _scaling_summary(rec: dict, seconds: float) -> dict:
     """The figures of build/modulator/scaling.json that the report and the datasheet show."""
     fin = rec["final"]
     ins = fin["in_situ"]
+    its = rec.get("iterations", [])
+    pp = fin["params"]
     return {"seconds": seconds, "v_u_mv": rec["v_u_v"] * 1e3, "input_fs_mv": rec["input_fs_v"] * 1e3,
             "e_fs_mv": rec["e_fs_v"] * 1e3, "codes": rec["codes"], "delay": rec.get("delay"),
-            "loop": fin.get("loop"), "stage_max": rec.get("stage_max"), "want": fin["want"], "got": fin["got"],
+            "loop": (rec["wideband"]["loop"] if rec.get("wideband") else its[-2]["loop"] if len(its) >= 2
+                     else fin.get("loop")), "stage_max": rec.get("stage_max"),
+            "want": fin["want"], "got": fin["got"], "interface": pp.get("interface", "dc"),
+            "fol_ratio": pp.get("fol"), "neut_ff": pp.get("neut_ff"), "coupler_cgd": rec.get("coupler_cgd"),
+            "frontend": fin.get("frontend"), "n_iterations": len(its),
             "att_drawn": fin["params"]["att_drawn"], "k0_fraction": fin["params"]["k0_fraction"],
             "k0_to_outn": fin["params"].get("k0_to_outn"), "a_h": fin["params"]["a_h"], "a_l": fin["params"]["a_l"],
             "resonators": {k: ins[k] for k in ("r1", "r2", "r3")},
             "shifter_gain": [ins[f"gs{k}"] for k in (1, 2, 3)], "kappa_per_weight": fin["kappa_per_weight"],
+            "taps": {k: ins[k] for k in ins if k.startswith(("gs", "gl"))},
+            "wideband": [{k: h[k] for k in ("rel_err_before", "rel_err_fit", "a_h", "a_l", "k0_fraction", "k0_to_outn")}
+                         for h in rec.get("wideband", {}).get("history", [])],
             "resonator_report": {k: rec["resonator"][k] for k in ("source", "gain_x_f0", "gain_y_f0", "q", "kx",
                                                                    "ky", "p1db_in_mv_pp")}}
 
 
 def behavioural_same_stimulus(rec: dict, s, amp_fs: float, n_long: int = 2 ** 14) -> dict:
     """The behavioural loop (src/sorezo/loop) with the coefficients the transistor-level loop was scaled for
-    (build/modulator/scaling.json final: g, A_H, A_L, k0, the measured excess delay and stage lags) and the
+    (build/modulator/scaling.json, the solve the final parameters come from: g, A_H, A_L, k0, the measured
+    excess delay and stage lags) and the
     resonators as measured in place (each stage's peak frequency and Q, `in_situ_ac`), on the transient's
     stimulus: the same tone (f0 + fs / n_rec, amp_fs of the input full scale), the same number of cycles,
     the same settling cut and the same PSD measures (`psd_metrics`). Also a long run (n_long cycles) for the
@@ -110,7 +120,12 @@ def behavioural_same_stimulus(rec: dict, s, amp_fs: float, n_long: int = 2 ** 14
     from ..loop.ct import FS, LoopCoeffs
     from ..loop.model import NonIdeal, Tone, run_tone, simulate
     from .modulator_bench import psd_metrics
-    lp = rec["final"]["loop"]
+    # the coefficients the returned parameters implement: the adder weights, divider ratios and k0 fraction were
+    # solved in the last-but-one iteration (the last iteration only measures them in place)
+    its = rec.get("iterations", [])
+    lp = its[-2]["loop"] if len(its) >= 2 else rec["final"]["loop"]
+    if rec.get("wideband"):          # the adder was fitted to this loop's filter over the band
+        lp = rec["wideband"]["loop"]
     ins = rec["final"]["in_situ"]
     c = LoopCoeffs(w=tuple(2 * np.pi * f * 1e6 / FS for f in lp["f_res_MHz"]), g=tuple(lp["g"]), a_h=tuple(lp["A_H"]),
                    a_l=tuple(lp["A_L"]), k0=float(lp["k0"]), d=float(lp["d"]),
@@ -410,32 +425,80 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
                   "resonator: PORTING.md, 'Whole modulator', items 8-11."]
     if sc and "error" not in sc:
         rr = sc["resonator_report"]
+        ac_if = sc.get("interface") == "ac"
+        lo = sc.get("loop") or {}
+        fres = lo.get("f_res_MHz", [300.0, 300.0, 300.0])
         lines += ["", "## Loop scaling from the measured cell gains (schematic tt)", "",
-                  "`src/sorezo/cells/modulator_scaling.py`: the attenuators, adder weights, k0 divider, in-place "
-                  "trim codes and the loop delay of this netlist, from build/resonator/report.json and open-loop "
-                  f".ac / .op / short closed-loop runs of the modulator itself ({sc['seconds']:.0f} s).", "",
+                  "`src/sorezo/cells/modulator_scaling.py`: " + (
+                      "the follower drivers' capacitive dividers, neutralisation, adder weights, k0 divider, "
+                      if ac_if else "the attenuators, adder weights, k0 divider, ") +
+                  "in-place trim codes and the loop delay of this netlist, from build/resonator/report.json and "
+                  f"open-loop .ac / .op / short closed-loop runs of the modulator itself ({sc['seconds']:.0f} s, "
+                  f"{sc.get('n_iterations', '-')} iterations).", "",
                   "| figure | wanted | measured in place |", "|---|---|---|",
                   f"| resonator (report {rr['source']}) | | gain x/y at f0 {rr['gain_x_f0']:.1f} / "
                   f"{rr['gain_y_f0']:.1f}, Q {rr['q']:.1f}, P1dB {rr['p1db_in_mv_pp']:.2f} mVpp |",
                   f"| volts per model unit at resonator 1 input (V_u, mV) | {sc['want']['v_u_at_r1'] * 1e3:.3f} | "
                   f"{sc['got']['v_u_at_r1'] * 1e3:.3f} |",
-                  f"| stage 2 gain outx1 -> R2 input | {sc['want']['stage2']:.4f} | {sc['got']['stage2']:.4f} |",
-                  f"| stage 3 gain outx2 -> R3 input | {sc['want']['stage3']:.4f} | {sc['got']['stage3']:.4f} |",
+                  f"| stage 2 gain (model units / kx) | {sc['want']['stage2']:.4f} | {sc['got']['stage2']:.4f} |",
+                  f"| stage 3 gain (model units / kx) | {sc['want']['stage3']:.4f} | {sc['got']['stage3']:.4f} |",
                   f"| direct-path step at y (uV) | {sc['want']['y_dir_v'] * 1e6:.1f} | {sc['got']['y_dir_v'] * 1e6:.1f} |",
-                  f"| largest stage gains in place (no attenuator) | | {sc['stage_max']} |",
-                  f"| level shifter gain in place | | {', '.join(f'{x:.3f}' for x in sc['shifter_gain'])} |",
+                  f"| largest stage gains in place | | {sc['stage_max']} |",
                   f"| input full scale (mV, differential peak) | | {sc['input_fs_mv']:.1f} |",
-                  f"| excess loop delay | 1.4 T (model) | {sc['delay']['d_T']:.3f} T ({sc['delay']}) |" if sc.get("delay")
-                  else "| excess loop delay | 1.4 T | not measured |",
-                  f"| attenuators (drawn ratio) | | {', '.join('-' if a is None else f'{a:.3f}' for a in sc['att_drawn'])} |",
-                  f"| k0 divider fraction / wired to | | {sc['k0_fraction']:.4g} / {'outn' if sc['k0_to_outn'] else 'outp'} |",
+                  f"| excess loop delay | 1.4 T (model default) | {sc['delay']['d_T']:.3f} T ({sc['delay']}) |"
+                  if sc.get("delay") else "| excess loop delay | 1.4 T | not measured |"]
+        if ac_if:
+            fe = sc.get("frontend") or {}
+            cg = sc.get("coupler_cgd") or {}
+            lines += [f"| follower dividers Cs / C_tot (stages 1..3) | | "
+                      f"{', '.join(f'{x:.3f}' for x in sc['fol_ratio'])} |",
+                      f"| neutralisation capacitors (coupler Cgd on its op) | {cg.get('cgd_ff', float('nan')):.1f} fF | "
+                      f"{sc['neut_ff']} fF |",
+                      f"| input common modes R1 / R2, adder taps (V) | 0.50 / 0.50, 0.40 | "
+                      f"{fe.get('a1_cm_v', float('nan')):.3f} / {fe.get('a2_cm_v', float('nan')):.3f}, "
+                      f"{fe.get('b_cm_v', float('nan')):.3f} |",
+                      "| adder tap couplings b/outx, s/outx (summing node held at AC ground) | | " + ", ".join(
+                          f"{t}{k} {sc['taps'][f'{t}{k}']:.3f} at {sc['taps'][f'{t}{k}_phase_deg']:.0f} deg"
+                          for k in (1, 2, 3) for t in ("gs", "gl")) + " |"]
+        else:
+            lines += [f"| attenuators (drawn ratio) | | "
+                      f"{', '.join('-' if a is None else f'{a:.3f}' for a in sc['att_drawn'])} |",
+                      f"| level shifter gain in place | | {', '.join(f'{x:.3f}' for x in sc['shifter_gain'])} |"]
+        if sc.get("wideband"):
+            wb = sc["wideband"]
+            lines += ["| loop filter DAC -> y against the model's over 230..370 MHz (rms relative error, wideband "
+                      "fit of the adder weights and k0) | 0 | " + " -> ".join(f"{h['rel_err_before']:.3f}" for h in wb)
+                      + f" (fit predicted {wb[-1]['rel_err_fit']:.3f}) |"]
+        lines += [f"| k0 divider fraction / wired to | | {sc['k0_fraction']:.4g} / {'outn' if sc['k0_to_outn'] else 'outp'} |",
                   f"| adder weights a_h / a_l | | {sc['a_h']} / {sc['a_l']} |",
-                  f"| loop coefficients used | | {sc['loop']} |",
+                  f"| loop coefficients used | | {lo} |",
                   f"| in-place trim codes | | {sc['codes']} |"]
-        for k in ("r1", "r2", "r3"):
+        for i, k in enumerate(("r1", "r2", "r3")):
             r = sc["resonators"][k]
-            lines.append(f"| {k} in place | f0 300 MHz, Q {rr['q']:.1f} | {r['f_peak_mhz']:.2f} MHz, Q {r['q']:.1f}, "
-                         f"Kx {r['kx']:.2f}, |y/x| {r['y_over_x']:.2f} at {r['phase_y_minus_x_deg']:.0f} deg |")
+            src = r.get("source")
+            lines.append(f"| {k} in place{' (from ' + src + ')' if src else ''} | {fres[i]:.2f} MHz, Q {rr['q']:.1f} | "
+                         f"{r['f_peak_mhz']:.2f} MHz, Q {r['q']:.1f}, gain/Q {r.get('kx_stage', r['kx']):.3f}, "
+                         f"|y/x| {r['y_over_x']:.2f} at {r['phase_y_minus_x_deg']:.0f} deg |")
+    beh = report.get("behavioural_same_stimulus")
+    if beh and "error" not in beh:
+        sch = report.get("views", {}).get("schematic", {}).get("tt", {})
+        lines += ["", "## Transistor level against the behavioural loop (same stimulus, same coefficients)", "",
+                  "Behavioural loop `src/sorezo/loop` with the coefficients the circuit was scaled to (the table above), "
+                  "the same tone, cycle count, settling cut and PSD measures as the tt transient; `in place` also "
+                  f"has the resonators' measured Q {', '.join(f'{x:.1f}' for x in beh['q_in_place'])} and frequency "
+                  f"errors {', '.join(f'{x * 100:+.2f} %' for x in beh['f0_error_in_place'])}.", "",
+                  "| run | shaping (dB) | in-band PSD (dB) | SNDR in +-30 MHz, 256 bits (dB) | largest bin share | "
+                  "SNDR 10 MHz, long run (dB) |", "|---|---|---|---|---|---|",
+                  f"| transistor level (schematic tt) | {f(sch.get('shaping_db'), '.1f')} | {f(sch.get('inband_psd_db'), '.1f')} | "
+                  f"{f(sch.get('sndr_coarse_db'), '.1f')} | {f(sch.get('max_bin_share'))} | - |"]
+        for tag, lab in (("ideal_resonators", "behavioural, ideal resonators"), ("in_place_q_f0", "behavioural, in-place Q and f")):
+            m = beh[tag]
+            lines.append(f"| {lab} | {m['shaping_db']:.1f} | {m['inband_psd_db']:.1f} | {m['sndr_coarse_db']:.1f} | "
+                         f"{m['max_bin_share']:.2f} | {m['sndr_10mhz_long_db']:.1f} ({m['n_long']} cycles) |")
+        if sch.get("psd_compare_png"):
+            dst = docs / Path(sch["psd_compare_png"]).name
+            shutil.copy(sch["psd_compare_png"], dst)
+            lines += ["", f"![PSD transistor level vs behavioural]({dst.name})"]
     wc = report.get("wiring_check")
     if wc:
         lines += ["", "## Resonator output phases and the loop wiring", "", f"{wc}"]

@@ -557,7 +557,7 @@ def hier_sim_netlist(h: HierCircuit) -> str:
     return "\n".join(parts) + "\n" + "\n".join(top) + "\n"
 
 
-def bench_sim_netlist(h: HierCircuit, p: "ModulatorParams") -> str:
+def bench_sim_netlist(h: HierCircuit, p: "ModulatorParams", extra: tuple[str, ...] = ()) -> str:
     """The simulation netlist for the SCHEMATIC benches of the modulator: hier_sim_netlist plus, on each
     resonator's four tank nodes, the resonator cell's own layout estimate (ResonatorParams.c_layout_est_ff,
     the capacitance the extracted resonator adds to its tank nodes; the resonator's schematic benches carry
@@ -566,7 +566,7 @@ def bench_sim_netlist(h: HierCircuit, p: "ModulatorParams") -> str:
     the extracted views do not have it."""
     c_ff = float(getattr(p.cell_params("resonator"), "c_layout_est_ff", 0.0) or 0.0)
     text = hier_sim_netlist(h)
-    if c_ff <= 0:
+    if c_ff <= 0 and not extra:
         return text
     nodes = []
     for i in h.instances:
@@ -575,7 +575,8 @@ def bench_sim_netlist(h: HierCircuit, p: "ModulatorParams") -> str:
         pins = dict(zip(h.cells["resonator"].pins, i.nets))
         nodes += [pins[x] for x in ("outp", "outn", "outxp", "outxn") if x in pins]
     lines = ["* bench only: layout estimate of the resonator tank nodes (ResonatorParams.c_layout_est_ff)"]
-    lines += [f"Cest_{n} {n} vss {c_ff:g}f" for n in nodes]
+    lines += [f"Cest_{n} {n} vss {c_ff:g}f" for n in nodes] if c_ff > 0 else []
+    lines += list(extra)          # further bench-only elements inside the top cell (measurements)
     end = f".ends {h.name}\n"
     k = text.rfind(end)
     return text[:k] + "\n".join(lines) + "\n" + text[k:]

@@ -119,10 +119,14 @@ def _codes_conn(pins, codes: dict, vcode="vcode") -> list[str]:
     return out
 
 
+# bench-only: the adder's summing node held at AC ground (1 uF per side), to measure the taps' own coupling
+Y_GROUND = ("Cyg_p yp vss 1u", "Cyg_n yn vss 1u")
+
+
 def _open_deck(p: ModulatorParams, spice: Path, corner: Corner, codes: dict, analysis: list[str],
-               vin_cm: float, d_high: bool = True, ac_in: bool = True) -> str:
+               vin_cm: float, d_high: bool = True, ac_in: bool = True, extra: tuple = ()) -> str:
     h = build_circuit(replace(p, open_loop=True))
-    write_atomic(spice, bench_sim_netlist(h, p))
+    write_atomic(spice, bench_sim_netlist(h, p, extra))
     v = corner.vdd_v
     conn = _codes_conn(h.pins, codes)
     lines = [f"* modulator open loop, corner {corner.name}", _lib(corner), f".include {spice.resolve()}",
@@ -139,7 +143,8 @@ AC_NODES = ("ep", "en", "a1p", "a1n", "r1_outxp", "r1_outxn", "r1p", "r1n", "b1p
             "b3p", "b3n", "yp", "yn", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n")
 
 
-def open_loop_ac(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, vin_cm: float) -> dict:
+def open_loop_ac(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, vin_cm: float,
+                 y_ground: bool = False) -> dict:
     """.ac of the open-loop modulator (DAC data held): the complex response of every stage node to the
     differential input, 200..400 MHz. Returns per differential node the complex array and the freqs."""
     workdir = Path(workdir)
@@ -153,7 +158,8 @@ def open_loop_ac(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
     vec = " ".join(f"v(xmod.{alias.get(x, x)}p)-v(xmod.{alias.get(x, x)}n)" for x in pairs)
     an = ["ac lin 1041 250e6 380e6", f"wrdata ol_ac.dat {vec}", 'echo "SOREZO done 1"']
     (workdir / "ol_ac.dat").unlink(missing_ok=True)
-    run_deck(_open_deck(p, workdir / "modulator_ol.spice", corner, codes, an, vin_cm), workdir, "ol_ac",
+    run_deck(_open_deck(p, workdir / "modulator_ol.spice", corner, codes, an, vin_cm,
+                        extra=Y_GROUND if y_ground else ()), workdir, "ol_ac",
              timeout_s=1800)
     if not (workdir / "ol_ac.dat").is_file():
         raise SorezoError(f"open-loop .ac wrote no data: {workdir / 'ol_ac.log'}")
@@ -362,6 +368,117 @@ def loop_in_place(ins: dict, p: ModulatorParams, g_mag: tuple, d: float | None =
     return co, tuple(clip(x) for x in a_h), tuple(clip(x) for x in a_l), m
 
 
+TAPS = (("h", 1, "b1"), ("l", 1, "s1"), ("h", 2, "b2"), ("l", 2, "s2"), ("h", 3, "b3"), ("l", 3, "s3"))
+Y_PROBE = ("Cyg_p yp ygp 1u", "Vygp ygp vss 0", "Cyg_n yn ygn 1u", "Vygn ygn vss 0")
+
+
+def dac_ac(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, vin_cm: float, y_ground: bool,
+           f_lo: float = 230e6, f_hi: float = 370e6, n: int = 561) -> dict:
+    """.ac of the open-loop modulator driven from the DAC (data inputs dq / dqb at mid-level with a
+    differential small signal, input at its common mode): the loop filter as the loop sees it, DAC -> y.
+    y_ground: the summing node held at AC ground through 0 V probes (bench only): the adder inputs' own
+    transfers (b_k, s_k) and the short-circuit current into y."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    nodes = ["y", "e"] + [t[2] for t in TAPS]
+    vec = " ".join(f"v(xmod.{x}p)-v(xmod.{x}n)" for x in nodes)
+    if y_ground:
+        vec += " i(v.xmod.vygp)-i(v.xmod.vygn)"
+    an = [f"ac lin {n} {f_lo} {f_hi}", f"wrdata dac_ac.dat {vec}", 'echo "SOREZO done 1"']
+    v = corner.vdd_v
+    dk = _open_deck(p, workdir / "modulator_ol.spice", corner, codes, an, vin_cm, ac_in=False,
+                    extra=Y_PROBE if y_ground else ())
+    dk = dk.replace(f"Vdq dq 0 {v}\n", f"Vdq dq 0 dc {v / 2} ac 0.5\n").replace(
+        "Vdqb dqb 0 0\n", f"Vdqb dqb 0 dc {v / 2} ac -0.5\n")
+    (workdir / "dac_ac.dat").unlink(missing_ok=True)
+    run_deck(dk, workdir, "dac_ac", timeout_s=1800)
+    d = np.loadtxt(workdir / "dac_ac.dat")
+    out = {"f": d[:, 0]}
+    for i, x in enumerate(nodes):
+        out[x] = d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i]
+    if y_ground:
+        i = len(nodes)
+        out["isc"] = d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i]
+    return out
+
+
+def model_loop_filter(f: np.ndarray, lp: dict, w_hz: tuple, q: tuple) -> np.ndarray:
+    """The behavioural loop filter y / dac (e = u - dac) of loop/ct.py's structure: coefficients lp (as_dict
+    form with g_lag_deg), resonators at w_hz with quality factors q."""
+    from ..loop.ct import FS, state_space
+    A, b = state_space([2 * np.pi * x / FS for x in w_hz], q, lp["g"], lp.get("g_lag_deg", (0.0, 0.0, 0.0)))
+    c = np.zeros(6)
+    c[0::2], c[1::2] = lp["A_H"], lp["A_L"]
+    return np.array([-(c @ np.linalg.solve(1j * 2 * np.pi * fi / FS * np.eye(6) - A, b)) - lp["k0"] for fi in f])
+
+
+def wideband_fit(p: ModulatorParams, free: dict, grounded: dict, target: np.ndarray) -> dict:
+    """Adder weights and direct-path level that make the circuit's DAC -> y transfer follow the model's loop
+    filter over the whole measured band (relative error, 1 / |L| weights), not only at 300 MHz: the single-
+    frequency solve left the circuit's loop filter 2x high and 25..64 deg off at 260..280 MHz and 0.3..0.5 x
+    at 320..340 MHz (measured), where the loop gain crosses unity, and the loop limit-cycled there.
+    Model of the adder (linear, measured each time): y = Z(f) I(f), I = g_u sum_j a_j T_j(f) + c I_k0, where
+    T_j are the tap nodes with y at AC ground, I the short-circuit current into y (measured with y grounded:
+    g_u and the direct path's current I_k0 from a least-squares split of it, I_k0 taken flat), Z = y / I with y
+    free (the summing node's impedance, with the adder inputs' feedback from y). The new a_j and c (relative
+    to the present direct path) are a weighted linear least-squares fit of y to C x target (C: the present
+    real scale)."""
+    f = free["f"]
+    ad = p.cell_params("adder")
+    a_old = np.array([ad.a_h[k - 1] if t == "h" else ad.a_l[k - 1] for t, k, _ in TAPS], float)
+    T = np.column_stack([grounded[n] for _, _, n in TAPS])
+    Isc = grounded["isc"]
+    # I = g_u (T a_old) + I_k0 (flat): complex least squares in (g_u, I_k0)
+    M = np.column_stack([T @ a_old, np.ones_like(f)])
+    (g_u, i_k0), *_ = np.linalg.lstsq(M, Isc, rcond=None)
+    split_res = float(np.linalg.norm(M @ np.array([g_u, i_k0]) - Isc) / np.linalg.norm(Isc))
+    Z = free["y"] / Isc
+    W = 1.0 / np.maximum(np.abs(target), 1e-12)
+    C = float(np.real(np.sum(W ** 2 * np.conj(target) * free["y"])) / np.sum(W ** 2 * np.abs(target) ** 2))
+    R = np.column_stack([Z[:, None] * g_u * T, Z * i_k0])          # per unit a_j, per unit c
+    rows = np.vstack([(W[:, None] * R).real, (W[:, None] * R).imag])
+    rhs = np.concatenate([(W * C * target).real, (W * C * target).imag])
+    u, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
+    pred = R @ u
+    err = lambda y: float(np.sqrt(np.mean(np.abs(W * (y - C * target)) ** 2)) / abs(C))
+    return {"a": u[:6].tolist(), "c_k0": float(u[6]), "scale": C, "g_u": [g_u.real, g_u.imag],
+            "i_k0": [i_k0.real, i_k0.imag], "split_residual": split_res, "rel_err_before": err(free["y"]),
+            "rel_err_fit": err(pred)}
+
+
+def wideband_refine(p: ModulatorParams, lp: dict, ins: dict, workdir: Path, corner: Corner, codes: dict,
+                    vin_cm: float, steps: int = 3, log=print) -> tuple[ModulatorParams, dict]:
+    """Iterate wideband_fit on the modulator (the adder's feedback and loading move a little with the weights).
+    lp: the loop coefficients (as_dict + g_lag_deg), ins: in-place stages (peaks, Q) for the target."""
+    f_pk = tuple(ins[f"r{k}"]["f_peak_mhz"] * 1e6 for k in (1, 2, 3))
+    q_pk = tuple(ins[f"r{k}"]["q"] for k in (1, 2, 3))
+    hist = []
+    for it in range(steps + 1):
+        wd = Path(workdir) / f"wb{it}"
+        fr = dac_ac(p, wd / "free", corner, codes, vin_cm, False)
+        gr = dac_ac(p, wd / "grounded", corner, codes, vin_cm, True)
+        target = model_loop_filter(fr["f"], lp, f_pk, q_pk)
+        fit = wideband_fit(p, fr, gr, target)
+        ad = p.cell_params("adder")
+        fit.update({"a_h": list(ad.a_h), "a_l": list(ad.a_l), "k0_fraction": p.k0div.fraction,
+                    "k0_to_outn": p.k0_to_outn})
+        hist.append(fit)
+        log(f"[modulator scaling] wideband {it}: relative loop-filter error {fit['rel_err_before']:.3f} "
+            f"(fit predicts {fit['rel_err_fit']:.3f}), weights {[round(x, 3) for x in fit['a']]}, k0 x{fit['c_k0']:.3f}")
+        if it == steps:
+            break
+        a = np.array(fit["a"])
+        m = float(np.max(np.abs(a)))
+        lo = 1.0 / MIN_WEIGHT_RATIO
+        a = [round((x / m) if abs(x / m) >= lo else (lo if x >= 0 else -lo), 6) for x in a]
+        c = fit["c_k0"] / m
+        outn = p.k0_to_outn if c >= 0 else not p.k0_to_outn
+        frac = min(0.9, max(0.0002, p.k0div.fraction * abs(c)))
+        p = replace(p, adder=replace(ad, a_h=(a[0], a[2], a[4]), a_l=(a[1], a[3], a[5])),
+                    k0div=replace(p.k0div, fraction=frac), k0_to_outn=outn)
+    return p, {"history": hist, "loop": lp, "f_peak_hz": f_pk, "q": q_pk}
+
+
 def codes_from_report(rg: dict, corner: str, build: Path) -> tuple[dict, str]:
     """Trim codes: the resonator's trimmed bias currents (its report) over the trim DACs' LSBs."""
     from ..benches.modulator_bench import codes_for, _lsbs
@@ -533,7 +650,8 @@ def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
 
 
 def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorParams | None = None,
-           iterations: int = 2, log=print, margin_stage: float = 0.8) -> tuple[ModulatorParams, dict]:
+           iterations: int = 2, log=print, margin_stage: float = 0.8,
+           wideband_steps: int = 3) -> tuple[ModulatorParams, dict]:
     """ModulatorParams with the attenuators, adder weights and k0 divider from the measured gains; the
     record of every input and in-situ check goes to build/modulator/scaling.json."""
     build = Path(build)
@@ -593,6 +711,16 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
     for it in range(iterations + 1):
         ac = open_loop_ac(p, wd / f"it{it}", c, codes, vin_cm)
         ins = in_situ(ac, p, rg["kx"])
+        if p.interface == "ac":
+            # the adder taps' own coupling, with the summing node y held at AC ground: each adder input pair's
+            # Cgd couples y (mostly R2 / R3 at 300 MHz) back onto its high-impedance, capacitively coupled gate
+            # (measured: b1 / outx1 at 140 deg instead of about 10, and off 300 MHz following y instead of R1),
+            # which is a common, nearly flat scale on y in the loop but no part of the tap's own transfer
+            ins_y0 = in_situ(open_loop_ac(p, wd / f"it{it}" / "y0", c, codes, vin_cm, y_ground=True), p, rg["kx"])
+            for k in (1, 2, 3):
+                for t in ("gs", "gl"):
+                    ins[f"{t}{k}_with_y"], ins[f"{t}{k}_with_y_phase_deg"] = ins[f"{t}{k}"], ins[f"{t}{k}_phase_deg"]
+                    ins[f"{t}{k}"], ins[f"{t}{k}_phase_deg"] = ins_y0[f"{t}{k}"], ins_y0[f"{t}{k}_phase_deg"]
         fe = frontend_op(p, wd / f"it{it}", c, codes, vin_cm)
         be = backend(p, wd / f"it{it}" / "backend", c, codes,
                      {"h": fe["b_cm_v"], "l": fe["s_cm_v"] if p.interface == "ac" else fe["r_cm_v"]})
@@ -655,6 +783,16 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
         if it == iterations - (3 if p.interface == "ac" else 1):    # the dividers load the resonators: trim again
             codes, rec["retrim"] = trim_in_situ(p, wd / "retrim", c, codes, vin_cm, rg["q"], f_res, log=log)
             rec["codes"] = codes
+    if p.interface == "ac" and wideband_steps:
+        # the adder weights and the direct path fitted over the band (the single-frequency solve above sets the
+        # dividers, trims and delay; its weights are the start)
+        last = rec["iterations"][-1]
+        p, rec["wideband"] = wideband_refine(p, last["loop"], last["in_situ"], wd / "wideband", c, codes, vin_cm,
+                                             steps=wideband_steps, log=log)
+        ad = p.cell_params("adder")
+        last["params"].update({"a_h": list(ad.a_h), "a_l": list(ad.a_l), "adder_full": asdict(ad),
+                               "k0_fraction": p.k0div.fraction, "k0_to_outn": p.k0_to_outn,
+                               "weights_from": "wideband fit (rec['wideband'])"})
     rec["final"] = rec["iterations"][-1]
     rec["e_fs_v"] = rec["final"]["frontend"]["e_fs_v"]
     rec["input_fs_v"] = rec["e_fs_v"] / max(rec["final"]["in_situ"]["g_sub"], 1e-12)
