@@ -222,7 +222,8 @@ def test_adder_weights_from_measured_phases():
     from sorezo.cells.modulator_scaling import loop_in_place
     ins = {"att1_phase_deg": 0.0, "stage2_phase_deg": 0.0, "stage3_phase_deg": 0.0}
     for k in (1, 2, 3):
-        ins[f"r{k}"] = {"phase_x_deg": 0.0, "kx": 2.0, "y_over_x": 2.0, "phase_y_minus_x_deg": 90.0}
+        ins[f"r{k}"] = {"phase_x_deg": 0.0, "kx": 2.0, "y_over_x": 2.0, "phase_y_minus_x_deg": 90.0,
+                        "f_peak_mhz": 300.0, "q": 40.0}     # at 300 MHz: no detuning phase to remove
         ins[f"gs{k}"], ins[f"gs{k}_phase_deg"] = 0.5, 0.0
         ins[f"gl{k}"], ins[f"gl{k}_phase_deg"] = 2.0, 90.0      # the A_L tap against outx
     p = ModulatorParams(swap_l=(False, False, False))
@@ -278,3 +279,58 @@ def test_mim_cell_drc_lvs_and_a_missized_capacitor(tmp_path):
     assert drc.errors == 0, drc.by_rule
     assert good.match, good.reasons[:10]
     assert not badr.match
+
+
+def test_wideband_fit_recovers_weights_and_k0():
+    """wideband_fit on synthetic measurements: taps T_j(f), summing-node impedance Z(f), a known direct-path
+    current; the target is what the true weights give, so the fit must return them (and the error before the
+    fit must be seen)."""
+    import numpy as np
+    from sorezo.cells.modulator_scaling import TAPS, wideband_fit
+    from sorezo.cells.adder import AdderParams
+    f = np.linspace(230e6, 370e6, 141)
+    rng = np.random.default_rng(1)
+    T = np.column_stack([(rng.normal() + 1j * rng.normal()) / (1 + 1j * 30 * (f / (296e6 + 4e6 * k) - (296e6 + 4e6 * k) / f))
+                         for k in range(6)])
+    Z = 200.0 / (1 + 1j * f / 2e9)
+    g_u, i_k0 = 1e-3 * (1 - 0.1j), 2e-5 + 0j
+    a_old = np.array([0.5, -0.3, 1.0, 0.2, -0.7, 0.1])
+    a_true = np.array([0.8, -0.1, -0.6, 0.4, 0.3, -0.2])
+    c_true = 1.7
+    p = ModulatorParams(adder=AdderParams(a_h=tuple(a_old[0::2]), a_l=tuple(a_old[1::2])))
+    grounded = {"f": f, "isc": g_u * (T @ a_old) + i_k0, **{n: T[:, j] for j, (_, _, n) in enumerate(TAPS)}}
+    free = {"f": f, "y": Z * grounded["isc"]}
+    target = Z * (g_u * (T @ a_true) + c_true * i_k0)
+    r = wideband_fit(p, free, grounded, target)
+    assert np.allclose(np.array(r["a"]) / r["scale"], a_true, rtol=1e-6, atol=1e-9)
+    assert abs(r["c_k0"] / r["scale"] - c_true) < 1e-6
+    assert r["rel_err_fit"] < 1e-9 and r["rel_err_before"] > 0.1 and r["split_residual"] < 1e-9
+
+
+@pytest.mark.skipif(not TOOLS, reason="klayout not available")
+def test_interface_cells_drc_lvs(tmp_path):
+    """The AC-interface MOS cells (follower driver, reference with bias resistors) and the neutralisation MIM
+    cell, each laid out alone the way the floorplan does: full DRC deck clean, LVS match."""
+    from sorezo.cells.modulator import (build_cn_circuit, build_fol_circuit, build_vref_circuit,
+                                        leaf_layout_options)
+    from sorezo.flows.drc import run_drc
+    from sorezo.flows.lvs import run_lvs
+    from sorezo.layout.assemble import layout_circuit
+    from sorezo.layout.mim import draw_mim_cell
+    from sorezo.netlist import lvs_netlist
+    p = ModulatorParams()
+    cells = [build_fol_circuit(2, p.fol[1], p.bias), build_vref_circuit(p.vref), build_cn_circuit(145.0)]
+    jobs = []
+    for c in cells:
+        gds = tmp_path / c.name / f"{c.name}.gds"
+        lr = draw_mim_cell(c, gds) if c.name.startswith("modulator_cn") else \
+            layout_circuit(c, gds, top=c.name, **leaf_layout_options(c.name))
+        cdl = tmp_path / c.name / f"{c.name}.cdl"
+        cdl.write_text(lvs_netlist(c))
+        jobs.append((c.name, lr.gds, cdl))
+    with ThreadPoolExecutor(3) as ex:
+        drc = list(ex.map(lambda j: run_drc(j[1], j[0], tmp_path / j[0] / "drc"), jobs))
+        lvs = list(ex.map(lambda j: run_lvs(j[1], j[0], j[2], tmp_path / j[0] / "lvs"), jobs))
+    for (name, _, _), d, l in zip(jobs, drc, lvs):
+        assert d.errors == 0, (name, d.by_rule)
+        assert l.match, (name, l.reasons[:10])
