@@ -62,8 +62,8 @@ def chain_sheet(rep: dict) -> str:
         _table(rep, rows), "", _layout(rep), "",
         "Delay split of the 1.4 T = 1166.7 ps excess loop delay: chain + quantizer clock-to-Q + 50 ps allocated "
         "to the DAC (the DAC cell exists now; its data-edge-to-output delay is not yet part of this row). Tolerance +-0.1 T from src/sorezo/loop/model.py "
-        "sndr_vs_delay_error (see PORTING.md). Status and open issues: PORTING.md, 'Comparator chain and "
-        "quantizer'.", ""])
+        "sndr_vs_delay_error (see PORTING.md). Status and open issues: PORTING.md, 'Quantizer and comparator "
+        "chain, fifth session'.", ""])
 
 
 def quantizer_sheet(rep: dict) -> str:
@@ -98,8 +98,8 @@ def quantizer_sheet(rep: dict) -> str:
         "inside it. Where the latch does not decide within T/2 near the trip point "
         "the SR latch keeps the previous (low) decision, so a rising staircase trips late: these trip points "
         "include that lag (the positive mean) and are an upper bound of the offset spread, not the offset alone.",
-        "", "Status and open issues: PORTING.md, 'Fast cells after layout' (the post-layout figures, the "
-        "diagnosis and what the layout still needs).", "", _layout(rep), ""])
+        "", "Status and open issues: PORTING.md, 'Quantizer and comparator chain, fifth session' (and 'Fast cells "
+        "after layout' for the earlier post-layout diagnosis).", "", _layout(rep), ""])
 
 
 def main(build: Path = BUILD_DIR) -> list[Path]:

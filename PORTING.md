@@ -799,6 +799,89 @@ All figures measured in this session (short bench form, Magic RC extraction unle
    delay 611 / 838 / 536 ps; loop delay with the extracted quantizer 1.02 / 1.34 / 0.87 ns (limit
    1.033..1.2: FAIL at every corner, tt just below). DRC 0, LVS match, 117.2 x 23.5 um.
 
+## Quantizer and comparator chain, fifth session (issue 4)
+
+All figures measured in this session (short bench form; extracted = Magic RC; "estimate" = the schematic
+with an estimated wiring load of 12 fF per stage node, 26 fF per output, 30 fF per tail node and 13 fF per
+input, taken from the fourth session's chain extraction: stage nodes 10-12 fF, outputs 26 fF, tails
+30-37 fF).
+
+1. **Why the old chain failed over corners.** Its stages 2 and 3 took their PMOS inputs at the previous
+   stage's diode-load output (0.58-0.65 V), so the tails had almost no Vds. Schematic .op, stage-2 tail
+   (100 uA nominal): 59 / 24 / 84 uA at tt / ss / ff with Vds 95 / 33 / 176 mV; stage 3 (200 uA): 148 / 132 /
+   173 uA, Vds 134 / 113 / 189 mV. The bandwidth and delay followed the starved tails (old chain with the
+   wiring estimate: 337 / 225 / 391 MHz, 50 % delay 528 / 721 / 467 ps; extracted 287 / 189 / 337 MHz,
+   611 / 838 / 536 ps).
+2. **New chain: NMOS triode loads on a replica bias** (`cells/comparator_chain.py`). Stages 1-3: PMOS pair
+   2 um x 4 (L 0.13), tail 4 x 2/0.5 um (50 uA), NMOS loads 1.0/0.68 um in triode with their gate at `nb`,
+   the drain-gate node of the replica diode NB0 (the same 1.0/0.68 um finger) fed with 50 uA by PBN from the
+   `ib` mirror. The load's resistance 1/(beta (Vov - Vds)) follows 1/sqrt(beta I_ref), the pair's gm in
+   moderate inversion hardly moves, so gain and pole stay put over the corners; the triode output common
+   mode (about 0.2 V) leaves the next tail 0.4-0.5 V. Stage 4: PMOS pair 2 um x 8, tail 8 fingers (100 uA),
+   NMOS diode loads 2 x 1/0.33 um: output common mode one NMOS Vgs for the quantizer's NMOS input, about
+   2 kOhm per side against its kickback. Pins unchanged; no resistor or capacitor in the cell. The
+   `ib` reference (PB0) and bias current are unchanged (50 uA), so the modulator's bias cell needs nothing.
+   Alternatives measured on the estimate and not kept: diode loads with an NMOS sink in parallel (the diode
+   carrying 10 uA): gain 9.7 / 13.0 / 8.5, bandwidth 315 / 250 / 339 MHz, delay 603 / 737 / 565 ps (the diode
+   current is the difference of two mirrored currents and moved with the tail headroom); three stages (two
+   triode + diode, load L 0.7): gain 9.9 / 10.1 / 9.6, bandwidth 305 MHz at every corner, delay 608 / 605 /
+   607 ps (flat, but not enough gain-bandwidth); a replica at a quarter or half of the current did not hold
+   the loads' operating point (4x longer finger: gain 115-223; a 0.5 um narrow finger: 15.6-22.9, both
+   moving 10-30 % over the corners): the replica is the loads' own finger.
+   A replica of two stacked diodes (more load overdrive at ss, meant to make the chain faster at ss) was
+   still slower at ss (gain 4.5 / 5.6 / 3.8, delay 560 / 583 / 546 ps): the mobility term wins; not kept.
+3. **Chain flow run** (build/comparator_chain/report.json): schematic tt / ss / ff gain 11.70 / 12.74 /
+   10.76, bandwidth 465 / 462 / 468 MHz, 50 % delay 464 / 465 / 462 ps; extracted gain 11.37 / 12.35 / 10.47
+   (PASS), bandwidth 317 / 313 / 320 MHz (PASS), 50 % delay 709 / 715 / 702 ps, power 0.470 / 0.462 / 0.476 mW
+   (PASS), output common mode 0.557 / 0.612 / 0.503 V, output resistance 2.06 / 2.13 / 2.00 kOhm per side.
+   Layout 115.2 x 26.5 um (compact mode, sym_tracks, short risers, via pairs as before), DRC 0, LVS match,
+   PEX 79 devices, 714 C (408 fF), 1600 R. (The flow runs of this session used at most two ngspice jobs at
+   a time on the shared machine, so the datasheets' run times are longer than before.) A first run with load L 0.65 um gave gain 10.81 / 11.74 / 9.95
+   (ff FAIL), bandwidth 323 / 319 / 327 MHz, delay 698 / 704 / 691 ps; 0.68 um keeps 4.7 % gain margin at ff.
+4. **Loop delay: the quantizer's spread is the window.** loop_delay extracted 1.119 / 1.214 / 1.034 ns
+   (FAIL at ss by 14 ps) with the unchanged extracted quantizer (clock-to-Q 410 / 498 / 332 ps). The
+   quantizer's ss-ff spread (166 ps) equals the window (1.033..1.200 ns, 167 ps): with a corner-flat chain
+   both limits hold only for a chain delay of 701-702 ps at every corner, so the row cannot pass until the
+   quantizer's clock-to-Q is faster at ss (its own q_clk_to_q row fails there too). With the chain's
+   own output common mode (0.554 / 0.610 / 0.500 V schematic) instead of the bench's fixed 0.57 V, the
+   extracted quantizer measured 414 / 484 / 358 ps (spread 126 ps): the diode load's common mode tracks the
+   quantizer's NMOS threshold. The row keeps its definition (quantizer at 0.57 V); this is only a pointer
+   for the modulator-level check. A clock-synchronous output (q retimed at the falling clock edge) would
+   make the delay corner-flat but puts clock-to-Q above T/2 = 417 ps (the q_clk_to_q row): not done.
+5. **Quantizer: unchanged** (flow run this session, build/quantizer/report.json, same figures as the fourth
+   session): schematic resolve 0.3 / 0.3 / 1 mV, clock-to-Q 213 / 266 / 170 ps; extracted 1 / 10 / 1 mV,
+   410 / 498 / 332 ps, power 0.455 / 0.442 / 0.466 mW, kickback 3.2 / 4.0 / 2.7 mV; metastability P 1.6e-6 /
+   4.3e-4 / >= 1.5e-3 (schematic), >= 1.5e-3 / 5e-3 / 1.5e-3 (extracted, lower bounds); MC sigma 5.56 mV over
+   13 of 20 seeds; DRC 0, LVS match, 89.4 x 26.9 um. Tried this session (extracted, clock-to-Q at 10 mV
+   tt / ss / ff), none kept:
+   - extracted ss probe of the present cell (10 mV): dip/din fall from 1.27 V to 0.6 V in about 300 ps while
+     lp/ln rise together to 0.25 V against the MR switches; lp reaches 0.6 V at about 225 ps, then lpb
+     (about 320 ps), qi (405 ps), q (465 ps), qb (490 ps): three gates of 85-95 ps each after the decision.
+   - outputs driven directly (q: PMOS pull-up 2 x 2 um gated by lpb, NMOS pull-down 1 um gated by ln; qb the
+     mirror; no qi/qbi, no output inverters): 368 / 442 / 299 ps, 0.432 mW at tt, but 1 mV failed at ss (2 of
+     7 right) and ff (6 of 7); with the outputs light in the row order: 403 ps, 10 mV failed at ss, 328 ps.
+   - the same with a second buffer (lp and ln drive only an inverter each): 414 / 511 / 337 ps, 1 mV failed
+     at every corner (421 / 522 / 344 with light outputs); the output stubs moved beside the inputs
+     (q-inn, qb-inp 0.023-0.039 fF in these variants against 0.0016 fF in the present cell).
+   - larger input stage (in_nf 6, tail_nf 8): 411 / 498 / 334 ps; input common mode 0.68 V: 404 / 493 /
+     326 ps: stage 1 does not set the clock-to-Q. SR drivers 1.5 / 3 um: 392 / 473 / 317 ps, 1 mV failed at ss.
+   - offset (schematic tt, seeds 1..20): the present 5.56 mV leaves out 7 seeds beyond +-12 mV. Input pair
+     2x alone (in_nf 8, L 0.16, hold caps removed): 8.1 mV, 10 seeds outside. Latch larger (rst_nf 2 -> 6,
+     xn_nf 4 -> 8): 6.93 mV with all 20 inside; + in_nf 8: 5.88; rst_nf 8, xn_nf 8, xp_nf 6, in_nf 12: 5.35;
+     in_nf 20: 5.00. Split by switching mismatch off per device (mm_ok=0) on the 5.35 mV
+     variant: input pair alone 4.15 mV, latch (MT, M2, M3, MR) alone 3.67 mV, SR latch and inverters none;
+     with a 10 ohm source 5.11 mV (not kickback times hold-cap mismatch). After layout the 5.35 mV variant
+     (and in_nf 16) took 0.68-0.82 mW and failed 10 mV at ss and 1 mV at tt/ss/ff: sizing for offset is not
+     compatible with the post-layout speed; the row needs offset storage or a trim.
+6. **What is left.** Quantizer: extracted ss clock-to-Q (498 ps, limit 417) and 1 mV at ss, metastability
+   (needs 1 and 0.3 mV resolved at every corner for the tau fit, and clock-to-Q at 0.3 mV below about
+   400 ps), offset (sigma 5.56 mV over 13 seeds; about 7 mV with every seed inside the range). Their common
+   root is the slow output path after layout (three gates after the latch, 85-95 ps each at ss) and the
+   latch's common-mode phase against the MR switches; a hand-placed SR/output stage beside the latch (the
+   direct-drive output was 56 ps faster at ss but picked up output-to-input coupling in the assembler's
+   row) is the next step. loop_delay follows once the quantizer's ss clock-to-Q drops: the chain's delay is
+   flat to +-7 ps over the corners and can be re-centred with the load length.
+
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
 Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),

@@ -22,6 +22,6 @@ Double-tail latch comparator (NMOS integrating input stage, clkb-tailed latch), 
 
 Monte Carlo: schematic only, mos_tt_mismatch in the short form (tt/ss/ff in the long form), seeds 1..20 (setseed N; reset); offset = trip point of a rising staircase (0.5 mV steps short form, 0.1 mV long form, +-12 mV). Trip points at tt (mV, seed order): 2.75, 6.75, -6.75, 4.75, -, -1.25, 7.75, -1.75, -3.75, -, -3.25, -, -9.75, -, -, -, -, -2.25, 0.75, 7.75; 13 of 20 inside the range; sigma is over the seeds inside it. Where the latch does not decide within T/2 near the trip point the SR latch keeps the previous (low) decision, so a rising staircase trips late: these trip points include that lag (the positive mean) and are an upper bound of the offset spread, not the offset alone.
 
-Status and open issues: PORTING.md, 'Fast cells after layout' (the post-layout figures, the diagnosis and what the layout still needs).
+Status and open issues: PORTING.md, 'Quantizer and comparator chain, fifth session' (and 'Fast cells after layout' for the earlier post-layout diagnosis).
 
-Layout: 89.4 x 26.9 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 68 devices, 621 C (329 fF), 891 R. Bench form: short; run time 212 s.
+Layout: 89.4 x 26.9 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 68 devices, 621 C (329 fF), 891 R. Bench form: short; run time 412 s.
