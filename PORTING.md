@@ -873,14 +873,27 @@ input, taken from the fourth session's chain extraction: stage nodes 10-12 fF, o
      with a 10 ohm source 5.11 mV (not kickback times hold-cap mismatch). After layout the 5.35 mV variant
      (and in_nf 16) took 0.68-0.82 mW and failed 10 mV at ss and 1 mV at tt/ss/ff: sizing for offset is not
      compatible with the post-layout speed; the row needs offset storage or a trim.
+   - device scaling on the extracted netlist (instance multiplier m, wiring kept; ss, 10 mV, 498 ps as
+     extracted): latch tail MT2 x1.5 487 ps, x0.7 514; input pair and its tail x1.5 496 (1 mV still fails);
+     cross pairs M2, M3 x1.5 515, M3 x2 541, M3 x2 with M2 x0.7 567; latch (MT2, M2, M3, MR) x1.5 504 ps at
+     0.558 mW; output path (lpb/lnb buffers, SR drivers, output inverters) x2 466 ps (tt 383) at 0.486 mW; latch
+     and output path x2 477 ps at 0.739 mW; MR x0.5 failed 10 mV (3 of 7) at 0.278 mW: the MR switches carry the
+     latch tail's current during the common-mode phase, most of the cell's power. With the input common mode
+     at 0.68 V (ss) dip/din reach 0.6 V at about 125 ps instead of 300 ps, yet lp - ln grows from 0.17 to
+     0.95 V only between 200 and 320 ps (e-folding about 65 ps; schematic tau 30.8 ps): after layout the
+     latch's regeneration, not stage 1, sets the ss clock-to-Q. In the direct-drive variant at extracted ss
+     and 1 mV, lp - ln reaches 0.3 V at 321-407 ps with the right sign, and the latch resets at T/2 before the
+     outputs flip (the failing decisions keep the previous output).
 6. **What is left.** Quantizer: extracted ss clock-to-Q (498 ps, limit 417) and 1 mV at ss, metastability
    (needs 1 and 0.3 mV resolved at every corner for the tau fit, and clock-to-Q at 0.3 mV below about
-   400 ps), offset (sigma 5.56 mV over 13 seeds; about 7 mV with every seed inside the range). Their common
-   root is the slow output path after layout (three gates after the latch, 85-95 ps each at ss) and the
-   latch's common-mode phase against the MR switches; a hand-placed SR/output stage beside the latch (the
-   direct-drive output was 56 ps faster at ss but picked up output-to-input coupling in the assembler's
-   row) is the next step. loop_delay follows once the quantizer's ss clock-to-Q drops: the chain's delay is
-   flat to +-7 ps over the corners and can be re-centred with the load length.
+   400 ps), offset (sigma 5.56 mV over the 13 seeds inside +-12 mV; 7 seeds lie outside, so the spread is
+   larger than the printed figure). Their common
+   root is the latch's regeneration after layout (e-folding about 65 ps at ss against 31 ps in the
+   schematic; resizing its devices does not help, so its node capacitance must drop: a hand-placed latch
+   core with the lp/ln wiring of a few um) and the output path (three gates of 85-95 ps at ss after the
+   decision; the direct-drive output saved 56 ps at ss but failed 1 mV in the assembler's layouts).
+   loop_delay follows once the quantizer's ss clock-to-Q drops: the chain's delay is flat to +-7 ps over
+   the corners and can be re-centred with the load length (tri_l_um).
 
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
