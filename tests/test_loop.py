@@ -397,3 +397,14 @@ def test_run_loop_smoke(tmp_path, monkeypatch, spec_sndr_row):
     assert (tmp_path / "loop" / "report.json").is_file()
     res = evaluate(corners, [row], build=tmp_path)[0]
     assert res.measured and set(res.values) == {("behavioural", c) for c in corners}
+
+
+def test_gather_inputs_loop_delay_is_the_whole_loop(tmp_path):
+    """The model's excess delay is chain + clock-to-Q + DAC allocation, never the chain's delay alone."""
+    _write(tmp_path, "comparator_chain", {"has_layout": False, "views": {"schematic": {"tt": {
+        "delay_ps": 709.0, "loop_delay_with_dac_alloc_ns": 1.169}}}})
+    inp = lrep.gather_inputs("tt", tmp_path)
+    assert inp["delay_error"].value == pytest.approx(1.169e-9 * ct.FS - 1.4, abs=1e-9)
+    assert "loop_delay_with_dac_alloc_ns" in inp["delay_error"].source
+    _write(tmp_path, "comparator_chain", {"has_layout": False, "views": {"schematic": {"tt": {"delay_ps": 709.0}}}})
+    assert lrep.gather_inputs("tt", tmp_path)["delay_error"].source.startswith("nominal")

@@ -199,12 +199,14 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
     else:
         out["dac_mismatch"] = Value(0.0, "nominal: symmetric DAC levels (no DAC report)")
     # loop delay
-    h = _pick(cmp_, corner, ["delay_ns", "delay_ps"])
+    # the whole excess loop delay: chain 50 % delay + quantizer clock-to-Q + the DAC's 50 ps allocation
+    # (the chain's own delay_ps alone is about 0.85 T and would misstate the loop)
+    h = _pick(cmp_, corner, ["loop_delay_with_dac_alloc_ns"])
     if h:
-        dly = h[0] * (1e-9 if h[2].endswith("_ns") else 1e-12) * FS
+        dly = h[0] * 1e-9 * FS
         out["delay_error"] = Value(dly - D_EXCESS, src("comparator_chain", h) + f" ({dly:.3f} T vs 1.4 T)")
     else:
-        out["delay_error"] = Value(0.0, "nominal: 1.4 T exactly (no comparator_chain report)")
+        out["delay_error"] = Value(0.0, "nominal: 1.4 T exactly (no loop delay in the comparator_chain report)")
     h = _pick(qz, corner, ["offset_mv"]) or _pick(cmp_, corner, ["offset_mv"])
     if h:
         out["comp_offset"] = Value(h[0] * 1e-3 / v_fs, "quantizer/comparator offset_mv over v_fs "
