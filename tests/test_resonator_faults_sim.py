@@ -43,13 +43,14 @@ def test_good_resonator_passes_stability_rows(tmp_path, trimmed_bias):
 
 def test_oversized_nic_self_oscillates_and_fails(tmp_path, trimmed_bias):
     p = ResonatorParams()
-    # NIC main pair and its tail 12x at the trimmed ib_q (about 1 uA): the tank grows into a limit cycle.
-    # The simulated stability rows (.ac Q with the sign of the phase slope, the kick) fail it. The hand
-    # ratio g_nic/g_loss (res_gnic_ratio) stays below 1 here: the .op hand model has no term for the
-    # excess phase of the cascoded Gm2 that enhances Q (PORTING.md, topology change 15); a NIC large
-    # enough to pass 1 latches the DC operating point, so the row's ability to fail is checked in
-    # tests/test_hand.py on a hand-built operating point.
-    k = 12
+    # NIC main pair and its tail 4x at the trimmed ib_q (about 21 uA, i.e. about 84 uA in the main pair, as the
+    # 12x of the item-15 cell at 7 uA): the tank grows into a limit cycle. The simulated stability rows (.ac Q
+    # with the sign of the phase slope, the kick) fail it (measured, PORTING.md item 16: kick late/early 4.4,
+    # .ac undamped). The hand ratio g_nic/g_loss (res_gnic_ratio) is only at the boundary here (1.00): the .op
+    # hand model has no term for the excess phase of the cascoded Gm2 that enhances Q (PORTING.md, topology
+    # change 15); 2x already oscillates at a hand ratio of 0.66, and 12x latches the DC operating point, so the
+    # row's ability to fail is checked in tests/test_hand.py on a hand-built operating point.
+    k = 4
     bad = replace(p, nic_main_nf=p.nic_main_nf * k, nic_tail_main_nf=p.nic_tail_main_nf * k)
     verdict, m = _check(bad, tmp_path, trimmed_bias)
     assert m["kick_oscillates"], m

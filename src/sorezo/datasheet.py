@@ -59,6 +59,17 @@ def _v(x, fmt="{:.4g}"):
     return fmt.format(x) if isinstance(x, (int, float)) else str(x)
 
 
+def _vin_cm() -> float:
+    from .cells.resonator import ResonatorParams
+    return ResonatorParams().vin_cm_v
+
+
+def _cm_range(rep: dict, key: str) -> str:
+    """Measured common-mode range of a node over every view and corner of the report (V)."""
+    v = [m[key] for vc in rep["views"].values() for m in vc.values() if m.get(key) is not None]
+    return f"{min(v):.2f}-{max(v):.2f}" if v else "not measured"
+
+
 def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
     rp = Path(build) / "resonator" / "report.json"
     if not rp.is_file():
@@ -96,13 +107,16 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
           "Gyrator-C active-inductor band-pass resonator, fully differential: two NMOS differential-pair "
           "transconductors (Gm2 cascoded) with common-mode feedback, PMOS input coupler, NMOS multi-tanh NIC "
           "(symmetric pair plus two 2:1 side pairs) and a designed triode loss; MOS capacitors on the tank "
-          "nodes (PORTING.md, topology change 15). IHP SG13G2, 1.2 V. Schematic benches carry the layout "
+          "nodes (PORTING.md, topology changes 15 and 16). IHP SG13G2, 1.2 V. Schematic benches carry the layout "
           "estimate `c_layout_est_ff` on each tank node; the extracted benches carry the extracted netlist only.",
           f"Bench form: {rep.get('form')}. Written from `build/resonator/report.json`.", "",
           "## Pins", "", "| pin | function |", "|---|---|",
-          "| vdd, vss | 1.2 V supply, ground (substrate) |", "| inp, inn | differential input (gates of the PMOS coupler), common mode 0.50 V |",
-          "| outp, outn | gyrator node y (the tank node itself, about 0.7-0.85 V): the loop model's low-pass (lp) output |",
-          "| outxp, outxn | resonator node x (the tank node itself, about 0.7-0.76 V): the band-pass (bp) output |",
+          "| vdd, vss | 1.2 V supply, ground (substrate) |",
+          f"| inp, inn | differential input (gates of the PMOS coupler), common mode {_vin_cm():.2f} V |",
+          f"| outp, outn | gyrator node y (the tank node itself, {_cm_range(rep, 'out_cm_v')} V measured): the loop "
+          "model's low-pass (lp) output |",
+          f"| outxp, outxn | resonator node x (the tank node itself, {_cm_range(rep, 'outx_cm_v')} V measured): the "
+          "band-pass (bp) output |",
           "| ib_f0 | bias current input (into an NMOS diode): sets f0 |", "| ib_q | bias current input: sets Q (all NIC tails) |",
           "", "## Layout", "",
           f"- size {_v(lay.get('width_um'))} x {_v(lay.get('height_um'))} um, DRC errors (full deck, no density) "

@@ -256,6 +256,86 @@ project's benches unless marked as hand analysis.
      point, where the hand ratio means nothing; the row's ability to fail is tested on a hand-built
      operating point in tests/test_hand.py).
 
+16. **Fifth session (issue 2): the headroom row closed in both views; the input 1 dB point measured to its
+   mechanism, still failing.** This item supersedes the figures of item 15 for the drawn cell.
+   - *What compresses (measured on the item-15 cell, schematic tt at its trimmed bias 53.6 / 7.0 uA).* A probe
+     bench put a 0 V source on every element's drain connection to the tank nodes and took the fundamental of
+     each element's current over its controlling voltage (a describing function), at 4 mVpp against
+     0.05 mVpp at f0. At 4 mVpp (x swings 57 mV peak differential, the gain is 3.9 dB down): Gm1 -1.5 %,
+     Gm2 (through the cascode) -1.4 %, NIC -4.0 %, RQ -1.1 %, PMOS loads < 0.2 %. Driving 4 mVpp at
+     0.965 / 0.972 / 0.978 / 0.985 / 0.99 / 0.995 f0 gives a gain of 18.6 / 29.7 / 36.6 / 35.3 / 33.2 / 30.9
+     (small signal 44.8): the peak moves to about 0.98 f0, so about 2.2 dB of the 3.9 dB is the tank detuned
+     by the pairs' compression (f0 ~ sqrt(Gm1 Gm2); 2Q df/f0 = 1 at 1.4 %) and 1.7 dB is loss: the NIC cancels
+     about 0.67 of the loss, so its 4 % adds about 12 % to the net conductance (the lead's estimate holds for
+     this part). Changes tried (schematic tt, trimmed; P1dB mVpp / noise uVrms): NIC in stronger inversion
+     (W / 4, ib_q 17 uA) 1.82 / 16.8; RQ halved (a smaller NIC share, ib_q 1.3 uA) 1.74 / 16.3; coupler
+     72 -> 48 fingers 1.95 / 18.7; against 1.76 / 16.6. The NIC is not the lever; the transconductors are.
+     At a fixed Gm (= w0 C) a pair's linear range grows with its current, and the gain at f0 is Q gmc / Gm, so
+     the input P1dB goes as I_pair / (Q gmc) whatever C is; the noise goes as the pairs' and loads' noise
+     current over gmc plus the coupler's own. The row needs 2.3-2.9x at Q 40: a 10 % smaller gmc costs the
+     noise row's margin (extracted ss was 20.1 of 22 uVrms) for 11 %, and the 3 mW row leaves 20-40 % more
+     current; no combination of these gives 2x. MOS capacitor curvature (the NMOS capacitors harden f0 with
+     amplitude) was checked from the C-V (d2C/dV2 = -60 fF/V2 per 5 x 2 um finger at 0.75 V, -310 at 0.5 V):
+     about 300 times too weak to cancel the detuning. Closing the row needs a different transconductor (more
+     linear range per current than a pair: class AB, or an adaptive tail) or a smaller requirement from the
+     loop; not done here.
+   - *Why the extracted nodes moved (measured, extracted .op of the item-15 layout at tt, 58 / 6.5 uA).* The node
+     voltages of every finger: tails' sources 25-27 mV above the vss pin, the ib_f0 diode NB0's 12 mV; the
+     coupler tail CT's sources 17 mV below vdd and its drains 24 mV above the coupler's sources (the ct net
+     carries 0.55 mA between two bands); vref 19 mV up (PR's current follows the larger extracted ib_f0).
+     Each unit of the assembler's strips brings a terminal to its track through one via stack: a 24-finger
+     tail unit pushes 0.39 mA through single Via1-Via3 and the stub's Via3. Tried, extracted .op at the same
+     bias: vss tracks and risers twice as wide (weight 6): tails 19-21 mV, NB0 7 mV, x 0.806 V (from 0.813):
+     the difference between the mirror's diode and the tails stays; two vias per level (the assembler's opt-in
+     n_via=2): tails 21-24 mV, x 0.799 V; tails drawn as 2 parallel devices (4 units) + n_via 2: 16-19 mV, x
+     0.773 V, but 10 um wider; as 4 devices (8 units): 10-16 mV, x 0.716 V (x now 20 mV below the schematic,
+     the tails matching NB0); the ib_f0 copies grouped with the tails: worse (NB0 lands on another part of the
+     rail, 18 mV against the tails' 30 mV; x 0.869 V).
+   - *Changes (cell parameters; no shared code changed: the cell's own draw_layout calls the assembler with
+     its existing opt-in n_via=2).* Tails T1/T2 L 0.5 -> 0.35 um (the whole ib_f0 mirror family; lower Vdsat
+     under the x node) and drawn as 4 parallel devices each (T1A-T1D, T2A-T2D; LVS merges them); coupler tail
+     as 2 (CTA, CTB: its drains land beside the coupler's sources, 6-10 mV of ct drop instead of 24); two vias
+     per stack level. Gm2 pair 3 um x 18 fingers (1.5x Gm1's width: Vgs2 lower, so tail + pair + coupler +
+     coupler tail fit between the rails with 50 mV each; x's window at ss was 62 mV wide); cascode 4 um x 26
+     (same W as 2 x 52, so the cell stays narrow). y's CMFB reference device split: half on vref, half on vbpc
+     (KYQ, 8 fingers): vref follows the NMOS threshold twice (190 mV from ss to ff), vbpc the PMOS one the
+     other way, and y now sits at 0.74 / 0.77 / 0.79 V (was 0.76 / 0.85 / 0.68), which gave the M2-M3 stack
+     its room at ff. vref: NR1 1.4 um wide, NR2 4 fingers (NR2 keeps 67 mV as a diode at ff); the vbc stack
+     NC1/NC2 5.5 um wide. Input common mode 0.48 V (was 0.50): the coupler tail's margin at ss (the coupler's
+     Vsg is highest there) against the coupler's own. RQ 8 fingers (was 4): the extracted tank with the new
+     layout has a higher intrinsic Q (ib_q 0 at ff with RQ 5), and the Q trim only adds. Layout estimate for
+     the schematic benches 1.0 pF per node (the extracted cell now trims at 41-44.5 uA, the schematic with
+     1.0 pF at 39.8-44.1 uA); nominal ib_f0 43 uA.
+   - *Measured (sorezo.cli run --cell resonator, short form, trimmed, tt/ss/ff; schematic | extracted; 18 min wall).*
+
+     | row | schematic | extracted | limit |
+     |---|---|---|---|
+     | f0 (MHz) | 299.6 / 299.5 / 299.7 | 299.7 / 299.7 / 299.8 | 297..303 |
+     | Q | 39.1 / 40.0 / 38.8 | 39.7 / 39.3 / 39.6 | >= 30 |
+     | input noise (uVrms, f0 +- 5 MHz) | 17.7 / 19.0 / 16.8 | 19.5 / 20.8 / 18.5 | <= 22 |
+     | power (mW) | 2.15 / 2.15 / 2.08 | 1.97 / 1.93 / 1.93 | <= 3 |
+     | input P1dB (mVpp) | 1.44 / 1.50 / 1.40 | not run | >= 4 (FAIL) |
+     | smallest saturation margin (mV) | 79 / 63 / 67 (CP, CP, NR2) | 61 / 57 / 64 (M2, coupler, tail) | >= 50 |
+     | ring-down late/early (worse of 1 and 10 mV kicks) | 0.024 / 0.025 / 0.023 | 0.017 / 0.016 / 0.016 | <= 0.5 |
+     | trimmed ib_f0, ib_q (uA) | 42.7, 21.1 / 44.0, 24.6 / 39.8, 13.5 | 43.6, 10.3 / 44.3, 12.0 / 41.0, 5.5 | |
+     | x, y common mode (V) | 0.73, 0.74 / 0.79, 0.77 / 0.64, 0.79 | 0.73, 0.74 / 0.79, 0.78 / 0.64, 0.79 | |
+     | Q at the nominal bias (ib_q 1 uA) | 7.0 / 6.1 / 9.2 | 10.1 / 8.9 / 14.8 | |
+
+     Layout 202.4 x 139.8 um (0.0283 mm2, smaller than item 15's 216.6 x 139.7), DRC 0 (full deck, no
+     density), LVS match, PEX 765 devices, 6.20 pF, 12270 R. The cost of the headroom: P1dB 1.40-1.50 mVpp
+     against 1.59-1.88 (the pairs run at less current, 40-44 uA of ib_f0 against 52-54, and the gain at f0 is
+     47-51 against 44-49), noise +6 % (schematic). The schematic and extracted views now differ in ib_q
+     (the extracted tank needs about half the NIC current): the 1.0 pF linear estimate does not carry the
+     layout's effect on the excess phase.
+   - *Trim and calibration.* trim_f0 9 bits x 0.15 uA = 0..76.65 uA (was x 0.2 uA; the same array, 0.075 uA per
+     finger): half the range (38.25 uA) is below every extracted need, so the planted half-range fault still
+     fails (extracted ff: 290.0 MHz at the top code 255). trim_q unchanged (largest need 24.6 uA of 51.1).
+     `sorezo.cli calibrate --corners tt,ss,ff`: schematic codes f0/q 285/212, 295/246, 265/137 (f0 300.01 /
+     300.10 / 299.68 MHz, Q 39.8 / 39.7 / 40.2), extracted 291/104, 296/121, 273/55 (299.91 / 299.82 / 299.91
+     MHz, Q 40.3 / 40.1 / 39.9); all pass, kick late/early <= 0.026. sf/fs, temperature and the MC not rerun.
+   - *Interfaces.* Input common mode 0.48 V (was 0.50); outputs are the tank nodes at the common modes above
+     (x spreads 0.64-0.79 V over corners, y 0.74-0.79 V).
+
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
 every device terminal on the node (the large coupler's drain junction and overlaps are a third of
@@ -266,6 +346,14 @@ effects are neglected). The NIC boundary g_nic/g_loss = 1 is where the tank star
 with the NIC main pair scaled by 1.0 / 1.1 / 1.2 the ratio is 0.945 / 1.035 / 1.133 and the kick
 test shows ring-down / limit cycle / limit cycle. Eq. (17)'s Qn is a difference of nearly equal
 conductances and predicts 17 where .ac gives 40: it locates the boundary, not the Q.
+
+Fifth session (item 16 cell, schematic benches with the 1.0 pF layout estimate, trimmed): eq. (14) with C_nic
+against .ac 0.952 / 0.953 / 0.954 (tt/ss/ff), the noise peak the same; g_nic/g_loss 0.51 / 0.53 / 0.44 at the
+trimmed ib_q (21.1 / 24.6 / 13.5 uA). The hand ratio does not locate the oscillation boundary of this tank
+(the excess phase of the cascoded Gm2 is not in the .op model): with the NIC main pair and its tail scaled
+2 / 3 / 4 / 6x at the tt trimmed bias the ratio is 0.66 / 0.83 / 1.00 / 1.39 and every one of them grows
+(kick late/early 23 / 13 / 4.4 / 1.7, .ac undamped); 12x latches the DC operating point. The planted NIC
+fault (tests/test_resonator_faults_sim.py) is now 4x.
 
 ## Spec limits (set once, at the first milestone)
 | row | brief (0.18 um) | limit here | engineering reason |
