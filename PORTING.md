@@ -278,7 +278,9 @@ project's benches unless marked as hand analysis.
      amplitude) was checked from the C-V (d2C/dV2 = -60 fF/V2 per 5 x 2 um finger at 0.75 V, -310 at 0.5 V):
      about 300 times too weak to cancel the detuning. Closing the row needs a different transconductor (more
      linear range per current than a pair: class AB, or an adaptive tail) or a smaller requirement from the
-     loop; not done here.
+     loop; not done here. The same probe on the item-16 cell (tt, trimmed 42.7 / 21.1 uA, 4 mVpp: x 50 mV and y 55 mV
+     peak differential, gain 4.8 dB down): Gm1 -1.7 %, Gm2 -1.7 %, NIC -1.6 % (it runs at three times the current),
+     RQ -0.6 %: the detuning by the two pairs is now nearly all of the compression.
    - *Why the extracted nodes moved (measured, extracted .op of the item-15 layout at tt, 58 / 6.5 uA).* The node
      voltages of every finger: tails' sources 25-27 mV above the vss pin, the ib_f0 diode NB0's 12 mV; the
      coupler tail CT's sources 17 mV below vdd and its drains 24 mV above the coupler's sources (the ct net
