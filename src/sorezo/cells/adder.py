@@ -56,8 +56,8 @@ class AdderParams:
                                     # 3.35 um tail is one narrower finger)
     load_w_um: float = 2.0
     load_l_um: float = 0.13
-    load_nf: int = 24
-    load_strip_nf: int = 4
+    load_nf: int = 28
+    load_strip_nf: int = 2
     bref_w_um: float = 2.0          # NMOS diode for ib (bref_nf fingers) and its copies (bcopy_nf) into
     bref_l_um: float = 0.5          # the per-term PMOS diodes
     bref_nf: int = 2
