@@ -10,6 +10,10 @@ by `python -m sorezo.subadd_docs`.
   400 uA), so every pair runs at the same current density and gm is proportional to the weight. The sign is
   the orientation of the drains on the common load. Common load: two NMOS diodes on the summing nodes
   (self-biased common mode, no CMFB). Output is the summing node (no buffer), 20 fF comparator load.
+- **Bleed (fifth session)**: PMOS current sources (5 x 4 um, L 0.3 um, about 200 uA each, from their own
+  diode and ib copy) into the summing nodes raise the NMOS diode loads' current and gm (summing-node
+  bandwidth) without widening them. They are common mode, so the weights (ratios of the pairs' gm on the common
+  load) do not move; they cost about 0.5 mW.
 - PMOS pairs because the resonator outputs sit at 0.34-0.47 V (tt 0.40 V; the bench uses 0.40 V).
 - Weights: `sorezo.loop.ct.derive_scaled()` (d = 1.4 T, dynamic-range scaled g = 1, 0.528, 0.066), copied as
   defaults; `tests/test_adder.py` fails if they drift from `derive_scaled()`. Range 77:1 (A_H1 / A_L2).
@@ -25,7 +29,8 @@ by `python -m sorezo.subadd_docs`.
   current that realises k0 = -0.2928 on this cell's common scale, per volt of resonator-state swing (the
   loop owner fixes the state-to-volt scaling).
 - The comparator chain (`cells/comparator_chain.py`) is specified for a 0.45 V input common mode; this cell
-  delivers 0.48 / 0.53 / 0.58 V (ff / tt / ss), inside its stated 0.2..0.7 V PMOS-input range.
+  delivers 0.50 / 0.55 / 0.60 V (ff / tt / ss, schematic; 0.51-0.60 V extracted), inside its stated
+  0.2..0.7 V PMOS-input range.
 - **The resonator cell does not bring out the low-pass (quadrature) state**: its outputs are the buffered
   gyrator node y only. The adder has the three l_k inputs the loop model needs (Fig. 3's A_L taps); to use
   them the resonator needs a second buffered output (on x, in quadrature with y at f0), or the loop has to be
@@ -48,52 +53,61 @@ by `python -m sorezo.subadd_docs`.
 - Schematic weight error is now 0.2-0.5 % (was 2.0-3.3 %): the per-term diodes remove the drawn-size rounding
   of the shared-diode mirror.
 
+## Layout, fifth session (issue 4, measured on the extracted view)
+- **Designer's bands**: every pair, the NMOS diode loads, the bleed sources and the three small terms' tails in
+  band 0, so outp/outn stay in one band (272 fF of wiring each over four bands before, about 120 fF now); the
+  A_H1 tail with its local diode in band 1, the A_H2/A_H3 tails in band 2, the ib copies and the antenna
+  capacitors in band 3. With the small terms' tails out of band 0 as well, the bandwidth was 3.7-4.0 GHz and
+  the settling 204-216 ps, but A_L1's extracted weight error reached 8.2-8.8 % (the cause was not found).
+- **Diode loads as short strips**: one 24-finger load strip's source and gate-drain via stacks added about
+  60 ohm to the summing-node transresistance (189 ohm extracted against 122 ohm in the schematic); strips of
+  4 fingers: 167 ohm; 28 fingers in strips of 2: 153 ohm (schematic 117 ohm), extracted weight error
+  2.8-3.1 %.
+- **Finger widths within a mirror must match**: 8 um tail fingers (shorter rows) gave A_L2, whose whole tail
+  is one 3.35 um finger, a 1.8 % schematic weight error; the tails stay at 4 um fingers (strips of 6), the
+  pairs at 4 um fingers (strips of 8).
+
 ## What fails, and why (measured)
-- **Extracted bandwidth 1.08-1.18 GHz, 1 % settling 660-724 ps** (limits 3 GHz, 208 ps; schematic 8.6-10.1 GHz,
-  114-126 ps). The previous layout gave 1.6-1.8 GHz / 470-508 ps: the strips and per-term diodes that fix the
-  accuracy make the cell 2.3x larger (0.031 mm2) and add summing-node wiring. Measured on intermediate
-  extracted netlists (per-term diodes, no strips; 96 / 48 um pair): with all extracted C removed the bandwidth
-  is 4.9 GHz (R kept), so the wiring capacitance sets it: outp carried 180 fF to vss, 61 fF to outn and
-  47 fF to vdd, on a ~170 ohm diode load. Tried and
-  not kept: a 48 um pair (1.28-1.74 GHz, but 8 mV headroom at ss), a triode NMOS across outp/outn (2.2 GHz,
-  but 9.8 % weight error on A_L3). Closing the gap needs the summing nodes local: a layout where the six pairs
-  share one band with short outp/outn tracks (the generic assembler spreads them over the bands and runs
-  outp/outn full-height Metal5 risers side by side), or a current-mode summing node (common-gate stage) so the
-  spread wiring sits on a low-impedance node.
+- **1 % settling after extraction: 220 / 224 / 210 ps** (tt / ss / ff, limit 208 ps; was 352 / 364 / 334);
+  the bandwidth row passes (3.83-4.18 GHz, was 2.31-2.54). The summing node is about 153 ohm (extracted) on
+  about 120 fF of wiring plus the pairs' drains and the loads; the power row (2 mW; 1.94 mW at ff schematic)
+  leaves no room for more bleed current. Tried and not kept: an NMOS triode (gate on vdd, 3 x 2 um) across
+  outp/outn: extracted settling 184 / 216 / 152 ps, but its resistance follows the corner (Vov about 0.15 V):
+  the weight error reached 5.2 % at ff and the schematic bandwidth measure found no -3 dB point at tt/ff.
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 185.8 x 131.7 um (0.0245 mm2); PEX: 369 fingers, 4379 C (3927 fF total), 9622 R
-- flow wall time 310 s (short form)
+- size 190.2 x 99.0 um (0.0188 mm2); PEX: 321 fingers, 4042 C (3169 fF total), 6981 R
+- flow wall time 89 s (short form)
 
 ## Measured (generated from build/adder/report.json)
 
 | figure | unit | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| largest weight error (common scale removed) | % | 0.33 | 0.24 | 0.48 | 4.01 | 3.81 | 4.31 |
+| largest weight error (common scale removed) | % | 0.28 | 0.39 | 0.40 | 2.98 | 2.84 | 3.14 |
 | all weight signs right |  | yes | yes | yes | yes | yes | yes |
-| common scale (V/V per unit weight) |  | 0.837 | 0.836 | 0.823 | 0.829 | 0.827 | 0.818 |
-| -3 dB bandwidth (slowest input) | GHz | 9.10 | 8.57 | 10.09 | 2.39 | 2.31 | 2.54 |
-| delay at 300 MHz (largest) | ps | 36.5 | 37.6 | 34.8 | 112.3 | 115.6 | 107.3 |
-| 1 % settling, 50 mV step on A_H1 | ps | 122 | 126 | 114 | 352 | 364 | 334 |
-| summing-node transresistance (current in), 300 MHz | ohm | 170.8 | 176.8 | 160.7 | 195.5 | 201.3 | 185.6 |
-| k0 as a current into the summing nodes | uA per V | 1435.7 | 1385.3 | 1500.0 | 1241.9 | 1202.4 | 1290.0 |
-| output step | mV | -22.71 | -22.64 | -22.33 | -23.01 | -22.94 | -22.67 |
-| output common mode | V | 0.520 | 0.570 | 0.471 | 0.529 | 0.578 | 0.481 |
-| power (incl. bias input) | mW | 1.22 | 1.15 | 1.30 | 1.22 | 1.15 | 1.30 |
-| smallest vds - vdsat | mV | 130 | 73 | 184 | 122 | 66 | 173 |
-| device with it |  | L2T | L2T | L2T | 304 | 304 | 304 |
+| common scale (V/V per unit weight) |  | 0.571 | 0.566 | 0.565 | 0.565 | 0.560 | 0.561 |
+| -3 dB bandwidth (slowest input) | GHz | 15.88 | 14.57 | 18.93 | 3.95 | 3.83 | 4.18 |
+| delay at 300 MHz (largest) | ps | 32.4 | 33.2 | 31.0 | 98.3 | 100.8 | 94.8 |
+| 1 % settling, 50 mV step on A_H1 | ps | 96 | 98 | 90 | 220 | 224 | 210 |
+| summing-node transresistance (current in), 300 MHz | ohm | 116.8 | 120.2 | 110.7 | 153.1 | 156.5 | 146.9 |
+| k0 as a current into the summing nodes | uA per V | 1430.4 | 1378.2 | 1496.5 | 1080.7 | 1048.1 | 1117.3 |
+| output step | mV | -15.40 | -15.25 | -15.28 | -15.45 | -15.30 | -15.33 |
+| output common mode | V | 0.545 | 0.595 | 0.496 | 0.556 | 0.604 | 0.506 |
+| power (incl. bias input) | mW | 1.84 | 1.74 | 1.94 | 1.79 | 1.69 | 1.89 |
+| smallest vds - vdsat | mV | 129 | 72 | 183 | 112 | 58 | 162 |
+| device with it |  | L2T | L2T | L2T | 256 | 256 | 73 |
 
 ## Spec rows (spec/spec.yaml)
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| add_weight_err | <= 5 | % | 4.307 | PASS |
+| add_weight_err | <= 5 | % | 3.135 | PASS |
 | add_weight_sign | >= 1 | - | 1.000 | PASS |
-| add_bw | >= 3 | GHz | 2.306 | FAIL |
-| add_settle | <= 208 | ps | 364.000 | FAIL |
-| add_power | <= 2 | mW | 1.297 | PASS |
-| add_headroom | >= 50 | mV | 66.263 | PASS |
+| add_bw | >= 3 | GHz | 3.831 | PASS |
+| add_settle | <= 208 | ps | 224.000 | FAIL |
+| add_power | <= 2 | mW | 1.942 | PASS |
+| add_headroom | >= 50 | mV | 57.850 | PASS |
 | add_drc | <= 0 | - | 0.000 | PASS |
 | add_lvs | >= 1 | - | 1.000 | PASS |
 
@@ -101,18 +115,18 @@ by `python -m sorezo.subadd_docs`.
 
 | input | weight | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| h1 | -0.553896 | +0.00 | +0.00 | +0.01 | -0.18 | -0.19 | -0.15 |
-| l1 | -0.040498 | +0.16 | +0.09 | +0.26 | +4.01 | +3.81 | +4.31 |
-| h2 | -0.227541 | -0.14 | -0.14 | -0.15 | +1.44 | +1.39 | +1.46 |
-| l2 | +0.007238 | +0.03 | +0.22 | -0.04 | +1.99 | +2.10 | +1.99 |
-| h3 | -0.365112 | +0.05 | +0.05 | +0.04 | -0.22 | -0.16 | -0.29 |
-| l3 | +0.029390 | -0.33 | -0.24 | -0.48 | +2.86 | +2.99 | +2.62 |
+| h1 | -0.553896 | -0.01 | -0.02 | -0.01 | -0.29 | -0.29 | -0.29 |
+| l1 | -0.040498 | +0.08 | +0.02 | +0.17 | +2.98 | +2.84 | +3.14 |
+| h2 | -0.227541 | -0.08 | -0.06 | -0.09 | -0.46 | -0.42 | -0.54 |
+| l2 | +0.007238 | +0.06 | +0.39 | -0.13 | +1.67 | +1.87 | +1.55 |
+| h3 | -0.365112 | +0.06 | +0.06 | +0.05 | +0.81 | +0.79 | +0.82 |
+| l3 | +0.029390 | -0.28 | -0.20 | -0.40 | +0.75 | +0.81 | +0.57 |
 
 Drawn sizes (pair finger W x nf, L 0.13 um; tail finger W x nf):
 
-- h1: pair 2.0 um x 32, tail 4.0 um x 64
-- l1: pair 2.34 um x 2, tail 3.74 um x 5
-- h2: pair 2.02 um x 13, tail 4.04 um x 26
+- h1: pair 4.0 um x 16, tail 4.0 um x 64
+- l1: pair 4.68 um x 1, tail 3.74 um x 5
+- h2: pair 3.76 um x 7, tail 4.04 um x 26
 - l2: pair 0.84 um x 1, tail 3.35 um x 1
-- h3: pair 2.01 um x 21, tail 4.02 um x 42
-- l3: pair 1.7 um x 2, tail 4.53 um x 3
+- h3: pair 3.84 um x 11, tail 4.02 um x 42
+- l3: pair 3.4 um x 1, tail 4.53 um x 3

@@ -10,6 +10,10 @@ by `python -m sorezo.subadd_docs`.
   400 uA), so every pair runs at the same current density and gm is proportional to the weight. The sign is
   the orientation of the drains on the common load. Common load: two NMOS diodes on the summing nodes
   (self-biased common mode, no CMFB). Output is the summing node (no buffer), 20 fF comparator load.
+- **Bleed (fifth session)**: PMOS current sources (5 x 4 um, L 0.3 um, about 200 uA each, from their own
+  diode and ib copy) into the summing nodes raise the NMOS diode loads' current and gm (summing-node
+  bandwidth) without widening them. They are common mode, so the weights (ratios of the pairs' gm on the common
+  load) do not move; they cost about 0.5 mW.
 - PMOS pairs because the resonator outputs sit at 0.34-0.47 V (tt 0.40 V; the bench uses 0.40 V).
 - Weights: `sorezo.loop.ct.derive_scaled()` (d = 1.4 T, dynamic-range scaled g = 1, 0.528, 0.066), copied as
   defaults; `tests/test_adder.py` fails if they drift from `derive_scaled()`. Range 77:1 (A_H1 / A_L2).
@@ -25,7 +29,8 @@ by `python -m sorezo.subadd_docs`.
   current that realises k0 = -0.2928 on this cell's common scale, per volt of resonator-state swing (the
   loop owner fixes the state-to-volt scaling).
 - The comparator chain (`cells/comparator_chain.py`) is specified for a 0.45 V input common mode; this cell
-  delivers 0.48 / 0.53 / 0.58 V (ff / tt / ss), inside its stated 0.2..0.7 V PMOS-input range.
+  delivers 0.50 / 0.55 / 0.60 V (ff / tt / ss, schematic; 0.51-0.60 V extracted), inside its stated
+  0.2..0.7 V PMOS-input range.
 - **The resonator cell does not bring out the low-pass (quadrature) state**: its outputs are the buffered
   gyrator node y only. The adder has the three l_k inputs the loop model needs (Fig. 3's A_L taps); to use
   them the resonator needs a second buffered output (on x, in quadrature with y at f0), or the loop has to be
@@ -48,15 +53,24 @@ by `python -m sorezo.subadd_docs`.
 - Schematic weight error is now 0.2-0.5 % (was 2.0-3.3 %): the per-term diodes remove the drawn-size rounding
   of the shared-diode mirror.
 
+## Layout, fifth session (issue 4, measured on the extracted view)
+- **Designer's bands**: every pair, the NMOS diode loads, the bleed sources and the three small terms' tails in
+  band 0, so outp/outn stay in one band (272 fF of wiring each over four bands before, about 120 fF now); the
+  A_H1 tail with its local diode in band 1, the A_H2/A_H3 tails in band 2, the ib copies and the antenna
+  capacitors in band 3. With the small terms' tails out of band 0 as well, the bandwidth was 3.7-4.0 GHz and
+  the settling 204-216 ps, but A_L1's extracted weight error reached 8.2-8.8 % (the cause was not found).
+- **Diode loads as short strips**: one 24-finger load strip's source and gate-drain via stacks added about
+  60 ohm to the summing-node transresistance (189 ohm extracted against 122 ohm in the schematic); strips of
+  4 fingers: 167 ohm; 28 fingers in strips of 2: 153 ohm (schematic 117 ohm), extracted weight error
+  2.8-3.1 %.
+- **Finger widths within a mirror must match**: 8 um tail fingers (shorter rows) gave A_L2, whose whole tail
+  is one 3.35 um finger, a 1.8 % schematic weight error; the tails stay at 4 um fingers (strips of 6), the
+  pairs at 4 um fingers (strips of 8).
+
 ## What fails, and why (measured)
-- **Extracted bandwidth 1.08-1.18 GHz, 1 % settling 660-724 ps** (limits 3 GHz, 208 ps; schematic 8.6-10.1 GHz,
-  114-126 ps). The previous layout gave 1.6-1.8 GHz / 470-508 ps: the strips and per-term diodes that fix the
-  accuracy make the cell 2.3x larger (0.031 mm2) and add summing-node wiring. Measured on intermediate
-  extracted netlists (per-term diodes, no strips; 96 / 48 um pair): with all extracted C removed the bandwidth
-  is 4.9 GHz (R kept), so the wiring capacitance sets it: outp carried 180 fF to vss, 61 fF to outn and
-  47 fF to vdd, on a ~170 ohm diode load. Tried and
-  not kept: a 48 um pair (1.28-1.74 GHz, but 8 mV headroom at ss), a triode NMOS across outp/outn (2.2 GHz,
-  but 9.8 % weight error on A_L3). Closing the gap needs the summing nodes local: a layout where the six pairs
-  share one band with short outp/outn tracks (the generic assembler spreads them over the bands and runs
-  outp/outn full-height Metal5 risers side by side), or a current-mode summing node (common-gate stage) so the
-  spread wiring sits on a low-impedance node.
+- **1 % settling after extraction: 220 / 224 / 210 ps** (tt / ss / ff, limit 208 ps; was 352 / 364 / 334);
+  the bandwidth row passes (3.83-4.18 GHz, was 2.31-2.54). The summing node is about 153 ohm (extracted) on
+  about 120 fF of wiring plus the pairs' drains and the loads; the power row (2 mW; 1.94 mW at ff schematic)
+  leaves no room for more bleed current. Tried and not kept: an NMOS triode (gate on vdd, 3 x 2 um) across
+  outp/outn: extracted settling 184 / 216 / 152 ps, but its resistance follows the corner (Vov about 0.15 V):
+  the weight error reached 5.2 % at ff and the schematic bandwidth measure found no -3 dB point at tt/ff.
