@@ -799,6 +799,105 @@ All figures measured in this session (short bench form, Magic RC extraction unle
    delay 611 / 838 / 536 ps; loop delay with the extracted quantizer 1.02 / 1.34 / 0.87 ns (limit
    1.033..1.2: FAIL at every corner, tt just below). DRC 0, LVS match, 117.2 x 23.5 um.
 
+## DAC, subtractor and adder, fifth session (issue 4)
+
+All figures measured in this session (short bench form, Magic RC extraction, tt/ss/ff unless stated).
+
+1. **Subtractor redesigned for the extracted view** (`cells/subtractor.py`, datasheet `docs/subtractor/`).
+   The previous cell's summing nodes carried about 1 pF after layout (PMOS diode loads 192 um, a cross-coupled
+   pair, 320 um followers): 0.66 GHz, 296 ps. Now: NMOS pair (4 um x 26, L 0.13, 250 uA each, near weak
+   inversion), PMOS *triode* load resistors (gate on vss, 2.05 um x 13, L 0.3, about 270 ohm) from a common
+   node, one more triode PMOS (RC) from vdd to that node for about 70 mV of common-mode drop (its noise is
+   common mode), and small NMOS followers (4 um x 8 in two strips, 600 uA each) into the 400 fF load. A PMOS
+   diode load at this current sits 0.55 V below vdd; with the follower's 0.6 V Vgs the output would be near
+   0.05 V, so the load had to be a resistor. Layout: designer's bands (pair, followers and resistors in band 0,
+   so the summing nodes stay in one band: 65 fF of wiring each instead of 158-178 fF; tail, sinks and bias
+   diode in band 1 with 4 um fingers): 83.6 x 36.6 um (was 115.4 x 69.0).
+
+   | row | schematic tt/ss/ff | extracted tt/ss/ff | limit |
+   |---|---|---|---|
+   | gain at f0 | 0.805 / 0.927 / 0.712 | 0.853 / 0.981 / 0.761 | 0.4..1.2 |
+   | DAC full scale | 82.5 / 81.8 / 80.7 mVpp | 92.4 / 91.2 / 90.8 | 80..120 |
+   | bandwidth | 2.10 / 2.00 / 2.26 GHz | 1.30 / 1.23 / 1.39 | >= 1 |
+   | DAC-path delay | 96 / 101 / 89 ps | 156 / 166 / 146 | <= 167 |
+   | input noise | 16.8 / 15.6 / 17.8 uVrms | 18.1 / 16.7 / 19.2 | <= 16 (FAIL) |
+   | offset sigma (8 seeds) | 5.5 / 4.9 / 6.0 mV | - | <= 3 (FAIL) |
+   | output common mode | 0.431 / 0.368 / 0.498 V | 0.383 / 0.321 / 0.449 | 0.2..0.5 |
+   | power | 2.36 / 2.27 / 2.45 mW | 2.20 / 2.12 / 2.28 | <= 2.5 |
+   | headroom | 188 / 139 / 221 mV | 151 / 91 / 203 | >= 50 |
+
+   P1dB 179-187 mVpp, HD3 -51 dBc, DRC 0, LVS match.
+   - *Headroom row and the triode resistors*: RP, RN and RC are resistors by construction (gate on a rail), so
+     their vds - vdsat is not a saturation margin; `subtractor_flow._triode_marked` excludes them like the MOS
+     capacitors (schematic by name, extracted by a PMOS finger whose gate net is vss), as the resonator flow
+     excludes its designed triode loss device.
+   - *Noise* is structural here: per device (tt schematic, uVrms referred to u) each load resistor 7.3, each
+     pair device 5.2, each follower 4.0, each sink 3.8. The kit's PSP triode device has about twice the channel
+     noise of 4kT/R at its small-signal resistance (idid 10.5 uVrms against a 4kT/R estimate of 5.1; L 0.13,
+     0.3 and 0.6 all gave the same), and the pair gm is pinned by the full-scale row (schematic ff at
+     80.7 mVpp), so only a larger load resistance (the gain row at ss and the delay row at ss are both at their
+     limits) or a quieter resistor lowers it: rppd poly resistors (the netlist writer supports them, the
+     assembler does not place resistors yet) are the next step. A folded-cascode variant (PMOS current
+     sources, PMOS cascodes, NMOS diode loads at the output) measured 13.9 uVrms but 152 ps delay and
+     1.29 GHz in the schematic before layout, so it was not laid out.
+   - *Offset*: a delvto-only sensitivity analysis (1 mV on each gate) gives 2.8-3.3 mV, two thirds from the
+     followers (16 um instances at L 0.13 with a pre-follower gain of about 1); the kit's 2 nm per-instance
+     length mismatch adds (L 0.2 load resistors measured 3.4 mV). 8 seeds scatter: the sizings of this session
+     measured 2.2 to 6.0 mV. Larger followers (4 um x 16: 1.9 mV from them) lift the output common mode past
+     0.5 V at ff, and more triode common-mode drop widens the gain spread (1.33 at ss).
+   - The planted full-scale fault (`tests/test_subtractor.py`) now draws the pair at a quarter of its width:
+     near weak inversion half the width moves gm by about 20 % (measured 104.5 mVpp, inside the +-20 %
+     window by design); a quarter gives 137 mVpp (caught). The LVS fault (pair + 4 fingers) is unchanged.
+2. **Adder** (`cells/adder.py`, datasheet `docs/adder/`). Extracted bandwidth 2.39 / 2.31 / 2.54 ->
+   3.95 / 3.83 / 4.18 GHz (PASS), 1 % settling 352 / 364 / 334 -> 220 / 224 / 210 ps (limit 208: FAIL),
+   weight error 4.0 / 3.8 / 4.3 -> 2.98 / 2.84 / 3.14 % (PASS; schematic 0.28 / 0.39 / 0.40 %), power
+   1.84 / 1.74 / 1.94 mW (schematic; limit 2), headroom 58 mV at ss extracted; DRC 0, LVS match,
+   190.2 x 99.0 um (was 185.8 x 131.7).
+   - *Bleed*: PMOS current sources (5 x 4 um, L 0.3, about 250 uA each, own diode and ib copy) into the
+     summing nodes raise the NMOS diode loads' current and gm without widening them; common mode, so the
+     weights do not move. In the modulator the adder is drawn at half width (`adder_scale`), which scales the
+     pairs and tails but not the bleed (its power stays about 0.6 mW there).
+   - *Bands*: pairs, loads, bleed and the small terms' tails in band 0 (outp/outn had 272 fF of wiring each
+     over four bands, about 120 fF now), the A_H1 tail in band 1, the A_H2/A_H3 tails in band 2, the ib
+     copies and antenna capacitors in band 3. With the small tails out of band 0 too: 3.7-4.0 GHz and
+     204-216 ps, but A_L1's extracted weight error 8.2-8.8 % (cause not found).
+   - *Diode loads as strips*: a single 24-finger load strip's via stacks added about 60 ohm to the
+     summing-node transresistance (189 ohm extracted, 122 ohm schematic); 28 fingers in strips of 2: 153 ohm.
+   - *Finger widths within a mirror must match*: 8 um tail fingers gave A_L2 (one 3.35 um finger) a 1.8 %
+     schematic weight error; tails stay at 4 um fingers (strips of 6), pairs at 4 um fingers (strips of 8).
+   - Tried, not kept: an NMOS triode across outp/outn (gate on vdd, 3 x 2 um): settling 184 / 216 / 152 ps,
+     but its resistance follows the corner (weight error 5.2 % at ff extracted).
+3. **Feedback DAC: settling and glitch still fail after layout; the cell is unchanged** (flow run of this
+   session on the committed cell: see `docs/dac/datasheet.md`). Measured findings:
+   - *Where the time goes (extracted tt, one variant's RC netlist with wiring C deleted per net, the same NRZ
+     edges)*: 429 ps with all C; without the C of d/db 368 ps, of the switch common node cs 382, of the
+     switch gates 399, of the outputs 414, of the bias lines 415; with every wiring C deleted (R kept) 260 ps,
+     against 197-205 ps in the schematic. No single net is the cause, and the via/contact resistance alone
+     costs about 60 ps.
+   - *Budget*: the output node alone needs 6.9 tau = 6.9 x 250 ohm x (50 fF + about 38 fF of its own wiring
+     and drains) = 152 ps to settle to step/2^10 after the current has switched, and d charges about 35-45 fF
+     (riser, track, driver gate) through the bench's 1 kohm: the gates cross 55-90 ps after the data edge in
+     the extracted view. 208 ps needs about 10 fF on d and on each output, i.e. a hand-drawn switch core beside
+     the pins; the generic assembler's edge risers and mirror-symmetric rows (the driver PMOS always near the
+     axis, the data risers at the edges) do not give it.
+   - *Probe*: the slow tail is the recovery of cs (tau about 20 ps schematic, 40-50 ps extracted) after the
+     dip at the low gate crossing, feeding the on-side output; the off-side output settles with the load's
+     own tau.
+   - *Tried, not kept (extracted tt unless stated)*: wide fingers for the tails, cascodes and switches (NT
+     8 x 6 um, cell 101.6 um wide): 443 ps, 3.34 pV*s, but k0 fell to 0.210: a 2 um-finger ND carried 28 %
+     less current per um than a 6 um-finger NT (narrow-width effect; every device of a mirror needs the same
+     finger width); with 6.86 um fingers for both, k0 0.287 schematic but 0.314 extracted and the full scale
+     +6.3 % (a 6 um reference finger); a first inverter stage (2/2 um) before the skewed one: 471 ps,
+     2.50 pV*s (schematic 230 ps); with a strong last stage (24 um PMOS, 6 um NMOS): 469 ps, 2.44 pV*s,
+     schematic 249 ps (fails there too). On the schematic with estimated wiring C (a proxy, 381 ps): weak
+     cross-coupled inverters on gp/gn, make-before-break cross-coupled NAND drivers and a heavier skew were
+     all slower (399-586 ps); removing the cascode (cs = tail drain) left edges unsettled (the tail's Cgd
+     kicks the bias line); an ideal 1 ohm data source gave 256 ps. The riser order with ib_fs away from d
+     (8.2 fF d-ib_fs coupling in the RC netlist) was only tried together with the two-stage driver.
+4. **Tests** (this session, on the committed cells): `pytest tests/test_dac.py tests/test_subtractor.py
+   tests/test_adder.py` 37 passed in 103 s; `tests/test_modulator.py` 25 passed in 66 s (8-core machine at
+   load 15-17).
+
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
 Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),
