@@ -866,7 +866,10 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
    - *Finger widths within a mirror must match*: 8 um tail fingers gave A_L2 (one 3.35 um finger) a 1.8 %
      schematic weight error; tails stay at 4 um fingers (strips of 6), pairs at 4 um fingers (strips of 8).
    - Tried, not kept: an NMOS triode across outp/outn (gate on vdd, 3 x 2 um): settling 184 / 216 / 152 ps,
-     but its resistance follows the corner (weight error 5.2 % at ff extracted).
+     but its resistance follows the corner (weight error 5.2 % at ff extracted). Settling against power, with
+     the ib copies at 1 um fingers (half the bias current) and the per-term diodes halved: bleed 6 fingers
+     218 / 224 / 206 ps at 1.71 / 1.57 / 1.84 mW (schematic power), bleed 9 fingers 202 / 208 / 192 ps at
+     2.03 / 1.87 / 2.18 mW: the settling row needs about the power the 2 mW row leaves out.
 3. **Feedback DAC: settling and glitch still fail after layout; the cell is unchanged** (flow run of this
    session on the committed cell: see `docs/dac/datasheet.md`). Measured findings:
    - *Where the time goes (extracted tt, one variant's RC netlist with wiring C deleted per net, the same NRZ

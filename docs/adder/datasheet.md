@@ -74,11 +74,14 @@ by `python -m sorezo.subadd_docs`.
   leaves no room for more bleed current. Tried and not kept: an NMOS triode (gate on vdd, 3 x 2 um) across
   outp/outn: extracted settling 184 / 216 / 152 ps, but its resistance follows the corner (Vov about 0.15 V):
   the weight error reached 5.2 % at ff and the schematic bandwidth measure found no -3 dB point at tt/ff.
+  More bleed (with the ib copies at 1 um fingers): 6 fingers 218 / 224 / 206 ps at 1.71 / 1.57 / 1.84 mW,
+  9 fingers 202 / 208 / 192 ps at 2.03 / 1.87 / 2.18 mW (schematic power): settling and power do not pass
+  together with this load.
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
 - size 190.2 x 99.0 um (0.0188 mm2); PEX: 321 fingers, 4042 C (3169 fF total), 6981 R
-- flow wall time 89 s (short form)
+- flow wall time 257 s (short form)
 
 ## Measured (generated from build/adder/report.json)
 

@@ -74,3 +74,6 @@ by `python -m sorezo.subadd_docs`.
   leaves no room for more bleed current. Tried and not kept: an NMOS triode (gate on vdd, 3 x 2 um) across
   outp/outn: extracted settling 184 / 216 / 152 ps, but its resistance follows the corner (Vov about 0.15 V):
   the weight error reached 5.2 % at ff and the schematic bandwidth measure found no -3 dB point at tt/ff.
+  More bleed (with the ib copies at 1 um fingers): 6 fingers 218 / 224 / 206 ps at 1.71 / 1.57 / 1.84 mW,
+  9 fingers 202 / 208 / 192 ps at 2.03 / 1.87 / 2.18 mW (schematic power): settling and power do not pass
+  together with this load.
