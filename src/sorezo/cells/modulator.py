@@ -456,9 +456,11 @@ class VrefParams:
     """Common-mode reference of the adder's PMOS input pairs (about 0.4 V) and their bias resistors: a PMOS
     diode (long, narrow) over an NMOS diode set vref where their currents meet (a few uA, no bias pin; it
     tracks the NMOS threshold as the adder's NMOS-diode loads do), a PMOS MOS capacitor decouples it (gate on
-    vref, in inversion), and one NMOS triode resistor (gate on vdd, W/L 0.6/6: about 0.1 Mohm, no DC current)
-    from vref to each adder input node. The resistors' noise is filtered by the node capacitance (high-pass
-    corner about 10 MHz, 2 deg at f0, measured in place with the taps) and the reference's noise is common to both halves of each pair."""
+    vref, in inversion), and one PMOS pseudo-resistor per adder input node from vref (gate on vss, well on vdd,
+    W/L 0.6/0.5: the channel below threshold at 0.4 V, measured 2.7 / 13 / 0.63 Mohm at tt / ss / ff; no DC
+    current; an NMOS triode device of W/L 0.6/6 measured only 50 kohm, a 50 MHz high-pass corner on the
+    adder's 60 fF nodes). The resistors' noise is filtered by the node capacitance (corner 1..4 MHz) and the
+    reference's noise is common to both halves of each pair."""
     pd_w_um: float = 0.5
     pd_l_um: float = 2.0
     pd_nf: int = 1
@@ -469,7 +471,7 @@ class VrefParams:
     dec_l_um: float = 2.0
     dec_nf: int = 4
     rb_w_um: float = 0.6           # S/D diffusion above the antenna deck's 0.16 um2 diode area: protects the node
-    rb_l_um: float = 6.0
+    rb_l_um: float = 0.5
 
     def __post_init__(self):
         for f in fields(self):
@@ -488,7 +490,7 @@ def build_vref_circuit(p: VrefParams, nodes: tuple[str, ...] = VREF_PINS) -> Cir
     devs = [Device("PD", "pmos", ("vref", "vref", "vdd", "vdd"), p.pd_w_um, p.pd_l_um, p.pd_nf, 1, "ref"),
             Device("ND", "nmos", ("vref", "vref", "vss", "vss"), p.nd_w_um, p.nd_l_um, p.nd_nf, 1, "ref"),
             Device("CD", "pmos", ("vdd", "vref", "vdd", "vdd"), p.dec_w_um, p.dec_l_um, p.dec_nf, 1, "dec")]
-    devs += [Device(f"RB_{x}", "nmos", (x, "vdd", "vref", "vss"), p.rb_w_um, p.rb_l_um, 1, 1, "rbias")
+    devs += [Device(f"RB_{x}", "pmos", (x, "vss", "vref", "vdd"), p.rb_w_um, p.rb_l_um, 1, 1, "rbias")
              for x in nodes]
     return Circuit(VREF_CELL, ("vdd", "vss") + tuple(nodes), tuple(devs))
 

@@ -304,7 +304,15 @@ def in_situ_ac(ac: dict, kx_ref: float) -> dict:
         T = ac[f"r{k}_outx"] / ac[src[k]]
         fx, pk, q = _peak_q(f, abs(T))
         eff = (pk / q) / kx_ref
+        # a resonance with its poles in the right half plane (the NIC past the cancellation) still shows a
+        # magnitude peak of some width in .ac; its phase then rises through the peak instead of falling
+        # (measured at ff: R1's "Q" went 88 -> 236 -> 45 -> 40 for more NIC current). Q is signed here.
+        ipk = int(np.argmax(abs(T)))
+        j0, j1 = max(0, ipk - 3), min(len(f) - 1, ipk + 3)
+        slope = float(np.angle(T[j1] / T[j0]))
+        stable = slope < 0
         out[f"r{k}"] = {"f_peak_mhz": fx / 1e6, "gain_x_pk": pk, "q": q, "kx": kx_ref, "kx_stage": pk / q,
+                        "stable": stable, "q_signed": q if stable else -q,
                         "y_over_x": abs(g(f"r{k}", f"r{k}_outx")),
                         "phase_y_minus_x_deg": float(np.angle(g(f"r{k}", f"r{k}_outx"), deg=True)),
                         "phase_x_deg": ang(T[i0]), "gain_300": abs(T[i0]),
@@ -441,8 +449,8 @@ def wideband_fit(p: ModulatorParams, free: dict, grounded: dict, target: np.ndar
     u, *_ = np.linalg.lstsq(rows, rhs, rcond=None)
     pred = R @ u
     err = lambda y: float(np.sqrt(np.mean(np.abs(W * (y - C * target)) ** 2)) / abs(C))
-    return {"a": u[:6].tolist(), "c_k0": float(u[6]), "scale": C, "g_u": [g_u.real, g_u.imag],
-            "i_k0": [i_k0.real, i_k0.imag], "split_residual": split_res, "rel_err_before": err(free["y"]),
+    return {"a": u[:6].tolist(), "c_k0": float(u[6]), "scale": C, "g_u": [float(g_u.real), float(g_u.imag)],
+            "i_k0": [float(i_k0.real), float(i_k0.imag)], "split_residual": split_res, "rel_err_before": err(free["y"]),
             "rel_err_fit": err(pred)}
 
 
@@ -470,7 +478,7 @@ def wideband_refine(p: ModulatorParams, lp: dict, ins: dict, workdir: Path, corn
         a = np.array(fit["a"])
         m = float(np.max(np.abs(a)))
         lo = 1.0 / MIN_WEIGHT_RATIO
-        a = [round((x / m) if abs(x / m) >= lo else (lo if x >= 0 else -lo), 6) for x in a]
+        a = [float(round((x / m) if abs(x / m) >= lo else (lo if x >= 0 else -lo), 6)) for x in a]
         c = fit["c_k0"] / m
         outn = p.k0_to_outn if c >= 0 else not p.k0_to_outn
         frac = min(0.9, max(0.0002, p.k0div.fraction * abs(c)))
@@ -571,7 +579,8 @@ def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
 
     def meas(cc, tag):
         ins = in_situ(open_loop_ac(p, wd / tag, corner, cc, vin_cm), p)
-        return ins, {k: np.array([ins[f"r{k}"]["f_peak_mhz"] * 1e6, 1.0 / ins[f"r{k}"]["q"]]) for k in (1, 2, 3)}
+        return ins, {k: np.array([ins[f"r{k}"]["f_peak_mhz"] * 1e6, 1.0 / ins[f"r{k}"].get("q_signed", ins[f"r{k}"]["q"])])
+                     for k in (1, 2, 3)}
 
     ins, m0 = meas(c, "base")
     df, dq = 6, 4
@@ -673,7 +682,8 @@ def design(build: Path, corner: str = "tt", margin: float = 0.5, p0: ModulatorPa
     codes, trim = trim_in_situ(p, wd / "trim", c, codes, vin_cm, rg["q"], f_res, log=log)
     csrc += "; then trimmed in place (open-loop .ac, per resonator)"
     bad = [k for k in (1, 2, 3) if not (abs(trim["in_situ"][f"r{k}"]["f_peak_mhz"] * 1e6 / f_res[k - 1] - 1) < 0.03
-                                         and trim["in_situ"][f"r{k}"]["q"] > 0.5 * rg["q"])]
+                                         and trim["in_situ"][f"r{k}"]["q"] > 0.5 * rg["q"]
+                                         and trim["in_situ"][f"r{k}"].get("stable", True))]
     if bad:
         fe = frontend_op(p, wd / "trim_op", c, codes, vin_cm)
         rp = p.cell_params("resonator")

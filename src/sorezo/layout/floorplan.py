@@ -73,9 +73,9 @@ class FloorplanParams:
     row_allowance_um: float = 24.0    # channel height assumed per row by the automatic packing
     bottom_row: tuple = ("TQ", "TF")  # instances (name prefixes) packed first, into the bottom row(s): the
                                       # trim DACs, whose code pins then leave through the bottom edge
-    cell_gap_um: float = 4.0          # between cells in a row
-    track_w_um: float = 0.4           # Metal4 channel track
-    track_sp_um: float = 0.4
+    cell_gap_um: float = 3.0          # between cells in a row (4 until the fifth session)
+    track_w_um: float = 0.3           # Metal4 channel track (0.4 / 0.4 until the fifth session: the AC-coupled
+    track_sp_um: float = 0.3          # interfaces add some 40 nets to the channels)
     track_gap_um: float = 2.0         # end-to-end gap of two nets sharing a track
     pin_gap_um: float = 1.5           # cell bottom to the first track / rail
     spine_pitch_um: float = 1.4       # Metal5 spine verticals (0.6 wide)
@@ -91,6 +91,9 @@ class FloorplanParams:
     shelve: bool = True               # empty the smallest rows into the upper part of taller rows (cells
                                       # mirrored, pins on the channel above)
     shelf_gap_um: float = 2.0         # between a shelf cell and the cell below it
+    shelf_append: bool = True         # a row being emptied may also put cells at the end of other rows
+    fill_poly_grid_first: bool = True  # GatPoly grid fill before the Activ grid fill (fifth session: the tile
+                                      # measured GatPoly 14.4 % < GFil.g 15 % the other way, Activ 39.4 %)
     auto_candidates: int = 40         # automatic rows: build this many of the best estimated row sets, keep
                                       # the smallest tile (1: the estimate's best only)
 
@@ -744,7 +747,7 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             placements[n] = (place_x[n] / 1000, place_y[n] / 1000, bool(mirror_of(n)))
     T.write(ly, tc)
     bb = db.Box(0, 0, x_right, y_top)
-    fill_area = draw_fill(ly, tc, bb) if fill else {}
+    fill_area = draw_fill(ly, tc, bb, poly_grid_first=fp.fill_poly_grid_first) if fill else {}
     gds = out_dir / f"{top}.gds"
     write_gds_atomic(ly, gds)
     return TopLayout(gds, top, (0.0, 0.0, x_right / 1000, y_top / 1000), pins_out, placements,
@@ -879,11 +882,6 @@ def _spine_x(multi, access_x: dict, pin_nets: list, supply_pads: dict, row_sig: 
             if best is not None:
                 break
         if best is None:
-            import os
-            if os.environ.get("SOREZO_SPINE_DEBUG"):
-                free = [x for x in range(x_min, x_max, pitch) if ok(x, cs)]
-                print("spine debug", net, cs, sorted(multi), {n_: chans[n_] for n_ in multi}, x_min, x_max, len(free),
-                      keep_rows)
             raise SorezoError(f"floorplan: no room for the TopMetal1 vertical of net {net} (channels {cs})")
         used.append((best, cs[0], cs[-1]))
         out[net] = best
@@ -1008,9 +1006,15 @@ def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_ext
             hosts = [r for r in rows[:-1] if r is not rc and
                      [x for x in rows[rows.index(r) + 1:] if x is not rc]]
             trial: dict = {}
+            appended: dict = {}       # cells that go to the end of another row instead (its spare length)
             trial_row = rc
             ok = True
-            for n in sorted(rc, key=lambda n_: -size(n_)[0]):
+            # a row that hosts shelf cells moves them along (they are re-placed like its own cells)
+            hosted = {m: (hr, place_x[m]) for m, hr in shelf.items() if hr is rc}
+            pre_x = {n_: place_x.get(n_) for n_ in rc}
+            for m in hosted:
+                del shelf[m]
+            for n in sorted(list(rc) + list(hosted), key=lambda n_: -size(n_)[0]):
                 spot = None
                 for host in sorted(hosts, key=lambda r: -rh(r)):
                     x = x_min
@@ -1021,20 +1025,44 @@ def _shelve(rows, shelf, place_x, size, pin_rect, edges, inst, h, gap0, ring_ext
                         x += nm(0.5)
                     if spot:
                         break
+                if not spot and fp.shelf_append and n not in hosted:
+                    # no shelf: the end of a row (any but this one) with room for it, no higher than that row
+                    # and clear of that row's shelf cells
+                    for r in sorted((r for r in rows if r is not rc), key=lambda r: -rh(r)):
+                        ends = [place_x[m] + size(m)[0] for m in r] + \
+                            [place_x[m] + size(m)[0] for m, hr in appended.items() if hr is r]
+                        x = max(ends) + gap_of(n) + side_count(n, "left") * sp
+                        if x + size(n)[0] + side_count(n, "right") * sp > W or size(n)[1] > rh(r):
+                            continue
+                        if any(hr is r and x < place_x[m] + size(m)[0] + gap0 for m, hr in
+                               list(shelf.items()) + [(k, v[0]) for k, v in trial.items()]):
+                            continue
+                        appended[n] = r
+                        place_x[n] = x
+                        spot = ("append", r)
+                        break
                 if not spot:
                     import os
                     if os.environ.get("SOREZO_SHELF_DEBUG"):
                         print(f"shelf: no spot for {n} (row {[x for x in rc]})")
                     ok = False
                     break
-                trial[n] = spot
+                if spot[0] != "append":
+                    trial[n] = spot
             if ok:
                 rows.remove(rc)
                 for n, (host, x) in trial.items():
                     shelf[n] = host
                     place_x[n] = x
+                for n, r in appended.items():
+                    r.append(n)
                 done = True
                 break
+            for m, (hr, x) in hosted.items():          # not emptied: its shelf cells stay where they were
+                shelf[m] = hr
+                place_x[m] = x
+            for n in appended:
+                place_x[n] = pre_x[n]
         if not done:
             return
 
@@ -1167,11 +1195,15 @@ FILL_SPECS = (
     ("GatPoly", 1.2, 1.2, "GFil_c", None,
      [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
      "grid"),
+    ("GatPoly", 0.8, 0.8, "GFil_c", None,
+     [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
+     "grid_small"),
     *[(m, "MFil_size_x", "MFil_size_y", "MFil_space", "MFil_space", [(m, "MFil_c")], "grid")
       for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")],
     *[(m, "TM1Fil_size_x", "TM1Fil_size_y", "TM1Fil_space", "TM1Fil_space", [(m, "TM1Fil_c")], "grid")
       for m in ("TopMetal1", "TopMetal2")],
 )
+FILL_POLY_FIRST_SPACE_UM = 2.0   # the GatPoly grid pass run before the Activ grid (FloorplanParams.fill_poly_grid_first)
 # fill-to-fill distance per layer (the fill pattern's own space)
 FILL_SELF_SPACE = {"Activ": "AFil_b", "GatPoly": "GFil_d"}
 
@@ -1184,7 +1216,7 @@ def _ld(name: str) -> tuple[int, int]:
     return LAYERS[name] if name in LAYERS else TOP[name]
 
 
-def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0) -> dict:
+def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0, poly_grid_first: bool = False) -> dict:
     """Filler shapes (datatype 22) in the top cell wherever the tile is free by the fill rules' distances
     (the fill boxes and spaces are the kit's fill-pattern values). Activ first, then GatPoly (which keeps
     its distance from the Activ fill too), then the metals. Returns the drawn fill area per layer (um2)."""
@@ -1202,7 +1234,15 @@ def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0) -> d
     area: dict[str, float] = {}
     a_h = _r(FILL_SPECS[0][2])
     g_h = _r(next(f[2] for f in FILL_SPECS if f[0] == "GatPoly"))
-    for k, (layer, kw, kh, ksx, ksy, keep, pattern) in enumerate(FILL_SPECS):
+    specs = list(FILL_SPECS)
+    if poly_grid_first:      # the GatPoly grid pass before the Activ grid pass: the leftovers go to GatPoly
+        ia = next(i for i, f in enumerate(specs) if f[0] == "Activ" and f[-1] == "grid")
+        ig = next(i for i, f in enumerate(specs) if f[0] == "GatPoly" and f[-1] == "grid")
+        g = specs[ig]
+        # a sparser GatPoly grid (FILL_POLY_FIRST_SPACE_UM apart) first, then the Activ grid, then the usual
+        # GatPoly grid in what is left
+        specs.insert(ia, (g[0], g[1], g[2], FILL_POLY_FIRST_SPACE_UM, FILL_POLY_FIRST_SPACE_UM, g[5], "grid_first"))
+    for k, (layer, kw, kh, ksx, ksy, keep, pattern) in enumerate(specs):
         w, h = _r(kw), _r(kh)
         sx = max(_r(ksx), _r("MFil_c"))
         sy = _r(ksy) if ksy else sx
