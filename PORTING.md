@@ -817,14 +817,16 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    node) sits at about 0.8 V; the next resonator's PMOS coupler and the adder's PMOS pairs want about 0.4 V.
    `modulator_shift` (NMOS source followers, 50 uA per side from the bias diode) shifts each band-pass pair
    down; it feeds the next resonator and the adder's A_H input. Without it (measured, tt, 64 cycles) R2/R3
-   stayed dead (R2's input pair cut off at 0.82 V) and the loop latched.
+   stayed dead (R2's input pair cut off at 0.82 V) and the loop latched. (Fifth session: replaced by the
+   AC-coupled interfaces, items 14-16; the shifters and attenuators remain as `interface="dc"`.)
 3. **Tap orientation from measured phases.** `.ac` of the resonator (tt, nominal bias, 20 fF loads):
    at the peak (314.5 MHz) outx is at -17 deg from the input (the model's bp, 0 deg) and out at +75 deg (the
    model's lp is -90 deg, so out is -lp): the A_L taps are wired crossed, the cascade and A_H straight. The flow
    re-measures this each run (`resonator_wiring_check` in the report).
 4. **Direct path k0.** The DAC's dirp/dirn are summed on the adder output (its NMOS diode loads, about 0.45 V);
    dirp goes to the adder's outn so that y gains +|k0| v as in ct.py (k0 < 0). The DAC was benched with
-   250 ohm loads to vdd: here its direct-path switches have about 0.45 V at their drains.
+   250 ohm loads to vdd: here its direct-path switches have about 0.45 V at their drains. (Fifth session:
+   the wiring follows the sign of the fitted k0, item 20; with d = 0.96 T k0 is small and positive.)
 5. **Floorplan (revised in the fourth session: routing over the cells).** Rows of cells with a routing
    channel under each row (Metal4 tracks, one per net; Metal5 drops from the pins; differential pairs on
    adjacent tracks with one common span). The cells use Metal1..Metal5 only, so the top metals run over them:
@@ -842,7 +844,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    diodes (bottom-edge pins: below channel 0) and our fill as before; the Activ fill now comes in pairs of
    rows (a second row AFil.b from the first) with GatPoly rows where the second row is left out, because the
    smaller tile has less of the cells' own Activ (global Activ fell to 33-34 % with one Activ row per period).
-6. **Area.** Present cells (the resonator of the working tree at 15:25 UTC, after ab33de9, adder at half its
+6. **Area (fourth session; the fifth session's tile: items 22 and 25).** Present cells (the resonator of the working tree at 15:25 UTC, after ab33de9, adder at half its
    default widths, see 9): tile 715.0 x 397.9 um = 0.2845 mm2 (was 908.1 x 490.8 = 0.446); the same floorplan
    measured 726.4 x 396.1 = 0.288 mm2 with the resonator of ab33de9 (236.8 x 138.5 um). Slack to the
    0.3 mm2 limit: about 0.015 mm2, i.e. some 20 um more resonator height, or 7 um more resonator width (the
@@ -861,7 +863,8 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    Causes still open: trim codes are the resonator-alone calibration currents (no in-loop calibration), the
    cascade has no inter-stage gain scaling (the loop's g2, g3 = 0.53, 0.066 against resonator gains of
    about 45 at the peak), and the adder weights were derived without the level shifters' gain.
-8. **Loop scaling from the cells' measured gains (`cells/modulator_scaling.py`, fourth session).** The model
+8. **Loop scaling from the cells' measured gains (`cells/modulator_scaling.py`, fourth session; with the AC
+   interface the stages, trim and weights as in items 17-21).** The model
    (loop/ct.py) is in units of the DAC full scale with unit-coefficient resonators; the circuit maps onto it
    with one voltage scale V_u (volts at a resonator input per model unit) and measured gains only:
    Kx, Ky, Q and P1dB from build/resonator/report.json (V_u = 0.5 Q P1dB_peak / largest model state at
@@ -905,6 +908,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    common mode, 15.9 at 0.40 V, 5.1 at 0.34 V, 1.7 at 0.29 V. The scaling stops with that message, the flow
    carries on with the structural defaults. Needed: an interface that takes 0.72-0.77 V down to 0.5 V
    with low output impedance (an NMOS follower gives 0.29 V), or a resonator input that accepts 0.3 V.
+   (Done in the fifth session: items 14-16.)
    The A_L taps now get shifters too (`modulator_shift_l`, 20 uA): the low-pass node sits at 0.77 V, the
    adder's PMOS pairs want 0.4 V.
 12. **make run.** The modulator's extracted transients are long form only (`sorezo run --cell modulator
@@ -912,7 +916,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    (this machine, load 9-20): scaling design 638 s (previous resonator; 95-190 s to stop on the new one),
    closed-loop schematic transient 96 cycles 181 s, 320 cycles 436-1152 s, ss power (48 cycles) 237-344 s,
    full-deck DRC of the filled tile 346 s.
-13. **Measured sign-off of the present tile (short form, 2026-12-16 15:28-15:40 UTC, build/modulator/report.json).**
+13. **Measured sign-off of the fourth session's tile (short form, 2026-12-16 15:28-15:40 UTC; superseded by item 22).**
    Tile 715.0 x 397.9 um = 0.2845 mm2 (limit 0.3: pass). Full DRC deck with density after our fill: 0 errors
    (230 s; Activ 37.2 %, GatPoly 16.8 %, Metal1..5 35-46 %, TopMetal1/2 39/42 %). LVS of the whole hierarchy:
    match (67 s). PEX (Magic, flat): 10576 devices, 43970 C (36.4 pF), 88821 R (187 s). Schematic power
@@ -922,3 +926,112 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    Planted top-level faults (tests/test_modulator.py) on this floorplan: short, open (now cut between two of
    the net's connection points: a pair's shared span can run past them), mis-sized bias mirror, spacing cut:
    all caught, good tile clean.
+14. **AC-coupled interfaces (fifth session, `interface="ac"`, the default).** The tank nodes (0.72-0.77 V) and
+   the subtractor output (0.34 V) reach the next cells through MIM series capacitors with on-chip bias, instead
+   of level shifters and triode attenuators:
+   * resonator inputs: `modulator_cs<k>` (a MIM pair, bottom plate on the driving node) onto the gate of an
+     NMOS source follower `modulator_fol<k>` whose output is the resonator input. The gate is biased at vdd by
+     a PMOS triode resistor (W/L 0.6/6, gate on vss) and shunted to vss by an NMOS MOS capacitor (in strong
+     inversion at 1.2 V); Cs / (Cs + Csh + Cpar) with C_tot 150 fF is the stage's scaling (`FolParams.ratio`).
+     Follower 16/0.13 um at 400 uA from a local L = 0.5 um mirror (10 uA from the bias cell): input common
+     mode in place 0.512 V (R1 and R2), against the coupler's 0.50 V.
+   * adder inputs: `modulator_ca<k>` (30 fF MIM per tap) biased by `modulator_vref` (instances VR1..VR3, one
+     per resonator): a PMOS diode over an NMOS diode (0.40 V: measured 0.402 V in place) and one PMOS
+     pseudo-resistor per input (W/L 0.6/0.5, gate vss: 2.7 / 13 / 0.63 Mohm at tt / ss / ff; an NMOS triode
+     device of W/L 0.6/6 measured only 50 kohm, a 50 MHz high-pass corner on 60 fF).
+   Resistor S/D diffusions are 0.6 um wide: the antenna deck counts a net as diode-protected only above
+   0.16 um2 of diffusion (W 0.3 devices left the MIM-top-plate nets unprotected: Ant.b on TopMetal1/2).
+15. **Why a follower, and the neutralisation.** The resonator's PMOS coupler has its drain on the tank, so its
+   Cgd (145 fF, `cgdol + cgd` on the resonator's op) carries the tank swing back to the input: resonator alone
+   (tt, trimmed bias, 1.2 pF tank estimate) input capacitance 0.66 pF off the peak, 7.5 pF at it, and -5 mS of
+   input conductance at 300 MHz. Driven through a series capacitor the Miller current turns into tank loss
+   (Q collapsed); driven by a follower of a few hundred ohms it forms a second resonance (stage 1's peak and Q
+   jumped between neighbouring trim codes, 22..125). `modulator_cn` (one per resonator) cross-couples a MIM
+   capacitor of the measured Cgd from each tank node to the opposite input (outxn -> inp): the follower output
+   then follows its gate flat across the band (a1 / e 0.050 +-0.001 over 250..380 MHz) and the stages trim
+   monotonically. The scaling re-measures Cgd every run (`coupler_cgd_ff`) and sizes the pair from it.
+16. **Reverse coupling through the interfaces.** Two paths couple a later resonator back onto an earlier tank,
+   both measured as a split or a shoulder in R1's peak: the next stage's series capacitor (stage-2 ratio 0.02:
+   one clean peak; 0.4: a dip at R2's frequency; 0.9: two peaks, C_tot 250 fF) and the adder's input pairs,
+   whose Cgd feeds the summing node y (mostly R2 / R3 at f0) onto their capacitively coupled gates and on into
+   the tank (tap capacitors 300 fF: two peaks; 30 fF: one). Hence C_tot 150 fF, stage-2/3 ratios at most 0.4
+   (`FOL_RATIO_MAX_CASCADE`) and 30 fF taps.
+17. **In-place stages measured from their source node.** The follower's output (the resonator input) is part
+   of the resonance, so each stage is measured from a node no later stage loads back: T1 = outx1 / e,
+   Tk = outxk / outx(k-1). The trim targets their peaks and Q; their phase at 300 MHz, less the phase a
+   resonator at the measured peak and Q has there, is the stage rotation; peak / Q over the resonator report's
+   gain per Q is the stage gain. The trim is one axis at a time (secant on f0, then on 1/Q, then f0 again;
+   measured: Q moves smoothly with the Q code at a fixed f0 code but by tens between neighbouring f0 codes), keeps
+   the best codes, and signs Q by the phase slope through the peak: past the NIC's cancellation a right-half-
+   plane pole pair still shows a peak in .ac (measured at ff before the fix: R1's "Q" 88 -> 236 -> 45 -> 40 for
+   more NIC current, the last three unstable, and the ff power run used them).
+18. **The loop's resonators are spread.** ct.derive puts the three resonators at the NTF's zeros, 296.1 / 300.0 /
+   303.9 MHz; the scaling trimmed all three to 300 MHz, which moves the loop filter away from the one the
+   coefficients were derived for. Now each is trimmed to its own frequency (also per corner).
+19. **Schematic benches carry the resonator's layout estimate.** The resonator's capacitors are sized for the
+   extracted cell, and its schematic benches add `c_layout_est_ff` (1.2 pF) on each tank node. The modulator's
+   schematic benches (scaling decks, delay run, transients) add the same on the resonators' tank nodes through
+   `bench_sim_netlist`, a bench-only netlist (`modulator_sch_bench.spice`); the LVS netlist, the layout and the
+   extracted view do not have it. Without it the resonators sit near 380 MHz in place and no code reaches f0.
+20. **Loop filter fitted over the band.** The per-resonator 2x2 solve at 300 MHz (item 8) matched the circuit's
+   DAC -> y transfer to the model's only near f0: measured against the model with the in-place resonators it was
+   2x high and 25..64 deg off at 260..280 MHz and 0.3..0.5x at 320..340 MHz, where |L| is a few and the loop
+   gain crosses over, and the transient limit-cycled there (47 % of the power at 263 MHz; after items 17-18,
+   39 % at 249 MHz). Two measures fix it. (a) The taps are measured with y held at AC ground (bench-only 1 uF;
+   with y free b1 / outx1 was 0.23 at -176 deg, its own coupling 0.47 at 0 deg). (b) `wideband_refine`: the
+   open-loop modulator driven from the DAC's data inputs (.ac, 230..370 MHz), once with y free and once with y
+   grounded through 0 V probes; y = Z(f) I(f) with I the short-circuit current into y (split by least squares
+   into g_u sum a_j T_j(f) and the direct path's flat current), Z = y / I; the adder weights and the k0 level
+   are then a weighted (1 / |L|) linear least-squares fit of y to the model's loop filter with the in-place
+   resonators, iterated three times. The k0 wiring follows the fitted sign.
+21. **Excess loop delay re-derived.** Measured in place (48-cycle closed-loop run): 0.960 T (chain 490 ps,
+   clock-to-q 212 ps, DAC to the subtractor output 98 ps) against the 1.4 T of `derive_scaled`; the loop is
+   derived for the measured delay (d = 0.96 T: k0 = +0.022, the direct path now small and wired to the adder's
+   outp, then set by the fit) and for the stage gains the dividers realise (g2 0.213, g3 0.145; the
+   dynamic-range values 0.528 / 0.066 need a stage-2 ratio above the 0.4 cap, item 16).
+22. **Measured, sign-off run (`python -m sorezo.cli run --cell modulator`, short form, 2026-12-16 18:45-19:00
+   UTC, 891 s, build/modulator/report.json, docs/modulator/datasheet.md).** Scaling (schematic tt, 7
+   iterations + 3 wideband steps, about 4 min): stages at 296.12 / 300.25 / 303.75 MHz (wanted 296.13 / 300.00
+   / 303.87), Q 42.3 / 40.0 / 37.4; V_u 8.60 mV (wanted 8.53), stage gains 0.183 / 0.125 (0.202 / 0.127);
+   divider ratios 0.584 / 0.383 / 0.231; neutralisation 145.3 fF; input common modes 0.512 V (R1, R2), adder
+   inputs 0.402 V; loop filter rms relative error 0.985 -> 0.120 -> 0.063 -> 0.059; adder weights a_h (1.0,
+   -0.820, 0.401), a_l (0.098, 0.219, -0.219), k0 fraction 0.046. ss and ff trimmed in place too (ff R1 now on
+   the stable side, Q codes 34-40). Transient (schematic, tt, 320 cycles, -6 dBFS tone at 304.69 MHz, PSD of
+   256 bits): noise shaped: shaping 19.5 dB (in-band PSD -19.4 dB against +0.1 dB on the flanks), SNDR in
+   +-30 MHz 23.2 dB, largest non-tone bin 7.8 % of the power, 49 % ones, input tone resolved
+   (docs/modulator/psd_schematic_tt.png). Power from the supply current: tt 15.65 mW (320 cycles), ss 15.04 mW,
+   ff 16.20 mW (48 cycles) (limit 20; the followers take 2.4 mA). Tile 686.7 x 433.9 um = 0.2980 mm2 (limit
+   0.3, 0.7 % to spare); full DRC deck with density after our fill: 0 (Activ 35.5 %, GatPoly 16.4 %, Metal1..5
+   36-47 %, TopMetal1/2 38/40 %); LVS of the whole hierarchy: match; PEX 10794 devices, 46522 C (42.3 pF),
+   90072 R. Extracted transients: long form only (not run).
+23. **Against the behavioural loop, same stimulus and coefficients** (`behavioural_same_stimulus`: the
+   coefficients of the wideband fit's target, the measured delay and lags, 320 cycles, the same tone, cut and
+   PSD measures): with the in-place Q and frequencies shaping 24.8 dB and SNDR(+-30 MHz) 28.6 dB (a long run,
+   2^14 cycles: 71.8 dB in 10 MHz); with ideal resonators 19.5 / 24.6 dB (86.8 dB long). The transistor loop is
+   5 dB short of the model on this record (docs/modulator/psd_compare_schematic_tt.png: the same notch and tone,
+   the circuit's notch about 10 dB shallower). Known differences, not in the model: the 5.9 % rms residual of
+   the loop filter over 230..370 MHz (larger outside that band, where it was not fitted), the reverse coupling
+   of item 16 (a later resonator seen on an earlier tank), the adder's feedback from y taken as a linear,
+   weight-independent Z(f), the comparator chain's and quantizer's regeneration and the DAC's finite edges
+   (the model has an ideal NRZ pulse at the measured delay), and the statistics of a 256-bit record (the two
+   model runs differ by 4 dB between themselves).
+24. **Noise of the interfaces.** .noise of the open-loop modulator (tt, final codes): at R1's tank, referred to
+   R1's input, 6.68 nV/rtHz at 300 MHz and 21.1 uVrms over 295..305 MHz (budget 22 uVrms); the resonator alone
+   reports 5.26 nV/rtHz, so the subtractor, divider, follower, bias resistor and neutralisation add
+   sqrt(6.68^2 - 5.26^2) = 4.1 nV/rtHz, below the resonator's own. Referred to the modulator input 28.7 nV/rtHz,
+   90.6 uVrms in that band.
+25. **Floorplan for the new cells.** The MIM cells carry TopMetal1: the floorplan keeps its TopMetal1 verticals
+   off them where a vertical crosses their row, and its supply straps off them (narrower straps, 6 -> 2 um, only
+   when no 13.6 um window is left). Rows are automatic (shelf packing), the best of 40 estimated row sets built
+   and kept by the real tile area (the estimate ignores the shelves); a row being emptied may put cells at the
+   ends of other rows as well as on shelves, and a host row moves its shelf cells along. Tracks 0.3 / 0.3 um
+   (were 0.4 / 0.4: some 40 more nets in the channels) and 3 um between cells: 689.6 x 446.7 -> 686.7 x 433.9 um.
+   GatPoly fill: a sparse GatPoly grid before the Activ grid (the tile measured GatPoly 14.4 %, GFil.g 15 %);
+   Activ is now 35.5 % against AFil.g 35 %, so a larger tile or fewer cells' Activ may need the old order back
+   (`FloorplanParams.fill_poly_grid_first`).
+26. **Left open.** Extracted transients (long form) of the scaled tile; the area margin (0.7 %) and the Activ
+   density margin (0.5 %); the ss/ff transients are power runs only (48 cycles), shaping measured at tt only; the
+   wiring check of item 3 (`resonator_wiring_check`) reads the resonator alone at nominal bias without the
+   layout estimate (peak at the 500 MHz sweep edge) and reports "does not match": with the AC interface the
+   orientation is measured in place by the scaling instead; the remaining 5 dB to the behavioural model
+   (item 23).
