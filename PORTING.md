@@ -1014,7 +1014,11 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    of item 16 (a later resonator seen on an earlier tank), the adder's feedback from y taken as a linear,
    weight-independent Z(f), the comparator chain's and quantizer's regeneration and the DAC's finite edges
    (the model has an ideal NRZ pulse at the measured delay), and the statistics of a 256-bit record (the two
-   model runs differ by 4 dB between themselves).
+   model runs differ by 4 dB between themselves). A longer record with the run's final parameters (probe
+   outside the flow, `run_tran` on the same bench netlist, 640 cycles, 576 bits, tone at 302.08 MHz, 1505 s):
+   transistor level shaping 23.5 dB (in-band -22.3 dB, flanks +1.3 dB), SNDR(+-30 MHz) 24.8 dB, largest bin
+   5.2 %, 15.66 mW; behavioural, in-place Q and f, 25.6 dB / 27.9 dB (ideal resonators 26.0 / 28.9 dB): the
+   gap is 3 dB there (docs/modulator/psd_compare_schematic_tt_640.png).
 24. **Noise of the interfaces.** .noise of the open-loop modulator (tt, final codes): at R1's tank, referred to
    R1's input, 6.68 nV/rtHz at 300 MHz and 21.1 uVrms over 295..305 MHz (budget 22 uVrms); the resonator alone
    reports 5.26 nV/rtHz, so the subtractor, divider, follower, bias resistor and neutralisation add
