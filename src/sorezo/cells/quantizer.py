@@ -57,6 +57,7 @@ class QuantizerParams:
     sr_n_w_um: float = 1.0      # SR latch: buffer inverter NMOS, pull-down driver
     sr_p_w_um: float = 2.0      # SR latch: buffer inverter PMOS, pull-up driver
     sr_p_nf: int = 1            # fingers of the pull-down / pull-up drivers
+    buf_p_w_um: float = 2.0     # SR latch: buffer inverter PMOS (BPP/BPN, gates lp/ln)
     keep_w_um: float = 0.3      # SR latch keeper (weak cross-coupled inverters)
     inv_n_w_um: float = 1.0     # output inverters
     inv_n_nf: int = 2
@@ -115,8 +116,8 @@ def build_circuit(p: QuantizerParams, cross_coupled: bool = True) -> Circuit:
         # SR latch (lp high = inp > inn -> qbi low -> q high)
         n("BNP", "lpb", "lp", "vss", p.sr_n_w_um, 1, "bufn"),
         n("BNN", "lnb", "ln", "vss", p.sr_n_w_um, 1, "bufn"),
-        pm("BPP", "lpb", "lp", "vdd", p.sr_p_w_um, 1, "bufp"),
-        pm("BPN", "lnb", "ln", "vdd", p.sr_p_w_um, 1, "bufp"),
+        pm("BPP", "lpb", "lp", "vdd", p.buf_p_w_um, 1, "bufp"),
+        pm("BPN", "lnb", "ln", "vdd", p.buf_p_w_um, 1, "bufp"),
         n("DNP", "qbi", "lp", "vss", p.sr_n_w_um, p.sr_p_nf, "drvn"),
         n("DNN", "qi", "ln", "vss", p.sr_n_w_um, p.sr_p_nf, "drvn"),
         pm("DPP", "qbi", "lnb", "vdd", p.sr_p_w_um, p.sr_p_nf, "drvp"),
@@ -156,6 +157,14 @@ def layout_options(p: QuantizerParams) -> dict:
             "track_side": dict(TRACK_SIDE), "short_risers": True, "net_weight": dict(NET_WEIGHT)}
 
 
+# hand-placed layout (cells/quantizer_layout.py): latch and SR-latch nodes on short local wiring; False = the
+# assembler's compact layout above (layout_options)
+HAND_LAYOUT = True
+
+
 def draw_layout(circuit: Circuit, gds, top: str, p: QuantizerParams):
+    if HAND_LAYOUT:
+        from .quantizer_layout import draw_quantizer
+        return draw_quantizer(circuit, gds, top)
     from ..layout import layout_circuit
     return layout_circuit(circuit, gds, top=top, **layout_options(p))
