@@ -84,8 +84,9 @@ def quantizer_sheet(rep: dict) -> str:
     return "\n".join([
         "# Quantizer: datasheet (measured)", "",
         "Double-tail latch comparator (NMOS integrating input stage, clkb-tailed latch), input hold capacitors, SR "
-        "latch with driven pull-up and pull-down, output inverters (NRZ, rail to rail); compact layout mode with "
-        "mirror-symmetric tracks (crossing partner nets between grounded shields) and short pin risers. "
+        "latch with driven pull-up and pull-down, output inverters (NRZ, rail to rail); hand-placed layout "
+        "(src/sorezo/cells/quantizer_layout.py: two mirror-symmetric bands, local tracks, crossing partner nets "
+        "between grounded shields). "
         "Source: src/sorezo/cells/quantizer.py; benches src/sorezo/benches/quantizer_*.py. 1.2 GHz, 20 ps clock "
         "edges, 20 fF on q and qb, input common mode 0.57 V (the chain's output) behind 2.5 kOhm per side "
         "(quantizer_flow.R_SRC_OHM, the chain's last stage). Resolve sweep: fixed sign pattern, every decision "

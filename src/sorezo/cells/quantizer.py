@@ -56,11 +56,12 @@ class QuantizerParams:
     hold_nf: int = 2
     sr_n_w_um: float = 1.0      # SR latch: buffer inverter NMOS, pull-down driver
     sr_p_w_um: float = 2.0      # SR latch: buffer inverter PMOS, pull-up driver
-    sr_p_nf: int = 1            # fingers of the pull-down / pull-up drivers
-    buf_p_w_um: float = 2.0     # SR latch: buffer inverter PMOS (BPP/BPN, gates lp/ln)
+    sr_p_nf: int = 2            # fingers of the pull-down / pull-up drivers (hand layout: 2 -> ss t_cq -24 ps)
+    buf_p_w_um: float = 1.0     # SR latch: buffer inverter PMOS (BPP/BPN, gates lp/ln); 1 um (was 2, = sr_p_w_um):
+                                # lower trip point, less lp and lpb load (hand layout, ss t_cq -18 ps)
     keep_w_um: float = 0.3      # SR latch keeper (weak cross-coupled inverters)
     inv_n_w_um: float = 1.0     # output inverters
-    inv_n_nf: int = 2
+    inv_n_nf: int = 3           # the NMOS pull-down ends the slower (3-gate) path of either decision
     inv_p_w_um: float = 2.0
     inv_p_nf: int = 2
     # bench conditions

@@ -62,8 +62,8 @@ BRIDGES = [(("M2P", "d"), ("BPP", "g"))]          # Metal4 line between two alig
 SELF = ("MT1", "MT2")                             # self-symmetric: half the fingers each side
 # channel slots bottom to top; a tuple = partner nets sharing a slot (non-overlapping spans); "|" = shield
 SLOTS = {
-    "c1": [("inp", "inn"), "|", ("ts",), ("clk",), ("dip", "din"), "|", ("lp",), ("ln",), "|", ("tl",), ("clkb",)],
-    "c2": [("q", "qb"), ("lp", "ln"), "|", ("lpb",), ("lnb",), "|", ("qbi",), ("qi",), "|"],
+    "c1": [("inp", "inn"), "|", ("ts",), ("dip", "din"), "|", ("lp",), ("ln",), "|", ("clk",), ("tl",), ("clkb",)],
+    "c2": ["|", ("lpb",), ("lnb",), "|", ("qbi",), ("qi",), "|", ("lp", "ln"), ("q", "qb")],
 }
 CHANNEL_ROWS = {"c1": ("n1", "p1"), "c2": ("p2", "n2")}   # (row below, row above)
 # pin columns left / right of the rows, inner first: inputs innermost, outputs outermost
@@ -126,6 +126,14 @@ def _strip(dev: Device, kind: str, nf: int, order: str, x_right: int, anchor: tu
             break
         tx -= over if over > 0 else -min(-over, 5 * 20)
         tx = snap(tx)
+    tx = snap(x_right - m0.bbox.right)
+    for _ in range(100):            # fallback: step left until the strip fits
+        if best is not None:
+            break
+        m, cols = at(tx)
+        if m.bbox.right + tx <= x_right:
+            best = (m, tx, cols)
+        tx -= 50
     if best is None:
         raise SorezoError(f"quantizer layout: no fit for {dev.name}")
     return best
@@ -179,7 +187,13 @@ def draw_quantizer(circuit: Circuit, gds_path: Path, top: str) -> LayoutResult:
     def place_row(rk, y_src, flip):
         kind = ROWS[rk][0]
         out = []
+        top_max = max(m.bbox.top for (_, m, _, _) in row_local[rk])
+        y_row = y_src
         for name, m, tx, _ in row_local[rk]:
+            # gate sides on one line facing the channel (shorter stubs for the narrower devices; a supply
+            # source reaches the ring over a longer Metal1 strap)
+            dy = top_max - m.bbox.top
+            y_src = y_row - dy if flip else y_row + dy
             for side in (1, -1):
                 dname = name if side == 1 else _partner(name)
                 if flip:
@@ -259,7 +273,7 @@ def draw_quantizer(circuit: Circuit, gds_path: Path, top: str) -> LayoutResult:
             if s_net == sup:
                 b = pl.src_bar
                 # Metal1 from the source bar to the ring's inner edge on the facing side
-                if b.center().y < (rg[1] + rg[3]) // 2:
+                if ROWS[rk][1] == "up":            # source bars face the ring's bottom side
                     sh.box("Metal1", b.left, rg[1] + RING_W - 5, b.right, b.top)
                 else:
                     sh.box("Metal1", b.left, b.bottom, b.right, rg[3] - RING_W + 5)
