@@ -895,6 +895,74 @@ input, taken from the fourth session's chain extraction: stage nodes 10-12 fF, o
    loop_delay follows once the quantizer's ss clock-to-Q drops: the chain's delay is flat to +-7 ps over
    the corners and can be re-centred with the load length (tri_l_um).
 
+**Sixth session (hand-placed layout).** All figures measured in this session (short form, extracted = Magic RC).
+
+7. **Hand-placed quantizer layout (sixth session, `cells/quantizer_layout.py`, now the default;
+   `quantizer.HAND_LAYOUT = False` draws the assembler's compact layout as before).** Two mirror-symmetric
+   bands: band 1 = NMOS row (M3, MR, M1, MT1 halves, hold caps; gate side up) / channel 1 / PMOS row (M2,
+   MT2 halves, precharge; gate side down); band 2 = PMOS row (BP, DP, KP, JO) / channel 2 / NMOS row (BN,
+   DN, KN, IO); the latch pairs innermost, partners mirrored about the axis, MT1/MT2 as two strips of half
+   the fingers (parallel devices, LVS adds them). Every device is a `draw_mos` strip; its access columns sit
+   on the assembler's NMOS / PMOS half-pitch grids, so the stubs of the two rows facing a channel never meet.
+   Sources on the row's supply (and the hold caps' drains) join the tap ring on Metal1, so no supply track.
+   Hand-ordered channel slots: tracks span only their net's terminals; crossing pairs (lp/ln in channel 1,
+   lpb/lnb and qi/qbi in channel 2) on adjacent slots between vss shields tapped at the vss columns; the
+   inputs' slot has a shield above it. lp/ln reach band 2 on one straight Metal4 line (the M2 drain column
+   and the BP gate column are put on one x). Pins: Metal5 columns left / right of the rows, pin shapes at the
+   bottom edge (inputs innermost, outputs outermost); vdd, vss, clk and clkb have a column on both sides.
+   Rows aligned at their gate side (short stubs for the narrower devices). No shared code changed.
+   Measured on the way (extracted = Magic RC, ss, 10 mV, quick bench = quantizer_flow.bench_for, not the flow):
+   - first hand layout, original sizes: PEX 191 fF in all (assembler 329); lp/ln 10.1, lpb 4.3, qi/qbi 10.1,
+     q/qb 9.9, clk 18.7 fF (assembler 13.6, 7.6, 12.2, 22.8, 64.9); t_cq 461 ps (tt 373), 1 mV failed (3 of
+     7). Probe: +10 mV decisions (lp wins at 183 ps) 50 ps faster than -10 mV ones (ln at 213 ps): the clk
+     column sat on the left only, its track ran beside the inp track's extension to the inp column, so
+     clk-inp was 0.55 fF against clk-inn 0.26 fF (a differential kick at every clock edge).
+   - clk / clkb columns on both sides, a shield above the input slot, tighter strip packing: clk-inp =
+     clk-inn = 0.33 fF, decisions symmetric (lp / ln at 195 / 193 ps), t_cq 446 ps, 1 mV resolved (7 of 7,
+     568 ps). Delay split (ss, 10 mV, ps after clk): lp 195, lpb 291, qi 357, qb 450 (the 3-gate path lp ->
+     lpb -> qi -> qb of each decision ends the clock-to-Q; the other output follows lp -> qbi -> q at 408).
+   - gate-side row alignment and the channel slots ordered by terminal side: lp 10.0, qi/qbi 8.2 fF.
+   - sizing (t_cq at ss, 10 mV). On the symmetric layout before the row alignment (446 ps with the original
+     sizes): output inverters NMOS x1.5 / PMOS x0.5 448, NMOS x2 / PMOS x0.5 458 (the q rise through the
+     smaller PMOS then comes last); buffer PMOS BP 1 um (was 2 = sr_p_w_um; new parameter buf_p_w_um: lower
+     trip point, less lp and lpb load) 436. On the aligned layout: BP 1 um 428; + output NMOS 3 fingers 421;
+     BP 1 um + SR drivers 2 fingers 413; all three 404 (1 mV at ss: 525 ps, 7 of 7): kept. Not kept: BP
+     0.6 um with the other two 400 (1 mV 526 ps; 4 ps for a weaker lpb reset); SR drivers 3 fingers 413.
+8. **Flow runs with the hand layout and the new sizes** (build/quantizer/report.json, then
+   build/comparator_chain/report.json; short form, run through a wrapper that held the flows to 3 ngspice
+   jobs at a time, so the datasheets' run times are long). Quantizer: layout 53.2 x 36.7 um (assembler
+   89.4 x 26.9), DRC 0, LVS match, PEX 74 devices, 548 C (196.5 fF, assembler 329 fF), 972 R.
+   | view, corner | smallest resolved | clock-to-Q 10 mV | 1 mV | power | kickback diff. |
+   |---|---|---|---|---|---|
+   | schematic tt / ss / ff | 1 / 0.3 / 1 mV | 194 / 243 / 155 ps | 243 / 313 / 186 ps | 0.283 / 0.295 / 0.284 mW | 5.4 / 5.3 / 4.4 mV |
+   | extracted tt / ss / ff | 1 / 1 / 1 mV | 325 / 404 / 261 ps | 411 / 525 / 320 ps | 0.404 / 0.403 / 0.408 mW | 3.7 / 4.9 / 2.7 mV |
+   q_resolve, q_clk_to_q, q_kickback and q_power now pass in both views at every corner. Still failing:
+   q_metastability (0.3 mV not resolved in the extracted view at any corner, nor in the schematic at tt / ff:
+   P >= 1.5e-3 as a lower bound; schematic ss 8.4e-5 with tau 25.3 ps; the schematic tt had resolved 0.3 mV
+   with the previous sizes, the 2-finger SR pull-down driver on lp/ln is the likely cause, as the fourth
+   session found for 2 um drivers) and q_offset (MC sigma 5.66 mV over the 13 of 20 seeds inside +-12 mV;
+   the architecture is unchanged, see item 5: it needs offset storage or a trim). With the extracted ss 1 mV
+   decision at 525 ps, a tau-fitted P below 1e-3 would need clock-to-Q at 0.3 mV well below T/2 = 417 ps,
+   which this latch plus a 3-gate output path does not reach at ss: the row measures to q, so the SR latch
+   and output delay (about 200 ps at ss) count against T/2.
+9. **loop_delay with the new extracted quantizer** (chain unchanged, tri_l_um 0.68): extracted 1.034 /
+   1.119 / 0.964 ns at tt / ss / ff (limit 1.033..1.200: ss now passes, tt at the edge, ff fails by 69 ps);
+   chain 50 % delay 709 / 715 / 702 ps, bandwidth 317 / 313 / 320 MHz, gain 11.37 / 12.35 / 10.47 (rows
+   pass). The quantizer's spread (ss - ff 143 ps) fits the 167 ps window, but both limits then need a chain
+   delay of 772..796 ps (1.033 ns - 261 ps at ff, 1.200 ns - 404 ps at ss): 60-90 ps more than now. The chain
+   cannot give that through tri_l_um: in the fifth session 0.65 -> 0.68 um added 11 ps and cost 6 MHz, so
+   +70 ps would leave the bandwidth near 275 MHz (row >= 300 MHz). Not re-centred this session. Options for
+   the lead: a chain with more delay at the same bandwidth (one stage more at a higher per-stage bandwidth
+   gives about 11 % more delay at equal cascade bandwidth, but about 25 % more power against 0.47 of
+   0.5 mW), or a quantizer whose clock-to-Q is flatter over the corners.
+10. **Checks.** Layout faults of the modulator (tests/test_modulator.py, which builds the top level with
+   this quantizer layout): 25 passed (first hand layout, before the resizing). tests/test_quantizer.py and
+   tests/test_comparator_chain.py: see the commit message of this section.
+11. **What is left.** Quantizer: metastability and offset (item 8); loop_delay at ff (item 9). Layout: the
+   latch nodes still carry about 10 fF of wiring (device-local gate bars, drain straps and via stacks are
+   about half of it, the Metal4 stubs across the 11-slot channel most of the rest); a shorter channel
+   (fewer shields) or stacking the SR latch beside the latch would cut it further.
+
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
 Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),

@@ -11,14 +11,14 @@
 | phase delay at 300 MHz (ps) | 511 | 512 | 509 | 742 | 746 | 736 |
 | 50 % delay, 10 mV step (ps) | 464 | 465 | 462 | 709 | 715 | 702 |
 | output step for the 10 mV step (mV) | 227 | 247 | 209 | 220 | 239 | 203 |
-| quantizer clock-to-Q at 10 mV (ps) | 213 | 266 | 170 | 410 | 498 | 332 |
+| quantizer clock-to-Q at 10 mV (ps) | 194 | 243 | 155 | 325 | 404 | 261 |
 | quantizer view used | schematic | schematic | schematic | extracted | extracted | extracted |
-| chain + clock-to-Q (ns) [loop_delay row] | 0.677 | 0.731 | 0.632 | 1.12 | 1.21 | 1.03 |
-| chain + clock-to-Q + 50 ps DAC allocation (T) | 0.873 | 0.938 | 0.819 | 1.4 | 1.52 | 1.3 |
+| chain + clock-to-Q (ns) [loop_delay row] | 0.658 | 0.708 | 0.617 | 1.03 | 1.12 | 0.963 |
+| chain + clock-to-Q + 50 ps DAC allocation (T) | 0.85 | 0.91 | 0.8 | 1.3 | 1.4 | 1.22 |
 | power incl. bias current (mW) | 0.471 | 0.463 | 0.476 | 0.47 | 0.462 | 0.476 |
 | output common mode (V) | 0.554 | 0.61 | 0.5 | 0.557 | 0.612 | 0.503 |
 | output resistance per side (ohm) | 1.99e+03 | 2.06e+03 | 1.93e+03 | 2.06e+03 | 2.13e+03 | 2e+03 |
 
-Layout: 115 x 26.5 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 79 devices, 714 C (408 fF), 1600 R. Bench form: short; run time 97.2 s.
+Layout: 115 x 26.5 um, DRC 0 errors (full deck, --no_density), LVS match, PEX 79 devices, 714 C (408 fF), 1600 R. Bench form: short; run time 559 s.
 
 Delay split of the 1.4 T = 1166.7 ps excess loop delay: chain + quantizer clock-to-Q + 50 ps allocated to the DAC (the DAC cell exists now; its data-edge-to-output delay is not yet part of this row). Tolerance +-0.1 T from src/sorezo/loop/model.py sndr_vs_delay_error (see PORTING.md). Status and open issues: PORTING.md, 'Quantizer and comparator chain, fifth session'.
