@@ -955,9 +955,10 @@ input, taken from the fourth session's chain extraction: stage nodes 10-12 fF, o
    the lead: a chain with more delay at the same bandwidth (one stage more at a higher per-stage bandwidth
    gives about 11 % more delay at equal cascade bandwidth, but about 25 % more power against 0.47 of
    0.5 mW), or a quantizer whose clock-to-Q is flatter over the corners.
-10. **Checks.** Layout faults of the modulator (tests/test_modulator.py, which builds the top level with
-   this quantizer layout): 25 passed (first hand layout, before the resizing). tests/test_quantizer.py and
-   tests/test_comparator_chain.py: see the commit message of this section.
+10. **Checks.** tests/test_modulator.py (builds the top level, top LVS and the planted top-level layout faults
+   with this quantizer layout): 25 passed (410 s), with the final sizes. tests/test_quantizer.py and
+   tests/test_comparator_chain.py (planted fault: latch without cross-coupling fails the resolve check, the
+   good latch passes): 11 passed (2076 s on the loaded shared machine with at most 3 ngspice jobs).
 11. **What is left.** Quantizer: metastability and offset (item 8); loop_delay at ff (item 9). Layout: the
    latch nodes still carry about 10 fF of wiring (device-local gate bars, drain straps and via stacks are
    about half of it, the Metal4 stubs across the 11-slot channel most of the rest); a shorter channel
