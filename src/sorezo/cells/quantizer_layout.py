@@ -25,8 +25,12 @@ This drawing is specific to the double-tail latch + SR latch and mirror-symmetri
   * lp / ln leave band 1 without a track: the latch PMOS drain column (M2P.d) and the SR buffer PMOS gate
     column (BPP.g) are on one x, joined by a straight Metal4 line across the two PMOS rows.
   * Pins: Metal5 columns left / right of the rows with the pin shape at the bottom edge (as the assembler's
-    risers): inp, clk, q, vdd, vss left; inn, clkb, qb right (vdd and vss also right, unlabelled, tying the
-    rails and the shields on both sides). Inputs innermost, outputs outermost.
+    risers), inner first: inp, vdd, clk, clkb, vss, q on the left; inn, vdd, clk, clkb, vss, qb on the right.
+    The supplies and clocks have a column on both sides (pin shape on the left one): a clk column on one side
+    only ran its track beside the inp track and gave clk-inp 0.55 fF against clk-inn 0.26 fF, a differential
+    kick at every clock edge. Inputs innermost, outputs outermost; the shields are tapped at both vss columns.
+  * Rows are aligned at their gate side (the side facing their channel): shorter stubs for the narrower
+    devices; a supply source reaches the ring over a longer Metal1 strap.
 
 Rule numbers come from kit/rules.py through the primitives' and the assembler's derived sizes.
 """
