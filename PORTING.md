@@ -985,9 +985,9 @@ input, taken from the fourth session's chain extraction: stage nodes 10-12 fF, o
    loop_delay follows once the quantizer's ss clock-to-Q drops: the chain's delay is flat to +-7 ps over
    the corners and can be re-centred with the load length (tri_l_um).
 
-**Sixth session (hand-placed layout).** All figures measured in this session (short form, extracted = Magic RC).
+**Fifth session, second pass (hand-placed layout).** All figures measured in this session (short form, extracted = Magic RC).
 
-7. **Hand-placed quantizer layout (sixth session, `cells/quantizer_layout.py`, now the default;
+7. **Hand-placed quantizer layout (fifth session, second pass, `cells/quantizer_layout.py`, now the default;
    `quantizer.HAND_LAYOUT = False` draws the assembler's compact layout as before).** Two mirror-symmetric
    bands: band 1 = NMOS row (M3, MR, M1, MT1 halves, hold caps; gate side up) / channel 1 / PMOS row (M2,
    MT2 halves, precharge; gate side down); band 2 = PMOS row (BP, DP, KP, JO) / channel 2 / NMOS row (BN,
