@@ -13,13 +13,12 @@ import pytest
 from sorezo import faults
 from sorezo.benches.dac_bench import SHORT, T_BIT, DacBench, analyse_nrz
 from sorezo.benches.dac_flow import measure_corner
-from sorezo.cells.dac import TAIL_DEVICE, DacParams, build_circuit, layout_options
+from sorezo.cells.dac import TAIL_DEVICE, DacParams, build_circuit, draw_layout
 from sorezo.errors import SorezoError
 from sorezo.flows.drc import run_drc
 from sorezo.flows.lvs import run_lvs
 from sorezo.flows.pex import run_pex
 from sorezo.flows.spice import Corner
-from sorezo.layout import layout_circuit
 from sorezo.netlist import lvs_netlist, sim_netlist, write_atomic
 from sorezo.spec import load_spec
 
@@ -90,8 +89,8 @@ def dac_views(tmp_path_factory):
     write_atomic(d / "dac.spice", sim_netlist(c))
     nt = {x.name: x for x in c.devices}[TAIL_DEVICE]
     bad_c = faults.resize_device(c, TAIL_DEVICE, nt.nf // 2)
-    good = layout_circuit(c, d / "good.gds", top=TOP, **layout_options(p))     # the cell's compact layout
-    bad = layout_circuit(bad_c, d / "cut.gds", top=TOP, **layout_options(p))
+    good = draw_layout(c, d / "good.gds", TOP, p)        # the cell's own (hand-placed) layout
+    bad = draw_layout(bad_c, d / "cut.gds", TOP, p)
     pins = list(c.pins)
     with ThreadPoolExecutor(5) as ex:
         f = {"drc": ex.submit(run_drc, good.gds, TOP, d / "drc"),

@@ -178,5 +178,10 @@ def layout_options(p: DacParams) -> dict:
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: DacParams):
+    """The hand-placed layout (cells/dac_layout.py) for the one-stage driver; the compact assembler layout
+    (layout_options) otherwise."""
+    if p.driver_stages == 1:
+        from .dac_layout import draw_dac
+        return draw_dac(circuit, gds, top)
     from ..layout import layout_circuit
     return layout_circuit(circuit, gds, top=top, **layout_options(p))
