@@ -8,9 +8,10 @@ edge, as the top-level floorplan expects):
 
   channel B   gp / gn (one slot, left / right half), outp, outn, dirp, dirn, the pins' Metal5 drops
   row S       flipped (gates and drains face channel B):
-              [I2NP] NDSP CDFP NSP CFP | CFN NSN CDFN NDSN [I2NN]
+              [I2NP] NDSP CDFP CFP NSP | NSN CFN CDFN NDSN [I2NN]
               the driver PMOS (I2PP, I2PN, flipped) sit above their NMOS; every gp-gated device on the left,
-              every gn-gated one on the right (short gate nets, no gate crossing); outp/outn cross the axis.
+              every gn-gated one on the right (short gate nets, no gate crossing); the switch pair at the axis
+              (short cs under the cascode); outp/outn cross the axis.
   channel C1  cs, cd, vbc
   row K       cascodes NTC (centred) and NDC, flipped (drain and gate face C1)
   channel C2  ib_fs (tail gates); t1 / t2 are direct Metal4 verticals from NTC.s / NDC.s to NT.d / ND.d
@@ -217,8 +218,8 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
     y_chb = PIN_H + 400                           # channel B bottom
     n_slots_b = 5
     y_s = y_chb + n_slots_b * T_PITCH + 600       # row S bottom
-    left = ["I2NP", "NDSP", "CDFP", "NSP", "CFP"]
-    right = ["CFN", "NSN", "CDFN", "NDSN", "I2NN"]
+    left = ["I2NP", "NDSP", "CDFP", "CFP", "NSP"]
+    right = ["NSN", "CFN", "CDFN", "NDSN", "I2NN"]
     devs_l = [L.add(n, flip=True) for n in left]
     devs_r = [L.add(n, flip=True, mirror=True) for n in right]
     wl = sum(d.width for d in devs_l) + RING_GAP * (len(devs_l) - 1)
