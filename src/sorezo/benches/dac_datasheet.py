@@ -74,7 +74,7 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
     if lay:
         out += ["", "## Layout", "",
                 f"- size {lay['width_um']:.1f} x {lay['height_um']:.1f} um ({lay['area_mm2'] * 1e3:.2f} x 1e-3 mm2), "
-                f"drawn by the generic assembler from kit layers",
+                f"hand-placed (cells/dac_layout.py: one strip per device in its own tie ring, local tracks) from kit layers",
                 f"- DRC (full deck, no density): {lay['drc_errors']} errors; LVS: "
                 f"{'match' if lay['lvs_match'] else 'MISMATCH'}",
                 f"- PEX (Magic RC): {lay['pex_devices']} device fingers, {lay['pex_caps']} C "
@@ -89,9 +89,12 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
             f"- Smallest saturation margin by corner (schematic): {worst}. The cascodes are 1.4 um per finger "
             "(low overdrive) and the cascode bias diode NBC is 0.3/0.85 um, so its Vgs tracks the short-channel "
             "reference over the corners (with 0.5/2.2 um the reference cascode NRC had -11 mV at ff).",
-            "- Layout (compact, sym_tracks, short pin risers): switch core, cascodes and tails in band 0 (cs, cd, "
-            "t1, t2 inside one band), reference and bias in band 1; output risers innermost, supplies between "
-            "them and the data inputs.",
+            "- Layout (hand-placed, cells/dac_layout.py): switch row at the bottom edge with every gp-gated device "
+            "left of the axis and every gn-gated one right of it, the driver inverters at its ends, the switch pair "
+            "at the axis under the cascodes; cascodes and tails stacked above (t1/t2 straight Metal4 verticals), "
+            "the bias decoupling beside the tails, the bias row on top; pins on Metal5 at the bottom edge under "
+            "their tracks. The compact assembler layout of the fourth session (119.6 x 48.7 um) measured "
+            "462 / 483 / 438 ps and 3.39 / 3.85 / 3.00 pV*s extracted.",
             "- Extracted view, tt probe of the internal nodes (fourth session): the switch gates cross about 100 ps "
             "after the data edge (d rises through the 1 kOhm driver resistance into about 40 fF), the switches' "
             "common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output "

@@ -15,8 +15,10 @@ edge, as the top-level floorplan expects):
   channel C1  cs, cd, vbc
   row K       cascodes NTC (centred) and NDC, flipped (drain and gate face C1)
   channel C2  ib_fs (tail gates); t1 / t2 are direct Metal4 verticals from NTC.s / NDC.s to NT.d / ND.d
-  row T       tails NT (centred) and ND, flipped (source bar on top, into the ring: vss)
-  row B       bias: CDI, NR, NRC, NB1, PB, PB2 (NWell), NBC, CDC
+  row T       tails NT (centred) and ND, flipped (source bar on top, into the ring: vss), with the bias
+              decoupling beside them: CDI (ib_fs) left, CDC (vbc) right
+  channel C3  ib_fs, vbc, pb, nr
+  row B       bias: NR, NRC, NB1, PB, PB2 (NWell), NBC
 Supplies: every NMOS/PMOS source on a supply is joined to its own ring by a Metal1 strip; vss and vdd pins
 are Metal1..Metal5 stacks on rings.
 
@@ -40,6 +42,7 @@ NP_GAP = max(nm(R["NW_f"]), nm(R["NW_d"])) + nm(R["NW_e"]) + 400   # ptap ring t
 W_LINE = 300                         # Metal3 / Metal4 / Metal5 signal line width
 T_PITCH = W_LINE + nm(R["Mn_e"]) + 60  # track pitch (0.6 um)
 PIN_W = 600
+SUPPLY_PIN_W = 2000                  # supply pins as wide as the assembler's supply risers (top-level TopVia1 drop)
 PIN_H = 1000
 SPACE = nm(R["Mn_e"])                # spacing checked between different nets on Metal3..5 (wide-line value)
 NW_E = nm(R["NW_e"])
@@ -293,7 +296,12 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
         nd_.place(nd_.box.left + ndc.acc("s")[0] - nd_.acc("d")[0], y_t)
     else:
         ndc.place(xk, y_k)
-    row_t_top = max(nt.box.top, nd_.box.top)
+    # bias decoupling beside the tails: CDI (ib_fs) left of NT, CDC (vbc) right of ND, so the tail and cascode
+    # gate lines reach their capacitors over a few um (the switching kicks couple into these lines)
+    cdi, cdc = L.add("CDI", flip=True), L.add("CDC", flip=True)
+    cdi.place(nt.box.left - RING_GAP - cdi.width, y_t)
+    cdc.place(nd_.box.right + RING_GAP, y_t)
+    row_t_top = max(nt.box.top, nd_.box.top, cdi.box.top, cdc.box.top)
     for a, b in (("NTC", "NT"), ("NDC", "ND")):
         xa, ya = L.placed[a].acc("s")
         xb, yb_ = L.placed[b].acc("d")
@@ -310,7 +318,7 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
     y_c3 = row_t_top + 500
     yc3 = [y_c3 + i * T_PITCH + W_LINE // 2 for i in range(n_c3)]
     y_b = y_c3 + n_c3 * T_PITCH + 400
-    bias = ["CDI", "NR", "NRC", "NB1", "PB", "PB2", "NBC", "CDC"]
+    bias = ["NR", "NRC", "NB1", "PB", "PB2", "NBC"]
     bdev = [L.add(n, flip=True) for n in bias]
     gaps = []
     for a, b in zip(bias, bias[1:]):
@@ -335,9 +343,9 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
     net_track("cs", yc1[0], [("NSP", "s"), ("NSN", "s"), ("NTC", "d")])
     net_track("cd", yc1[1], [("NDSP", "s"), ("NDSN", "s"), ("NDC", "d")])
     vbc_c1 = net_track("vbc", yc1[2], [("NTC", "g"), ("NDC", "g")])
-    ib_c2 = net_track("ib_fs", yc2[0], [("NT", "g"), ("ND", "g")])
-    ib_c3 = net_track("ib_fs", yc3[0], [("CDI", "g"), ("NR", "g"), ("NB1", "g"), ("NRC", "d")])
-    vbc_c3 = net_track("vbc", yc3[1], [("NRC", "g"), ("PB2", "d"), ("NBC", "d"), ("NBC", "g"), ("CDC", "g")])
+    ib_c2 = net_track("ib_fs", yc2[0], [("NT", "g"), ("ND", "g"), ("CDI", "g")])
+    ib_c3 = net_track("ib_fs", yc3[0], [("NR", "g"), ("NB1", "g"), ("NRC", "d")])
+    vbc_c3 = net_track("vbc", yc3[1], [("NRC", "g"), ("PB2", "d"), ("NBC", "d"), ("NBC", "g")])
     net_track("pb", yc3[2], [("NB1", "d"), ("PB", "d"), ("PB", "g"), ("PB2", "g")])
     net_track("nr", yc3[3], [("NR", "d"), ("NRC", "s")])
     # ib_fs C2 <-> C3 and vbc C1 <-> C3: Metal4 verticals left / right of rows K and T
@@ -351,9 +359,13 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
             L.hline("Metal3", net, y_, min(a, x_), max(b, x_))
             L.via(net, x_, y_, "Metal3", "Metal4")
         L.vline("Metal4", net, x_, ys_[0], ys_[1])
+    # CDC's gate: a Metal3 line from the vbc vertical onto the gate stack's Metal3 pad
+    xg, yg = cdc.acc("g")
+    L.via("vbc", x_vb, yg, "Metal3", "Metal4")
+    L.hline("Metal3", "vbc", yg, x_vb, xg)
     L.finish_devices()
     # ---------------- supplies: ring bridges ----------------
-    rows = [[L.placed[n] for n in left + right], [ntc, ndc], [nt, nd_], bdev]
+    rows = [[L.placed[n] for n in left + right], [ntc, ndc], [cdi, nt, nd_, cdc], bdev]
     for row in rows:
         srt = sorted(row, key=lambda d: d.box.left)
         for a, b in zip(srt, srt[1:]):
@@ -370,16 +382,16 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
     rw = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
     pins = {}
 
-    def pin_at(net, x, y_top, bottom):
+    def pin_at(net, x, y_top, bottom, pw=PIN_W):
         """Metal5 from the cell's bottom edge up to (x, y_top), via stack from `bottom` there."""
         if bottom != "Metal5":
             L.via(net, x, y_top, bottom, "Metal5")
-        L.w("Metal5", net, x - PIN_W // 2, 0, x + PIN_W // 2, y_top + VIA_PAD // 2)
-        L.sh.box("Metal5.pin", x - PIN_W // 2, 0, x + PIN_W // 2, PIN_H)
+        L.w("Metal5", net, x - pw // 2, 0, x + pw // 2, y_top + VIA_PAD // 2)
+        L.sh.box("Metal5.pin", x - pw // 2, 0, x + pw // 2, PIN_H)
         L.sh.text("Metal5.text", net, x, PIN_H // 2)
-        pins[net] = ("Metal5", ((x - PIN_W // 2) / 1000, 0.0, (x + PIN_W // 2) / 1000, PIN_H / 1000))
+        pins[net] = ("Metal5", ((x - pw // 2) / 1000, 0.0, (x + pw // 2) / 1000, PIN_H / 1000))
 
-    def free_x(net, y, x_lo, x_hi, bottom, centre=None):
+    def free_x(net, y, x_lo, x_hi, bottom, centre=None, pw=PIN_W, m5_space=500):
         """x in [x_lo, x_hi] nearest `centre` where a stack bottom..Metal5 at y and a pin line down to 0 clear
         every other net's Metal3..5 shapes."""
         from ..kit.layers import METALS
@@ -395,8 +407,9 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
                 p = AREA_PAD
                 mine = db.Region(db.Box(x - p // 2, y - p // 2, x + p // 2, y + p // 2))
                 if m == "Metal5":
-                    mine.insert(db.Box(x - PIN_W // 2, 0, x + PIN_W // 2, y + p // 2))
-                if not mine.separation_check(others[m], SPACE + 10).is_empty() or not (mine & others[m]).is_empty():
+                    mine.insert(db.Box(x - pw // 2, 0, x + pw // 2, y + p // 2))
+                sp = m5_space if m == "Metal5" else SPACE + 10
+                if not mine.separation_check(others[m], sp).is_empty() or not (mine & others[m]).is_empty():
                     ok = False
                     break
             if ok:
@@ -417,15 +430,17 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
     L.hline("Metal3", "ib_fs", yc2[0], x, x_ib)
     pin_at("ib_fs", x, yc2[0], "Metal3")
     # vss: on the bottom side of a row-S ptap ring near the axis
-    for dn in ("CFP", "CFN", "NSP", "NSN"):
+    for dn in ("CDFP", "CDFN", "NDSP", "NDSN", "CFP", "CFN"):
         r = L.placed[dn].ring
         try:
             x = free_x("vss", r.bottom + rw // 2, r.left + 300, r.right - 300, "Metal1",
-                       centre=(r.left + r.right) // 2)
-            pin_at("vss", x, r.bottom + rw // 2, "Metal1")
+                       centre=(r.left + r.right) // 2, pw=SUPPLY_PIN_W, m5_space=600)
+            pin_at("vss", x, r.bottom + rw // 2, "Metal1", pw=SUPPLY_PIN_W)
             break
         except SorezoError:
             continue
+    else:
+        raise SorezoError("dac layout: no room for the vss pin")
     # vdd: stacks on the ntap rings of the driver PMOS and the bias PMOS, joined by Metal5 (a U open at the
     # bottom: the ib_fs pin line runs inside it)
     pp, pn_ = drv["I2PP"].ring, drv["I2PN"].ring
@@ -447,7 +462,7 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
         x_, y_ = snap((r.left + r.right) // 2), snap(r.top - rw // 2)
         L.via("vdd", x_, y_, "Metal1", "Metal5")
         L.vline("Metal5", "vdd", x_, y_, y_top, w=PIN_W)
-    pin_at("vdd", xb0, yl_, "Metal5")
+    pin_at("vdd", xb0 - (SUPPLY_PIN_W - PIN_W) // 2, yl_, "Metal5", pw=SUPPLY_PIN_W)
     L.pins = pins
     L.L = locals()
     return L
