@@ -115,9 +115,14 @@ def test_top_routing_has_no_shorts_and_the_check_sees_one(tile, tmp_path):
     from sorezo.layout.top_faults import merged_labels, short_pair
     top = tile["top"]
     assert merged_labels(top.gds, "modulator") == []
-    bad, pair = short_pair(top.gds, tmp_path / "short.gds", "modulator", top, pair=("inp", "inn"))
-    assert pair == ("inp", "inn")
-    assert merged_labels(bad, "modulator") == ["inn,inp"]
+    # two labelled (top-level pin) nets on tracks of one channel: the input pair when it has a channel track;
+    # otherwise (inp/inn dropping straight to the tile's bottom edge, as in the floorplan with the hand-drawn
+    # DAC) the clock pair or the quantizer outputs
+    cands = [("inp", "inn"), ("clk", "clkb"), ("q", "qb")]
+    want = next(c for c in cands if any(c[0] in n and c[1] in n for n in top.spans.values()))
+    bad, pair = short_pair(top.gds, tmp_path / "short.gds", "modulator", top, pair=want)
+    assert pair == want
+    assert merged_labels(bad, "modulator") == [",".join(sorted(pair))]
 
 
 def _lvs(args):

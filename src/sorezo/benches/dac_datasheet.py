@@ -95,7 +95,7 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
             "the bias decoupling beside the tails, the bias row on top; pins on Metal5 at the bottom edge under "
             "their tracks. The compact assembler layout of the fourth session (119.6 x 48.7 um) measured "
             "462 / 483 / 438 ps and 3.39 / 3.85 / 3.00 pV*s extracted.",
-            "- Extracted view, tt probe of the internal nodes (fourth session): the switch gates cross about 100 ps "
+            "- Extracted view, tt probe of the internal nodes (fourth session, assembler layout): the switch gates cross about 100 ps "
             "after the data edge (d rises through the 1 kOhm driver resistance into about 40 fF), the switches' "
             "common node cs dips by about 100 mV at the crossing and recovers over about 200 ps, and the output "
             "overshoots by about 12 mV 200 ps after the edge; so settling to 0.5 LSB takes 400-500 ps and the error "
@@ -107,7 +107,14 @@ def write_dac_docs(build: Path = BUILD_DIR, docs: Path = PROJECT_ROOT / "docs") 
             "38 fF of its own) = 152 ps after the current has switched, so 208 ps needs about 10 fF on d and on each "
             "output (a hand-drawn switch core); wider fingers, a two-stage driver and stronger drivers were measured "
             "and not kept (443-471 ps). Every device of a mirror needs the same finger width: a 2 um-finger direct "
-            "tail carried 28 % less current per um than a 6 um-finger main tail (k0 0.210)."]
+            "tail carried 28 % less current per um than a 6 um-finger main tail (k0 0.210).",
+            "- Hand layout, first variant (64.4 x 35.1 um, PORTING.md), extracted tt, edited netlists: 346 ps as "
+            "extracted, 267 ps with every wiring C deleted, 295 ps with every wiring R shorted, 236 ps with both, "
+            "against 197 ps in the schematic with the same bench and integration method (gear and trap give "
+            "196.8 ps on the schematic). After the current has switched the schematic's error is an overshoot "
+            "(5.0 mV 100 ps after a rising edge) decaying with about 23 ps, the extracted one's with about 28 ps "
+            "(cs recovery); a narrower cascode (casc_w_um 0.7) settles in 174 ps in the schematic but leaves the "
+            "reference at -7.5 mV saturation margin."]
     out += ["", f"Run time of the whole chain: {rep.get('runtime_s', float('nan')):.0f} s.", ""]
     path = Path(docs) / "dac" / "datasheet.md"
     write_atomic(path, "\n".join(out))

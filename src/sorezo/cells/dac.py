@@ -1,6 +1,6 @@
 """1-bit NRZ current-steering feedback DAC with the direct DAC-to-quantizer path (paper Fig. 3, Fig. 10).
 
-Topology (all devices drawn from kit layers by the generic assembler, no ideal element):
+Topology (all devices drawn from kit layers, hand-placed in cells/dac_layout.py; no ideal element):
   main path    NT  NMOS tail current source (mirrored from ib_fs), cascoded by NTC (gate vbc);
                NSP/NSN NMOS switch pair on the cascode drain `cs`, drains outp / outn.
   direct path  the same structure scaled by k0 (tail ND / cascode NDC / switches NDSP, NDSN on `cd`),
@@ -162,7 +162,7 @@ def build_circuit(p: DacParams) -> Circuit:
     return Circuit("dac", PINS, tuple(devs))
 
 
-# compact local-routing layout (issue 4): the switch core (cascodes, switches, neutralisation, drivers)
+# compact assembler layout (issue 4; used for driver_stages = 2, the hand layout otherwise): the switch core (cascodes, switches, neutralisation, drivers)
 # and the tails in band 0 so the fast nets (cs, cd, t1, t2, outp/outn, dirp/dirn, gp/gn) stay inside one
 # band (t1/t2 through the edge risers: 90-100 fF, a 9 mV output overshoot 200 ps after each edge); the
 # reference NR/NRC, the cascode bias and the bias decoupling in band 1 (only ib_fs and vbc cross).

@@ -1086,6 +1086,59 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
 4. **Tests** (this session, on the committed cells): `pytest tests/test_dac.py tests/test_subtractor.py
    tests/test_adder.py` 37 passed in 103 s; `tests/test_modulator.py` 25 passed in 66 s (8-core machine at
    load 15-17).
+5. **Feedback DAC: hand-placed layout** (`cells/dac_layout.py`, `dac.draw_layout` for the one-stage driver; the
+   assembler's compact layout stays for driver_stages = 2). Every device is one `draw_mos` strip (via pairs) in
+   its own tie ring (ptap; ntap + NWell for the PMOS), neighbouring rings joined by Metal1 bridges, sources on a
+   supply strapped into their ring; nets on short Metal3 tracks between the rows and Metal4 verticals from the
+   terminal stacks; pins on Metal5 at the bottom edge under their tracks (supplies 2 um wide, as the assembler's
+   supply risers, for the top level's TopVia1 drop; signal pins >= 0.5 um apart). A net-tagged check of
+   Metal3..5 (`DacLayout.check`) runs before the GDS is written. Floorplan, bottom up: channel with gp/gn
+   (one slot, halves), outp, outn, dirp, dirn; the switch row, flipped, `[I2NP] NDSP CDFP CFP NSP | NSN CFN CDFN
+   NDSN [I2NN]` (every gp-gated device left of the axis, every gn-gated one right: no gate crossing; the switch
+   pair at the axis under the cascode) with the driver PMOS above their NMOS; channel cs/cd/vbc; cascodes
+   NTC, NDC; channel ib_fs; tails NT, ND (t1/t2 straight Metal4 verticals) with CDI / CDC beside them; channel
+   ib_fs/vbc/pb/nr; the bias row. The planted fault (NT at half its fingers) is drawn by the same code (NDC
+   then sits beside NTC and ND over it).
+   Flow run (build/dac/report.json, docs/dac/datasheet.md): 60.0 x 35.5 um (2.13e-3 mm2; assembler 119.6 x
+   48.7 um), DRC 0, LVS match, PEX 126 fingers, 483 C (170 fF; assembler 538 fF), 2003 R.
+
+   | row | schematic tt/ss/ff | extracted tt/ss/ff (assembler layout) | limit |
+   |---|---|---|---|
+   | settling | 197 / 204 / 190 ps | 331 / 344 / 318 (462 / 483 / 438) | <= 208 FAIL |
+   | glitch area | 1.50 / 1.71 / 1.33 pV*s | 2.50 / 2.81 / 2.25 (3.39 / 3.85 / 3.00) | <= 2.1 FAIL |
+   | full-scale error | +0.65 / -0.34 / +1.72 % | +1.64 / +0.65 / +2.77 (-3.3 / -4.2 / -2.3) | +-10 |
+   | k0 error | -0.26 / -0.26 / -0.27 % | +0.27 / +0.25 / +0.25 (+1.7) | +-5 |
+   | code-dependent area | 0.008 pV*s | 0.006 / 0.004 / 0.014 | <= 0.26 |
+   | Zout at 300 MHz | 68.5 / 69.7 / 67.9 kohm | 27.9 / 28.2 / 27.8 (12.7) | >= 10 |
+   | power | 0.385 / 0.380 / 0.390 mW | 0.395 / 0.390 / 0.400 | <= 1 |
+
+   - *Wiring per net* (first variant, sum of the PEX netlist's capacitors on the net, coupling included):
+     outp 8.4, outn 10.7, dirp 16.4, dirn 12.8, d and db 4.1, gp 5.9, gn 5.2, cs 12.5 (10.7 with the switch
+     pair moved to the axis), vbc 10.3, t1 8.7, cd 8.7, ib_fs 29.4 fF; the assembler's outputs had 30-38 fF.
+     The first variant (CDI / CDC at the ends of the bias row, 64.4 x 35.1 um) measured 346 ps / 2.52 pV*s
+     at extracted tt, 338 ps / 2.51 pV*s with the switch pair at the axis.
+   - *What is left (first variant, extracted tt, edited netlists, same bench)*: 346 ps as extracted; every
+     wiring C deleted 267 ps; every wiring R shorted 295 ps; both 236 ps, against 197 ps in the schematic
+     (gear and trap both 196.8 ps on the schematic, so not the integration method). So even a layout without
+     wiring would fail the row; the 39 ps between the schematic and the wire-free extracted devices are not
+     explained (junction areas of the switches and cascodes agree with the model's ng formula; v(d) reaches
+     0.6 V 1 ps later; the output's 50 % point is 9 ps later). After the current has switched the error is an
+     overshoot decaying with the cs recovery: schematic 5.0 mV at 100 ps after a rising edge, 0.92 mV at 150,
+     0.10 mV at 200 (tolerance 0.098 mV), about 23 ps per e-fold; wire-free extracted 6.4 / 2.5 / 0.41 mV
+     (about 28 ps); as extracted -10.7 / 7.5 / 2.5 mV and 0.6 mV at 250 ps.
+   - *Schematic probes for the next step (tt only)*: casc_w_um 0.7 -> 174 ps, but the reference at -7.5 mV
+     saturation margin; 1.0 -> 184 ps, 15.9 mV (row 30 mV); sw_nf 8 -> 203 ps; sw_nf 4 -> 194 ps;
+     inv2_p_nf 6 -> 210 ps. The cascode's drain capacitance on cs is the lever, traded against the headroom row
+     (a separate, lower-overdrive reference cascode bias would be needed); not done this session.
+   - *PEX finding (flows/pex.py, shared; not changed)*: Magic writes as=0 ps=0 on one terminal of every finger
+     of the d = s MOS capacitors (neutralisation CFP/CFN/CDFP/CDFN, decoupling CDI/CDC); the kit's model
+     subcircuit (sg13g2_moslv_mod.lib) then recomputes both as and ad from its own formula (as = 0 means "not
+     given"), so those fingers get as = ad = w z1 (0.102 p for a 0.3 um finger) instead of the extracted ad:
+     about 0.45 pm2 more junction on each output than the schematic's estimate (about 1 fF). Small here, but
+     every extracted MOS capacitor is affected; the owner of pex.py should look at it.
+   - *Top level*: with the smaller DAC the automatic floorplan gives a 659.2 x 451.0 um tile (fill off) in which
+     inp/inn drop straight to the bottom edge and have no channel track; `test_top_routing_has_no_shorts_...`
+     now shorts ep/en when inp/inn have no track (the check still fails when the short is not seen).
 
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
