@@ -33,8 +33,8 @@ import klayout.db as db
 from ..errors import SorezoError
 from ..kit.rules import R
 from ..layout.assemble import LayoutResult
-from ..layout.mos import COL_PITCH, RING_MARGIN, draw_mos
-from ..layout.primitives import AREA_PAD, VIA, VIA_PAD, VIA_PITCH, Shapes, nm, snap, via_stack, write_gds_atomic
+from ..layout.mos import draw_mos
+from ..layout.primitives import AREA_PAD, VIA_PAD, VIA_PITCH, Shapes, nm, snap, via_stack, write_gds_atomic
 
 N_VIA = 2
 RING_GAP = 400                       # between two tie rings of the same kind (Act.b, M1.b, pSD)
@@ -371,13 +371,13 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
         for a, b in zip(srt, srt[1:]):
             if a.d.kind == b.d.kind:
                 L.bridge(a, b)
-    L.bridge(drv["I2PP"], drv["I2PP"]) if False else None
     # vertical vss bridges between rows (centre devices)
     L.bridge(L.placed["NSP"], ntc)
     L.bridge(L.placed["NSN"], ntc)
     L.bridge(ntc, nt)
     L.bridge(ndc, nd_)
-    L.bridge(nt, L.placed["NR"]) if _overlap_x(nt, L.placed["NR"]) else None
+    if _overlap_x(nt, L.placed["NR"]):
+        L.bridge(nt, L.placed["NR"])
     # ---------------- pins (Metal5 at the bottom edge) and supplies ----------------
     rw = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
     pins = {}
@@ -464,7 +464,6 @@ def draw_dac_layout(circuit, gds_path: Path, top: str) -> LayoutResult:
         L.vline("Metal5", "vdd", x_, y_, y_top, w=PIN_W)
     pin_at("vdd", xb0 - (SUPPLY_PIN_W - PIN_W) // 2, yl_, "Metal5", pw=SUPPLY_PIN_W)
     L.pins = pins
-    L.L = locals()
     return L
 
 
