@@ -1128,17 +1128,19 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
      (about 28 ps); as extracted -10.7 / 7.5 / 2.5 mV and 0.6 mV at 250 ps.
    - *Schematic probes for the next step (tt only)*: casc_w_um 0.7 -> 174 ps, but the reference at -7.5 mV
      saturation margin; 1.0 -> 184 ps, 15.9 mV (row 30 mV); sw_nf 8 -> 203 ps; sw_nf 4 -> 194 ps;
-     inv2_p_nf 6 -> 210 ps. The cascode's drain capacitance on cs is the lever, traded against the headroom row
+     inv2_p_nf 6 -> 210 ps. The cascode's drain capacitance on cs looks like the lever, traded against the headroom row
      (a separate, lower-overdrive reference cascode bias would be needed); not done this session.
-   - *PEX finding (flows/pex.py, shared; not changed)*: Magic writes as=0 ps=0 on one terminal of every finger
+   - *PEX finding (flows/pex.py, shared; not changed)*: Magic writes as=0 ps=0 on one terminal of each finger
      of the d = s MOS capacitors (neutralisation CFP/CFN/CDFP/CDFN, decoupling CDI/CDC); the kit's model
      subcircuit (sg13g2_moslv_mod.lib) then recomputes both as and ad from its own formula (as = 0 means "not
      given"), so those fingers get as = ad = w z1 (0.102 p for a 0.3 um finger) instead of the extracted ad:
-     about 0.45 pm2 more junction on each output than the schematic's estimate (about 1 fF). Small here, but
+     about 0.45 pm2 more junction on each output than the schematic's estimate (by hand about 1 fF; not
+     simulated separately). Small here, but
      every extracted MOS capacitor is affected; the owner of pex.py should look at it.
    - *Top level*: with the smaller DAC the automatic floorplan gives a 659.2 x 451.0 um tile (fill off) in which
      inp/inn drop straight to the bottom edge and have no channel track; `test_top_routing_has_no_shorts_...`
-     now shorts ep/en when inp/inn have no track (the check still fails when the short is not seen).
+     (tests/test_modulator.py) now shorts the first labelled pair that has a track (inp/inn, else clk/clkb, else
+     q/qb) and still fails when the short is not seen (ep/en carry no label: merged_labels cannot see them).
 
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
