@@ -334,3 +334,26 @@ def test_interface_cells_drc_lvs(tmp_path):
     for (name, _, _), d, l in zip(jobs, drc, lvs):
         assert d.errors == 0, (name, d.by_rule)
         assert l.match, (name, l.reasons[:10])
+
+
+def test_merged_fingers_give_the_same_operating_point(tile, tmp_path):
+    """The extracted view of the modulator transients (C only, parallel fingers merged into one instance
+    with m, flows/pex.merge_parallel_fingers): the merge must be exact for the model. The bias cell (mirrors
+    of many fingers) extracted C only, then .op with the fingers and merged: every pin current the same,
+    and the merge must have merged (fewer instances than fingers)."""
+    if not shutil.which("magic") or not shutil.which("ngspice"):
+        pytest.skip("magic / ngspice not available")
+    from sorezo.flows.pex import merge_parallel_fingers, run_pex, sim_check
+    c = tile["h"].cells[BIAS_CELL]
+    pins = list(c.pins)
+    r = run_pex(tile["leaves"][BIAS_CELL].gds, BIAS_CELL, pins, tmp_path / "pex", rc=False, merge=True)
+    assert r.n_instances_merged < r.n_devices / 2, (r.n_devices, r.n_instances_merged)
+    fingers = tmp_path / "pex" / f"{BIAS_CELL}_pex.spice"
+    text, st = merge_parallel_fingers(fingers.read_text())
+    assert st["instances_out"] == r.n_instances_merged
+    on = ("vdd", "ibias")
+    a = sim_check(fingers, BIAS_CELL, pins, tmp_path / "op_f", vdd_pins=on)
+    b = sim_check(r.netlist, BIAS_CELL, pins, tmp_path / "op_m", vdd_pins=on)
+    assert abs(a["i_vdd"]) > 1e-5, a            # the mirrors conduct
+    for k, v in a.items():
+        assert abs(b[k] - v) <= 1e-6 * abs(a["i_vdd"]) + 1e-12, (k, v, b[k])

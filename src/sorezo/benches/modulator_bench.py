@@ -73,7 +73,10 @@ class TranSetup:
         return self.fclk_hz / 4 + self.tone_bin * self.fclk_hz / self.n_rec
 
 
-def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranSetup, out: str) -> str:
+def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranSetup, out: str,
+         probes: bool = True) -> str:
+    """probes=False: only the output bits are written (the flat extracted netlist has no internal net
+    names: the flattening keeps the tile's pin labels only, so v(xmod.yp) does not exist there)."""
     T = 1.0 / s.fclk_hz
     tr = s.t_edge_ps * 1e-12
     lines = [f"* sorezo modulator transient, corner {corner.name}", corner.lib_lines().rstrip(),
@@ -100,7 +103,7 @@ def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranS
               f"tran {s.max_step_ps}p {t_stop} 0 {s.max_step_ps}p",
               f"meas tran iavg avg i(Vdd) from={s.n_settle * T} to={t_stop}",
               'echo "SOREZO i_vdd_avg $&iavg"',
-              f"wrdata {out} v(q)-v(qb) v(xmod.yp)-v(xmod.yn) v(xmod.ep)-v(xmod.en)",
+              f"wrdata {out} v(q)-v(qb)" + (" v(xmod.yp)-v(xmod.yn) v(xmod.ep)-v(xmod.en)" if probes else ""),
               'echo "SOREZO done 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -161,13 +164,14 @@ def psd_plot(m: dict, path: Path, title: str):
 
 
 def run_tran(dut: Path, pins: tuple[str, ...], workdir: Path, corner: Corner, codes: dict,
-             s: TranSetup = TranSetup(), name: str = "tran", timeout_s: float = 4 * 3600) -> dict:
+             s: TranSetup = TranSetup(), name: str = "tran", timeout_s: float = 4 * 3600,
+             probes: bool = True) -> dict:
     """Run the transient; return power, bits, PSD metrics."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = f"{name}.dat"
     (workdir / out).unlink(missing_ok=True)
-    run_deck(deck(dut, pins, corner, codes, s, out), workdir, name, timeout_s=timeout_s)
+    run_deck(deck(dut, pins, corner, codes, s, out, probes), workdir, name, timeout_s=timeout_s)
     return analyse_tran(workdir, corner, codes, s, name)
 
 
@@ -185,7 +189,8 @@ def analyse_tran(workdir: Path, corner: Corner, codes: dict, s: TranSetup, name:
     bits = sample_bits(t, vq, s)
     res = {"corner": corner.name, "codes": codes, "power_mw": -i_avg * corner.vdd_v * 1e3,
            "i_vdd_ma": -i_avg * 1e3, "n_cycles": s.n_cycles, "f_in_hz": s.f_in_hz, "amp_v": s.amp_v,
-           "y_rms_mv": float(np.std(d[:, 3]) * 1e3), "e_rms_mv": float(np.std(d[:, 5]) * 1e3),
+           "y_rms_mv": float(np.std(d[:, 3]) * 1e3) if d.shape[1] >= 6 else None,
+           "e_rms_mv": float(np.std(d[:, 5]) * 1e3) if d.shape[1] >= 6 else None,
            "bits": bits.astype(int).tolist()}
     if len(bits) >= s.n_settle + 32:
         s2 = s if len(bits) >= s.n_cycles else TranSetup(**{**s.__dict__, "n_cycles": len(bits)})
@@ -254,3 +259,32 @@ def resonator_wiring_check(ph: dict, p) -> dict:
         all(abs(_wrap(v + 90)) <= 45 for k, v in res.items() if k.startswith("l"))
     res["wiring_matches_model"] = bool(ok and ph["has_quad"])
     return res
+
+
+def in_place_ac(dut: Path, pins: tuple[str, ...], workdir: Path, corner: Corner, codes: dict, vin_cm: float,
+                name: str = "inplace_ac") -> dict:
+    """The resonators in place on any view of the closed-loop netlist (schematic bench netlist or the
+    extracted one with its nets named, `run_pex(net_labels=...)`): the loop is opened at the quantizer
+    output by holding q / qb at the supplies (bench sources on the output pins; the DAC's data are q / qb),
+    clock static, .ac 250..380 MHz of every stage node against the differential input, then the
+    scaling's own reading (`in_situ_ac`: each stage from its source node, peak, Q, phase).
+    Returns the complex responses (key "ac") and the in-place figures (key "in_situ")."""
+    from ..cells.modulator_scaling import AC_NODES, _codes_conn
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    v = corner.vdd_v
+    pairs = sorted({n[:-1] for n in AC_NODES})
+    vec = " ".join(f"v(xmod.{x}p)-v(xmod.{x}n)" for x in pairs)
+    lines = [f"* modulator in place .ac (loop held at q), corner {corner.name}", corner.lib_lines().rstrip(),
+             f".include {Path(dut).resolve()}", f"Vdd vdd 0 {v}", "Vss vss 0 0", f"Vcode vcode 0 {v}",
+             "Iib vcode ibias 10u", "Vclk clk 0 0", f"Vclkb clkb 0 {v}", f"Vq q 0 {v}", "Vqb qb 0 0",
+             f"Vip inp 0 dc {vin_cm} ac 0.5", f"Vin inn 0 dc {vin_cm} ac -0.5",
+             f"Xmod {' '.join(_codes_conn(pins, codes))} modulator", ".options klu rshunt=1e12", ".control",
+             "ac lin 1041 250e6 380e6", f"wrdata {name}.dat {vec}", 'echo "SOREZO done 1"', ".endc", ".end"]
+    (workdir / f"{name}.dat").unlink(missing_ok=True)
+    run_deck("\n".join(lines) + "\n", workdir, name, timeout_s=3600)
+    d = np.loadtxt(workdir / f"{name}.dat")
+    ac = {"f": d[:, 0]}
+    for i, x in enumerate(pairs):
+        ac[x] = d[:, 1 + 3 * i] + 1j * d[:, 2 + 3 * i]
+    return ac

@@ -256,17 +256,38 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
                                      "pex_total_cap_ff": pex.total_cap_f * 1e15, "pex_res": pex.n_res,
                                      "pex_s": pex.runtime_s, "pex_padded_pins": pex.padded_pins})
             report["files"]["pex"] = str(pex.netlist)
-            views["extracted"] = pex.netlist
+            # the view the extracted transients run on: C only, nets named, parallel fingers merged
+            log(f"[{CELL}] PEX (Magic, C only, nets named after the schematic, parallel fingers merged)")
+            pc = run_pex(v.gds, CELL, list(h.pins), d / "pex_c", rc=False, timeout_s=4 * 3600,
+                         net_labels=net_labels_for(h, v.top.placements), merge=True)
+            log(f"[{CELL}] PEX C only: {pc.n_devices} fingers -> {pc.n_instances_merged} instances, {pc.n_caps} C "
+                f"({pc.total_cap_f * 1e15:.0f} fF) ({pc.runtime_s:.0f} s)")
+            report["layout"].update({"pex_c_fingers": pc.n_devices, "pex_c_instances": pc.n_instances_merged,
+                                     "pex_c_caps": pc.n_caps, "pex_c_total_cap_ff": pc.total_cap_f * 1e15,
+                                     "pex_c_s": pc.runtime_s})
+            report["files"]["pex_c"] = str(pc.netlist)
+            views["extracted"] = pc.netlist
     write_atomic(d / "report.json", json.dumps(report, indent=1, default=_plain))
     ext = {k: v_ for k, v_ in views.items() if k != "schematic"}
     report["views"] = {}
-    if ext and form == "long":
-        ext_corners = corners if extracted_corners is None else extracted_corners
+    if ext:
+        # the extracted cells trim elsewhere (other tank capacitance): in-place trim on the extracted view
+        # itself (tt), from the schematic's codes; the short form runs one tt transient (toggling, power),
+        # the long form the noise-shaping run on the schematic's stimulus (extracted_shaping or form long)
+        ext_codes = dict(codes_by_corner)
+        if "tt" in codes_by_corner:
+            try:
+                ct, rec_t = extracted_trim(ext["extracted"], h.pins, p, codes_by_corner["tt"], d / "bench" / "ext_trim",
+                                           scaling_rec, log)
+                ext_codes["tt"] = ct
+                report["extracted_trim"] = rec_t
+            except Exception as e:      # the run goes on with the schematic's codes, and says so
+                report["extracted_trim"] = {"error": str(e).splitlines()[0][:200]}
+                log(f"[{CELL}] extracted in-place trim not done: {e}")
+        ext_corners = (corners if form == "long" else ("tt",)) if extracted_corners is None else extracted_corners
+        shape_ext = shaping_corner if (extracted_shaping or form == "long") else None
         report["views"].update(run_transients(ext, h.pins, d / "bench", ext_corners, form, log, build,
-                                              shaping_corner if extracted_shaping else None,
-                                              max(1, jobs - 1), True, codes_by_corner, amp_v))
-    elif ext:
-        log(f"[{CELL}] extracted transients: long form only (`sorezo run --cell modulator --long`)")
+                                              shape_ext, max(1, jobs - 1), True, ext_codes, amp_v))
     report["views"].update(sch_future.result())
     pool.shutdown()
     beh_psd = None
@@ -305,13 +326,58 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
 
 def tran_setups(form: str, view: str = "schematic") -> tuple[TranSetup, TranSetup]:
     """(power run, noise-shaping run). Power: supply current averaged over the run after start-up. The
-    extracted netlist (about 12k transistor fingers, 10^5 R and C) is some 20x slower per cycle than the
-    schematic: its power runs are a few cycles long (short form)."""
+    extracted view (C only, parallel fingers merged: 626 device instances, 18.7k C) runs a 64-cycle power
+    and toggling run in the short form; its long-form shaping run has the schematic short form's stimulus
+    (320 cycles, same tone), so that the two and the behavioural loop compare on one record."""
+    if view == "extracted":
+        return TranSetup(n_cycles=64, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
     if form == "long":
         return TranSetup(n_cycles=96, n_settle=32), TranSetup(n_cycles=1088, n_settle=64)
-    if view == "extracted":
-        return TranSetup(n_cycles=6, n_settle=2), TranSetup(n_cycles=320, n_settle=64)
     return TranSetup(n_cycles=48, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
+
+
+def net_labels_for(h, placements: dict) -> list:
+    """run_pex(net_labels=...) for the tile: each placed instance's pins named after the top-level nets."""
+    return [(placements[i.name][0], placements[i.name][1], i.cell, dict(zip(h.cells[i.cell].pins, i.nets)))
+            for i in h.instances if i.name in placements]
+
+
+def extracted_trim(net: Path, pins, p, codes: dict, workdir: Path, scaling_rec: dict | None, log=print,
+                   corner: str = "tt") -> tuple[dict, dict]:
+    """In-place trim of the three resonators on the extracted view (`in_place_ac`: the loop held at q, .ac of
+    the extracted netlist), targets as the schematic's (the loop's resonator frequencies, the resonator
+    report's Q). Starts from the schematic's codes; when R1 is off by more than 5 % the f0 and Q codes are
+    first scaled by (f_target / f_peak)^2 (the tank frequency goes with the transconductance, about the
+    square root of the bias current). Returns (codes, record with the schematic codes' in-place figures)."""
+    from ..cells.modulator_scaling import in_situ_ac, trim_in_situ
+    from .modulator_bench import in_place_ac
+    workdir = Path(workdir)
+    cn = Corner(corner)
+    lp = (scaling_rec or {}).get("final", {}).get("loop") or {}
+    f_res = tuple(x * 1e6 for x in lp.get("f_res_MHz", (300.0, 300.0, 300.0)))
+    q_t = float((scaling_rec or {}).get("resonator", {}).get("q", 40.0))
+    fn = lambda cc, tag: in_place_ac(net, tuple(pins), workdir / tag, cn, cc, p.vin_cm_v)
+    pick = lambda ins: {k: {q: ins[k][q] for q in ("f_peak_mhz", "q_signed", "phase_x_deg", "gain_300")}
+                        for k in ("r1", "r2", "r3")}
+    t0 = time.time()
+    ins0 = in_situ_ac(fn(codes, "schematic_codes"), 1.0)
+    rec = {"schematic_codes": dict(codes), "at_schematic_codes": pick(ins0)}
+    log(f"[{CELL}] extracted view, schematic codes in place: " + "; ".join(
+        f"R{k} {ins0[f'r{k}']['f_peak_mhz']:.1f} MHz Q {ins0[f'r{k}']['q_signed']:.1f}" for k in (1, 2, 3)))
+    c0 = dict(codes)
+    ratio = (f_res[0] / 1e6 / ins0["r1"]["f_peak_mhz"]) ** 2
+    if abs(ratio - 1) > 0.1:
+        for k in (1, 2, 3):
+            c0[f"f0_{k}"] = max(1, int(round(codes.get(f"f0_{k}", codes["f0"]) * ratio)))
+            c0[f"q_{k}"] = max(0, int(round(codes.get(f"q_{k}", codes["q"]) * ratio)))
+    rec["start_codes"] = c0
+    ct, tr = trim_in_situ(p, workdir, cn, c0, p.vin_cm_v, q_t, f_res, log=log, ac_fn=fn)
+    rec.update({"codes": ct, "in_place": pick(tr["in_situ"]), "history": tr["history"], "seconds": time.time() - t0,
+                "targets_mhz": [x / 1e6 for x in f_res], "q_target": q_t})
+    log(f"[{CELL}] extracted view trimmed in place ({rec['seconds']:.0f} s): " + "; ".join(
+        f"R{k} {rec['in_place'][f'r{k}']['f_peak_mhz']:.1f} MHz Q {rec['in_place'][f'r{k}']['q_signed']:.1f} "
+        f"codes {ct[f'f0_{k}']}/{ct[f'q_{k}']}" for k in (1, 2, 3)))
+    return ct, json.loads(json.dumps(rec, default=float))
 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,

@@ -562,13 +562,14 @@ def measure_delay(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict
 
 def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict, vin_cm: float,
                  q_target: float, f_target_hz: float | tuple = F0_HZ, steps: int = 12,
-                 log=print) -> tuple[dict, dict]:
+                 log=print, ac_fn=None) -> tuple[dict, dict]:
     """Per-resonator f0 / Q codes found on the open-loop modulator itself (the resonator-alone codes put the
     resonators elsewhere in place: other loads, other trim references). Secant steps on f_peak in code_f0,
     then on 1/Q in code_q, then f again (one axis at a time, slopes first from two perturbed .ac runs); the
     best codes seen are kept. f_target_hz: one frequency for all, or one per resonator (the loop's resonator
     frequencies: the NTF's zeros are spread, 296 / 300 / 304 MHz). Returns (codes with f0_k / q_k entries,
-    record)."""
+    record). ac_fn(codes, tag) -> the open-loop .ac dict of another view (the extracted netlist in place,
+    `modulator_bench.in_place_ac`); by default the schematic open-loop netlist (`open_loop_ac`)."""
     from ..benches.modulator_bench import _lsbs
     mx = {k: v.max_code for k, v in _lsbs().items()}
     c = dict(codes)
@@ -578,7 +579,7 @@ def trim_in_situ(p: ModulatorParams, workdir: Path, corner: Corner, codes: dict,
     wd = Path(workdir)
 
     def meas(cc, tag):
-        ins = in_situ(open_loop_ac(p, wd / tag, corner, cc, vin_cm), p)
+        ins = in_situ(ac_fn(cc, tag) if ac_fn else open_loop_ac(p, wd / tag, corner, cc, vin_cm), p)
         return ins, {k: np.array([ins[f"r{k}"]["f_peak_mhz"] * 1e6, 1.0 / ins[f"r{k}"].get("q_signed", ins[f"r{k}"]["q"])])
                      for k in (1, 2, 3)}
 

@@ -35,10 +35,11 @@ class PexResult:
     extra_ports: list[str] = field(default_factory=list)   # Magic ports not in the pin list (made internal)
     child_labels: list[str] = field(default_factory=list)  # pins found only as subcell labels
     n_floating: int = 0   # capacitor-only nodes tied to ground by 1 Tohm
+    n_instances_merged: int | None = None   # merge=True: device instances after merging parallel fingers
     log: Path | None = None
 
 
-def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
+def flatten_gds(gds: Path, top: str, pins: list[str], out: Path, net_labels: list | None = None) -> list[str]:
     """Write a flat copy of `top` (KLayout) for Magic; return the pins labelled only inside subcells.
 
     Magic's own `flatten` (with or without -dotoplabels) and `gds flatglob *` lost or prefixed the
@@ -57,6 +58,8 @@ def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
     layers = list(ly.layer_indexes())
     top_texts = {sh.text_string for li in layers for sh in cell.shapes(li).each(kdb.Shapes.STexts)}
     from_child = set(pins) - top_texts
+    if net_labels:
+        _add_net_labels(ly, cell, layers, net_labels, set(pins))
     for ci in cell.called_cells():
         c = ly.cell(ci)
         for li in layers:
@@ -70,6 +73,33 @@ def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
             ly.delete_cell(other)
     ly.write(str(out))
     return sorted(from_child & {sh.text_string for li in layers for sh in cell.shapes(li).each(kdb.Shapes.STexts)})
+
+
+def _add_net_labels(ly, cell, layers, net_labels: list, pins: set):
+    """Opt-in (net_labels given): name the top's internal nets after the schematic. net_labels lists
+    (lower-left x, y in um of a placed instance's bbox, child cell name, {child pin: top net}); each pin
+    text of that child is copied to the top cell, transformed and renamed to the top net (top pins are
+    labelled already and skipped). Without it the flat extraction names internal nets by position only
+    (a_12345_678), so a bench cannot probe them."""
+    import klayout.db as kdb
+    want = {(round(x * 1000), round(y * 1000), c): conns for x, y, c, conns in net_labels}
+    found = 0
+    for inst in list(cell.each_inst()):
+        child = ly.cell(inst.cell_index)
+        bb = inst.bbox()
+        conns = want.get((bb.left, bb.bottom, child.name))
+        if conns is None:
+            continue
+        found += 1
+        for li in layers:
+            for sh in child.shapes(li).each(kdb.Shapes.STexts):
+                net = conns.get(sh.text_string)
+                if net and net not in pins:
+                    tt = sh.text.transformed(inst.cplx_trans if inst.is_complex() else inst.trans)
+                    tt.string = net
+                    cell.shapes(li).insert(tt)
+    if found != len(want):
+        raise SorezoError(f"net labels: {len(want) - found} of {len(want)} placed instances not found in the GDS")
 
 
 def _tcl(gds: Path, top: str, raw: str, rc: bool) -> str:
@@ -201,8 +231,11 @@ def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
 
 
 def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True,
-            timeout_s: float = 1800) -> PexResult:
-    """Extract `top` from `gds` into `out_dir/<top>_pex.spice` with ports in `pins` order."""
+            timeout_s: float = 1800, net_labels: list | None = None, merge: bool = False) -> PexResult:
+    """Extract `top` from `gds` into `out_dir/<top>_pex.spice` with ports in `pins` order.
+    Opt-in (defaults keep every cell's extraction unchanged): net_labels names internal nets after the
+    schematic (`_add_net_labels`); merge=True also writes `out_dir/<top>_pexm.spice` with parallel fingers
+    merged (`merge_parallel_fingers`; exact for the model) and returns that one as the netlist."""
     magic = shutil.which("magic")
     if not magic:
         raise SorezoError("PEX needs Magic: 'magic' not found on PATH")
@@ -221,7 +254,7 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
     raw = "magic_raw.spice"
     script = work / "pex.tcl"
     flat = work / f"{top}_flat.gds"
-    child_labels = flatten_gds(gds, top, list(pins), flat)
+    child_labels = flatten_gds(gds, top, list(pins), flat, net_labels)
     script.write_text(_tcl(flat, top, raw, rc))
     t0 = time.monotonic()
     try:
@@ -243,6 +276,11 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
         raise SorezoError(f"PEX of {top}: extraction produced no devices; see {log}")
     netlist = out_dir / f"{top}_pex.spice"
     write_atomic(netlist, text)
+    if merge:
+        mtext, mst = merge_parallel_fingers(text)
+        netlist = out_dir / f"{top}_pexm.spice"
+        write_atomic(netlist, mtext)
+        st["n_instances_merged"] = mst["instances_out"]
     return PexResult(netlist=netlist, runtime_s=runtime, log=log, child_labels=child_labels, **st)
 
 
@@ -268,3 +306,64 @@ def sim_check(netlist: Path, top: str, pins: list[str], workdir: Path, vdd_pins:
     if bad:
         raise SorezoError(f"PEX netlist of {top} does not solve an operating point: {bad[0]}")
     return res
+
+
+_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def merge_parallel_fingers(text: str) -> tuple[str, dict]:
+    """Merge parallel fingers of one device into one instance with a multiplier (opt-in; run_pex's output
+    is unchanged). Fingers merge when their model, gate, bulk, drain/source pair (either orientation: the
+    kit's PSP model is source/drain symmetric), W, L and every other parameter but the diffusion
+    geometry agree; the merged card has m = the sum of the fingers' m and the m-weighted mean of
+    AD/AS/PD/PS (a finger of the other orientation has its D/S geometry swapped). PSP's `mult` scales
+    the channel and the junctions together and the junction charge and current are linear in the
+    areas and perimeters, so the merge is exact for the model (no approximation): it only cuts the
+    number of device instances the simulator evaluates. Returns (text, {"fingers_in", "instances_out"})."""
+    lines = _join_continuations(text)
+    groups: dict = {}
+    order: list = []
+    out: list = []
+    n_in = 0
+    for l in lines:
+        tok = l.split()
+        if not tok or tok[0][:1].upper() != "X" or "$" in l:
+            out.append(l)
+            continue
+        pos = [t for t in tok if "=" not in t]
+        if len(pos) != 6 or pos[5] not in _MOS_MODELS:
+            out.append(l)
+            continue
+        n_in += 1
+        name, d, g, s, b, model = pos
+        par = {}
+        for t in tok:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                par[k.lower()] = v
+        geo = {k: _value(par.pop(k)) if k in par else 0.0 for k in ("ad", "as", "pd", "ps")}
+        m = _value(par.pop("m")) if "m" in par else 1.0
+        if d > s:
+            d, s = s, d
+            geo = {"ad": geo["as"], "as": geo["ad"], "pd": geo["ps"], "ps": geo["pd"]}
+        key = (model, g, b, d, s, tuple(sorted(par.items())))
+        if key not in groups:
+            groups[key] = [name, 0.0, {k: 0.0 for k in geo}, par]
+            order.append(key)
+            out.append(("MERGED", key))
+        gr = groups[key]
+        gr[1] += m
+        for k, v in geo.items():
+            gr[2][k] += m * v
+    text_out = []
+    for l in out:
+        if isinstance(l, tuple):
+            model, g, b, d, s, _ = l[1]
+            name, m, geo, par = groups[l[1]]
+            ps_ = " ".join(f"{k}={v}" for k, v in par.items())
+            gs = " ".join(f"{k}={geo[k] / m:.6g}" for k in ("ad", "pd", "as", "ps"))
+            mm = f" m={m:g}" if m != 1 else ""
+            text_out.append(f"{name} {d} {g} {s} {b} {model} {gs} {ps_}{mm}")
+        else:
+            text_out.append(l)
+    return "\n".join(text_out) + "\n", {"fingers_in": n_in, "instances_out": len(groups)}
