@@ -74,9 +74,10 @@ class TranSetup:
 
 
 def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranSetup, out: str,
-         probes: bool = True) -> str:
-    """probes=False: only the output bits are written (the flat extracted netlist has no internal net
-    names: the flattening keeps the tile's pin labels only, so v(xmod.yp) does not exist there)."""
+         probes: bool = True, klu: bool = False) -> str:
+    """probes=False: only the output bits are written (a flat extraction without `net_labels` has no
+    internal net names, so v(xmod.yp) does not exist there). klu: the KLU sparse solver (the extracted
+    view: 64 cycles in 849 s with KLU, the default solver had not finished at 944 s, same load)."""
     T = 1.0 / s.fclk_hz
     tr = s.t_edge_ps * 1e-12
     lines = [f"* sorezo modulator transient, corner {corner.name}", corner.lib_lines().rstrip(),
@@ -99,7 +100,7 @@ def deck(dut: Path, pins: tuple[str, ...], corner: Corner, codes: dict, s: TranS
     lines.append(f"Xmod {' '.join(conn)} modulator")
     lines += ["Cq q 0 5f", "Cqb qb 0 5f"]
     t_stop = s.n_cycles * T
-    lines += [".options method=gear", ".control",
+    lines += [".options method=gear" + (" klu" if klu else ""), ".control",
               f"tran {s.max_step_ps}p {t_stop} 0 {s.max_step_ps}p",
               f"meas tran iavg avg i(Vdd) from={s.n_settle * T} to={t_stop}",
               'echo "SOREZO i_vdd_avg $&iavg"',
@@ -165,13 +166,13 @@ def psd_plot(m: dict, path: Path, title: str):
 
 def run_tran(dut: Path, pins: tuple[str, ...], workdir: Path, corner: Corner, codes: dict,
              s: TranSetup = TranSetup(), name: str = "tran", timeout_s: float = 4 * 3600,
-             probes: bool = True) -> dict:
+             probes: bool = True, klu: bool = False) -> dict:
     """Run the transient; return power, bits, PSD metrics."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = f"{name}.dat"
     (workdir / out).unlink(missing_ok=True)
-    run_deck(deck(dut, pins, corner, codes, s, out, probes), workdir, name, timeout_s=timeout_s)
+    run_deck(deck(dut, pins, corner, codes, s, out, probes, klu), workdir, name, timeout_s=timeout_s)
     return analyse_tran(workdir, corner, codes, s, name)
 
 

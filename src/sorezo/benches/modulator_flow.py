@@ -167,6 +167,40 @@ def psd_compare_plot(m_ckt: dict, m_beh: dict, path: Path, title: str):
     plt.close(fig)
 
 
+def three_way(runs: list, png: Path, title: str, note: str = "") -> dict:
+    """runs = [(label, result row with the PSD measures, psd metrics or None)]: the rows of the datasheet's
+    extracted / schematic / behavioural table and their PSD overlay."""
+    keys = ("shaping_db", "inband_psd_db", "flank_psd_db", "sndr_coarse_db", "max_bin_share", "ones_fraction",
+            "power_mw", "runtime_s", "cycles", "noise_shaped", "toggles_after_settle")
+    rows = [{"run": lab, **{k: r.get(k) for k in keys if k in r}} for lab, r, _ in runs]
+    curves = [(m, lab) for lab, _, m in runs if m]
+    if curves:
+        psd_compare_views_plot(curves, png, title)
+    return {"rows": rows, "png": str(png) if curves else None, "note": note}
+
+
+def psd_compare_views_plot(curves: list, path: Path, title: str):
+    """PSD of several runs on one stimulus: curves = [(metrics, label)]."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for m, lab in curves:
+        f = np.array(m["freq_hz"]) / 1e6
+        ax.plot(f, 10 * np.log10(np.array(m["psd"]) + 1e-12), lw=0.8,
+                label=f"{lab}: shaping {m['shaping_db']:.1f} dB, SNDR(+-30 MHz) {m['sndr_coarse_db']:.1f} dB")
+    ax.axvspan(270, 330, color="orange", alpha=0.15)
+    ax.set_xlabel("frequency (MHz)")
+    ax.set_ylabel("PSD of output bits (dB, Hann)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(loc="lower right", fontsize=7)
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 def _plain(o):
     if is_dataclass(o):
         return asdict(o)
@@ -261,9 +295,11 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
             pc = run_pex(v.gds, CELL, list(h.pins), d / "pex_c", rc=False, timeout_s=4 * 3600,
                          net_labels=net_labels_for(h, v.top.placements), merge=True)
             log(f"[{CELL}] PEX C only: {pc.n_devices} fingers -> {pc.n_instances_merged} instances, {pc.n_caps} C "
-                f"({pc.total_cap_f * 1e15:.0f} fF) ({pc.runtime_s:.0f} s)")
+                f"({pc.total_cap_f * 1e15:.0f} fF) -> {pc.n_caps_reduced} C without the {pc.n_floating} floating "
+                f"nodes ({pc.runtime_s:.0f} s)")
             report["layout"].update({"pex_c_fingers": pc.n_devices, "pex_c_instances": pc.n_instances_merged,
                                      "pex_c_caps": pc.n_caps, "pex_c_total_cap_ff": pc.total_cap_f * 1e15,
+                                     "pex_c_floating_nodes": pc.n_floating, "pex_c_caps_reduced": pc.n_caps_reduced,
                                      "pex_c_s": pc.runtime_s})
             report["files"]["pex_c"] = str(pc.netlist)
             views["extracted"] = pc.netlist
@@ -300,6 +336,24 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
                 f"{ {k: beh[k] for k in ('ideal_resonators', 'in_place_q_f0')} }")
         except Exception as e:
             report["behavioural_same_stimulus"] = {"error": str(e).splitlines()[0][:200]}
+    ext_full = report["views"].get("extracted", {}).get(shaping_corner, {}).get("_full")
+    sch_full = report["views"].get("schematic", {}).get(shaping_corner, {}).get("_full")
+    if ext_full and scaling_rec is not None:
+        try:
+            from dataclasses import replace as _rep
+            s_e = tran_setups(form, "extracted")[1]
+            beh_e = behavioural_same_stimulus(scaling_rec, _rep(s_e, amp_v=amp_v or s_e.amp_v), AMP_FS, n_long=2 ** 12)
+            m_b = beh_e.pop("_psd")
+            ex, sc = report["views"]["extracted"][shaping_corner], report["views"]["schematic"].get(shaping_corner, {})
+            report["three_way"] = three_way(
+                [("extracted (C only, trimmed in place)", {**ex, "cycles": ex["tran_cycles"]}, ext_full["psd"]),
+                 ("schematic", {**sc, "cycles": sc.get("tran_cycles")}, sch_full["psd"] if sch_full else None),
+                 ("behavioural, in-place Q and f", {**beh_e["in_place_q_f0"], "cycles": s_e.n_cycles}, m_b)],
+                d / f"psd_compare_three_{shaping_corner}.png",
+                f"{shaping_corner}: extracted vs schematic vs behavioural, tone at "
+                f"{s_e.f_in_hz / 1e6:.2f} MHz (schematic: {sc.get('tran_cycles')} cycles)")
+        except Exception as e:
+            report["three_way"] = {"rows": [], "note": f"not built: {str(e).splitlines()[0][:200]}"}
     for view, per in report["views"].items():
         for c, r in per.items():
             if "psd" in r.get("_full", {}):
@@ -408,7 +462,8 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         same = False
         try:
             from .modulator_bench import deck
-            same = (wd / "tran.cir").read_text() == deck(net, tuple(pins), Corner(c), codes, s, "tran.dat") and \
+            same = (wd / "tran.cir").read_text() == deck(net, tuple(pins), Corner(c), codes, s, "tran.dat",
+                                                         klu=view == "extracted") and \
                 "SOREZO done" in (wd / "tran.log").read_text(errors="replace") and \
                 (wd / "tran.log").stat().st_mtime > Path(net).stat().st_mtime
         except OSError:
@@ -420,8 +475,11 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
             log(f"[{CELL}] tran {view} {c}: no finished run in {wd}; not measured")
             return view, c, None
         else:
-            r = run_tran(net, tuple(pins), wd, Corner(c), codes, s)
-        out = {"power_mw": r["power_mw"], "i_vdd_ma": r["i_vdd_ma"], "tran_cycles": s.n_cycles,
+            r = run_tran(net, tuple(pins), wd, Corner(c), codes, s, klu=view == "extracted")
+        bits = r.get("bits", [])[s.n_settle:]
+        out = {"toggles_after_settle": sum(1 for a, b in zip(bits, bits[1:]) if a != b),
+               "ones_after_settle": (sum(1 for b in bits if b > 0) / len(bits)) if bits else None,
+               "power_mw": r["power_mw"], "i_vdd_ma": r["i_vdd_ma"], "tran_cycles": s.n_cycles,
                "codes": codes, "codes_source": src, "y_rms_mv": r["y_rms_mv"], "runtime_s": time.time() - t}
         if "psd" in r:
             m = r["psd"]
@@ -462,7 +520,11 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
              f"| LVS (whole hierarchy, pins, W/L) | {'match' if lay.get('lvs_match') else 'MISMATCH'} |",
              f"| densities after fill | {', '.join(f'{k} {v:.1%}' for k, v in lay.get('density', {}).items())} |",
              f"| PEX (Magic RC, flat) | {f(lay.get('pex_devices'), 'd')} devices, {f(lay.get('pex_caps'), 'd')} C "
-             f"({f(lay.get('pex_total_cap_ff'), '.0f')} fF), {f(lay.get('pex_res'), 'd')} R |", "",
+             f"({f(lay.get('pex_total_cap_ff'), '.0f')} fF), {f(lay.get('pex_res'), 'd')} R |",
+             f"| PEX for the transients (Magic C only, nets named, fingers merged, floating nodes eliminated) | "
+             f"{f(lay.get('pex_c_fingers'), 'd')} fingers -> {f(lay.get('pex_c_instances'), 'd')} instances, "
+             f"{f(lay.get('pex_c_caps'), 'd')} C ({f(lay.get('pex_c_total_cap_ff'), '.0f')} fF) -> "
+             f"{f(lay.get('pex_c_caps_reduced'), 'd')} C, no R |", "",
              "## Transients (transistor level)", "",
              "| view | corner | cycles | power (mW) | shaping (dB) | in-band PSD (dB) | flank PSD (dB) | largest bin share "
              "| noise shaped | ones | codes |",
@@ -565,6 +627,37 @@ def write_docs(report: dict, docs: Path | None = None) -> Path:
             dst = docs / Path(sch["psd_compare_png"]).name
             shutil.copy(sch["psd_compare_png"], dst)
             lines += ["", f"![PSD transistor level vs behavioural]({dst.name})"]
+    et = report.get("extracted_trim")
+    if et and "error" not in et:
+        lines += ["", "## The extracted view trimmed in place (tt)", "",
+                  "`extracted_trim`: the loop held at q, .ac of the extracted view, the scaling's stage reading and "
+                  "trim (targets " + ", ".join(f"{x:.2f}" for x in et.get("targets_mhz", [])) +
+                  f" MHz, Q {et.get('q_target', float('nan')):.1f}). Q signed: negative = the phase rises through "
+                  "the peak (a right-half-plane pair, or another stage's resonance coupled back).", "",
+                  "| resonator | schematic codes on the extracted view | trimmed on the extracted view |",
+                  "|---|---|---|"]
+        for k in ("r1", "r2", "r3"):
+            a, b = et["at_schematic_codes"][k], et["in_place"][k]
+            n = k[1]
+            lines.append(f"| {k} | codes {et['schematic_codes'].get('f0_' + n)}/{et['schematic_codes'].get('q_' + n)}: "
+                         f"{a['f_peak_mhz']:.1f} MHz, Q {a['q_signed']:.1f} | codes {et['codes']['f0_' + n]}/"
+                         f"{et['codes']['q_' + n]}: {b['f_peak_mhz']:.1f} MHz, Q {b['q_signed']:.1f} |")
+    cmp3 = report.get("three_way")
+    if cmp3:
+        lines += ["", "## Extracted against schematic against behavioural (same stimulus)", "",
+                  "| run | cycles | shaping (dB) | in-band PSD (dB) | SNDR in +-30 MHz (dB) | largest bin share | ones | "
+                  "power (mW) | run time (s) |", "|---|---|---|---|---|---|---|---|---|"]
+        for row in cmp3["rows"]:
+            lines.append(f"| {row['run']} | {row.get('cycles', '-')} | {f(row.get('shaping_db'), '.1f')} | "
+                         f"{f(row.get('inband_psd_db'), '.1f')} | {f(row.get('sndr_coarse_db'), '.1f')} | "
+                         f"{f(row.get('max_bin_share'))} | {f(row.get('ones_fraction'))} | {f(row.get('power_mw'))} | "
+                         f"{f(row.get('runtime_s'), '.0f')} |")
+        if cmp3.get("png"):
+            dst = docs / Path(cmp3["png"]).name
+            shutil.copy(cmp3["png"], dst)
+            lines += ["", f"![PSD extracted vs schematic vs behavioural]({dst.name})"]
+        if cmp3.get("note"):
+            lines += ["", cmp3["note"]]
     wc = report.get("wiring_check")
     if wc:
         lines += ["", "## Resonator output phases and the loop wiring", "", f"{wc}"]

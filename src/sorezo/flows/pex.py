@@ -36,6 +36,7 @@ class PexResult:
     child_labels: list[str] = field(default_factory=list)  # pins found only as subcell labels
     n_floating: int = 0   # capacitor-only nodes tied to ground by 1 Tohm
     n_instances_merged: int | None = None   # merge=True: device instances after merging parallel fingers
+    n_caps_reduced: int | None = None       # merge=True: capacitors after eliminating the floating nodes
     log: Path | None = None
 
 
@@ -235,7 +236,8 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
     """Extract `top` from `gds` into `out_dir/<top>_pex.spice` with ports in `pins` order.
     Opt-in (defaults keep every cell's extraction unchanged): net_labels names internal nets after the
     schematic (`_add_net_labels`); merge=True also writes `out_dir/<top>_pexm.spice` with parallel fingers
-    merged (`merge_parallel_fingers`; exact for the model) and returns that one as the netlist."""
+    merged (`merge_parallel_fingers`) and the capacitor-only nodes eliminated (`eliminate_floating_nodes`),
+    both exact, and returns that one as the netlist."""
     magic = shutil.which("magic")
     if not magic:
         raise SorezoError("PEX needs Magic: 'magic' not found on PATH")
@@ -278,9 +280,11 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
     write_atomic(netlist, text)
     if merge:
         mtext, mst = merge_parallel_fingers(text)
+        mtext, est = eliminate_floating_nodes(mtext)
         netlist = out_dir / f"{top}_pexm.spice"
         write_atomic(netlist, mtext)
         st["n_instances_merged"] = mst["instances_out"]
+        st["n_caps_reduced"] = sum(1 for l in mtext.splitlines() if l[:1].upper() == "C")
     return PexResult(netlist=netlist, runtime_s=runtime, log=log, child_labels=child_labels, **st)
 
 
@@ -367,3 +371,71 @@ def merge_parallel_fingers(text: str) -> tuple[str, dict]:
         else:
             text_out.append(l)
     return "\n".join(text_out) + "\n", {"fingers_in": n_in, "instances_out": len(groups)}
+
+
+def eliminate_floating_nodes(text: str, min_c_f: float = 1e-19) -> tuple[str, dict]:
+    """Remove the capacitor-only nodes (fill and other floating pieces, tied to ground by the 1 Tohm Rfloat
+    cards of `_rewrite`) by exact node elimination of the capacitance network: a floating node f with
+    capacitors C_i to nodes x_i is replaced by C_i C_j / sum(C) between every pair (x_i, x_j) (Gaussian
+    elimination of the charge equation; exact above 1 / (2 pi 1 Tohm C), i.e. at every frequency a transient
+    sees). Floating nodes are eliminated one after another, smallest degree first; resulting capacitors
+    below min_c_f are dropped (their total is returned). Opt-in (run_pex's output is unchanged)."""
+    lines = _join_continuations(text)
+    floating = {l.split()[1] for l in lines if l.startswith("Rfloat")}
+    adj: dict = {}
+    keep_lines, cap_total_in = [], 0.0
+    for l in lines:
+        t = l.split()
+        if l.startswith("Rfloat"):
+            continue
+        if t and t[0][:1].upper() == "C" and (t[1] in floating or t[2] in floating):
+            a, b, v = t[1], t[2], _value(t[3])
+            cap_total_in += v
+            if a == b or v == 0:
+                continue
+            adj.setdefault(a, {}); adj.setdefault(b, {})
+            adj[a][b] = adj[a].get(b, 0.0) + v
+            adj[b][a] = adj[b].get(a, 0.0) + v
+            continue
+        keep_lines.append(l)
+    import heapq
+    heap = [(len(adj.get(f, {})), f) for f in floating]
+    heapq.heapify(heap)
+    done = set()
+    while heap:
+        deg, f = heapq.heappop(heap)
+        if f in done:
+            continue
+        nb = adj.get(f, {})
+        if deg != len(nb):
+            heapq.heappush(heap, (len(nb), f))
+            continue
+        done.add(f)
+        tot = sum(nb.values())
+        items = list(nb.items())
+        for x, _ in items:
+            adj[x].pop(f, None)
+        if tot > 0:
+            for i in range(len(items)):
+                for j in range(i + 1, len(items)):
+                    (x, cx), (y, cy) = items[i], items[j]
+                    c = cx * cy / tot
+                    adj[x][y] = adj[x].get(y, 0.0) + c
+                    adj[y][x] = adj[y].get(x, 0.0) + c
+        adj.pop(f, None)
+    new, dropped, n = [], 0.0, 0
+    seen = set()
+    for a, nb in adj.items():
+        for b, v in nb.items():
+            if (b, a) in seen or a in floating or b in floating:
+                continue
+            seen.add((a, b))
+            if v < min_c_f:
+                dropped += v
+                continue
+            n += 1
+            new.append(f"Cfl{n} {a} {b} {v:.6g}")
+    end = max(i for i, l in enumerate(keep_lines) if l.lower().startswith(".ends"))
+    out = keep_lines[:end] + new + keep_lines[end:]
+    return "\n".join(out) + "\n", {"floating_removed": len(floating), "caps_in": cap_total_in, "caps_added": n,
+                                   "dropped_f": dropped}
