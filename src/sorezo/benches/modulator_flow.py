@@ -380,11 +380,12 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
 
 def tran_setups(form: str, view: str = "schematic") -> tuple[TranSetup, TranSetup]:
     """(power run, noise-shaping run). Power: supply current averaged over the run after start-up. The
-    extracted view (C only, parallel fingers merged: 626 device instances, 18.7k C) runs a 64-cycle power
-    and toggling run in the short form; its long-form shaping run has the schematic short form's stimulus
-    (320 cycles, same tone), so that the two and the behavioural loop compare on one record."""
+    extracted view (C only, parallel fingers merged: 626 device instances, 7.6k C) runs a 48-cycle power
+    and toggling run in the short form (64 cycles measured 335 s of CPU); its long-form shaping run has the
+    schematic short form's stimulus (320 cycles, same tone), so that the two and the behavioural loop compare
+    on one record."""
     if view == "extracted":
-        return TranSetup(n_cycles=64, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
+        return TranSetup(n_cycles=48, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
     if form == "long":
         return TranSetup(n_cycles=96, n_settle=32), TranSetup(n_cycles=1088, n_settle=64)
     return TranSetup(n_cycles=48, n_settle=16), TranSetup(n_cycles=320, n_settle=64)
