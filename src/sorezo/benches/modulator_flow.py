@@ -454,7 +454,9 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
     def one(item):
         view, c, net, s = item
         if codes_by_corner and c in codes_by_corner:
-            codes, src = codes_by_corner[c], "loop scaling: trimmed in place (build/modulator/scaling.json)"
+            codes, src = codes_by_corner[c], ("trimmed in place on the extracted view (extracted_trim)"
+                                              if view == "extracted" and c == "tt" else
+                                              "loop scaling: trimmed in place (build/modulator/scaling.json)")
         else:
             codes, src = codes_for(c, build)
         t = time.time()
