@@ -1039,3 +1039,111 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    layout estimate (peak at the 500 MHz sweep edge) and reports "does not match": with the AC interface the
    orientation is measured in place by the scaling instead; the remaining 5 dB to the behavioural model
    (item 23).
+27. **An extracted view that simulates (sixth session).** The flat RC extraction (10794 fingers, 46.5k C,
+   90k R, 76k of them on vdd / vss) never finished a transient. The transients now run on a second Magic
+   extraction of the same flat tile, C only (no extresist: wiring capacitance to ground and between nets, no
+   wire R), reduced by two exact steps (`flows/pex.py`, opt-in; every cell's own extraction is unchanged):
+   * parallel fingers of one device (same model, gate, bulk, drain / source pair in either orientation, W, L)
+     merged into one instance with m and the m-weighted mean AD / AS / PD / PS (`merge_parallel_fingers`; the
+     kit's PSP `mult` scales channel and junctions together, both linear in the geometry). Measured: resonator
+     cell (C only, tt, 52 / 1 uA, 20 fF loads) .op and .ac with 815 fingers and with the 60 merged
+     instances: supply 1930.06 uA both, f0 419.98466 MHz both, Q 50.58896 both; bias cell: every pin current
+     identical (test `test_merged_fingers_give_the_same_operating_point`; with one instance's m off by one the
+     currents move by 2-16 %, so the check can fail).
+   * capacitor-only nodes (fill and other floating pieces, 1694 on the tile) eliminated by node elimination of
+     the capacitance network (`eliminate_floating_nodes`): resonator f0 419.98467 MHz, Q 50.58898 after it.
+   * the top's internal nets named after the schematic (`net_labels`: each placed instance's pin texts copied
+     into the flat top under the top net's name), so benches probe v(xmod.yp), the resonator taps etc. on the
+     extracted view as on the schematic (same extraction otherwise: 10794 devices, 18707 C, 25.26 pF both).
+   Tile: 10794 fingers -> 626 instances, 18707 -> 7586 C, no R; Magic 134 s (load about 40). The transients
+   use KLU (before the node elimination: 64 cycles in 849 s with KLU; the default solver had not finished
+   at 944 s, the same load).
+28. **What the C-only view leaves out, measured on the resonator cell** (its GDS from this tile's build,
+   tt, nominal bias 52 / 1 uA, 20 fF loads, `ResonatorBench.ac_wide` / `.op`):
+
+   | view | f0 (MHz) | Q | supply (uA) | tank common modes (V) |
+   |---|---|---|---|---|
+   | RC, as the flow extracts it (12131 R) | 285.0 | 13.7 | 1656.5 | 0.802 / 0.796 |
+   | RC, coupling no longer double counted (item 29) | 321.2 | 15.6 | 1656.5 | 0.802 / 0.796 |
+   | C only, fingers merged (the transient view) | 420.0 | 50.6 | 1930.1 | 0.762 / 0.728 |
+   | RC without the double count, R on vdd / vss only (10615 R; signal nets shorted) | 367.3 | 16.7 | 1675.0 | 0.799 / 0.791 |
+   | RC without the double count, R on the signal nets only (1516 R) | 360.4 | 79.5 | 1893.4 | 0.766 / 0.737 |
+   | RC without the double count, no R | 419.2 | 76.0 | 1930.1 | 0.762 / 0.728 |
+
+   The wire resistance is what the C view leaves out, and on this cell it matters: the supply wiring's R
+   sets the bias (14 % less current) and takes Q from 76 to 17, the signal wiring's R moves f0 by 14 %; both
+   together 321 against 419 MHz. R only on the supplies would keep most of it but is no cheaper here: 76k of
+   the tile's 91.8k resistors are on vdd / vss. The in-place trim (item 30) takes the f0 shift up in the
+   codes; the bias and Q effects of the wiring are not in the C view.
+29. **Magic's extresist double counts the coupling capacitance.** In the RC view every net's capacitance to
+   vss equals its whole capacitance in the C-only view (resonator: outxp 363.3 fF to vss in the RC view, 363.3
+   fF in all in the C view, of which 112.5 fF to outxn, 93.5 to vdd, 52.2 to vss), and the coupling capacitors
+   are written as well (outxp-outxn 112.5 fF again): tile 42.3 pF (RC) against 25.3 pF (C only; 14.5 pF of it
+   between signal nets). Known upstream (RTimothyEdwards/magic issue 550: extresist moves coupling to the
+   substrate and ext2spice keeps the coupling cards). Consequence: the resonator's capacitors and the 1.2 pF
+   tank layout estimate of the schematic benches (item 19, resonator item "Layout and the schematic
+   benches") were matched to a view with about 1.6x the real wiring capacitance on the tank nodes; the RC
+   view with the duplicate removed (scaled ground caps per net) puts the resonator at 321 MHz instead of 285.
+   Not fixed in flows/pex.py in this session (every cell's sign-off uses it); see item 33.
+30. **The schematic's codes on the extracted view, and the in-place trim there.** `in_place_ac` (loop held
+   at q by bench sources on the output pins, clock static, .ac of any view, the scaling's own stage reading):
+   with the schematic codes (f0 235 / 238 / 240, Q 50 / 58 / 56) on the C view R1 sits at 371.4 MHz with Q
+   -74 (phase rising: a right-half-plane pair), R2 at the 380 MHz sweep edge (Q -60), R3 at the 250 MHz edge:
+   the schematic codes are far off (the C-view tanks carry less capacitance than the schematic's estimate,
+   item 29). `extracted_trim` (the scaling's trim with the extracted view's .ac, `trim_in_situ(ac_fn=...)`;
+   start codes scaled by (f_target / f_R1)^2 = 0.654; 12 steps + best, 563 s): R2 299.8 MHz Q 37.5 (codes
+   154 / 2), R3 303.8 MHz Q 39.8 (145 / 4); R1 not trimmable: with R2 / R3 at their Q its stage response
+   (outx1 / e) shows one peak at R3's 303.8 MHz with a rising phase (R3 coupled back, item 16), at every Q
+   code tried from 33 down to 0 (R1's own peak 296.1 MHz, Q 113 at 167 / 33 while R2 / R3 were unstable).
+   The Q codes at 2-4 of 511: the C-view tank loses little (resonator alone Q 50.6 at 1 uA of NIC current).
+   The same reading on the schematic bench netlist (the method checked against the scaling): R1 297.5 MHz
+   Q 44.1, R2 300.4 MHz Q 40.7, R3 304.0 MHz Q 37.4 (the scaling's open-loop netlist: 296.1 / 300.25 /
+   303.75 MHz, Q 42.3 / 40.0 / 37.4). The extracted stages are also weaker: gain at 300 MHz from each
+   stage's source node 2.33 / 2.88 / 1.69 (schematic 10.06 / 8.61 / 3.83), peak / Q 0.069 / 0.077 / 0.060
+   (0.303 / 0.212 / 0.145): the trimmed f0 codes are 35 % lower (less coupler current) and the follower
+   dividers see the wiring capacitance at their gates. The adder weights and k0 (fitted on the schematic)
+   are therefore not those of this loop filter; a wideband refit on the extracted view was not run.
+31. **Extracted transients (C view, codes trimmed on it, tt, -6 dBFS tone at 304.69 MHz, KLU).** 64 cycles
+   (733 s wall, 335 s CPU, load 35-60): power 13.09 mW (supply current after 16 cycles), the loop latched:
+   ones 100 %, no toggle after the first 16 cycles. With the schematic's codes (R1 unstable on this view,
+   item 30) it latched too (15.76 mW, 849 s). 320 cycles on the schematic short form's
+   record (`run_tran`, same deck builder, 2338 s wall / 1448 s CPU): 13.11 mW, 99.2 % ones, 4 toggles in
+   256 bits, shaping -0.2 dB (in-band -12.6 dB against flanks -12.8 dB), SNDR(+-30 MHz) -3.1 dB: not noise
+   shaped. The same record on the schematic, re-run in this session (2319 s wall / 1411 s CPU): 15.65 mW,
+   49 % ones, shaping 19.5 dB, SNDR 23.2 dB (the fifth session's figures to the digit); the behavioural loop
+   (same coefficients, in-place Q and f of the schematic): 24.8 / 28.6 dB (ideal resonators 19.5 / 24.6)
+   (docs/modulator/psd_compare_three_tt.png). Over the 320 cycles y grows from 1.6 to 2.7 mV rms with its
+   spectrum at 285-295 MHz (R1, not trimmable on this view, item 30), around the same +0.5 mV, and the
+   decision still stays high but for two bits.
+   Why it latches, measured on the 64-cycle run: y (the adder output, probed on the named net) swings 0.72
+   mV rms around +0.53 mV (the direct path k0, DC-coupled to the adder output, adds a constant with q held
+   high; the schematic's y is 1.19 mV rms around 0), and reaches -0.4 .. -0.7 mV in 25-44 % of the cycles at
+   any sampling phase from 0 to 0.7 ns before the clock edge, yet the decision stays high: the decision path
+   in place does not resolve sub-mV inputs at y. Measured alone on the C view (this tile's cells): comparator
+   chain DC offset 0 (the C view's DC is the schematic's), gain at 300 MHz 6.63 (schematic 8.14); quantizer
+   offset +1.75 mV (schematic -0.25 mV; staircase of 0.5 mV), i.e. 0.26 mV at y: less than the negative
+   excursions, so the rest is in place (kickback and clock coupling through the tile's wiring onto y and the
+   chain, the weaker extracted stages of item 30 that leave y small against k0's hold) and was not
+   separated in this session. The margin is thin in the schematic too: y is about 1 mV rms there, so an
+   input-referred offset of the decision path of a few mV (mismatch: not in these runs) would hold the
+   loop the same way; the AC-coupled loop filter has no gain at DC to pull it back.
+32. **Run times (sixth session, load 35-60 on the 8 shared cores, all under nice).** C-only extraction of
+   the tile 134 s; finger merge and node elimination under 1 s; in-place .ac of the extracted view 36 s
+   (schematic bench netlist 11 s); extracted trim 563 s (16 .ac runs); extracted transient 64 cycles 733 s
+   wall / 335 s CPU (11.5 s per cycle at this load; 849 s before the node elimination); schematic
+   transient 320 cycles 2319 s wall / 1411 s CPU (the extracted 320-cycle run: 2338 s / 1448 s, i.e. the reduced extracted view now costs what the schematic costs per cycle). The flow's short form now runs the extracted trim and a 48-cycle
+   extracted transient (toggling, power; about 250 s of CPU by the 64-cycle figure) beside the schematic
+   transients; `--long` adds the 320-cycle extracted noise-shaping run and the three-way comparison
+   (`three_way`, datasheet table and `psd_compare_three_tt.png`). The extracted 320-cycle figures in
+   report.json and the datasheet come from `run_tran` on the same deck builder outside the flow (the flow's
+   long form was not run end to end in this session; its short-form extracted path `run_transients(view
+   "extracted")` was run once: 48 cycles, 411 s wall, 13.09 mW, no toggle).
+33. **Left open (sixth session).** The loop latches on the extracted view (item 31): separate the decision
+   path's in-place offset (probe the chain output and the quantizer inputs on the named nets; a chain with
+   more gain or an offset-cancelled comparator) and give y more swing against k0's DC; a wideband refit of
+   the adder weights and k0 on the extracted view (item 30: its stages are 3-4x weaker); R1 cannot be
+   trimmed in place on the extracted view (R3 coupled back); Magic's duplicated coupling capacitance in the RC
+   view (item 29) still sizes the resonator's capacitors and the schematic's 1.2 pF tank estimate: either a
+   de-duplicated RC view (per-net ground caps less the kept coupling) or the C view plus R on the supplies
+   (76k resistors: needs a series-chain reduction) for sign-off; wire R is not in the transient view (item
+   28: on the resonator it moves f0 by a quarter and Q by two thirds).

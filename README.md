@@ -93,13 +93,25 @@ generator, writes the hierarchical netlists (`build/modulator/modulator.spice`, 
 `modulator.cdl` for LVS), lays the tile out (`src/sorezo/layout/floorplan.py`: the cells' own GDS placed as
 instances, channel routing with TopMetal1 verticals over the cells, TopMetal2 rails, decoupling, guard ring
 around the clocked cells, antenna diodes, our fill), writes the LEF, first sizes the loop from the cells'
-measured gains (`src/sorezo/cells/modulator_scaling.py`; it stops with a one-line reason when the resonators
-cannot be trimmed in place), runs the full DRC with the density rules, the hierarchical LVS, Magic PEX of the
-flat tile, and schematic transistor-level transients (power at tt/ss/ff; the noise-shaping run at tt with a
-PSD plot `build/modulator/psd_schematic_tt.png`), then `build/modulator/report.json` (rows power_total and
-area_total) and `docs/modulator/datasheet.md`. Measured 723 s on the development machine (2026-12-16, load
-about 13: DRC 230 s, LVS 67 s, PEX 187 s, the 320-cycle tt transient 505 s beside them). The extracted
-transients are long form only (`python -m sorezo.cli run --cell modulator --long`): the flat RC netlist runs
-some 20x slower per cycle (earlier 6-cycle extracted runs did not finish in 45 min); `make test` runs
-the cheap top-level forms (`tests/test_modulator.py`: netlist checks, the LVS of the unfilled tile with three
-planted faults, the spacing fault on a DRC window), about 10 min.
+measured gains (`src/sorezo/cells/modulator_scaling.py`: the AC-coupled interfaces between the stages, MIM
+series capacitors onto NMOS source followers in front of each resonator and onto biased adder inputs, with
+a neutralising MIM pair per resonator; in-place trim of each resonator to its own frequency, the adder
+weights and k0 fitted to the model's loop filter over 230..370 MHz, the excess loop delay measured in
+place), runs the full DRC with the density rules, the hierarchical LVS, Magic PEX of the flat tile (RC, and
+a second C-only extraction with the nets named after the schematic, parallel fingers merged and floating
+nodes eliminated: the view the extracted transients run on), schematic transistor-level transients (power
+at tt/ss/ff; the noise-shaping run at tt with a PSD plot `build/modulator/psd_schematic_tt.png`, compared with
+the behavioural loop on the same stimulus), the in-place trim of the extracted view and a 48-cycle
+extracted transient (toggling, power), then `build/modulator/report.json` (rows power_total and
+area_total) and `docs/modulator/datasheet.md`. Measured 891 s on the development machine (fifth session,
+2026-12-16, short form before the extracted view). Measured in the sixth session (load 35-60 on 8 cores):
+C-only extraction 134 s, in-place trim of the extracted view 563 s, 64-cycle extracted transient 733 s
+wall / 335 s CPU, 320-cycle schematic transient 2319 s wall / 1411 s CPU, 320-cycle extracted transient 2338 s / 1448 s
+(the reduced extracted view costs what the schematic costs per cycle). Measured results (tt, -6 dBFS tone,
+320 cycles): schematic shaping 19.5 dB, SNDR(+-30 MHz) 23.2 dB, 15.65 mW; extracted 13.11 mW, the loop
+holds its decision (99 % ones, no notch; PORTING.md, Whole modulator, items 27-33).
+`--long` adds the extracted 320-cycle noise-shaping run on the schematic's stimulus and the three-way
+comparison (extracted / schematic / behavioural, `build/modulator/psd_compare_three_tt.png`). `make test`
+runs the cheap top-level forms (`tests/test_modulator.py`: netlist checks, the LVS of the unfilled tile with
+three planted faults, the spacing fault on a DRC window, the exactness of the finger merge on the bias
+cell), about 10 min.
