@@ -1122,9 +1122,14 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    in place does not resolve sub-mV inputs at y. Measured alone on the C view (this tile's cells): comparator
    chain DC offset 0 (the C view's DC is the schematic's), gain at 300 MHz 6.63 (schematic 8.14); quantizer
    offset +1.75 mV (schematic -0.25 mV; staircase of 0.5 mV), i.e. 0.26 mV at y: less than the negative
-   excursions, so the rest is in place (kickback and clock coupling through the tile's wiring onto y and the
-   chain, the weaker extracted stages of item 30 that leave y small against k0's hold) and was not
-   separated in this session. The margin is thin in the schematic too: y is about 1 mV rms there, so an
+   excursions, so the rest is in place. Probed on the named nets (32-cycle runs of both views, same stimulus
+   and the view's codes, v(cp) - v(cn): the chain output, i.e. the quantizer input): on the schematic it
+   follows y (correlation 0.99 at 480 ps, gain 8.45) and spans -20.8 .. +23.4 mV at the clock edges; on the
+   extracted view it carries 10.8 mV rms that y does not explain (correlation 0.43; y only 0.32 mV rms in
+   that run) and sits at +4.7 .. +9.8 mV at every clock edge, mean +6.0 mV: a dynamic offset of the
+   decision path in place (the quantizer's kickback and the clocks coupled unequally onto the routed cp / cn
+   nets; the quantizer alone on its own C view: +1.75 mV), about 0.5-1 mV referred to y, larger than y
+   itself on this view (its stages are 3-4x weaker, item 30). The margin is thin in the schematic too: y is about 1 mV rms there, so an
    input-referred offset of the decision path of a few mV (mismatch: not in these runs) would hold the
    loop the same way; the AC-coupled loop filter has no gain at DC to pull it back.
 32. **Run times (sixth session, load 35-60 on the 8 shared cores, all under nice).** C-only extraction of
@@ -1138,9 +1143,9 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    report.json and the datasheet come from `run_tran` on the same deck builder outside the flow (the flow's
    long form was not run end to end in this session; its short-form extracted path `run_transients(view
    "extracted")` was run once: 48 cycles, 411 s wall, 13.09 mW, no toggle).
-33. **Left open (sixth session).** The loop latches on the extracted view (item 31): separate the decision
-   path's in-place offset (probe the chain output and the quantizer inputs on the named nets; a chain with
-   more gain or an offset-cancelled comparator) and give y more swing against k0's DC; a wideband refit of
+33. **Left open (sixth session).** The loop latches on the extracted view (item 31): the decision path's
+   in-place dynamic offset at the quantizer input (+5..+10 mV; symmetric routing and shielding of cp / cn
+   against the clocks and q / qb, or more chain gain / an offset-cancelled comparator) and more swing at y; a wideband refit of
    the adder weights and k0 on the extracted view (item 30: its stages are 3-4x weaker); R1 cannot be
    trimmed in place on the extracted view (R3 coupled back); Magic's duplicated coupling capacitance in the RC
    view (item 29) still sizes the resonator's capacitors and the schematic's 1.2 pF tank estimate: either a
