@@ -1143,6 +1143,11 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    report.json and the datasheet come from `run_tran` on the same deck builder outside the flow (the flow's
    long form was not run end to end in this session; its short-form extracted path `run_transients(view
    "extracted")` was run once: 48 cycles, 411 s wall, 13.09 mW, no toggle).
+   Shared code: `flows/pex.py` is unchanged for every caller that does not opt in (net_labels, merge): a
+   fresh default RC extraction of the tile with this session's code gives the same Magic .ext as the flow's
+   18:59 run (identical after sorting; the header differs by time stamp), the same counts (10794 devices,
+   46522 C, 90072 R) and total C (42318.96 fF); the RC netlists differ only in the order extresist splits
+   nodes (run to run). `tests/test_modulator.py`: 40 passed in 211 s (with the new merge test).
 33. **Left open (sixth session).** The loop latches on the extracted view (item 31): the decision path's
    in-place dynamic offset at the quantizer input (+5..+10 mV; symmetric routing and shielding of cp / cn
    against the clocks and q / qb, or more chain gain / an offset-cancelled comparator) and more swing at y; a wideband refit of
