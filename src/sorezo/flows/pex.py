@@ -35,10 +35,12 @@ class PexResult:
     extra_ports: list[str] = field(default_factory=list)   # Magic ports not in the pin list (made internal)
     child_labels: list[str] = field(default_factory=list)  # pins found only as subcell labels
     n_floating: int = 0   # capacitor-only nodes tied to ground by 1 Tohm
+    n_instances_merged: int | None = None   # merge=True: device instances after merging parallel fingers
+    n_caps_reduced: int | None = None       # merge=True: capacitors after eliminating the floating nodes
     log: Path | None = None
 
 
-def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
+def flatten_gds(gds: Path, top: str, pins: list[str], out: Path, net_labels: list | None = None) -> list[str]:
     """Write a flat copy of `top` (KLayout) for Magic; return the pins labelled only inside subcells.
 
     Magic's own `flatten` (with or without -dotoplabels) and `gds flatglob *` lost or prefixed the
@@ -57,6 +59,8 @@ def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
     layers = list(ly.layer_indexes())
     top_texts = {sh.text_string for li in layers for sh in cell.shapes(li).each(kdb.Shapes.STexts)}
     from_child = set(pins) - top_texts
+    if net_labels:
+        _add_net_labels(ly, cell, layers, net_labels, set(pins))
     for ci in cell.called_cells():
         c = ly.cell(ci)
         for li in layers:
@@ -70,6 +74,33 @@ def flatten_gds(gds: Path, top: str, pins: list[str], out: Path) -> list[str]:
             ly.delete_cell(other)
     ly.write(str(out))
     return sorted(from_child & {sh.text_string for li in layers for sh in cell.shapes(li).each(kdb.Shapes.STexts)})
+
+
+def _add_net_labels(ly, cell, layers, net_labels: list, pins: set):
+    """Opt-in (net_labels given): name the top's internal nets after the schematic. net_labels lists
+    (lower-left x, y in um of a placed instance's bbox, child cell name, {child pin: top net}); each pin
+    text of that child is copied to the top cell, transformed and renamed to the top net (top pins are
+    labelled already and skipped). Without it the flat extraction names internal nets by position only
+    (a_12345_678), so a bench cannot probe them."""
+    import klayout.db as kdb
+    want = {(round(x * 1000), round(y * 1000), c): conns for x, y, c, conns in net_labels}
+    found = 0
+    for inst in list(cell.each_inst()):
+        child = ly.cell(inst.cell_index)
+        bb = inst.bbox()
+        conns = want.get((bb.left, bb.bottom, child.name))
+        if conns is None:
+            continue
+        found += 1
+        for li in layers:
+            for sh in child.shapes(li).each(kdb.Shapes.STexts):
+                net = conns.get(sh.text_string)
+                if net and net not in pins:
+                    tt = sh.text.transformed(inst.cplx_trans if inst.is_complex() else inst.trans)
+                    tt.string = net
+                    cell.shapes(li).insert(tt)
+    if found != len(want):
+        raise SorezoError(f"net labels: {len(want) - found} of {len(want)} placed instances not found in the GDS")
 
 
 def _tcl(gds: Path, top: str, raw: str, rc: bool) -> str:
@@ -201,8 +232,12 @@ def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
 
 
 def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True,
-            timeout_s: float = 1800) -> PexResult:
-    """Extract `top` from `gds` into `out_dir/<top>_pex.spice` with ports in `pins` order."""
+            timeout_s: float = 1800, net_labels: list | None = None, merge: bool = False) -> PexResult:
+    """Extract `top` from `gds` into `out_dir/<top>_pex.spice` with ports in `pins` order.
+    Opt-in (defaults keep every cell's extraction unchanged): net_labels names internal nets after the
+    schematic (`_add_net_labels`); merge=True also writes `out_dir/<top>_pexm.spice` with parallel fingers
+    merged (`merge_parallel_fingers`) and the capacitor-only nodes eliminated (`eliminate_floating_nodes`),
+    both exact, and returns that one as the netlist."""
     magic = shutil.which("magic")
     if not magic:
         raise SorezoError("PEX needs Magic: 'magic' not found on PATH")
@@ -221,7 +256,7 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
     raw = "magic_raw.spice"
     script = work / "pex.tcl"
     flat = work / f"{top}_flat.gds"
-    child_labels = flatten_gds(gds, top, list(pins), flat)
+    child_labels = flatten_gds(gds, top, list(pins), flat, net_labels)
     script.write_text(_tcl(flat, top, raw, rc))
     t0 = time.monotonic()
     try:
@@ -243,6 +278,13 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
         raise SorezoError(f"PEX of {top}: extraction produced no devices; see {log}")
     netlist = out_dir / f"{top}_pex.spice"
     write_atomic(netlist, text)
+    if merge:
+        mtext, mst = merge_parallel_fingers(text)
+        mtext, est = eliminate_floating_nodes(mtext)
+        netlist = out_dir / f"{top}_pexm.spice"
+        write_atomic(netlist, mtext)
+        st["n_instances_merged"] = mst["instances_out"]
+        st["n_caps_reduced"] = sum(1 for l in mtext.splitlines() if l[:1].upper() == "C")
     return PexResult(netlist=netlist, runtime_s=runtime, log=log, child_labels=child_labels, **st)
 
 
@@ -268,3 +310,132 @@ def sim_check(netlist: Path, top: str, pins: list[str], workdir: Path, vdd_pins:
     if bad:
         raise SorezoError(f"PEX netlist of {top} does not solve an operating point: {bad[0]}")
     return res
+
+
+_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def merge_parallel_fingers(text: str) -> tuple[str, dict]:
+    """Merge parallel fingers of one device into one instance with a multiplier (opt-in; run_pex's output
+    is unchanged). Fingers merge when their model, gate, bulk, drain/source pair (either orientation: the
+    kit's PSP model is source/drain symmetric), W, L and every other parameter but the diffusion
+    geometry agree; the merged card has m = the sum of the fingers' m and the m-weighted mean of
+    AD/AS/PD/PS (a finger of the other orientation has its D/S geometry swapped). PSP's `mult` scales
+    the channel and the junctions together and the junction charge and current are linear in the
+    areas and perimeters, so the merge is exact for the model (no approximation): it only cuts the
+    number of device instances the simulator evaluates. Returns (text, {"fingers_in", "instances_out"})."""
+    lines = _join_continuations(text)
+    groups: dict = {}
+    order: list = []
+    out: list = []
+    n_in = 0
+    for l in lines:
+        tok = l.split()
+        if not tok or tok[0][:1].upper() != "X" or "$" in l:
+            out.append(l)
+            continue
+        pos = [t for t in tok if "=" not in t]
+        if len(pos) != 6 or pos[5] not in _MOS_MODELS:
+            out.append(l)
+            continue
+        n_in += 1
+        name, d, g, s, b, model = pos
+        par = {}
+        for t in tok:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                par[k.lower()] = v
+        geo = {k: _value(par.pop(k)) if k in par else 0.0 for k in ("ad", "as", "pd", "ps")}
+        m = _value(par.pop("m")) if "m" in par else 1.0
+        if d > s:
+            d, s = s, d
+            geo = {"ad": geo["as"], "as": geo["ad"], "pd": geo["ps"], "ps": geo["pd"]}
+        key = (model, g, b, d, s, tuple(sorted(par.items())))
+        if key not in groups:
+            groups[key] = [name, 0.0, {k: 0.0 for k in geo}, par]
+            order.append(key)
+            out.append(("MERGED", key))
+        gr = groups[key]
+        gr[1] += m
+        for k, v in geo.items():
+            gr[2][k] += m * v
+    text_out = []
+    for l in out:
+        if isinstance(l, tuple):
+            model, g, b, d, s, _ = l[1]
+            name, m, geo, par = groups[l[1]]
+            ps_ = " ".join(f"{k}={v}" for k, v in par.items())
+            gs = " ".join(f"{k}={geo[k] / m:.6g}" for k in ("ad", "pd", "as", "ps"))
+            mm = f" m={m:g}" if m != 1 else ""
+            text_out.append(f"{name} {d} {g} {s} {b} {model} {gs} {ps_}{mm}")
+        else:
+            text_out.append(l)
+    return "\n".join(text_out) + "\n", {"fingers_in": n_in, "instances_out": len(groups)}
+
+
+def eliminate_floating_nodes(text: str, min_c_f: float = 1e-19) -> tuple[str, dict]:
+    """Remove the capacitor-only nodes (fill and other floating pieces, tied to ground by the 1 Tohm Rfloat
+    cards of `_rewrite`) by exact node elimination of the capacitance network: a floating node f with
+    capacitors C_i to nodes x_i is replaced by C_i C_j / sum(C) between every pair (x_i, x_j) (Gaussian
+    elimination of the charge equation; exact above 1 / (2 pi 1 Tohm C), i.e. at every frequency a transient
+    sees). Floating nodes are eliminated one after another, smallest degree first; resulting capacitors
+    below min_c_f are dropped (their total is returned). Opt-in (run_pex's output is unchanged)."""
+    lines = _join_continuations(text)
+    floating = {l.split()[1] for l in lines if l.startswith("Rfloat")}
+    adj: dict = {}
+    keep_lines, cap_total_in = [], 0.0
+    for l in lines:
+        t = l.split()
+        if l.startswith("Rfloat"):
+            continue
+        if t and t[0][:1].upper() == "C" and (t[1] in floating or t[2] in floating):
+            a, b, v = t[1], t[2], _value(t[3])
+            cap_total_in += v
+            if a == b or v == 0:
+                continue
+            adj.setdefault(a, {}); adj.setdefault(b, {})
+            adj[a][b] = adj[a].get(b, 0.0) + v
+            adj[b][a] = adj[b].get(a, 0.0) + v
+            continue
+        keep_lines.append(l)
+    import heapq
+    heap = [(len(adj.get(f, {})), f) for f in floating]
+    heapq.heapify(heap)
+    done = set()
+    while heap:
+        deg, f = heapq.heappop(heap)
+        if f in done:
+            continue
+        nb = adj.get(f, {})
+        if deg != len(nb):
+            heapq.heappush(heap, (len(nb), f))
+            continue
+        done.add(f)
+        tot = sum(nb.values())
+        items = list(nb.items())
+        for x, _ in items:
+            adj[x].pop(f, None)
+        if tot > 0:
+            for i in range(len(items)):
+                for j in range(i + 1, len(items)):
+                    (x, cx), (y, cy) = items[i], items[j]
+                    c = cx * cy / tot
+                    adj[x][y] = adj[x].get(y, 0.0) + c
+                    adj[y][x] = adj[y].get(x, 0.0) + c
+        adj.pop(f, None)
+    new, dropped, n = [], 0.0, 0
+    seen = set()
+    for a, nb in adj.items():
+        for b, v in nb.items():
+            if (b, a) in seen or a in floating or b in floating:
+                continue
+            seen.add((a, b))
+            if v < min_c_f:
+                dropped += v
+                continue
+            n += 1
+            new.append(f"Cfl{n} {a} {b} {v:.6g}")
+    end = max(i for i, l in enumerate(keep_lines) if l.lower().startswith(".ends"))
+    out = keep_lines[:end] + new + keep_lines[end:]
+    return "\n".join(out) + "\n", {"floating_removed": len(floating), "caps_in": cap_total_in, "caps_added": n,
+                                   "dropped_f": dropped}
