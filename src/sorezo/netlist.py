@@ -105,7 +105,7 @@ def lvs_netlist(c: Circuit) -> str:
             for i in range(d.m):
                 out.append(f"C{d.name}_{i} {' '.join(d.nets)} cap_cmim w={_fmt(d.w_um)}u l={_fmt(d.l_um)}u")
         else:
-            out.append(f"R{d.name} {' '.join(d.nets[:2])} rppd w={_fmt(d.w_um)}u l={_fmt(d.l_um)}u")
+            out.append(f"R{d.name} {' '.join(d.nets)} rppd w={_fmt(d.w_um)}u l={_fmt(d.l_um)}u")
     out.append(f".ENDS {c.name}")
     return "\n".join(out) + "\n"
 

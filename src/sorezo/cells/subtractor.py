@@ -43,25 +43,29 @@ PINS = ("vdd", "vss", "inp", "inn", "dacp", "dacn", "outp", "outn", "ib")   # da
 
 @dataclass(frozen=True)
 class SubtractorParams:
-    pair_w_um: float = 4.0
-    pair_l_um: float = 0.13
-    pair_nf: int = 26
-    tail_w_um: float = 4.0       # band-1 devices with 4 um fingers: short strips, the cell 86 um wide
+    pair_w_um: float = 8.0       # second pass: 8 um fingers (half the row length: shorter summing-node tracks)
+    pair_l_um: float = 0.25      # second pass: L 0.25 (area and the kit's per-instance length mismatch: offset)
+    pair_nf: int = 20
+    tail_w_um: float = 8.0       # band-1 devices with 4 um fingers: short strips, the cell 86 um wide
     tail_l_um: float = 0.5
-    tail_nf: int = 10            # 12.5 uA/um like NB0: 500 uA
+    tail_nf: int = 8             # 12.5 uA/um like NB0: 400 uA (the full-scale row pins gm)
     load_w_um: float = 2.05       # triode PMOS load resistors RP/RN (gate on vss); L 0.3: the kit's 2 nm
     load_l_um: float = 0.3        # per-instance length mismatch is 0.7 % of R (L 0.2 measured 3.4 mV offset)
     load_nf: int = 13
-    cm_w_um: float = 1.9          # common-mode drop RC (triode PMOS, gate on vss)
+    rload: int = 1                # 1: the loads RP/RN are rppd poly resistors (thermal noise 4kT/R; the triode PMOS
+                                  # has about twice that), 2: triode PMOS (the fifth session's first pass)
+    rload_w_um: float = 4.0       # rppd body width / length (260 ohm/sq, heads about 35 ohm um)
+    rload_l_um: float = 4.0
+    cm_w_um: float = 1.6          # common-mode drop RC (triode PMOS, gate on vss)
     cm_l_um: float = 0.13
-    cm_nf: int = 8
-    buf_w_um: float = 4.0         # NMOS source followers
-    buf_l_um: float = 0.13
-    buf_nf: int = 8
-    bsink_w_um: float = 4.0
+    cm_nf: int = 4
+    buf_w_um: float = 8.0         # NMOS source followers
+    buf_l_um: float = 0.26        # second pass: 4x the area of 4 um x 8 at L 0.13 (offset)
+    buf_nf: int = 6
+    bsink_w_um: float = 8.0       # band 1 at 8 um fingers: half the current density of the first pass (sink vdsat)
     bsink_l_um: float = 0.5
     bsink_nf: int = 12           # 600 uA each
-    bref_w_um: float = 4.0
+    bref_w_um: float = 8.0
     bref_l_um: float = 0.5
     bref_nf: int = 1             # 50 uA in 4 um: 12.5 uA/um in the tail and sinks (sink vdsat < 0.25 V at ss)
     strip_nf: int = 8             # most fingers per drawn strip (wider devices: parallel strips, each with
@@ -102,8 +106,14 @@ def build_circuit(p: SubtractorParams) -> Circuit:
         n("PA", "dacn", "inp", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
         n("NA", "dacp", "inn", "ta", p.pair_w_um, p.pair_l_um, p.pair_nf, "pair_in"),
         n("TA", "ta", "ib", "vss", p.tail_w_um, p.tail_l_um, p.tail_nf, "tail"),
-        pm("RP", "dacp", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load"),
-        pm("RN", "dacn", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load"),
+    ]
+    if p.rload == 1:
+        devs += [Device("RP", "rppd", ("dacp", "vc", "vdd"), p.rload_w_um, p.rload_l_um, 1, 1, "load"),
+                 Device("RN", "rppd", ("dacn", "vc", "vdd"), p.rload_w_um, p.rload_l_um, 1, 1, "load")]
+    else:
+        devs += [pm("RP", "dacp", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load"),
+                 pm("RN", "dacn", "vss", "vc", p.load_w_um, p.load_l_um, p.load_nf, "load")]
+    devs += [
         pm("RC", "vc", "vss", "vdd", p.cm_w_um, p.cm_l_um, p.cm_nf, "cmres"),
         n("BP", "vdd", "dacp", "outp", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),
         n("BN", "vdd", "dacn", "outn", p.buf_w_um, p.buf_l_um, p.buf_nf, "buf"),

@@ -19,6 +19,9 @@ from ..kit import kit_dir, kit_env, require_tool
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # MOS corner paired with the MIM corner that moves f0 the same way (slow <-> +10 % C).
 CAP_FOR_MOS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ", "fs": "cap_typ"}
+# MOS corner paired with the poly-resistor corner (rppd sheet 260 ohm/sq typ, 286 wcs, 234 bcs): slow MOS with the
+# high resistance (lowest bandwidth, highest gain of an R-loaded stage), fast MOS with the low one (most noise)
+RES_FOR_MOS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
 
 _RESULT = re.compile(r"^SOREZO\s+(\S+)\s+(\S+)", re.M)
 
@@ -48,8 +51,9 @@ class Corner:
     def lib_lines(self) -> str:
         mos = f"mos_{self.mos}" + ("_mismatch" if self.mismatch else "")
         cap = CAP_FOR_MOS[self.mos] + ("_mismatch" if self.mismatch else "")
+        res = RES_FOR_MOS[self.mos] + ("_mismatch" if self.mismatch else "")
         return (f".lib cornerMOSlv.lib {mos}\n.lib cornerCAP.lib {cap}\n"
-                f".lib cornerRES.lib res_typ\n.temp {self.temp_c}\n")
+                f".lib cornerRES.lib {res}\n.temp {self.temp_c}\n")
 
 
 def run_deck(deck: str, workdir: Path, name: str = "deck", timeout_s: float = 1800) -> dict[str, float]:

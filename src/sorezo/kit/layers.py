@@ -33,6 +33,9 @@ LAYERS: dict[str, tuple[int, int]] = {
     "Vmim": (129, 0),       # Vmim.drawing (MIM top-plate via)
     "TopVia1": (125, 0),    # TopVia1.drawing
     "TopMetal1": (126, 0),  # TopMetal1.drawing
+    "SalBlock": (28, 0),    # SalBlock.drawing (rppd body: no silicide; drawn only by layout/rppd.py)
+    "EXTBlock": (111, 0),   # EXTBlock.drawing (rppd marker over body and heads)
+    "PolyRes": (128, 0),    # PolyRes.drawing (rppd body; the kit LVS: polyres and EXTBlock and pSD and SalBlock)
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25),

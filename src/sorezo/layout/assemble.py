@@ -88,6 +88,8 @@ class LayoutResult:
 def _check(c: Circuit, substrate: str) -> tuple[str | None, str | None]:
     well = None
     for d in c.devices:
+        if d.kind == "rppd":
+            continue          # placed in a PMOS row (over its NWell): its bulk is checked below
         if d.kind not in ("nmos", "pmos"):
             raise SorezoError(f"layout_circuit: device {d.name}: kind {d.kind} not supported by the assembler")
         b = d.nets[3]
@@ -100,7 +102,16 @@ def _check(c: Circuit, substrate: str) -> tuple[str | None, str | None]:
                 raise SorezoError(f"layout_circuit: pmos bulks on two nets ({well!r}, {b!r}); one NWell only")
             well = b
     nsub = substrate if any(d.kind == "nmos" for d in c.devices) else None
+    for d in c.devices:
+        if d.kind == "rppd" and (well is None or d.nets[2] != well):
+            raise SorezoError(f"layout_circuit: rppd {d.name} bulk {d.nets[2]!r} is not the PMOS well net {well!r} "
+                              "(resistors are drawn in a PMOS row, over its NWell)")
     return nsub, well
+
+
+def _row_kind(d: Device) -> str:
+    """Row a device is placed in: rppd resistors (opt-in, a cell that has them) go into the PMOS rows."""
+    return "pmos" if d.kind in ("pmos", "rppd") else d.kind
 
 
 _UNIT_CACHE: dict[tuple, object] = {}
@@ -123,12 +134,16 @@ def _row(devs: list[Device], kind: str, col_off: int, partner: dict[str, str], n
     centres: dict[str, list[tuple[int, int]]] = {}   # device -> [(active centre x, fingers)]
 
     def unit(d: Device, f: int, sh_: int = 0):
-        key = (kind, col_off, d.w_um, d.l_um, f, sh_, _OPT["n_via"])
+        key = (d.kind if d.kind == "rppd" else kind, col_off, d.w_um, d.l_um, f, sh_, _OPT["n_via"])
         if key not in cache:
             c0 = col_off + sh_
             cols = {"g": c0, "d": c0 + COL_PITCH, "s": c0 + 2 * COL_PITCH}
-            m = draw_mos(kind, d.w_um, d.l_um, f, 1, cols=cols, dummies=True, ring=False,
-                         x0=COL_PITCH // 2, n_via=_OPT["n_via"])
+            if d.kind == "rppd":
+                from .rppd import draw_rppd
+                m = draw_rppd(d.w_um, d.l_um, cols, n_via=_OPT["n_via"])
+            else:
+                m = draw_mos(kind, d.w_um, d.l_um, f, 1, cols=cols, dummies=True, ring=False,
+                             x0=COL_PITCH // 2, n_via=_OPT["n_via"])
             assert m.bbox.left >= 0, m.bbox
             cache[key] = m
         return cache[key]
@@ -140,7 +155,7 @@ def _row(devs: list[Device], kind: str, col_off: int, partner: dict[str, str], n
         origins.setdefault(d.name, []).append((o.x, o.y, mirrored))
         c = t * m.active.center()
         centres.setdefault(d.name, []).append((c.x, f))
-        for term, net in zip("dgs", d.nets[:3]):
+        for term, net in (zip("ds", d.nets[:2]) if d.kind == "rppd" else zip("dgs", d.nets[:3])):
             ax, ay, _ = m.access[term]
             p = t * db.Point(ax, ay)
             stubs.append((net, p.x, p.y))
@@ -412,7 +427,7 @@ def _split(devs: list[Device], partner: dict[str, str], k: int) -> list[Device]:
     est = {d.name: d.nf * d.m * (nm(d.l_um) + SD_IN) + 2000 for d in devs}
     out: list[Device] = []
     for kind in ("nmos", "pmos"):
-        ds = [d for d in devs if d.kind == kind]
+        ds = [d for d in devs if _row_kind(d) == kind]
         if not ds:
             continue
         target = sum(est[d.name] for d in ds) / k
@@ -531,7 +546,7 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
         devs = list(circuit.devices)
     else:
         devs = _split(list(circuit.devices), partner, k)
-    kinds = {"nmos": [d for d in devs if d.kind == "nmos"], "pmos": [d for d in devs if d.kind == "pmos"]}
+    kinds = {"nmos": [d for d in devs if _row_kind(d) == "nmos"], "pmos": [d for d in devs if _row_kind(d) == "pmos"]}
     rows: dict[str, list[list[Device]]] = {}
     for kind, ds in kinds.items():
         if not ds:
