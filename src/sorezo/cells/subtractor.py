@@ -60,8 +60,8 @@ class SubtractorParams:
     cm_l_um: float = 0.13
     cm_nf: int = 4
     buf_w_um: float = 8.0         # NMOS source followers
-    buf_l_um: float = 0.26        # second pass: 4x the area of 4 um x 8 at L 0.13 (offset)
-    buf_nf: int = 6
+    buf_l_um: float = 0.2         # second pass: 3x the area of the first pass (4 um x 8 at L 0.13: offset)
+    buf_nf: int = 8
     bsink_w_um: float = 8.0       # band 1 at 8 um fingers: half the current density of the first pass (sink vdsat)
     bsink_l_um: float = 0.5
     bsink_nf: int = 12           # 600 uA each
@@ -70,7 +70,7 @@ class SubtractorParams:
     bref_nf: int = 1             # 50 uA in 4 um: 12.5 uA/um in the tail and sinks (sink vdsat < 0.25 V at ss)
     strip_nf: int = 8             # most fingers per drawn strip (wider devices: parallel strips, each with
                                   # its own source/drain via stack: no strip's stack degenerates the pair)
-    buf_strip_nf: int = 4         # the same for the followers: the kit's per-instance length mismatch (2 nm
+    buf_strip_nf: int = 2         # the same for the followers: the kit's per-instance length mismatch (2 nm
                                   # at L 0.13, 1.5 % of the current) averages over the strips (offset)
     ib_nom_ua: float = 50.0       # bias input current (ideal bench source, like the resonator's ib_f0)
     # bench conditions
@@ -141,7 +141,7 @@ def layout_options(p: SubtractorParams) -> dict:
     # compact mode, mirror-symmetric tracks, short pin risers, via pairs in the device stacks
     band_of = {d.name: (1 if d.name.split("_")[0] in SLOW_BAND else 0) for d in build_circuit(p).devices}
     return {"compact": True, "min_pair_units": 1, "sym_tracks": True, "short_risers": True, "n_via": 2,
-            "band_of": band_of}
+            "band_of": band_of, "track_weight": {"outp": 2, "outn": 2}}
 
 
 def draw_layout(circuit: Circuit, gds, top: str, p: SubtractorParams):

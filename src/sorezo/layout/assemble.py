@@ -621,6 +621,7 @@ def _build(circuit: Circuit, k: int, substrate: str, min_pair: int, compact: boo
     for s in (nsub, well):
         if s:
             weight[s] = 3
+    weight.update(_OPT.get("track_weight") or {})   # designer's track weights (opt-in: layout_circuit track_weight)
     multi = [x for x in sorted(count) if sum(x in s for s in band_nets) > 1]
     riser_nets = list(dict.fromkeys(list(circuit.pins) + multi + [s for s in (nsub, well) if s]))
     # side of each riser: left / right for mirrored nets, both for self-symmetric ones
@@ -760,20 +761,24 @@ def layout_circuit(circuit: Circuit, gds_path: Path, top: str | None = None,
                    net_weight: dict[str, float] | None = None, band_of: dict[str, int] | None = None,
                    riser_order: list[str] | None = None, sym_tracks: bool = False,
                    track_side: dict[str, str] | None = None, short_risers: bool = False,
-                   n_via: int = 1) -> LayoutResult:
+                   n_via: int = 1, track_weight: dict[str, int] | None = None) -> LayoutResult:
     """Lay out `circuit` into `gds_path` (written atomically).
 
     min_pair_units: units each P/N partner device is cut into at least (2 = ABBA common centroid
     about the axis with few, long multi-finger strips; 4 = finer interdigitation, wider cell).
-    bands: number of NMOS/PMOS row pairs (None: the most compact of 1..6, aspect <= 2.5 preferred)."""
+    bands: number of NMOS/PMOS row pairs (None: the most compact of 1..6, aspect <= 2.5 preferred).
+    track_weight: net -> track slots (and riser width, riser tap vias) overriding the computed weight, e.g. 2 for
+    an output that drives a large load through its wiring (opt-in; None leaves every layout unchanged)."""
     top = top or circuit.name
     best = None
     _OPT["n_via"] = n_via
+    _OPT["track_weight"] = dict(track_weight or {})
     try:
         best = _best_build(circuit, substrate, min_pair_units, bands, compact, label_nets, net_weight, band_of,
                            riser_order, sym_tracks, track_side, short_risers)
     finally:
         _OPT["n_via"] = 1
+        _OPT["track_weight"] = {}
     return _finish(best, top, gds_path)
 
 
