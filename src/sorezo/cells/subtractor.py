@@ -56,11 +56,11 @@ class SubtractorParams:
                                   # has about twice that), 2: triode PMOS (the fifth session's first pass)
     rload_w_um: float = 4.0       # rppd body width / length (260 ohm/sq, heads about 35 ohm um)
     rload_l_um: float = 4.0
-    cm_w_um: float = 1.6          # common-mode drop RC (triode PMOS, gate on vss)
+    cm_w_um: float = 1.9          # common-mode drop RC (triode PMOS, gate on vss)
     cm_l_um: float = 0.13
     cm_nf: int = 4
     buf_w_um: float = 8.0         # NMOS source followers
-    buf_l_um: float = 0.2         # second pass: 3x the area of the first pass (4 um x 8 at L 0.13: offset)
+    buf_l_um: float = 0.13        # second pass: 8 um x 8 (2x the first pass) in strips of 2 (length mismatch averages)
     buf_nf: int = 8
     bsink_w_um: float = 8.0       # band 1 at 8 um fingers: half the current density of the first pass (sink vdsat)
     bsink_l_um: float = 0.5
