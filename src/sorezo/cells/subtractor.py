@@ -45,7 +45,7 @@ PINS = ("vdd", "vss", "inp", "inn", "dacp", "dacn", "outp", "outn", "ib")   # da
 class SubtractorParams:
     pair_w_um: float = 8.0       # second pass: 8 um fingers (half the row length: shorter summing-node tracks)
     pair_l_um: float = 0.25      # second pass: L 0.25 (area and the kit's per-instance length mismatch: offset)
-    pair_nf: int = 16
+    pair_nf: int = 18
     tail_w_um: float = 8.0       # band-1 devices with 4 um fingers: short strips, the cell 86 um wide
     tail_l_um: float = 0.5
     tail_nf: int = 8             # 12.5 uA/um like NB0: 400 uA (the full-scale row pins gm)
@@ -55,7 +55,7 @@ class SubtractorParams:
     rload: int = 1                # 1: the loads RP/RN are rppd poly resistors (thermal noise 4kT/R; the triode PMOS
                                   # has about twice that), 2: triode PMOS (the fifth session's first pass)
     rload_w_um: float = 4.0       # rppd body width / length (260 ohm/sq, heads about 35 ohm um)
-    rload_l_um: float = 3.6
+    rload_l_um: float = 3.4
     cm_w_um: float = 1.9          # common-mode drop RC (triode PMOS, gate on vss)
     cm_l_um: float = 0.13
     cm_nf: int = 4
