@@ -7,29 +7,32 @@ subtractor's load*. The project's DAC (cells/dac.py) is current-steering with NM
 outputs need loads returned to vdd; the pins dacp/dacn are this cell's summing nodes, so the DAC
 current subtracts from the input pair's signal current there and out = A_f R (gm u - i_dac).
 One differential pair: the DAC's full scale referred to the input, 2 I_fs / gm, pins gm at about
-4.7 mS (the 80..120 mVpp row).
+4.5 mS (the 80..120 mVpp row).
 
 Fifth session (issue 4): the summing nodes are low-capacitance resistive nodes and the followers are
 small and fast (the previous PMOS diode + cross-pair load, 192 um diodes and 320 um followers, put about
 1 pF on the summing nodes after layout: 0.66 GHz, 296 ps extracted).
 
-  PA/NA  input pair (NMOS, 96 um, 245 uA each), drains on dacn/dacp so that outp rises with inp;
-  TA     NMOS tail (mirrored from `ib`, 500 uA);
-  RP/RN  load resistors: PMOS in deep triode (gate on vss) from the common node vc to the summing nodes
-         dacp/dacn (about 270 ohm, 90 mV drop). A resistor instead of a diode: a PMOS diode at this current
-         sits 0.55 V below vdd, and the NMOS follower's Vgs (0.6 V) would put the output at 0.05 V;
-  RC     common-mode drop: one PMOS triode from vdd to vc (about 100 ohm, 70 mV) so the output common mode
+  PA/NA  input pair (NMOS, 8 um x 18, L 0.25, 200 uA each, near weak inversion), drains on dacn/dacp so that
+         outp rises with inp;
+  TA     NMOS tail (mirrored from `ib`, 400 uA);
+  RP/RN  load resistors (second pass, issue 4): rppd poly resistors (4 x 3.4 um: 260 ohm/sq x 0.85 sq plus heads; drawn by
+         layout/rppd.py, placed by the assembler in the PMOS row over its NWell, bulk vdd) from the common node
+         vc to the summing nodes dacp/dacn. A resistor instead of a diode: a PMOS diode at this current sits
+         0.55 V below vdd, and the NMOS follower's Vgs would put the output near 0.05 V. Poly instead of the
+         first pass's triode PMOS (rload = 2): the kit's triode PMOS has about twice the thermal noise of 4kT/R;
+  RC     common-mode drop: one PMOS triode from vdd to vc (1.9 um x 4, gate on vss) so the output common mode
          stays below 0.5 V at ff; it carries the pair and DAC currents of both sides, so its noise is common
          mode (no differential noise, no differential gain change);
-  BP/BN  NMOS source followers from dacp/dacn to outp/outn (32 um, 600 uA each: output pole about 2 GHz
-         into the 400 fF coupler), sinks SP/SN (long, so their noise current is small) from `ib`;
-  NB0    NMOS diode for the bias input current `ib`.
-The triode devices RP, RN, RC are resistors by design (gate on a rail): their saturation margin is not a
-headroom figure (subtractor_flow.TRIODE_NETS).
+  BP/BN  NMOS source followers from dacp/dacn to outp/outn (8 um x 8, L 0.13, four strips of 2 fingers: their
+         via stacks in parallel on outp/outn; 600 uA each) into the 400 fF coupler, sinks SP/SN (L 0.5) from `ib`;
+  NB0    NMOS diode for the bias input current `ib` (band 1 at 8 um fingers: 6.25 uA/um).
+The triode device RC (and RP/RN with rload = 2) is a resistor by design (gate on a rail): its saturation margin
+is not a headroom figure (subtractor_flow._triode_marked).
 DAC sign: current drawn out of dacp (the DAC's d-high side) lowers dacp and outp, i.e. subtracts.
 Interface: modulator input common mode vin_cm_v = 0.85 V (NMOS pair with NMOS tail). dacp/dacn sit
-at about 1.03 V (the DAC's output compliance, more than its 250 ohm bench load leaves). The output common
-mode is 0.37..0.49 V (ss..ff, schematic).
+at about 1.0 V (the DAC's output compliance, more than its 250 ohm bench load leaves). The output common
+mode is 0.33..0.49 V (ss..ff, schematic), 0.29..0.45 V extracted.
 """
 from __future__ import annotations
 
@@ -46,7 +49,7 @@ class SubtractorParams:
     pair_w_um: float = 8.0       # second pass: 8 um fingers (half the row length: shorter summing-node tracks)
     pair_l_um: float = 0.25      # second pass: L 0.25 (area and the kit's per-instance length mismatch: offset)
     pair_nf: int = 18
-    tail_w_um: float = 8.0       # band-1 devices with 4 um fingers: short strips, the cell 86 um wide
+    tail_w_um: float = 8.0       # band-1 devices at 8 um fingers (second pass; the first pass: 4 um)
     tail_l_um: float = 0.5
     tail_nf: int = 8             # 12.5 uA/um like NB0: 400 uA (the full-scale row pins gm)
     load_w_um: float = 2.05       # triode PMOS load resistors RP/RN (gate on vss); L 0.3: the kit's 2 nm
@@ -67,7 +70,7 @@ class SubtractorParams:
     bsink_nf: int = 12           # 600 uA each
     bref_w_um: float = 8.0
     bref_l_um: float = 0.5
-    bref_nf: int = 1             # 50 uA in 4 um: 12.5 uA/um in the tail and sinks (sink vdsat < 0.25 V at ss)
+    bref_nf: int = 1             # 50 uA in 8 um: 6.25 uA/um in the tail and sinks (sink vdsat at ss extracted)
     strip_nf: int = 8             # most fingers per drawn strip (wider devices: parallel strips, each with
                                   # its own source/drain via stack: no strip's stack degenerates the pair)
     buf_strip_nf: int = 2         # the same for the followers: the kit's per-instance length mismatch (2 nm

@@ -1087,6 +1087,72 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
    tests/test_adder.py` 37 passed in 103 s; `tests/test_modulator.py` 25 passed in 66 s (8-core machine at
    load 15-17).
 
+## Subtractor and adder, fifth session, second pass (issue 4)
+
+All figures measured in this session (short bench form, Magic RC extraction, tt/ss/ff unless stated).
+
+1. **rppd poly resistor primitive** (`layout/rppd.py`, our own drawing from the kit layers; the kit PCell code
+   `rppd_code.py` was read for the layer stack and distances only). Straight body: PolyRes (128/0) w x l under
+   SalBlock (28/0, 0.2 um beyond the long edges, ending at the short ones), GatPoly heads 0.43 um long with one
+   contact column exactly 0.2 um from the SalBlock edge (Rppd.c is min and max), pSD and EXTBlock (111/0) as
+   one rectangle 0.18 um beyond the heads. The kit LVS finds the body as PolyRes and EXTBlock and pSD and
+   SalBlock (`res_derivations.lvs`), the ports as the touching GatPoly, W on the body/port edge and L along it;
+   the CDL reader needs three terminals, so `netlist.lvs_netlist` now writes `R<name> plus minus bulk rppd`.
+   Magic's cifin builds its `pres` layer from the same layers and writes `X.. a b bulk rppd l= w=`.
+   Single resistor (4 x 4 um): DRC 0 (full deck, no density), LVS match; with the schematic's l = 4.2 um the
+   LVS fails (W/L compared). The layer table (`kit/layers.py`) has SalBlock, EXTBlock and PolyRes, checked
+   against the kit .lyp. The assembler places an `rppd` device in a PMOS row (over its NWell; its bulk must be
+   the well net), access `d` = plus, `s` = minus (opt-in by device kind: cells without resistors are unchanged).
+   Magic's extraction adds about 15 ohm per end (contacts and head) on top of the kit model's own head
+   resistance: the extracted resistor is a few % high (the extracted gain is about 5 % above the schematic).
+2. **Bench corners**: `flows/spice.Corner` pairs the rppd corner with the MOS corner (ss with res_wcs, ff with
+   res_bcs, like the MIM pairing) and the mismatch runs use `res_<corner>_mismatch`. Measured rppd mismatch
+   (40 seeds, 4 x 4 um pair): 0.36 % per resistor, 0.57 % between two (0.28 % at 8 x 8 um). No other cell has
+   rppd, so their decks change only in the library line.
+3. **Subtractor**: loads rppd 4 x 3.4 um; pair 8 um x 18, L 0.25 (was 4 um x 26, L 0.13), tail 400 uA; followers
+   8 um x 8, L 0.13, in four strips of 2 fingers per side; RC 1.9 um x 4; band 1 at 8 um fingers (half the
+   current density: the sinks' vdsat at ss extracted had left 26 mV of headroom); outp/outn on double tracks
+   (`layout_circuit(track_weight=)`, new opt-in option: a net's track slots, riser width and riser tap vias).
+   DRC 0, LVS match, 96.8 x 46.8 um (was 83.6 x 36.6).
+
+   | row | schematic tt/ss/ff | extracted tt/ss/ff | limit |
+   |---|---|---|---|
+   | gain at f0 | 0.854 / 0.915 / 0.809 | 0.912 / 0.964 / 0.878 | 0.4..1.2 |
+   | DAC full scale | 87.7 / 89.7 / 84.4 mVpp | 99.6 / 101.4 / 96.3 | 80..120 |
+   | bandwidth | 2.29 / 2.17 / 2.47 GHz | 1.32 / 1.26 / 1.40 | >= 1 |
+   | DAC-path delay | 91.9 / 96.9 / 85.6 ps | 157.0 / 164.1 / 148.5 | <= 167 |
+   | input noise | 13.8 / 13.4 / 13.9 uVrms | 15.0 / 14.7 / 15.1 | <= 16 |
+   | offset sigma (8 seeds) | 1.90 / 1.89 / 1.88 mV | - | <= 3 |
+   | output common mode | 0.413 / 0.333 / 0.494 V | 0.372 / 0.292 / 0.451 | 0.2..0.5 |
+   | power | 2.32 / 2.20 / 2.45 mW | 2.13 / 2.02 / 2.24 | <= 2.5 |
+   | headroom | 224 / 170 / 179 mV | 179 / 103 / 178 | >= 50 |
+
+   P1dB 164-168 mVpp, HD3 -49.6..-49.9 dBc (schematic). Every row passes; margins: delay 3 ps at ss
+   extracted, noise 0.9 uVrms at ff extracted, common mode 6 mV at ff schematic.
+   - *Offset*: 8 seeds scatter widely. With 100 seeds (schematic tt) the committed cell measures 2.28 mV;
+     pair 8 um x 16: 2.73 mV, x 20: 1.92 mV; strips of 4 instead of 8 did not change x 16 (2.78 mV). The
+     first pass's devices with rppd loads measured 3.48 mV over 48 seeds (5.45 mV over the row's 8).
+   - *Steps, each a flow run*: rppd 4 x 4 with the pair 4 um x 40 L 0.25 and followers 4 um x 12 L 0.26 (121.6 um
+     wide): delay 186 / 196 / 176 ps, headroom 26 mV at ss extracted; 8 um fingers: 81.6 x 45.6 um, delay
+     186 / 196 / 176; outp/outn double tracks 180 / 190 / 169; followers in strips of 2 (L 0.2) 175 / 185 / 165;
+     followers at L 0.13 173 / 181 / 163; rppd 3.6 um and pair x 16 154.5 / 161.5 / 146.1 (offset 2.73 mV over
+     100 seeds); pair x 18 with rppd 3.6 um 160.2 / 167.6 / 151.4 (FAIL by 0.6 ps); rppd 3.4 um: committed.
+   - *Where the extracted delay comes from* (RC netlist of the 81.6 um variant, tt, one change each): 186 ps as
+     extracted; all R shorted 142; all wiring C removed 157; dacp/dacn C removed 166; outp/outn C removed 177;
+     outp/outn R shorted 168; dacp/dacn R shorted 177; vdd/vss R shorted 175-185. Pin-to-terminal resistance on
+     outp was about 40 ohm (a 27 ohm stack segment per strip pair, 10 ohm per finger terminal).
+4. **Adder: not fixed; the cell is unchanged** (flow run on the committed cell: 220 / 224 / 210 ps). Measured
+   (extracted tt, `AdderBench.step` on edited RC netlists): every wiring C removed 126 ps, only the outp/outn
+   wiring C (148 fF per node) removed 120 ps, the ten largest internal nets' C removed 222 ps, h1p/h1n wiring C
+   removed 216 ps, every R shorted 188 ps: the summing nodes' wiring is the whole excess. Tried, not kept:
+   pair fingers 8 um with the diode loads as 14 single-finger 4 um strips (172.2 x 101.0 um): settling 218 / 224
+   / 208 ps, weight error 8.2-8.5 % extracted (FAIL; schematic 0.26-0.62 %). The bleed is unchanged, so
+   `adder_scale` was not touched (it still does not scale the bleed). What it needs: less outp/outn wiring
+   (the pairs are spread over a 186 um row) or a lower summing-node impedance within the 2 mW budget.
+5. **Tests** (this session): `pytest tests/test_subtractor.py tests/test_adder.py` 21 passed in 73 s (the
+   planted faults: pair mis-size -> LVS, full-scale fault, adder weight mis-size); `tests/test_modulator.py`
+   see the final report.
+
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
 Generator: `cells/modulator.py` (hierarchical netlist of our cells, X instances; LVS netlist hierarchical too),

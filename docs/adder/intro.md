@@ -77,3 +77,12 @@ by `python -m sorezo.subadd_docs`.
   More bleed (with the ib copies at 1 um fingers): 6 fingers 218 / 224 / 206 ps at 1.71 / 1.57 / 1.84 mW,
   9 fingers 202 / 208 / 192 ps at 2.03 / 1.87 / 2.18 mW (schematic power): settling and power do not pass
   together with this load.
+- **Where the extracted settling comes from (second pass, extracted tt, the committed cell, `AdderBench.step`
+  on the RC netlist with one class of parasitics removed)**: as extracted 220 ps; every wiring C removed
+  126 ps; only the outp/outn wiring C removed (148 fF per node in the netlist) 120 ps; the C of the ten largest
+  internal nets (tails, references: 109-212 fF each) removed 222 ps; h1p/h1n wiring C removed 216 ps; every R
+  shorted 188 ps. The summing nodes' wiring capacitance is the whole excess.
+- Tried, not kept (second pass): pair fingers 8 um (target) with the diode loads as 14 single-finger 4 um
+  strips: 172.2 x 101.0 um, extracted settling 218 / 224 / 208 ps (no gain) and weight error 8.2-8.5 %
+  extracted (FAIL; schematic 0.26-0.62 %): one 8-finger strip of 8 um fingers per A_H1 side carries its whole
+  current through one via stack.
