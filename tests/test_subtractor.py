@@ -63,7 +63,7 @@ def test_offset_mc_is_seeded_and_repeatable(tmp_path, good_sub):
     assert offs == [r["in_offset_v"] for r in r2["runs"]]
     assert len(set(offs)) == 3          # mismatch really drawn: seeds differ
     assert all(abs(o) < 0.05 for o in offs)   # mV-scale offsets, not a broken bias point
-    # (the sub_offset row itself is judged by the flow over 8/30 seeds; it fails at present, see datasheet)
+    # (the sub_offset row itself is judged by the flow over 8/30 seeds, see the datasheet)
 
 
 @pytest.fixture(scope="session")
@@ -76,22 +76,34 @@ def sub_layout(tmp_path_factory):
     from sorezo.netlist import Circuit
     bad = layout_circuit(Circuit(c.name, c.pins, devs), d / "bad.gds", top="subtractor",
                          **layout_options(SubtractorParams()))
+    # the rppd load resistor drawn 0.2 um longer than the schematic's: the LVS compares resistor W/L
+    devs = tuple(replace(x, l_um=x.l_um + 0.2) if x.name == "RP" else x for x in c.devices)
+    badr = layout_circuit(Circuit(c.name, c.pins, devs), d / "badr.gds", top="subtractor",
+                          **layout_options(SubtractorParams()))
     with ThreadPoolExecutor(3) as ex:
         fd = ex.submit(run_drc, good.gds, "subtractor", d / "drc")
         fl = ex.submit(run_lvs, good.gds, "subtractor", d / "subtractor.cdl", d / "lvs")
         fb = ex.submit(run_lvs, bad.gds, "subtractor", d / "subtractor.cdl", d / "lvs_bad")
-        return fd.result(), fl.result(), fb.result()
+        fr = ex.submit(run_lvs, badr.gds, "subtractor", d / "subtractor.cdl", d / "lvs_badr")
+        return fd.result(), fl.result(), fb.result(), fr.result()
 
 
 def test_subtractor_layout_drc_clean_and_lvs_match(sub_layout):
-    drc, lvs, _ = sub_layout
+    drc, lvs, _, _ = sub_layout
     assert drc.errors == 0, drc.by_rule
     assert lvs.match, lvs.reasons
 
 
 def test_subtractor_layout_missized_pair_fails_lvs(sub_layout):
-    _, _, bad = sub_layout
+    _, _, bad, _ = sub_layout
     assert not bad.match
+
+
+def test_subtractor_layout_missized_load_resistor_fails_lvs(sub_layout):
+    *_, badr = sub_layout
+    assert SubtractorParams().rload == 1                      # the loads are rppd resistors
+    assert not badr.match
+    assert any("device RP" in r for r in badr.reasons), badr.reasons   # the resistor itself is flagged
 
 
 @pytest.mark.parametrize("kw", [{"pair_nf": 0}, {"pair_l_um": 0.1}, {"vin_cm_v": 1.5}, {"tail_nf": 2.5},

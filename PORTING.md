@@ -1150,8 +1150,16 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
    `adder_scale` was not touched (it still does not scale the bleed). What it needs: less outp/outn wiring
    (the pairs are spread over a 186 um row) or a lower summing-node impedance within the 2 mW budget.
 5. **Tests** (this session): `pytest tests/test_subtractor.py tests/test_adder.py` 21 passed in 73 s (the
-   planted faults: pair mis-size -> LVS, full-scale fault, adder weight mis-size); `tests/test_modulator.py`
-   see the final report.
+   planted faults: pair mis-size -> LVS, full-scale fault, adder weight mis-size); `tests/test_subtractor.py`
+   with a new planted fault (the rppd load RP drawn 0.2 um longer: LVS fails and names device RP) 11 passed in
+   22 s. `tests/test_modulator.py`: 38 passed, 1 FAILED: `test_top_routing_has_no_shorts_and_the_check_sees_one`
+   (the same test passes on the branch's starting commit 43492ab). With the new subtractor (96.8 x 46.8 um) the
+   floorplan puts it in the bottom row, so the top pins inp/inn (one connection each) go straight through the
+   bottom edge and have no channel track; `top_faults.short_pair` then falls back to fbp/fbn, internal nets
+   without labels, which `merged_labels` cannot see. The top-level LVS test with its planted faults passes.
+   Needs a floorplan decision (keep the subtractor out of the bottom row, or a short fault on the inp/inn
+   bottom-edge stubs); not changed here. Other layouts unchanged: the adder and DAC layouts generated with the
+   branch's starting commit and with this one XOR to 0 shapes.
 
 ## Whole modulator (issue 6): top level, floorplan, sign-off
 
