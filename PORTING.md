@@ -1154,7 +1154,8 @@ All figures measured in this session (short bench form, Magic RC extraction, tt/
    with a new planted fault (the rppd load RP drawn 0.2 um longer: LVS fails and names device RP) 11 passed in
    22 s. `tests/test_modulator.py`: 38 passed, 1 FAILED: `test_top_routing_has_no_shorts_and_the_check_sees_one`
    (the same test passes on the branch's starting commit 43492ab). With the new subtractor (96.8 x 46.8 um) the
-   floorplan puts it in the bottom row, so the top pins inp/inn (one connection each) go straight through the
+   floorplan places it in the bottom row (instance SUB at y 11.7 um; its row in the starting commit was not
+   checked), so the top pins inp/inn (one connection each) go straight through the
    bottom edge and have no channel track; `top_faults.short_pair` then falls back to fbp/fbn, internal nets
    without labels, which `merged_labels` cannot see. The top-level LVS test with its planted faults passes.
    Needs a floorplan decision (keep the subtractor out of the bottom row, or a short fault on the inp/inn
