@@ -252,15 +252,21 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
               "n_fingers": sum(x.nf * x.m for x in h.devices), "views": {}, "layout": {},
               "files": {"sim": str(v.sim), "sim_bench": str(v.sim_bench), "cdl": str(v.cdl)}}
     views = {"schematic": v.sim_bench}
-    try:
-        from .modulator_bench import resonator_phases, resonator_wiring_check
-        ph = resonator_phases(d / "phases")
-        report["resonator_phases"] = ph
-        report["wiring_check"] = resonator_wiring_check(ph, p)
-        log(f"[{CELL}] resonator phases {ph}; wiring matches the model: "
-            f"{report['wiring_check']['wiring_matches_model']}")
-    except Exception as e:      # the check is informative; the chain goes on
-        report["wiring_check"] = {"error": str(e).splitlines()[0][:200]}
+    if p.interface != "dc":
+        # AC-coupled stages: the scaling measures each stage's phase in place and fits the adder taps to it
+        # (modulator_scaling.py), so the structural p/n wiring check of the DC interface does not apply
+        report["wiring_check"] = {"not_applicable": f"interface {p.interface!r}: the loop scaling measures the "
+                                                    "stage phases in place"}
+    else:
+        try:
+            from .modulator_bench import resonator_phases, resonator_wiring_check
+            ph = resonator_phases(d / "phases")
+            report["resonator_phases"] = ph
+            report["wiring_check"] = resonator_wiring_check(ph, p)
+            log(f"[{CELL}] resonator phases {ph}; wiring matches the model: "
+                f"{report['wiring_check']['wiring_matches_model']}")
+        except Exception as e:      # the check is informative; the chain goes on
+            report["wiring_check"] = {"error": str(e).splitlines()[0][:200]}
     # the schematic transients run beside the layout checks (they need only the netlist)
     pool = ThreadPoolExecutor(1)
     sch_future = pool.submit(run_transients, {"schematic": v.sim_bench}, h.pins, d / "bench", corners, form, log, build,
