@@ -1526,7 +1526,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    layout estimate (peak at the 500 MHz sweep edge) and reports "does not match": with the AC interface the
    orientation is measured in place by the scaling instead; the remaining 5 dB to the behavioural model
    (item 23).
-27. **An extracted view that simulates (sixth session).** The flat RC extraction (10794 fingers, 46.5k C,
+27. **An extracted view that simulates (fifth session, second pass).** The flat RC extraction (10794 fingers, 46.5k C,
    90k R, 76k of them on vdd / vss) never finished a transient. The transients now run on a second Magic
    extraction of the same flat tile, C only (no extresist: wiring capacitance to ground and between nets, no
    wire R), reduced by two exact steps (`flows/pex.py`, opt-in; every cell's own extraction is unchanged):
@@ -1619,7 +1619,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    itself on this view (its stages are 3-4x weaker, item 30). The margin is thin in the schematic too: y is about 1 mV rms there, so an
    input-referred offset of the decision path of a few mV (mismatch: not in these runs) would hold the
    loop the same way; the AC-coupled loop filter has no gain at DC to pull it back.
-32. **Run times (sixth session, load 35-60 on the 8 shared cores, all under nice).** C-only extraction of
+32. **Run times (fifth session, second pass, load 35-60 on the 8 shared cores, all under nice).** C-only extraction of
    the tile 134 s; finger merge and node elimination under 1 s; in-place .ac of the extracted view 36 s
    (schematic bench netlist 11 s); extracted trim 563 s (16 .ac runs); extracted transient 64 cycles 733 s
    wall / 335 s CPU (11.5 s per cycle at this load; 849 s before the node elimination); schematic
@@ -1635,7 +1635,7 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    18:59 run (identical after sorting; the header differs by time stamp), the same counts (10794 devices,
    46522 C, 90072 R) and total C (42318.96 fF); the RC netlists differ only in the order extresist splits
    nodes (run to run). `tests/test_modulator.py`: 40 passed in 211 s (with the new merge test).
-33. **Left open (sixth session).** The loop latches on the extracted view (item 31): the decision path's
+33. **Left open (fifth session, second pass).** The loop latches on the extracted view (item 31): the decision path's
    in-place dynamic offset at the quantizer input (+5..+10 mV; symmetric routing and shielding of cp / cn
    against the clocks and q / qb, or more chain gain / an offset-cancelled comparator) and more swing at y; a wideband refit of
    the adder weights and k0 on the extracted view (item 30: its stages are 3-4x weaker); R1 cannot be

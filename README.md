@@ -104,7 +104,7 @@ at tt/ss/ff; the noise-shaping run at tt with a PSD plot `build/modulator/psd_sc
 the behavioural loop on the same stimulus), the in-place trim of the extracted view and a 48-cycle
 extracted transient (toggling, power), then `build/modulator/report.json` (rows power_total and
 area_total) and `docs/modulator/datasheet.md`. Measured 891 s on the development machine (fifth session,
-2026-12-16, short form before the extracted view). Measured in the sixth session (load 35-60 on 8 cores):
+2026-12-16, short form before the extracted view). Measured later in the fifth session (load 35-60 on 8 cores):
 C-only extraction 134 s, in-place trim of the extracted view 563 s, 64-cycle extracted transient 733 s
 wall / 335 s CPU, 320-cycle schematic transient 2319 s wall / 1411 s CPU, 320-cycle extracted transient 2338 s / 1448 s
 (the reduced extracted view costs what the schematic costs per cycle). Measured results (tt, -6 dBFS tone,
