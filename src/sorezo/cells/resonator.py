@@ -24,6 +24,8 @@ node, low-pass output):
            cross-coupled pairs of 2:1 size ratio with opposite offsets (S1B/S1S tail TS1, S2B/S2S tail
            TS2), all tails from ib_q (Q trim); PQS returns the NIC's DC current into x so that the node
            common mode does not move with the Q trim;
+  A1/A2    optional (off by default; PORTING.md item 17): a subtracting low-overdrive pair beside each Gm pair,
+           crossed against it, with its own tail TA1/TA2 from ib_f0 (the net Gm expands with amplitude)
   RQ       a PMOS in triode between outxp and outxn (gate at vss): a linear, designed loss, so that the
            untrimmed Q is below the target at every corner and the NIC trims it up (the cascoded Gm2
            alone leaves the tank above Q = 40 with no NIC at ff);
@@ -125,6 +127,15 @@ class ResonatorParams:
     rq_w_um: float = 1.0
     rq_l_um: float = 0.5
     rq_nf: int = 8               # 0: no designed loss device
+    # subtracting auxiliary pairs (PORTING.md item 17): a balanced NMOS pair of low overdrive, cross-connected
+    # against the main pair (its gm subtracts); it compresses first, so the net Gm expands with amplitude
+    a1_nf: int = 0               # beside Gm1 (gates on y, drains on x, crossed against M1); 0: absent
+    a2_nf: int = 0               # beside Gm2 (gates on x, drains on y, crossed against M2)
+    aux_w_um: float = 4.0
+    aux_l_um: float = 0.25
+    a1_tail_nf: int = 0          # the aux pairs' tails from ib_f0 (w/l = tail)
+    a2_tail_nf: int = 0
+    tail1_nf: int = 0            # Gm1's tail fingers if not tail_nf (0: tail_nf)
     # nominal bias currents (forced into ib_f0 / ib_q)
     ib_f0_nom_ua: float = 43.0
     ib_q_nom_ua: float = 1.0
@@ -142,7 +153,7 @@ class ResonatorParams:
     def __post_init__(self):
         for f in fields(self):
             v = getattr(self, f.name)
-            if f.name in ("rq_nf", "kxr_vbpc_nf", "kyr_vbpc_nf"):
+            if f.name in ("rq_nf", "kxr_vbpc_nf", "kyr_vbpc_nf") or f.name.startswith(("a1_", "a2_")) or f.name == "tail1_nf":
                 if v < 0 or int(v) != v:
                     raise SorezoError(f"ResonatorParams.{f.name}={v} must be a non-negative integer")
                 continue
@@ -159,6 +170,8 @@ class ResonatorParams:
                 raise SorezoError(f"{k} {getattr(self, k)} outside 0..{2 * self.cms_nf - 1}")
         if self.ctail_nf % self.ctail_split:
             raise SorezoError(f"ctail_nf {self.ctail_nf} not divisible by ctail_split {self.ctail_split}")
+        if self.tail1_nf % self.tail_split:
+            raise SorezoError(f"tail1_nf {self.tail1_nf} not divisible by tail_split {self.tail_split}")
         if self.tail_nf % self.tail_split:
             raise SorezoError(f"tail_nf {self.tail_nf} not divisible by tail_split {self.tail_split}")
         if self.nic_side_big_nf != 2 * self.nic_side_small_nf:
@@ -202,10 +215,23 @@ def build_circuit(p: ResonatorParams) -> Circuit:
             Device(f"CY{H}", "nmos", ("vss", y, "vss", "vss"), p.cap_w_um, p.cap_l_um, p.cy_nf, 1, "cap_y"),
         ]
     xp, xn = X["p"], X["n"]
+    for k, (anf, tnf) in ((1, (p.a1_nf, p.a1_tail_nf)), (2, (p.a2_nf, p.a2_tail_nf))):
+        if not (anf and tnf):
+            continue
+        if k == 1:   # against M1P (drain outxp, gate outn): A1P drain outxn, gate outn
+            dp, gp, dn, gn = xp, Y["n"], xn, Y["p"]
+        else:        # against M2P (drain cp -> M3P -> outp, gate outxp); straight onto y (no cascode: low Vgs)
+            dp, gp, dn, gn = Y["p"], xp, Y["n"], xn
+        devs += [
+            n(f"A{k}P", dn, gp, f"ta{k}", p.aux_w_um, p.aux_l_um, anf, f"aux{k}"),
+            n(f"A{k}N", dp, gn, f"ta{k}", p.aux_w_um, p.aux_l_um, anf, f"aux{k}"),
+            n(f"TA{k}", f"ta{k}", "ib_f0", "vss", p.tail_w_um, p.tail_l_um, tnf, "tails_a"),
+        ]
     stack = ["vbc"] + [f"vcm{k}" for k in range(1, p.cbias_stack)] + ["vss"]
     devs += [
         *[n(f"T{k}{chr(65 + j) if p.tail_split > 1 else ''}", f"t{k}", "ib_f0", "vss", p.tail_w_um, p.tail_l_um,
-            p.tail_nf // p.tail_split, "tails") for k in (1, 2) for j in range(p.tail_split)],
+            (p.tail1_nf or p.tail_nf if k == 1 else p.tail_nf) // p.tail_split, "tails") for k in (1, 2)
+          for j in range(p.tail_split)],
         # CMFB: reference device (2x a sense device) and PMOS diode per node pair
         n("KXR", "cfx", "vref", "tcx", p.cms_w_um, p.cms_l_um, 2 * p.cms_nf - p.kxr_vbpc_nf, "cms_x"),
         *([n("KXQ", "cfx", "vbpc", "tcx", p.cms_w_um, p.cms_l_um, p.kxr_vbpc_nf, "cms_x")] if p.kxr_vbpc_nf else []),
