@@ -338,6 +338,82 @@ project's benches unless marked as hand analysis.
    - *Interfaces.* Input common mode 0.48 V (was 0.50); outputs are the tank nodes at the common modes above
      (x spreads 0.64-0.79 V over corners, y 0.74-0.79 V).
 
+17. **Sixth session (issue 2): the input 1 dB point against linearised transconductors, measured; the row is
+   not closed and the drawn cell is unchanged (item 16's; its DRC, LVS, PEX, benches and calibration stand).
+   The subtracting auxiliary pairs tried here stay in the code as an option that is off by default (the
+   default netlist is byte-identical to item 16's).**
+   - *How measured.* Quick probes, schematic, short form: the cell's netlist with parameter overrides, trimmed
+     to 300 MHz / Q 40 by the project's `trim_bias`, then the bench's own linearity sweep (0.05 mVpp reference,
+     0.25 / 0.5 / 1 / 2 / 4 mVpp), `.noise` and `.op` (power as in the spec row). And a DC describing-function
+     probe of one transconductor alone (ideal tails, drains held at 0.74 V, input common mode 0.74 V, tt): the
+     fundamental of the differential drain current over a cosine input of amplitude A (peak differential).
+   - *The amplitude that matters.* The main pairs alone (tt, DC): Gm1 (2 um x 18, 615 uA) -0.22 / -0.88 / -1.38
+     / -1.67 / -2.69 / -5.42 % at A = 20 / 40 / 50 / 55 / 70 / 100 mV; Gm2 (3 um x 18, 622 uA) -0.30 / -1.18 /
+     -1.85 / -2.23 / -3.59 / -7.21 % (item 16's in-tank probe: -1.7 / -1.7 % at 55 / 50 mV). The y gain at f0 is
+     about 48, so at the row's 4 mVpp an uncompressed tank swings y by about 96 mV peak differential: there
+     Gm1 Gm2 falls by about 11 % (f0 by 5.5 %, 2 Q df/f0 = 4.4). For 1 dB at 4 mVpp the product must stay
+     within about 1.3 % up to about 100 mV, not only at item 16's 50-55 mV.
+   - *Expanding offset doublets (multi-tanh beside a pair, same polarity, tails from ib_f0).* DC: a doublet of
+     2 um x 16:2 fingers at 2 x 50 uA gives gm 0.42 mS and +0.7 % at 55 mV; 8 um x 30:2 at 2 x 100 uA, 0.64 mS
+     and +9 % (57 uS): the offset pairs need weak inversion (0.4 uA/um, 240 um devices on the tank nodes) for an
+     expansion, and even then flattening each pair's own compression costs about +100 uA and about 0.3 pF per
+     node. In the tank (tt, P1dB mVpp / noise uVrms / power mW): beside Gm1 (16:2, 4-finger tails) 1.45 / 17.7 /
+     1.99; beside Gm2 1.41 / 18.2 / 2.21; both 1.59 / 18.2 / 1.99; 8-finger tails pulled x out of its
+     common-mode range (no operating point). Dropped.
+   - *Subtracting auxiliary pairs (kept as the option A1/A2).* A balanced NMOS pair of low overdrive with its own
+     tail TA1/TA2 from ib_f0, crossed against each main pair (A1 gates on y, drains on x; A2 gates on x, drains
+     straight on y: on the cascode nodes it had 7-31 mV of saturation margin). It compresses first, so the net
+     Gm = gm_main - gm_aux expands; the main pairs grow to make up the subtracted gm (tail1_nf for Gm1's tail).
+     DC: 4 um x 10 at 40 uA subtracts 0.53 mS and gives +52 uS at 55 mV (1.3 S/A, against 0.3 S/A for the
+     doublets). A DC design flat to 1 % up to 100 mV (aux 4 um x 30 / 60 uA on Gm1, 4 um x 40 / 80 uA on Gm2,
+     mains x 1.22 / 1.26) costs about +435 uA. Measured in the tank (tt unless given; schematic, trimmed):
+
+     | variant (aux w x nf, L; aux tail fingers; mains nf / tail nf) | P1dB mVpp | noise uVrms | power mW | trimmed ib_f0 uA |
+     |---|---|---|---|---|
+     | item 16 cell (no aux) | 1.44 | 17.7 | 2.16 | 42.7 |
+     | A1 only 4 x 10, 0.25; 4; Gm1 24 / 64 | 2.09 | 19.9 | 2.38 | 40.2 |
+     | A1 only 4 x 20, 0.25; 6; Gm1 24 / 64 | 2.95 | 19.0 | 2.71 | 44.9 |
+     | A1 only 4 x 20, 0.25; 8; Gm1 26 / 68 | 3.02 | 19.2 | 2.76 | 44.8 |
+     | A1 4 x 30 + A2 4 x 40 (A2 on the cascode nodes), 0.25; 5 / 6; 22 / 60, 23 / 60 | 1.08 (expands +2.9 dB at 2 mVpp) | 18.5 | 3.47 | 54.7 |
+     | A1 2 x 30 + A2 2 x 40, 0.13; 2 / 2; 20 / 56 | 2.53 | 18.9 | 2.56 | 43.7 |
+     | same; 3 / 3 | 3.23 | 18.5 | 2.76 | 47.0 |
+     | A1 2 x 20 + A2 2 x 26, 0.13; 5 / 5; 22 / 60 | 3.30 | 19.4 | 2.77 | 44.5 |
+     | same; 7 / 7 (f1), tt / ss / ff | >= 4 / 2.24 / 3.83 | 18.7 / 19.8 / 18.0 | 3.14 / 3.19 / 3.05 | 49.9 / 52.9 / 46.4 |
+     | A1 1 x 20 + A2 1 x 26, 0.13; 7 / 7 (h1), tt / ss / ff | 2.08 / 2.22 / 1.90 | 19.3 / 20.5 / 18.4 | 2.79 / 2.81 / 2.74 | 44.6 / 46.8 / 41.8 |
+     | A1 1.5 x 20 + A2 1.5 x 26, 0.13; 7 / 7 (k1), tt / ss / ff | 2.74 / >= 4 / 2.57 | 19.0 / 20.1 / 18.2 | 2.99 / 3.02 / 2.91 | 47.5 / 50.1 / 44.4 |
+     | same; 8 / 8 (k2), tt / ss / ff | 2.77 / >= 4 / 2.58 | 18.8 / 19.8 / 17.9 | 3.15 / 3.18 / 3.07 | 49.9 / 52.6 / 46.7 |
+     | A1 1.75 x 20 + A2 1.75 x 26, 0.13; 7 / 7 (m1), tt / ss / ff | 3.61 / >= 4 / 3.01 | 18.9 / 19.9 / 18.1 | 3.07 / 3.11 / 2.98 | 48.8 / 51.5 / 45.4 |
+     (the f1 .. k2 rows: loadx_nf 8, loady_nf 23 to feed the larger pairs; ">= 4": under 1 dB at the sweep's
+     last point, 4 mVpp.) The compression curve of f1 at tt: +0.02 / +0.11 / +0.41 / -0.14 dB at 0.5 / 1 / 2 / 4
+     mVpp; at ss +0.21 / +0.86 / +1.98 dB at 1 / 2 / 4 mVpp (expansion also fails the row).
+   - *What limits it (measured).* A2 2 x 26 / A1 2 x 20 with 5-finger tails (3.30 mVpp at tt), driven at 4 mVpp
+     across frequency: gain against the 0.05 mVpp gain at f0 -6.28 / -0.19 / +0.18 / -1.51 / -4.08 / -6.86 dB at
+     0.97 / 0.98 / 0.99 / 1.00 / 1.01 / 1.02 f0: the loss is no longer the limit (+0.18 dB at the moved peak), the
+     tank is still detuned, by about 1 % downwards: by 100 mV the aux pairs are fully compressed and the mains'
+     compression takes over. A wider-range aux (higher overdrive) subtracts more gm, so the mains and the trimmed
+     ib_f0 grow (the aux gates also add capacitance): every variant that reaches 4 mVpp at one corner is at or
+     above 3 mW. And the corners: weak-inversion aux (2 um fingers) compress alike at every corner while the
+     mains' overdrive moves with the process, so ss over-compensates (expands) while ff under-compensates; 1 um
+     aux track the corners (2.08 / 2.22 / 1.90) but are too weak; 1.5 and 1.75 um land between (m1: 3.61 / >= 4
+     / 3.01, ss expanding +0.48 / +0.60 dB at 2 / 4 mVpp, at 3.0-3.1 mW).
+   - *Other costs seen.* Headroom: the vbc source PC falls to 34-46 mV at ss (61 mV with the 1 um aux; 40 mV for m1) and the cascode M3 to 50-62 mV at
+     tt in f1 .. k2 (33 mV with 4-finger CMFB tails: y's common mode fell by 30 mV); noise +0.5-1.5 uVrms schematic (ss 19.8-20.5
+     against 19.0: with item 16's extracted / schematic ratio at ss, 1.095, 21.7-22.4 extracted against the 22
+     limit); layout of f1 (the assembler's own choice of bands, generated only) 238.6 x 147.6 um, 36 um wider
+     than the cell (the slack is about 7 um).
+   - *Not measured.* Source degeneration with split tails: at a fixed Gm and at the pairs' present overdrive
+     (gm/Id 12-14, Vgs - Vth 0.09-0.10 V at tt: moderate inversion, no lower overdrive is available) the third
+     order falls as 1/N^3 but the current grows as N; the 0.75 mA of power slack allows N <= 1.6, about 2x in
+     P1dB on this estimate, before the tails' now differential noise; not simulated.
+   - *For the next attempt.* The aux pairs work (2x at about 2.8 mW, and the row is met at single corners), but a
+     passing design needs (1) an aux overdrive that tracks the mains' over the corners (its tail from a replica
+     of the mains' overdrive instead of the plain ib_f0 mirror, or aux and mains of one device type and
+     inversion level in a fixed W ratio), (2) the power back under 3 mW with margin (the CMFB tails and bias
+     copies are about 0.6 mW; 4-finger CMFB tails dropped y's common mode by 30 mV and M3 to 33 mV), (3) the
+     devices folded into the cell's width (taller fingers), and then the extracted noise at ss checked first.
+     Probe scripts of this session (build/probe/exp2.py, par2.py, fsweep.py, build/probe/df/) are in the res
+     worktree's git-ignored build/, not committed.
+
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
 every device terminal on the node (the large coupler's drain junction and overlaps are a third of
