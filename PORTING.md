@@ -413,6 +413,10 @@ project's benches unless marked as hand analysis.
      devices folded into the cell's width (taller fingers), and then the extracted noise at ss checked first.
      Probe scripts of this session (build/probe/exp2.py, par2.py, fsweep.py, build/probe/df/) are in the res
      worktree's git-ignored build/, not committed.
+   - *Checks this session (cell unchanged).* `pytest tests/test_resonator*.py tests/test_hand.py tests/test_trim.py`:
+     22 passed (the sign-off chain in it, 28 min at a machine load of 36-50: DRC 0, LVS match, PEX 765 devices,
+     rows as in item 16 to the printed digit), 4 errors: test_trim's shared fixture timed out (1800 s) on the
+     extracted ff .ac of the planted half-range fault (code 255; singular-matrix warnings, gmin stepping); not rerun.
 
 ## Hand analysis against simulation
 `src/sorezo/hand.py` evaluates eqs. (10)-(17) with .op values; the node capacitances include
