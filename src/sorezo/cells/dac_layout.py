@@ -34,7 +34,7 @@ from ..errors import SorezoError
 from ..kit.rules import R
 from ..layout.assemble import LayoutResult
 from ..layout.mos import draw_mos
-from ..layout.primitives import AREA_PAD, VIA_PAD, VIA_PITCH, Shapes, nm, snap, via_stack, write_gds_atomic
+from ..layout.primitives import AREA_PAD, VIA_PAD, VIA_PITCH, Shapes, nm, snap, via_stack, write_cell_gds
 
 N_VIA = 2
 RING_GAP = 400                       # between two tie rings of the same kind (Act.b, M1.b, pSD)
@@ -472,13 +472,8 @@ def _overlap_x(a, b) -> bool:
 
 
 def write(L: DacLayout, gds_path: Path, top: str, pins: dict) -> LayoutResult:
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(top)
-    L.sh.write(ly, cell)
-    bb = cell.bbox()
-    gds_path = write_gds_atomic(ly, gds_path)
-    return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000), pins)
+    gds_path, bbox = write_cell_gds(L.sh, top, gds_path)
+    return LayoutResult(gds_path, top, bbox, pins)
 
 
 def draw_dac(circuit, gds_path: Path, top: str) -> LayoutResult:

@@ -45,7 +45,7 @@ from ..kit.rules import R
 from ..layout.assemble import (CH_MARGIN, DEV_GAP, EDGE_GAP, PIN_H, RAIL_W, RING_W, RISER_SP, TRACK_PITCH, TRACK_W,
                                LayoutResult)
 from ..layout.mos import COL_PITCH, RING_MARGIN, draw_mos
-from ..layout.primitives import AREA_PAD, VIA, VIA_PAD, Shapes, nm, snap, tap_ring, via_stack, write_gds_atomic
+from ..layout.primitives import AREA_PAD, VIA, VIA_PAD, Shapes, nm, snap, tap_ring, via_stack, write_cell_gds
 from ..netlist import Circuit, Device
 
 P = COL_PITCH
@@ -371,13 +371,8 @@ def draw_quantizer(circuit: Circuit, gds_path: Path, top: str) -> LayoutResult:
     missing = [p for p in circuit.pins if p not in pins]
     if missing:
         raise SorezoError(f"quantizer layout: pins {missing} not drawn")
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(top)
-    sh.write(ly, cell)
-    bb = cell.bbox()
-    gds_path = write_gds_atomic(ly, gds_path)
-    return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000), pins,
+    gds_path, bbox = write_cell_gds(sh, top, gds_path)
+    return LayoutResult(gds_path, top, bbox, pins,
                         devices={k: (v[0].box.left / 1000, v[0].box.bottom / 1000) for k, v in placed.items()},
                         axis_um=0.0)
 

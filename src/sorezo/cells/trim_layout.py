@@ -35,7 +35,7 @@ from ..kit.rules import R
 from ..layout.assemble import LayoutResult
 from ..layout.mos import draw_mos
 from ..layout.primitives import (AREA_PAD, CONT, VIA, VIA_PAD, Shapes, contact_line, nm, tap_ring,
-                                 via_stack, write_gds_atomic)
+                                 via_stack, write_cell_gds)
 
 CNT_C = nm(R["Cnt_c"])
 CNT_F = nm(R["Cnt_f"])
@@ -280,11 +280,6 @@ def draw_trim_dac(p, circuit, gds_path: Path, top: str) -> LayoutResult:
         pins[f"b{k}"] = ("Metal4", ((x - M2_W // 2) / 1000, (y_pin_top - 600) / 1000, (x + M2_W // 2) / 1000,
                                     y_pin_top / 1000))
     # ---------------- write ----------------
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(top)
-    sh.write(ly, cell)
-    bb = cell.bbox()
-    gds_path = write_gds_atomic(ly, gds_path)
-    return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000),
+    gds_path, bbox = write_cell_gds(sh, top, gds_path)
+    return LayoutResult(gds_path, top, bbox,
                         pins, obstructions=("Metal1", "Metal2", "Metal3", "Metal4"))

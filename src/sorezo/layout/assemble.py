@@ -45,7 +45,7 @@ from ..netlist import Circuit, Device
 from .mos import COL_PITCH, RING_MARGIN, draw_mos
 from .placement import mirror_partners, orient, plan_row
 from .primitives import _G as GRID_DBU
-from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, first_fit, nm, tap_ring, via_stack, write_gds_atomic
+from .primitives import AREA_PAD, VIA, VIA_PAD, Shapes, first_fit, nm, tap_ring, via_stack, write_cell_gds
 
 RING_W = nm(R["Cnt_a"]) + 2 * nm(R["Cnt_c"])
 RAIL_W = 1000                                   # extra Metal1 rail width outside each ring
@@ -801,13 +801,8 @@ def _best_build(circuit, substrate, min_pair_units, bands, compact, label_nets, 
 
 def _finish(best, top: str, gds_path: Path) -> LayoutResult:
     out, pins, origins, axis, partner, cent, rows_seq, nb = best[1]
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(top)
-    out.write(ly, cell)
-    bb = cell.bbox()
-    gds_path = write_gds_atomic(ly, gds_path)
-    return LayoutResult(gds_path, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000),
+    gds_path, bbox = write_cell_gds(out, top, gds_path)
+    return LayoutResult(gds_path, top, bbox,
                         pins, devices={k: (v[0][0] / 1000, v[0][1] / 1000) for k, v in origins.items()},
                         units={k: [(a / 1000, b / 1000, m) for (a, b, m) in v] for k, v in origins.items()},
                         axis_um=axis / 1000, rows=rows_seq, partners=partner,

@@ -15,13 +15,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import klayout.db as db
 
 from ..errors import SorezoError
 from ..kit.rules import R
 from ..netlist import Circuit
 from .assemble import LayoutResult
-from .primitives import Shapes, nm, snap_up, write_gds_atomic
+from .primitives import Shapes, nm, snap_up, write_cell_gds
 
 VMIM_SPACE_UM = 0.84      # the kit device's Vmim space (cmim_code.py cont_dist)
 PIN_W_UM = 1.0            # Metal5 straps / pins
@@ -106,13 +105,8 @@ def draw_mim_cell(c: Circuit, gds_path: Path, top: str | None = None) -> LayoutR
     missing = [p for p in c.pins if p not in pins]
     if missing:
         raise SorezoError(f"mim layout: {c.name}: pins {missing} are not device terminals")
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cell = ly.create_cell(top)
-    sh.write(ly, cell)
-    bb = cell.bbox()
-    gds = write_gds_atomic(ly, gds_path)
-    return LayoutResult(gds, top, (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000), pins,
+    gds, bbox = write_cell_gds(sh, top, gds_path)
+    return LayoutResult(gds, top, bbox, pins,
                         obstructions=("Metal5", "TopMetal1"))
 
 

@@ -178,6 +178,17 @@ def first_fit(ends: list[int], lo: int, hi: int, w: int, gap: int) -> int:
     return i
 
 
+def write_cell_gds(shapes, top: str, gds_path) -> tuple[Path, tuple[float, float, float, float]]:
+    """One top cell `top` holding `shapes` (anything with .write(layout, cell)), 1 nm database unit, written
+    atomically; returns the GDS path and the cell's bounding box in um (left, bottom, right, top)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell(top)
+    shapes.write(ly, cell)
+    bb = cell.bbox()
+    return write_gds_atomic(ly, gds_path), (bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000)
+
+
 def write_gds_atomic(ly: db.Layout, gds_path) -> Path:
     """Write a layout to gds_path through a temporary file in the same folder, so a failed write
     never leaves a half-written GDS behind."""
