@@ -147,24 +147,8 @@ def behavioural_same_stimulus(rec: dict, s, amp_fs: float, n_long: int = 2 ** 14
 
 
 def psd_compare_plot(m_ckt: dict, m_beh: dict, path: Path, title: str):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-    fig, ax = plt.subplots(figsize=(7, 4))
-    for m, lab in ((m_ckt, "transistor level"), (m_beh, "behavioural model")):
-        f = np.array(m["freq_hz"]) / 1e6
-        ax.plot(f, 10 * np.log10(np.array(m["psd"]) + 1e-12), lw=0.8,
-                label=f"{lab}: shaping {m['shaping_db']:.1f} dB, SNDR(+-30 MHz) {m['sndr_coarse_db']:.1f} dB")
-    ax.axvspan(270, 330, color="orange", alpha=0.15)
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("PSD of output bits (dB, Hann)")
-    ax.set_title(title, fontsize=9)
-    ax.legend(loc="lower right", fontsize=8)
-    ax.grid(True, alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=110)
-    plt.close(fig)
+    """PSD of the transistor-level run and the behavioural loop on one stimulus."""
+    psd_compare_views_plot([(m_ckt, "transistor level"), (m_beh, "behavioural model")], path, title)
 
 
 def three_way(runs: list, png: Path, title: str, note: str = "") -> dict:
