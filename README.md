@@ -51,7 +51,7 @@ Each bench has a short form (CI) and a long form (sign-off, `make spec` or `--lo
 form sweeps .ac and .noise with four to five times the points, nine linearity amplitudes instead of
 four, and longer transients. `make test` runs the resonator chain with schematic benches at
 tt/ss/ff and the extracted netlist at tt; `make run` benches the extracted netlist at tt/ss/ff.
-Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 18 min wall and 41 min of CPU (user 2374 s, system 87 s) on the 8-core development machine on a clean clone (2026-12-16, fourth session, 147 tests, `/usr/bin/time .ci/run`), so about 25-35 min on a 2-core CI machine, within the 60 min budget. Measured wall times on the 8-core development machine are in
+Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 13.8 min wall and 34 min of CPU (user 2005 s, system 42 s) on the 8-core development machine on a clean clone, with `make run` running beside it (2026-12-16, fifth session, 167 tests, `/usr/bin/time .ci/run` at commit 7d7f3da; an earlier clean-clone run of 164 tests took 18.8 min wall, 45 min of CPU), so about 20-35 min on a 2-core CI machine, within the 60 min budget. `make run` on a clean clone (venv set-up included) took 38 min wall and 109 min of CPU (user 6472 s) on the same machine with `.ci/run` beside it, and printed 73 of 82 rows passing. Measured wall times on the 8-core development machine are in
 `docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 5k C)
 dominates.
 
