@@ -111,6 +111,35 @@ def tile(tmp_path_factory):
     return {"dir": d, "h": h, "leaves": leaves, "top": top, "cdl": cdl}
 
 
+def test_tile_box_is_the_drawn_bounding_box(tile):
+    """The area row and the density deck take the whole drawn tile: the reported box holds every shape
+    (routing may reach past the last row's cells)."""
+    import klayout.db as db
+    top = tile["top"]
+    ly = db.Layout()
+    ly.read(str(top.gds))
+    bb = ly.cell("modulator").bbox()
+    x0, y0, x1, y1 = top.bbox_um
+    assert (bb.left, bb.bottom) == (0, 0)
+    assert bb.right <= round(x1 * 1000) and bb.top <= round(y1 * 1000), (bb, top.bbox_um)
+
+
+def test_fill_keeps_the_deck_global_densities(tile, tmp_path):
+    """Our fill on the tile: every global density of the deck's list above its minimum (the order of the
+    GatPoly and Activ grid passes chosen by margin), and the margin function sees a density below its rule."""
+    import klayout.db as db
+    from sorezo.layout.floorplan import DENSITY_MIN, densities, density_margin, fill_best, rule
+    ly = db.Layout()
+    ly.read(str(tile["top"].gds))
+    tc = ly.cell("modulator")
+    bb = db.Box(0, 0, tc.bbox().right, tc.bbox().top)
+    fill_best(ly, tc, bb, None)
+    dens = densities(ly, tc, bb)
+    assert density_margin(dens) > 0, dens
+    low = dict(dens, Activ=rule(DENSITY_MIN["Activ"]) - 0.001)
+    assert density_margin(low) < 0
+
+
 def test_top_routing_has_no_shorts_and_the_check_sees_one(tile, tmp_path):
     from sorezo.layout.top_faults import merged_labels, short_pair
     top = tile["top"]

@@ -92,8 +92,10 @@ class FloorplanParams:
                                       # mirrored, pins on the channel above)
     shelf_gap_um: float = 2.0         # between a shelf cell and the cell below it
     shelf_append: bool = True         # a row being emptied may also put cells at the end of other rows
-    fill_poly_grid_first: bool = True  # GatPoly grid fill before the Activ grid fill (fifth session: the tile
-                                      # measured GatPoly 14.4 % < GFil.g 15 % the other way, Activ 39.4 %)
+    fill_poly_grid_first: bool | None = None  # GatPoly grid fill before (True) or after (False) the Activ grid
+                                      # fill; None: both tried, the larger margin to the global densities kept
+                                      # (one tile measured GatPoly 14.4 % < GFil.g 15 % after, another Activ
+                                      # 33.6 % < AFil.g 35 % before)
     auto_candidates: int = 40         # automatic rows: build this many of the best estimated row sets, keep
                                       # the smallest tile (1: the estimate's best only)
 
@@ -109,6 +111,9 @@ class FloorplanParams:
             raise SorezoError("FloorplanParams: spine space below the Metal5 rule")
         if self.rail_w_um < rule("TM2_a") or self.strap_w_um < rule("TM1_a"):
             raise SorezoError("FloorplanParams: rail/strap below the top-metal width rules")
+        if self.fill_poly_grid_first not in (None, True, False):
+            raise SorezoError(f"FloorplanParams.fill_poly_grid_first={self.fill_poly_grid_first!r} must be None, True "
+                              "or False")
         names = [n for r in self.rows for n in r]
         if len(set(names)) != len(names):
             raise SorezoError("FloorplanParams.rows: an instance is placed twice")
@@ -746,11 +751,14 @@ def build_top(h, fp: FloorplanParams, out_dir: Path, top: str = "modulator", lea
             tc.insert(db.CellInstArray(cells[inst[n].cell].cell_index(), t))
             placements[n] = (place_x[n] / 1000, place_y[n] / 1000, bool(mirror_of(n)))
     T.write(ly, tc)
-    bb = db.Box(0, 0, x_right, y_top)
-    fill_area = draw_fill(ly, tc, bb, poly_grid_first=fp.fill_poly_grid_first) if fill else {}
+    # the tile is the bounding box of everything drawn (routing may reach past the last row's cells), as the
+    # density deck and the area row take it
+    drawn = tc.bbox()
+    bb = db.Box(0, 0, max(x_right, drawn.right), max(y_top, drawn.top))
+    fill_area = fill_best(ly, tc, bb, fp.fill_poly_grid_first) if fill else {}
     gds = out_dir / f"{top}.gds"
     write_gds_atomic(ly, gds)
-    return TopLayout(gds, top, (0.0, 0.0, x_right / 1000, y_top / 1000), pins_out, placements,
+    return TopLayout(gds, top, (0.0, 0.0, bb.right / 1000, bb.top / 1000), pins_out, placements,
                      {k: v.gds for k, v in leaves.items()}, tracks_um, {k: v / 1000 for k, v in spine.items()},
                      ring_um, fill_area, spans_um, fp.track_w_um,
                      [(g["y0"] / 1000, g["y1"] / 1000) for g in ch_geo], densities(ly, tc, bb), conn_um)
@@ -1192,6 +1200,10 @@ FILL_SPECS = (
      "rows_c"),
     ("Activ", 1.6, 1.6, "AFil_b", None,
      [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "grid"),
+    # the smallest Activ filler (AFil_a1) in what the 1.6 um grid leaves: global Activ >= AFil_g with margin
+    # on a denser tile (a 0.283 mm2 tile measured 33.6 % without it)
+    ("Activ", "AFil_a1", "AFil_a1", "AFil_b", None,
+     [("Activ", "AFil_c1"), ("Cont", "AFil_c"), ("GatPoly", "AFil_c"), ("NWell", "AFil_d")], "grid"),
     ("GatPoly", 1.2, 1.2, "GFil_c", None,
      [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
      "grid"),
@@ -1199,6 +1211,10 @@ FILL_SPECS = (
      [("Activ", "GFil_d"), ("GatPoly", "GFil_d"), ("Cont", "GFil_d"), ("pSD", "GFil_d"), ("NWell", "GFil_e")],
      "grid_small"),
     *[(m, "MFil_size_x", "MFil_size_y", "MFil_space", "MFil_space", [(m, "MFil_c")], "grid")
+      for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")],
+    # square fillers of the smallest filler width (MFil_a1) between the channels' tracks, where the 5 x 2 um
+    # pattern does not fit (Metal4 measured 34.1 % < M4.j on a 0.283 mm2 tile without them)
+    *[(m, "MFil_a1", "MFil_a1", "MFil_space", "MFil_space", [(m, "MFil_c")], "grid")
       for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")],
     *[(m, "TM1Fil_size_x", "TM1Fil_size_y", "TM1Fil_space", "TM1Fil_space", [(m, "TM1Fil_c")], "grid")
       for m in ("TopMetal1", "TopMetal2")],
@@ -1284,6 +1300,37 @@ def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0, poly
         fills[layer] = f
         area[layer] = f.area() * 1e-6
     return area
+
+
+# the deck's global minimum densities (density.drc: AFil.g, GFil.g, M1.j, Mn.j) per fill layer, as rule names
+DENSITY_MIN = {"Activ": "AFil_g", "GatPoly": "GFil_g", "Metal1": "M1_j",
+               **{m: "Mn_j" for m in ("Metal2", "Metal3", "Metal4", "Metal5")}}
+
+
+def density_margin(dens: dict) -> float:
+    """Smallest global density above its minimum over the layers in DENSITY_MIN (fraction; < 0 fails)."""
+    return min(dens[k] - rule(v) for k, v in DENSITY_MIN.items() if k in dens)
+
+
+def fill_best(ly: db.Layout, tc: db.Cell, bb: db.Box, poly_grid_first=None) -> dict:
+    """draw_fill with the GatPoly grid pass before or after the Activ grid pass (the two layers compete for
+    the same free area): `poly_grid_first` True/False forces one order, None tries both and keeps the one
+    with the larger smallest margin to the deck's global minimum densities (DENSITY_MIN)."""
+    orders = (False, True) if poly_grid_first is None else (bool(poly_grid_first),)
+    best = None
+    for k, first in enumerate(orders):
+        if k:
+            for ci in [c.cell_index() for c in ly.each_cell() if c.name.startswith("fill_")]:
+                ly.delete_cell(ci)
+        area = draw_fill(ly, tc, bb, poly_grid_first=first)
+        m = density_margin(densities(ly, tc, bb))
+        if best is None or m > best[0]:
+            best = (m, first, area)
+    if best[1] != orders[-1]:      # the last order tried is in the layout: redraw the better one
+        for ci in [c.cell_index() for c in ly.each_cell() if c.name.startswith("fill_")]:
+            ly.delete_cell(ci)
+        draw_fill(ly, tc, bb, poly_grid_first=best[1])
+    return best[2]
 
 
 def densities(ly: db.Layout, tc: db.Cell, bb: db.Box) -> dict:
