@@ -1232,7 +1232,8 @@ def _ld(name: str) -> tuple[int, int]:
     return LAYERS[name] if name in LAYERS else TOP[name]
 
 
-def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0, poly_grid_first: bool = False) -> dict:
+def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0, poly_grid_first: bool = False,
+              activ_small: bool = True) -> dict:
     """Filler shapes (datatype 22) in the top cell wherever the tile is free by the fill rules' distances
     (the fill boxes and spaces are the kit's fill-pattern values). Activ first, then GatPoly (which keeps
     its distance from the Activ fill too), then the metals. Returns the drawn fill area per layer (um2)."""
@@ -1250,7 +1251,8 @@ def draw_fill(ly: db.Layout, tc: db.Cell, bb: db.Box, edge_um: float = 2.0, poly
     area: dict[str, float] = {}
     a_h = _r(FILL_SPECS[0][2])
     g_h = _r(next(f[2] for f in FILL_SPECS if f[0] == "GatPoly"))
-    specs = list(FILL_SPECS)
+    # activ_small False leaves out the smallest Activ filler pass (its room goes to the GatPoly grid)
+    specs = [f for f in FILL_SPECS if activ_small or not (f[0] == "Activ" and f[1] == "AFil_a1")]
     if poly_grid_first:      # the GatPoly grid pass before the Activ grid pass: the leftovers go to GatPoly
         ia = next(i for i, f in enumerate(specs) if f[0] == "Activ" and f[-1] == "grid")
         ig = next(i for i, f in enumerate(specs) if f[0] == "GatPoly" and f[-1] == "grid")
@@ -1307,29 +1309,38 @@ DENSITY_MIN = {"Activ": "AFil_g", "GatPoly": "GFil_g", "Metal1": "M1_j",
                **{m: "Mn_j" for m in ("Metal2", "Metal3", "Metal4", "Metal5")}}
 
 
+FILL_MARGIN = 0.005      # wanted margin of every global density to its minimum (fraction)
+
+
 def density_margin(dens: dict) -> float:
     """Smallest global density above its minimum over the layers in DENSITY_MIN (fraction; < 0 fails)."""
     return min(dens[k] - rule(v) for k, v in DENSITY_MIN.items() if k in dens)
 
 
 def fill_best(ly: db.Layout, tc: db.Cell, bb: db.Box, poly_grid_first=None) -> dict:
-    """draw_fill with the GatPoly grid pass before or after the Activ grid pass (the two layers compete for
-    the same free area): `poly_grid_first` True/False forces one order, None tries both and keeps the one
-    with the larger smallest margin to the deck's global minimum densities (DENSITY_MIN)."""
+    """draw_fill in the variants that share the free area differently between Activ and GatPoly (the GatPoly
+    grid pass before or after the Activ grid pass; with or without the smallest Activ filler pass), keeping the
+    first with a margin of FILL_MARGIN to every global minimum density of DENSITY_MIN, else the one with the
+    largest smallest margin. `poly_grid_first` True/False forces that order."""
     orders = (False, True) if poly_grid_first is None else (bool(poly_grid_first),)
-    best = None
-    for k, first in enumerate(orders):
-        if k:
-            for ci in [c.cell_index() for c in ly.each_cell() if c.name.startswith("fill_")]:
-                ly.delete_cell(ci)
-        area = draw_fill(ly, tc, bb, poly_grid_first=first)
-        m = density_margin(densities(ly, tc, bb))
-        if best is None or m > best[0]:
-            best = (m, first, area)
-    if best[1] != orders[-1]:      # the last order tried is in the layout: redraw the better one
+    variants = [(o, small) for small in (True, False) for o in orders]
+
+    def clear():
         for ci in [c.cell_index() for c in ly.each_cell() if c.name.startswith("fill_")]:
             ly.delete_cell(ci)
-        draw_fill(ly, tc, bb, poly_grid_first=best[1])
+
+    best = None
+    for k, (first, small) in enumerate(variants):
+        if k:
+            clear()
+        area = draw_fill(ly, tc, bb, poly_grid_first=first, activ_small=small)
+        m = density_margin(densities(ly, tc, bb))
+        if best is None or m > best[0]:
+            best = (m, (first, small), area)
+        if m >= FILL_MARGIN:
+            return area
+    clear()
+    draw_fill(ly, tc, bb, poly_grid_first=best[1][0], activ_small=best[1][1])
     return best[2]
 
 
