@@ -4,7 +4,7 @@ One session fixture runs, concurrently: the trim_f0 views, full DRC, LVS and the
 bench at tt (PEX and the extracted benches run in `make run`), the calibration of the schematic resonator
 at tt through the transistor-level trim DACs, a two-seed fixed-seed mismatch Monte Carlo with the
 calibration on each run, and the planted fault (f0 trim DAC with its range cut in half) on the extracted
-resonator (the extracted resonator needs 41-44.5 uA at tt/ss/ff, the halved DAC gives 38.25 uA) at FAULT_CORNER, beside the good DAC's f0 search at the same
+resonator (the extracted resonator needs 41.7-44.3 uA at tt/ss/ff, the halved DAC gives 38.25 uA) at FAULT_CORNER, beside the good DAC's f0 search at the same
 corner. `make run` signs off all three DACs at tt/ss/ff and calibrates both views; `make mc` runs the
 30 seeds.
 """
@@ -20,7 +20,7 @@ from sorezo.errors import SorezoError
 from sorezo.flow import generate
 from sorezo.flows.spice import Corner
 
-FAULT_CORNER = "ff"     # needs the least ib_f0 of tt/ss/ff on the extracted resonator (41.0 uA): the strictest corner
+FAULT_CORNER = "ff"     # needs the least ib_f0 of tt/ss/ff on the extracted resonator (41.7 uA): the strictest corner
                         # for the halved DAC (38.25 uA) to be caught
 
 

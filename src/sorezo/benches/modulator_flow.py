@@ -455,8 +455,9 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         same = False
         try:
             from .modulator_bench import deck
-            same = (wd / "tran.cir").read_text() == deck(net, tuple(pins), Corner(c), codes, s, "tran.dat",
-                                                         klu=view == "extracted") and \
+            from ..flows.spice import decks_as_run
+            same = (wd / "tran.cir").read_text() in decks_as_run(deck(net, tuple(pins), Corner(c), codes, s,
+                                                                      "tran.dat", klu=view == "extracted")) and \
                 "SOREZO done" in (wd / "tran.log").read_text(errors="replace") and \
                 (wd / "tran.log").stat().st_mtime > Path(net).stat().st_mtime
         except OSError:

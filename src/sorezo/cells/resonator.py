@@ -97,12 +97,13 @@ class ResonatorParams:
     vr2_w_um: float = 10.0
     vr2_l_um: float = 1.0
     vr2_nf: int = 4
-    # frequency-setting MOS capacitors (NMOS, gate on the node). Sized for the extracted cell: the layout adds
-    # about as much again (junctions and wiring), so the schematic alone trims at a lower ib_f0
+    # frequency-setting MOS capacitors (NMOS, gate on the node). Sized for the extracted cell (f0 296.5 MHz at
+    # the f0 / Q codes 285 / 212, tt, RC view with the C-only capacitors: PORTING.md item 34); the layout's
+    # wiring C and R lower f0 about as much as c_layout_est_ff does on the schematic
     cap_w_um: float = 5.0
     cap_l_um: float = 2.0
-    cx_nf: int = 6
-    cy_nf: int = 6
+    cx_nf: int = 8
+    cy_nf: int = 8
     # input coupler pair and tail (tail w/l = load)
     cpl_w_um: float = 5.0
     cpl_l_um: float = 0.25
@@ -143,11 +144,11 @@ class ResonatorParams:
     # bench conditions the cell is specified for
     vin_cm_v: float = 0.48      # input common mode (V) the previous stage provides
     c_load_ff: float = 20.0      # load on each output (fF): the next stage's input
-    # layout estimate added on each tank node in the SCHEMATIC benches only (fF): the extracted cell's
-    # nodes carry about this much more than the schematic's (wiring 0.6-0.75 pF from PEX plus the drawn
-    # devices' extra junction and overlap capacitance; PORTING.md item 15). The extracted benches add
-    # nothing: the capacitance is in their netlist.
-    c_layout_est_ff: float = 1000.0
+    # layout estimate added on each tank node in the SCHEMATIC benches only (fF): the C that puts the schematic
+    # at the extracted cell's f0 at the same codes (tt, codes 285 / 212: schematic 294.5 MHz with 800 fF,
+    # 301.4 with 750, extracted 296.5; the extraction's tank wiring is 0.28-0.38 pF, its wire R lowers f0
+    # as much again: PORTING.md items 28, 34). The extracted benches add nothing.
+    c_layout_est_ff: float = 780.0
     q_target: float = 40.0       # Q the bias trim aims for (spec: Q >= 30, margin for mismatch)
 
     def __post_init__(self):

@@ -2,7 +2,8 @@
 
 Magic extracts only a flat cell reliably here, so the flow first writes a flat copy of the top
 cell with KLayout (see flatten_gds for which labels survive), then Magic extracts that (C to substrate and coupling; with rc=True also resistance via
-extresist) and rewrites the result as `<top>_pex.spice`: one `.subckt <top> <pins...>` whose port
+extresist, with the capacitors taken from the C-only extraction of the same run: restore_coupling_caps)
+and rewrites the result as `<top>_pex.spice`: one `.subckt <top> <pins...>` whose port
 order is exactly the caller's pin list. Magic already writes the kit's subcircuit calls
 (`X.. d g s b sg13_lv_nmos ad= pd= as= ps= w= l=`, one card per finger), parasitics are plain C/R
 elements. No DRC is run in the Magic session (DRC after extraction crashed Magic on this kit).
@@ -38,6 +39,7 @@ class PexResult:
     n_instances_merged: int | None = None   # merge=True: device instances after merging parallel fingers
     n_caps_reduced: int | None = None       # merge=True: capacitors after eliminating the floating nodes
     log: Path | None = None
+    cap_correction: dict | None = None      # rc=True: restore_coupling_caps' stats (the raw RC total among them)
 
 
 def flatten_gds(gds: Path, top: str, pins: list[str], out: Path, net_labels: list | None = None) -> list[str]:
@@ -103,6 +105,9 @@ def _add_net_labels(ly, cell, layers, net_labels: list, pins: set):
         raise SorezoError(f"net labels: {len(want) - found} of {len(want)} placed instances not found in the GDS")
 
 
+C_ONLY_RAW = "magic_raw_c.spice"
+
+
 def _tcl(gds: Path, top: str, raw: str, rc: bool) -> str:
     lines = [
         f'gds read "{gds}"',
@@ -113,9 +118,10 @@ def _tcl(gds: Path, top: str, raw: str, rc: bool) -> str:
         "extract path .",
         "extract all",
     ]
-    if rc:
-        lines += ["ext2sim labels on", "ext2sim", "extresist tolerance 10", "extresist all"]
     lines += ["ext2spice lvs", "ext2spice cthresh 0"]
+    if rc:   # the C-only netlist first: restore_coupling_caps takes the capacitors from it
+        lines += [f"ext2spice -o {C_ONLY_RAW}", "ext2sim labels on", "ext2sim", "extresist tolerance 10",
+                  "extresist all"]
     if rc:
         lines += ["ext2spice extresist on"]
     lines += [f"ext2spice -o {raw}", 'puts "SOREZO_DONE"', "quit -noprompt"]
@@ -170,6 +176,104 @@ def _fold_negative_caps(body: list[str]) -> tuple[list[str], int]:
         t[3] = "0"
         out[i] = " ".join(t) + "  $ negative lump folded (sorezo.flows.pex)"
     return out, len(neg)
+
+
+def _net_of(node: str) -> str:
+    """The extracted net a Magic node belongs to: 'outp.t5' and 'a_1_2.n0' -> 'outp', 'a_1_2';
+    'a_1_2#' (a net name Magic writes with '#') -> 'a_1_2'."""
+    return node.split(".")[0].rstrip("#")
+
+
+def restore_coupling_caps(rc_text: str, c_text: str) -> tuple[str, dict]:
+    """Correct Magic's extresist capacitance (magic issue #550, measured here: the resonator's outp has
+    30.4 fF to ground and 247.5 fF of coupling in the C-only extraction; after extresist it has 277.8 fF to
+    ground, i.e. ground + every coupling cap, plus 199.3 fF of coupling kept: the coupling is counted
+    twice, and the coupling caps of nets whose node extresist renamed are lost).
+
+    Both texts are Magic's raw ngspice output of one flat extraction: `rc_text` after extresist, `c_text`
+    before it. The result keeps rc_text's devices and resistor networks and replaces its capacitors:
+    - each net's capacitance to the ground node (the node most capacitors of rc_text end on, the substrate
+      net) is the C-only value, spread over the net's resistor-network nodes in the proportions extresist
+      gave them (its per-node ground caps, which follow the wiring area);
+    - every coupling capacitor is the C-only one, between the two nets' named nodes (where extresist puts
+      the coupling it keeps) or, for a net whose name extresist did not keep, its node with the largest
+      share of ground capacitance.
+    So every net's total, its ground part and each coupling pair equal the C-only extraction exactly.
+    Returns (text, stats)."""
+    rc_lines, c_lines = _join_continuations(rc_text), _join_continuations(c_text)
+
+    def caps(lines):
+        out = []
+        for i, l in enumerate(lines):
+            t = l.split()
+            if t and t[0][:1].upper() == "C" and len(t) >= 4:
+                out.append((i, t[1], t[2], _value(t[3])))
+        return out
+
+    rc_caps, c_caps = caps(rc_lines), caps(c_lines)
+    if not rc_caps or not c_caps:
+        raise SorezoError("PEX: no capacitors in the C-only or the RC extraction")
+    ends: dict[str, int] = {}
+    for _, a, b, _ in rc_caps:
+        ends[a] = ends.get(a, 0) + 1
+        ends[b] = ends.get(b, 0) + 1
+    gnd = max(ends, key=ends.get)
+    g_net = _net_of(gnd)
+    c_nets = {_net_of(x) for _, a, b, _ in c_caps for x in (a, b)}
+    if g_net not in c_nets:
+        raise SorezoError(f"PEX: the RC extraction's ground node {gnd!r} is no net of the C-only extraction")
+    # ground weights per net: rc_text's capacitors from the net's nodes to the ground node
+    weight: dict[str, dict[str, float]] = {}
+    for _, a, b, v in rc_caps:
+        for x, y in ((a, b), (b, a)):
+            if y == gnd and _net_of(x) != g_net:
+                w = weight.setdefault(_net_of(x), {})
+                w[x] = w.get(x, 0.0) + max(v, 0.0)
+    rc_nodes: set[str] = set()
+    for l in rc_lines:
+        t = l.split()
+        if t and t[0][:1].upper() in "XRC" and not l.lower().startswith(".subckt"):
+            rc_nodes.update(x for x in t[1:] if "=" not in x)
+
+    def named(net_name: str) -> str:
+        if net_name in rc_nodes:
+            return net_name
+        w = weight.get(_net_of(net_name), {})
+        if w:
+            return max(w, key=w.get)
+        sub = sorted(n for n in rc_nodes if _net_of(n) == _net_of(net_name))
+        return sub[0] if sub else net_name
+
+    ground_c: dict[str, float] = {}
+    coupling: list[tuple[str, str, float]] = []
+    for _, a, b, v in c_caps:
+        na, nb = _net_of(a), _net_of(b)
+        if na == nb or v == 0:
+            continue
+        if nb == g_net:
+            ground_c[a] = ground_c.get(a, 0.0) + v
+        elif na == g_net:
+            ground_c[b] = ground_c.get(b, 0.0) + v
+        else:
+            coupling.append((a, b, v))
+    new: list[str] = []
+    for net_name, c in ground_c.items():
+        w = weight.get(_net_of(net_name), {})
+        tot = sum(w.values())
+        if tot > 0:
+            for x, wx in w.items():
+                if wx > 0:
+                    new.append(f"Cg{len(new)} {x} {gnd} {c * wx / tot:.6g}")
+        else:
+            new.append(f"Cg{len(new)} {named(net_name)} {gnd} {c:.6g}")
+    new += [f"Cc{i} {named(a)} {named(b)} {v:.6g}" for i, (a, b, v) in enumerate(coupling)]
+    drop = {i for i, *_ in rc_caps}
+    end = max(i for i, l in enumerate(rc_lines) if l.lower().startswith(".ends"))
+    out = [l for i, l in enumerate(rc_lines[:end]) if i not in drop] + new + rc_lines[end:]
+    c_total = sum(ground_c.values()) + sum(v for *_, v in coupling)
+    stats = {"ground_node": gnd, "rc_cap_total_f": sum(v for *_, v in rc_caps), "c_only_total_f": c_total,
+             "n_ground_caps": len(new) - len(coupling), "n_coupling_caps": len(coupling)}
+    return "\n".join(out) + "\n", stats
 
 
 def _rewrite(raw_text: str, top: str, pins: list[str]) -> tuple[str, dict]:
@@ -273,7 +377,13 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
         raise SorezoError(f"PEX of {top}: cell {top} not found in {gds.name}")
     if "SOREZO_DONE" not in out or not (work / raw).is_file():
         raise SorezoError(f"PEX of {top}: Magic did not finish (rc={proc.returncode}); see {log}")
-    text, st = _rewrite((work / raw).read_text(), top, list(pins))
+    raw_text = (work / raw).read_text()
+    correction = None
+    if rc:
+        if not (work / C_ONLY_RAW).is_file():
+            raise SorezoError(f"PEX of {top}: Magic wrote no C-only netlist; see {log}")
+        raw_text, correction = restore_coupling_caps(raw_text, (work / C_ONLY_RAW).read_text())
+    text, st = _rewrite(raw_text, top, list(pins))
     if st["n_devices"] == 0:
         raise SorezoError(f"PEX of {top}: extraction produced no devices; see {log}")
     netlist = out_dir / f"{top}_pex.spice"
@@ -285,7 +395,8 @@ def run_pex(gds: Path, top: str, pins: list[str], out_dir: Path, rc: bool = True
         write_atomic(netlist, mtext)
         st["n_instances_merged"] = mst["instances_out"]
         st["n_caps_reduced"] = sum(1 for l in mtext.splitlines() if l[:1].upper() == "C")
-    return PexResult(netlist=netlist, runtime_s=runtime, log=log, child_labels=child_labels, **st)
+    return PexResult(netlist=netlist, runtime_s=runtime, log=log, child_labels=child_labels,
+                     cap_correction=correction, **st)
 
 
 def sim_check(netlist: Path, top: str, pins: list[str], workdir: Path, vdd_pins: tuple[str, ...] = (),

@@ -56,8 +56,46 @@ class Corner:
                 f".lib cornerRES.lib {res}\n.temp {self.temp_c}\n")
 
 
+_KLU_OPT = re.compile(r"^(\.options?\b.*?)\s+klu\b(.*)$", re.M | re.I)
+# With KLU the operating point may end in source stepping (no convergence in 30 min in CI on one extracted
+# resonator; measured on 12 node orders of one Magic extraction: 1 went to source stepping with KLU, 0 of 24
+# with the default sparse solver). KLU decks first run with source stepping replaced by the transient
+# operating point (fails fast if it fails), then, if they fail, once more on the default solver.
+OPTRAN_KLU = "optran 1 1 0 10n 2u 0"
+
+
+def without_klu(deck: str) -> str:
+    """The deck with the KLU solver option removed (the other options of that line kept)."""
+    def sub(m):
+        rest = (m.group(1) + m.group(2)).strip()
+        return rest if rest.split()[1:] else "* (klu removed: default sparse solver)"
+    return _KLU_OPT.sub(sub, deck)
+
+
+def decks_as_run(deck: str) -> tuple[str, ...]:
+    """The texts run_deck may leave in <name>.cir for `deck`: the deck itself, or for a KLU deck the first
+    attempt (with OPTRAN_KLU) and the rerun on the default solver."""
+    if _KLU_OPT.search(deck) and ".control" in deck:
+        return deck.replace(".control", f".control\n{OPTRAN_KLU}", 1), without_klu(deck)
+    return (deck,)
+
+
 def run_deck(deck: str, workdir: Path, name: str = "deck", timeout_s: float = 1800) -> dict[str, float]:
-    """Run an ngspice deck in batch mode; return the SOREZO results. Raises on failure."""
+    """Run an ngspice deck in batch mode; return the SOREZO results. Raises on failure.
+    A deck with the KLU option that fails (or times out) is run once more on the default solver."""
+    runs = decks_as_run(deck)
+    if len(runs) == 2:
+        try:
+            return _run_once(runs[0], workdir, name, timeout_s)
+        except SorezoError:   # keep the failed run's log beside; the rerun has the deck's own name
+            log = Path(workdir) / f"{name}.log"
+            if log.is_file():
+                os.replace(log, Path(workdir) / f"{name}_klu_failed.log")
+            return _run_once(runs[1], workdir, name, timeout_s)
+    return _run_once(deck, workdir, name, timeout_s)
+
+
+def _run_once(deck: str, workdir: Path, name: str, timeout_s: float) -> dict[str, float]:
     require_tool("ngspice")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -70,8 +108,11 @@ def run_deck(deck: str, workdir: Path, name: str = "deck", timeout_s: float = 18
         os.replace(tmp, init)
     cir = workdir / f"{name}.cir"
     cir.write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=workdir, env=kit_env(),
-                          capture_output=True, text=True, timeout=timeout_s)
+    try:
+        proc = subprocess.run(["ngspice", "-b", cir.name], cwd=workdir, env=kit_env(),
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise SorezoError(f"ngspice timed out after {timeout_s:.0f} s on {cir}") from None
     log = proc.stdout + proc.stderr
     (workdir / f"{name}.log").write_text(log)
     res = {}

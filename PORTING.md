@@ -1724,3 +1724,39 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    de-duplicated RC view (per-net ground caps less the kept coupling) or the C view plus R on the supplies
    (76k resistors: needs a series-chain reduction) for sign-off; wire R is not in the transient view (item
    28: on the resonator it moves f0 by a quarter and Q by two thirds).
+
+## Extraction fixed, sixth session (issues 2, 4, 6)
+
+34. **The RC extraction takes its capacitors from the C-only extraction of the same run (`flows/pex.py`
+   `restore_coupling_caps`).** Item 29's double count is removed in the flow every cell signs off with. One
+   Magic session writes the C-only netlist, then runs extresist and writes the RC one; the RC netlist keeps its
+   devices and resistor networks, and its capacitors are replaced: each net's capacitance to the ground node
+   (vss, the node most RC capacitors end on) is the C-only value, spread over the net's resistor-network nodes in
+   the proportions extresist gave them; every coupling capacitor is the C-only one, between the two nets' named
+   nodes (where extresist keeps the coupling it writes) or, for a net whose name extresist dropped, its node with
+   the largest share of ground capacitance (19 of 291 nets on the resonator: extresist also lost their coupling
+   cards). Measured on the resonator (cx / cy 6 fingers, the earlier drawing): total 6195 fF -> 3321 fF, every
+   net's ground part and coupling pairs equal to the C-only extraction (outp: 277.8 fF to vss before, 30.4 fF to
+   vss and 247.5 fF of coupling after, as in the C-only view); f0 at the schematic's tt codes 285 / 212: 296.1 MHz
+   (old RC view), 331.3 MHz (corrected), 385.1 MHz (C only: no wire R). Golden test `tests/test_pex_caps.py`
+   (hand values on two small netlists, a renamed net among them).
+   *Resonator re-sized for the corrected view.* The cell's capacitors and the schematic's tank estimate had been
+   matched to the doubled capacitance (item 29). Extracted f0 at codes 285 / 212, tt: cx = cy = 6 fingers 331.3
+   MHz, 7 fingers 321.6 MHz, 8 fingers 296.5 MHz (the drawing changes with the count: total C 3.32 / 3.54 / 3.41
+   pF). Now 8 fingers, and `c_layout_est_ff` 1000 -> 780 fF, the value that puts the schematic at the extracted
+   f0 at the same codes (schematic, 8 fingers: 324.3 MHz with 600 fF, 301.4 with 750, 294.5 with 800). The
+   estimate is larger than the extracted tank wiring (0.28-0.38 pF per tank node) because it also stands for the
+   wire resistance, which lowers f0 as much again (item 28). Cell run (short form, tt / ss / ff): trimmed ib_f0
+   schematic 43.38 / 44.44 / 40.70 uA, extracted 43.77 / 44.25 / 41.67 uA (before: 42.67 / 44.04 / 39.82 and
+   43.59 / 44.30 / 41.00); extracted Q after trim 40.7 / 40.4 / 40.2 with ib_q 25.4 / 26.8 / 19.2 uA (before 10.3 /
+   12.0 / 5.5 uA: the doubled C had hidden loss); layout 210.4 x 138.8 um, DRC 0, LVS match, 3408 fF; every
+   resonator row passes as before but the 1 dB compression (1.45 / 1.51 / 1.41 mVpp, unchanged).
+35. **ngspice with KLU: a fallback.** CI (stop 10) failed after 38 min: one .ac deck of the calibration on the
+   extracted resonator ran 30 min in source stepping (singular matrix on a PSP noise node, gmin stepping
+   failed) and was killed. Magic writes the extracted netlist in a different node order on every run (same
+   devices and values), and the operating point's path depends on it: on 12 shuffled orders of one extraction,
+   KLU needed source stepping on 1 (65 s here; in CI longer than 30 min), the default sparse solver converged
+   on all 24 decks by dynamic gmin stepping (14-20 s each). `run_deck` now runs a KLU deck first with source
+   stepping replaced by the transient operating point (`optran 1 1 0 10n 2u 0`: fails in seconds if it fails)
+   and, on failure or timeout, once more on the default solver (the failed log kept as `<name>_klu_failed.log`);
+   the bad order: 33 s in all. Tests: `tests/test_spice_runner.py`.
