@@ -320,6 +320,17 @@ def test_gather_inputs_sources(tmp_path):
     assert inp["vn_rthz"].value == pytest.approx(np.hypot(20e-6, 15e-6) / np.sqrt(ct.BW))
     assert inp["adder_weight_err"].value == pytest.approx(0.04)
     assert lrep.nonideal_of(inp).dac_tau == pytest.approx(tau)
+    # the modulator's realised scale replaces the nominal 50 mV: the resonator's 1 dB point and the input
+    # noise are taken against it (x1db and the noise per sample both scale as 1 / V_FS)
+    assert inp["v_fs"].source.startswith("nominal")
+    n_nom, x_nom = inp["input_noise_rms"].value, inp["x1db_res"].value
+    _write(tmp_path, "modulator", {"has_layout": True, "scaling": {"got": {"v_u_at_r1": 0.0086}}})
+    inp = lrep.gather_inputs("tt", tmp_path)
+    assert inp["v_fs"].value == 0.0086 and "v_u_at_r1" in inp["v_fs"].source
+    assert inp["x1db_res"].value == pytest.approx(x_nom * 0.050 / 0.0086)
+    assert inp["input_noise_rms"].value == pytest.approx(n_nom * 0.050 / 0.0086)
+    _write(tmp_path, "modulator", {"has_layout": True, "scaling": {"got": {"v_u_at_r1": -1}}})
+    assert lrep.gather_inputs("tt", tmp_path)["v_fs"].source.startswith("nominal")
 
 
 def test_adder_weight_perturbation(design):

@@ -8,8 +8,9 @@ has measured it yet.
 
 Units: the model works in DAC full-scale units (DAC levels +-1).  V_FS is the
 differential peak voltage of one full-scale unit at the first resonator's
-input: 50 mV (100 mVpp differential full scale, PORTING.md noise budget),
-unless a DAC report gives its own step.
+input: a DAC report's own step if it gives one, else the modulator's realised
+scale (its loop scaling's V_u at resonator 1, build/modulator/report.json),
+else 50 mV (100 mVpp differential full scale, PORTING.md noise budget).
 """
 from __future__ import annotations
 
@@ -105,6 +106,13 @@ def _pick(rep, corner: str, names, views=("extracted", "schematic")):
     return None
 
 
+def modulator_v_u(mod_report) -> float | None:
+    """The modulator's realised full-scale voltage at resonator 1's input per model unit (V, differential
+    peak), from its loop scaling (build/modulator/report.json), or None."""
+    v = (((mod_report or {}).get("scaling") or {}).get("got") or {}).get("v_u_at_r1")
+    return float(v) if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
+
+
 def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = True,
                   skip: tuple = ()) -> dict[str, Value]:
     """The behavioural run's inputs at one corner, each with its source (cells in `skip` are
@@ -122,8 +130,14 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
 
     # full-scale voltage at the resonator input
     h = _pick(dac, corner, ["v_fs_mv", "full_scale_mv", "step_mv"])
-    out["v_fs"] = (Value(h[0] * 1e-3, src("dac", h)) if h else
-                   Value(V_FS_NOMINAL, "nominal: 100 mVpp differential full scale (PORTING.md noise budget)"))
+    v_u = modulator_v_u(ld("modulator"))
+    if h:
+        out["v_fs"] = Value(h[0] * 1e-3, src("dac", h))
+    elif v_u:   # the scale the transistor-level loop runs at: the resonators' P1dB and noise against it
+        out["v_fs"] = Value(v_u, "build/modulator/report.json scaling.got.v_u_at_r1: the modulator's realised "
+                                 "volts at resonator 1's input per model unit (loop scaling, schematic tt)")
+    else:
+        out["v_fs"] = Value(V_FS_NOMINAL, "nominal: 100 mVpp differential full scale (PORTING.md noise budget)")
     v_fs = out["v_fs"].value
     # resonator
     h = _pick(res, corner, ["f0_mhz"])
@@ -518,9 +532,11 @@ def run_loop(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUIL
     lin = {"sweeps": {w: x1db_sweep(c, ns, w, xs) for w in ("all", "res1", "e")}}
     q_ref = 40.0
     lin["x1db_min"] = {w: threshold(rows, limit) for w, rows in lin["sweeps"].items()}
-    lin["p1db_in_mv_pp_needed_at_q40"] = {w: (p1db_from_x1db(x, q_ref) if x else None)
+    v_fs_tt = gather_inputs("tt", build)["v_fs"].value   # the scale the requirement is stated at
+    lin["v_fs_v"] = v_fs_tt
+    lin["p1db_in_mv_pp_needed_at_q40"] = {w: (p1db_from_x1db(x, q_ref, v_fs_tt) if x else None)
                                           for w, x in lin["x1db_min"].items() if w != "e"}
-    lin["coupler_1db_mv_peak_needed"] = (lin["x1db_min"]["e"] * V_FS_NOMINAL * 1e3
+    lin["coupler_1db_mv_peak_needed"] = (lin["x1db_min"]["e"] * v_fs_tt * 1e3
                                          if lin["x1db_min"]["e"] else None)
     lin["swing_ideal_m6dbfs"] = swings(c, ns)
     rep["linearity"] = lin
@@ -533,8 +549,9 @@ def run_loop(corners=("tt", "ss", "ff"), form: str = "short", build: Path = BUIL
         f"DAC fundamental / u at the tone {sw['stf_at_tone_db']:+.2f} dB")
     for w, lab in (("all", "all three resonators"), ("res1", "resonator 1 only"), ("e", "input coupler")):
         x = lin["x1db_min"][w]
-        extra = (f" = {p1db_from_x1db(x, q_ref):.2g} mVpp input P1dB at f0 for Q 40, V_FS 50 mV"
-                 if x and w != "e" else (f" = {x * 50:.0f} mV peak at the coupler" if x else ""))
+        extra = (f" = {p1db_from_x1db(x, q_ref, v_fs_tt):.2g} mVpp input P1dB at f0 for Q 40, V_FS "
+                 f"{v_fs_tt * 1e3:.3g} mV" if x and w != "e" else
+                 (f" = {x * v_fs_tt * 1e3:.3g} mV peak at the coupler" if x else ""))
         log(f"[loop] output-referred 1 dB point needed for SNDR >= {limit:g} dB ({lab}): "
             f"{'>= %g FS units' % x if x else 'not reached in the sweep'}{extra}")
     if plots:
