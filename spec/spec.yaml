@@ -544,7 +544,7 @@ rows:
     unit: mV
     brief: null
     limit: {max: 5.0}
-    conditions: "mos_tt_mismatch seeds 1..20 (short form: tt only) / mos_<corner>_mismatch seeds 1..50 (long), 0.5 mV (short) / 0.1 mV (long) staircase"
+    conditions: "mos_tt_mismatch seeds 1..20 (short form: tt only) / mos_<corner>_mismatch seeds 1..50 (long), coarse staircase 4 mV over +-60 mV, then 0.5 mV (short) / 0.1 mV (long) over +-5 mV around its trip point"
     views: [schematic]   # Monte Carlo on the schematic only
     bench: tran
   - id: q_kickback

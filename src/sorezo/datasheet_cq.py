@@ -75,7 +75,7 @@ def quantizer_sheet(rep: dict) -> str:
             ("power_mw", "power, vdd, 1.2 GHz (mW)"), ("clk_power_mw", "clock sources' power (mW)"),
             ("offset_mean_mv", "MC offset mean (mV)"), ("offset_sigma_mv", "MC offset sigma (mV)"),
             ("offset_max_abs_mv", "MC largest |offset| (mV)"),
-            ("offset_out_of_range", "MC seeds outside +-12 mV")]
+            ("offset_out_of_range", "MC seeds outside +-60 mV")]
     tt = rep["views"].get("schematic", {}).get("tt", {})
     seeds = tt.get("mc_seeds", [])
     offs = tt.get("mc_offsets_mv", [])
@@ -94,7 +94,8 @@ def quantizer_sheet(rep: dict) -> str:
         _table(rep, rows), "",
         f"Monte Carlo: schematic only, mos_tt_mismatch in the short form (tt/ss/ff in the long form), seeds "
         f"{seeds[0] if seeds else '-'}..{seeds[-1] if seeds else '-'} (setseed N; reset); offset = trip point of a "
-        "rising staircase (0.5 mV steps short form, 0.1 mV long form, +-12 mV). "
+        "rising staircase: a coarse one (4 mV steps, +-60 mV), then a fine one (0.5 mV steps short form, 0.1 mV "
+        "long form) over +-5 mV around the coarse trip point. "
         f"Trip points at tt (mV, seed order): {trips or '-'}; {n_in} of {len(offs)} inside the range; sigma is over the seeds "
         "inside it. Where the latch does not decide within T/2 near the trip point "
         "the SR latch keeps the previous (low) decision, so a rising staircase trips late: these trip points "

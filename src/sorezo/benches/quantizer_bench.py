@@ -26,7 +26,9 @@ class QuantizerForm:
     cycles_per_amp: int = 8
     resolve_amps_mv: tuple[float, ...] = (10.0, 1.0, 0.3, 0.1, 0.01, 1e-3)
     offset_step_mv: float = 0.5
-    offset_range_mv: float = 12.0
+    offset_range_mv: float = 5.0        # the fine staircase: +- this around the coarse trip point
+    offset_coarse_step_mv: float = 4.0  # the coarse staircase first (every seed trips inside it)
+    offset_coarse_range_mv: float = 60.0
     offset_max_step_ps: float = 10.0   # the staircase needs the decision, not the edge timing
     kick_cycles: int = 6
     t_max_step_ps: float = 2.0
@@ -39,7 +41,7 @@ class QuantizerForm:
 SHORT = QuantizerForm()
 LONG = QuantizerForm("long", cycles_per_amp=12,
                      resolve_amps_mv=(30.0, 10.0, 3.0, 1.0, 0.3, 0.1, 0.03, 0.01, 3e-3, 1e-3, 3e-4, 1e-4, 3e-5, 1e-5),
-                     offset_step_mv=0.1, offset_range_mv=16.0, kick_cycles=12, t_max_step_ps=1.0)
+                     offset_step_mv=0.1, offset_range_mv=5.0, kick_cycles=12, t_max_step_ps=1.0)
 
 
 class QuantizerBench:
@@ -167,12 +169,25 @@ class QuantizerBench:
 
     # --- offset: staircase ramp, one level per evaluation ---
     def offset(self, center_mv: float = 0.0) -> dict:
+        """Trip point of a rising staircase: a coarse one over +-offset_coarse_range_mv, then a fine one
+        (offset_step_mv) over +-offset_range_mv around the coarse trip point. Out of range only if the
+        coarse staircase does not trip."""
         f = self.form
-        n_lv = int(round(2 * f.offset_range_mv / f.offset_step_mv)) + 1
-        levels = [(center_mv - f.offset_range_mv + i * f.offset_step_mv) * 1e-3 for i in range(n_lv)]
+        c = self._staircase(center_mv, f.offset_coarse_range_mv, f.offset_coarse_step_mv, "offset_coarse")
+        if not c["in_range"]:
+            return c
+        r = self._staircase(c["offset_mv"], f.offset_range_mv, f.offset_step_mv, "offset")
+        if not r["in_range"]:     # the fine window missed (hysteresis): keep the coarse figure
+            return dict(c, coarse_only=True)
+        return dict(r, coarse_mv=c["offset_mv"])
+
+    def _staircase(self, center_mv: float, range_mv: float, step_mv: float, tag: str) -> dict:
+        f = self.form
+        n_lv = int(round(2 * range_mv / step_mv)) + 1
+        levels = [(center_mv - range_mv + i * step_mv) * 1e-3 for i in range(n_lv)]
         levels = [levels[0]] + levels  # evaluation 0 is discarded (start-up)
         n = len(levels)
-        t, y = self._run(levels, n, "offset", max_step_ps=f.offset_max_step_ps)
+        t, y = self._run(levels, n, tag, max_step_ps=f.offset_max_step_ps)
         dec = self.decisions(t, y, n)
         signs = [d["sign"] for d in dec]
         lv = [levels[d["k"]] for d in dec]

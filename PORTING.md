@@ -1760,3 +1760,19 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    stepping replaced by the transient operating point (`optran 1 1 0 10n 2u 0`: fails in seconds if it fails)
    and, on failure or timeout, once more on the default solver (the failed log kept as `<name>_klu_failed.log`);
    the bad order: 33 s in all. Tests: `tests/test_spice_runner.py`.
+36. **Quantizer offset: every seed measured.** The Monte Carlo staircase spanned +-12 mV and the sigma was taken
+   over the seeds that tripped inside it (13 of 20 at tt: 5.66 mV), so the row understated the spread. The
+   staircase is now coarse then fine (4 mV steps over +-60 mV, then 0.5 mV short / 0.1 mV long form over +-5 mV
+   around the coarse trip point; 49 levels before, 31 + 21 now). Same cell, schematic tt, seeds 1..20: all 20
+   trip; sigma 10.93 mV, mean +0.05 mV, trip points -19.75 .. +19.75 mV. Sizing probe (schematic tt, 20 seeds,
+   short form; input pair nf, stage-2 input switch nf): 4 / 2 (the cell): 10.9 mV, t_cq 194 ps, resolves 1 mV,
+   P(late) 1.5e-3, kick 5.4 mV, 0.28 mW; 8 / 2: 10.7 mV; 8 / 4: 7.1 mV, 206 ps, 0.1 mV, 0, 8.7 mV, 0.37 mW;
+   4 / 8: 6.7 mV, 261 ps, 0.1 mV, 1e-4, 14.0 mV, 0.50 mW; 8 / 8: 5.5 mV, 243 ps, 0.3 mV, 2e-4, 18.1 mV, 0.48 mW;
+   8 / 12: 5.2 mV, 280 ps, 0.3 mV, 1.2e-3, 25.5 mV, 0.58 mW; 8 / 8 with the latch NMOS at 8: 5.5 mV. The stage-2
+   input switches (MRP / MRN, 1 um x 2 at 0.13 um: 7.6 mV of threshold sigma each) set most of the offset, not
+   the input pair; past 8 fingers the kickback and power limits are reached before the 5 mV one.
+37. **Loop report at the modulator's scale.** The behavioural run took the resonators' P1dB and input noise
+   against a nominal 50 mV full scale while the transistor loop is scaled to V_u = 6.6-9.6 mV at resonator 1
+   (the scaling puts the largest resonator state at its 1 dB point). `gather_inputs` now takes V_FS from the
+   modulator's report (scaling.got.v_u_at_r1) when the modulator has run (a DAC report's own step first, 50 mV
+   last); the linearity requirement is stated at the same scale.
