@@ -329,7 +329,11 @@ def test_gather_inputs_sources(tmp_path):
     assert inp["v_fs"].value == 0.0086 and "v_u_at_r1" in inp["v_fs"].source
     assert inp["x1db_res"].value == pytest.approx(x_nom * 0.050 / 0.0086)
     assert inp["input_noise_rms"].value == pytest.approx(n_nom * 0.050 / 0.0086)
+    _write(tmp_path, "dac", {"has_layout": False, "views": {"schematic": {"tt": {"step_mv": 100.0}}}})
+    assert lrep.gather_inputs("tt", tmp_path)["v_fs"].value == 0.0086    # the modulator's scale first
     _write(tmp_path, "modulator", {"has_layout": True, "scaling": {"got": {"v_u_at_r1": -1}}})
+    assert lrep.gather_inputs("tt", tmp_path)["v_fs"].value == 0.1       # then the DAC's bench step
+    (tmp_path / "dac" / "report.json").unlink()
     assert lrep.gather_inputs("tt", tmp_path)["v_fs"].source.startswith("nominal")
 
 

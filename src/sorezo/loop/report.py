@@ -8,9 +8,10 @@ has measured it yet.
 
 Units: the model works in DAC full-scale units (DAC levels +-1).  V_FS is the
 differential peak voltage of one full-scale unit at the first resonator's
-input: a DAC report's own step if it gives one, else the modulator's realised
-scale (its loop scaling's V_u at resonator 1, build/modulator/report.json),
-else 50 mV (100 mVpp differential full scale, PORTING.md noise budget).
+input: the modulator's realised scale (its loop scaling's V_u at resonator 1,
+build/modulator/report.json) once the modulator has run, else a DAC report's
+step into its bench load, else 50 mV (100 mVpp differential full scale,
+PORTING.md noise budget).
 """
 from __future__ import annotations
 
@@ -131,11 +132,11 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
     # full-scale voltage at the resonator input
     h = _pick(dac, corner, ["v_fs_mv", "full_scale_mv", "step_mv"])
     v_u = modulator_v_u(ld("modulator"))
-    if h:
-        out["v_fs"] = Value(h[0] * 1e-3, src("dac", h))
-    elif v_u:   # the scale the transistor-level loop runs at: the resonators' P1dB and noise against it
+    if v_u:   # the scale the transistor-level loop runs at: the resonators' P1dB and noise against it
         out["v_fs"] = Value(v_u, "build/modulator/report.json scaling.got.v_u_at_r1: the modulator's realised "
                                  "volts at resonator 1's input per model unit (loop scaling, schematic tt)")
+    elif h:   # the DAC's step into its bench load: a stand-in until the modulator has been scaled
+        out["v_fs"] = Value(h[0] * 1e-3, src("dac", h) + " (into the DAC bench's load, not at resonator 1)")
     else:
         out["v_fs"] = Value(V_FS_NOMINAL, "nominal: 100 mVpp differential full scale (PORTING.md noise budget)")
     v_fs = out["v_fs"].value

@@ -1772,7 +1772,8 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    input switches (MRP / MRN, 1 um x 2 at 0.13 um: 7.6 mV of threshold sigma each) set most of the offset, not
    the input pair; past 8 fingers the kickback and power limits are reached before the 5 mV one.
 37. **Loop report at the modulator's scale.** The behavioural run took the resonators' P1dB and input noise
-   against a nominal 50 mV full scale while the transistor loop is scaled to V_u = 6.6-9.6 mV at resonator 1
-   (the scaling puts the largest resonator state at its 1 dB point). `gather_inputs` now takes V_FS from the
-   modulator's report (scaling.got.v_u_at_r1) when the modulator has run (a DAC report's own step first, 50 mV
-   last); the linearity requirement is stated at the same scale.
+   against the DAC report's step, 101.7 / 100.7 / 102.9 mV at tt / ss / ff (the DAC's step into its bench
+   load resistors), or a nominal 50 mV without a DAC report, while the transistor loop is scaled to V_u =
+   6.6-9.6 mV at resonator 1 (the scaling puts the largest resonator state at its 1 dB point). `gather_inputs`
+   now takes V_FS from the modulator's report (scaling.got.v_u_at_r1) when the modulator has run (then the
+   DAC's bench step, then 50 mV); the linearity requirement is stated at the same scale.
