@@ -44,3 +44,8 @@ def test_missing_extracted_view_fails_a_laid_out_cell(tmp_path):
 def test_bad_spec_file(tmp_path):
     with pytest.raises(SorezoError, match="not found"):
         load_spec(tmp_path / "none.yaml")
+
+
+def test_write_all_docs_without_reports_writes_nothing(tmp_path):
+    from sorezo.datasheet import write_all_docs
+    assert write_all_docs(tmp_path) == []

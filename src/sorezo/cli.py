@@ -33,12 +33,12 @@ def main(argv=None) -> int:
         if args.command in ("run", "spec"):
             for c in cells:
                 run_cell(c, corners, "long" if args.long else "short", do_layout=not args.no_layout)
-            if "resonator" in cells:
-                from .datasheet import write_resonator_docs
-                print(f"datasheet: {write_resonator_docs()}")
             if "trim_f0" in cells and "trim_q" in cells:   # per-corner calibration through the trim DACs
                 from .calibrate import run_calibration
                 run_calibration(corners)
+            from .datasheet import write_all_docs     # every cell's datasheet from this run's reports
+            for path in write_all_docs():
+                print(f"datasheet: {path}")
             if run_loop_model:   # after the cells: it reads their build/<cell>/report.json
                 from .loop.report import run_loop
                 run_loop(corners, "long" if args.long else "short")
@@ -87,8 +87,9 @@ def main(argv=None) -> int:
                   f"sigma {r['f0_sigma_pct']:.2f} %, Q {r['q_min']:.1f}..{r['q_max']:.1f}, "
                   f"not damped {r['n_not_damped']}")
         elif args.command == "datasheet":
-            from .datasheet import write_resonator_docs
-            print(write_resonator_docs())
+            from .datasheet import write_all_docs
+            for path in write_all_docs():
+                print(path)
         sp_corners, rows = load_spec()
         if args.command in ("run", "spec", "table"):
             print()

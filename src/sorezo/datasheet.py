@@ -161,3 +161,27 @@ def write_resonator_docs(build: Path = BUILD_DIR, docs: Path = DOCS) -> Path:
     ds += ["", "Hand analysis: [hand_analysis.md](hand_analysis.md). Porting notes: [../../PORTING.md](../../PORTING.md)."]
     write_atomic(d / "datasheet.md", "\n".join(ds) + "\n")
     return d / "datasheet.md"
+
+
+def write_all_docs(build: Path = BUILD_DIR) -> list[Path]:
+    """Every cell datasheet whose build report exists, from the reports of this build: resonator, trim DACs
+    and calibration, subtractor, adder, comparator chain, quantizer, feedback DAC (the modulator's is written
+    by its own flow). `make run` calls it after the calibration, so no datasheet is older than its report."""
+    from .benches.dac_datasheet import write_dac_docs
+    from .datasheet_cq import main as write_cq_docs
+    from .subadd_docs import ADD_INTRO, ADD_ROWS, SUB_INTRO, SUB_ROWS, write as write_subadd
+    from .trim_docs import write_trim_docs
+    build = Path(build)
+    has = lambda cell: (build / cell / "report.json").is_file()
+    out: list[Path] = []
+    if has("resonator"):
+        out.append(write_resonator_docs(build))
+    if any(has(c) for c in ("trim_f0", "trim_q", "trim_fs")):
+        out.append(write_trim_docs(build))
+    for cell, intro, rows in (("subtractor", SUB_INTRO, SUB_ROWS), ("adder", ADD_INTRO, ADD_ROWS)):
+        if has(cell):
+            out.append(Path(write_subadd(cell, intro.read_text(), rows, build)))
+    out += write_cq_docs(build)
+    if has("dac"):
+        out.append(write_dac_docs(build))
+    return out

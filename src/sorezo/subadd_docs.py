@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import sys
+from pathlib import Path
 
 from . import BUILD_DIR, PROJECT_ROOT
 from .netlist import write_atomic
@@ -59,9 +60,9 @@ def _table(rep: dict, rows) -> list[str]:
     return out
 
 
-def _spec(cell: str) -> list[str]:
+def _spec(cell: str, build: Path = BUILD_DIR) -> list[str]:
     corners, rows = load_spec()
-    res = [r for r in evaluate(corners, [r for r in rows if r.cell == cell])]
+    res = [r for r in evaluate(corners, [r for r in rows if r.cell == cell], build=build)]
     out = ["| row | limit | unit | worst | pass |", "|---|---|---|---|---|"]
     for r in res:
         vals = [v for v in r.values.values() if v is not None and not math.isnan(v)]
@@ -86,12 +87,12 @@ def _layout(rep: dict) -> list[str]:
             f"- flow wall time {rep.get('runtime_s', float('nan')):.0f} s ({rep.get('form')} form)"]
 
 
-def write(cell: str, intro: str, rows) -> str:
-    rep = load_report(cell, BUILD_DIR)
+def write(cell: str, intro: str, rows, build: Path = BUILD_DIR) -> str:
+    rep = load_report(cell, build)
     if rep is None:
         raise SystemExit(f"no build/{cell}/report.json: run `python -m sorezo.cli run --cell {cell}` first")
     text = [intro.strip(), "", "## Layout", *_layout(rep), "", "## Measured (generated from build/"
-            f"{cell}/report.json)", "", *_table(rep, rows), "", "## Spec rows (spec/spec.yaml)", "", *_spec(cell), ""]
+            f"{cell}/report.json)", "", *_table(rep, rows), "", "## Spec rows (spec/spec.yaml)", "", *_spec(cell, build), ""]
     if cell == "adder":
         cols = [(v, c) for v in ("schematic", "extracted") for c in rep["views"].get(v, {})]
         text += ["## Weight error per input (%, gain at 300 MHz against the loop weight, common scale removed)", "",
