@@ -329,6 +329,11 @@ def test_gather_inputs_sources(tmp_path):
     assert inp["v_fs"].value == 0.0086 and "v_u_at_r1" in inp["v_fs"].source
     assert inp["x1db_res"].value == pytest.approx(x_nom * 0.050 / 0.0086)
     assert inp["input_noise_rms"].value == pytest.approx(n_nom * 0.050 / 0.0086)
+    # with the modulator's input full scale the subtractor's noise is referred to resonator 1 (x V_u / FS_in)
+    _write(tmp_path, "modulator", {"has_layout": True, "scaling": {"got": {"v_u_at_r1": 0.0086},
+                                                                    "input_fs_mv": 43.0}})
+    inp = lrep.gather_inputs("tt", tmp_path)
+    assert inp["vn_rthz"].value == pytest.approx(np.hypot(20e-6, 15e-6 * 0.0086 / 0.043) / np.sqrt(ct.BW))
     _write(tmp_path, "dac", {"has_layout": False, "views": {"schematic": {"tt": {"step_mv": 100.0}}}})
     assert lrep.gather_inputs("tt", tmp_path)["v_fs"].value == 0.0086    # the modulator's scale first
     _write(tmp_path, "modulator", {"has_layout": True, "scaling": {"got": {"v_u_at_r1": -1}}})

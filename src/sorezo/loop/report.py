@@ -114,6 +114,12 @@ def modulator_v_u(mod_report) -> float | None:
     return float(v) if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
 
 
+def modulator_input_fs(mod_report) -> float | None:
+    """The modulator's input full scale per model unit (V, differential peak), from its loop scaling."""
+    v = ((mod_report or {}).get("scaling") or {}).get("input_fs_mv")
+    return float(v) * 1e-3 if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
+
+
 def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = True,
                   skip: tuple = ()) -> dict[str, Value]:
     """The behavioural run's inputs at one corner, each with its source (cells in `skip` are
@@ -131,7 +137,8 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
 
     # full-scale voltage at the resonator input
     h = _pick(dac, corner, ["v_fs_mv", "full_scale_mv", "step_mv"])
-    v_u = modulator_v_u(ld("modulator"))
+    mod = ld("modulator")
+    v_u = modulator_v_u(mod)
     if v_u:   # the scale the transistor-level loop runs at: the resonators' P1dB and noise against it
         out["v_fs"] = Value(v_u, "build/modulator/report.json scaling.got.v_u_at_r1: the modulator's realised "
                                  "volts at resonator 1's input per model unit (loop scaling, schematic tt)")
@@ -156,8 +163,13 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
         (lambda x: (x[0] * 1e6, x[1], x[2]) if x else None)(_pick(sub, corner, ["inoise_int_v"])))
     if hs:
         vs = hs[0] * 1e-6 / math.sqrt(BW)
-        out["vn_rthz"] = Value(math.hypot(out["vn_rthz"].value, vs),
-                               out["vn_rthz"].source + " (+) " + src("subtractor", hs))
+        fs_in = modulator_input_fs(mod)
+        # the subtractor's noise is referred to the modulator input: at resonator 1 it is scaled by the loop's
+        # V_u over the input full scale (without the modulator's scaling both are taken at one scale)
+        k = v_fs / fs_in if (fs_in and out["v_fs"].source.startswith("build/modulator")) else 1.0
+        out["vn_rthz"] = Value(math.hypot(out["vn_rthz"].value, vs * k),
+                               out["vn_rthz"].source + " (+) " + src("subtractor", hs)
+                               + (f" x V_u / input full scale = {k:.3g}" if k != 1.0 else ""))
     out["input_noise_rms"] = Value(noise_rms_per_sample(out["vn_rthz"].value, v_fs),
                                    "from vn_rthz and v_fs (held-noise conversion, sinc at fs/4)")
     g = {c: _pick(res, c, ["gain_pk"]) for c in ("tt", corner)}

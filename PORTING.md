@@ -1776,4 +1776,12 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    load resistors), or a nominal 50 mV without a DAC report, while the transistor loop is scaled to V_u =
    6.6-9.6 mV at resonator 1 (the scaling puts the largest resonator state at its 1 dB point). `gather_inputs`
    now takes V_FS from the modulator's report (scaling.got.v_u_at_r1) when the modulator has run (then the
-   DAC's bench step, then 50 mV); the linearity requirement is stated at the same scale.
+   DAC's bench step, then 50 mV); the linearity requirement is stated at the same scale. The subtractor's input
+   noise (referred to the modulator input) is scaled to resonator 1 by V_u / input full scale (6.63 / 46.8 mV =
+   0.142; it had been added at one scale with the resonator's). Measured on the make-run build (resonator noise
+   19.9 / 21.3 / 18.9 uVrms in 10 MHz extracted, subtractor 15.0 uVrms): behavioural SNDR 40.5 / 40.1 / 41.0 dB
+   at tt / ss / ff (before: 43.7 / 46.3 / 38.4 dB at the DAC's 101 mV step, compression-limited); the same
+   without the resonators' compression (40.5 / 39.9 / 41.1 dB): the loop is now noise-limited, input noise
+   0.026 FS units per sample against 0.004 for 58 dB (the model's sweep). The resonators' dynamic range sets it:
+   at a fixed noise the scale V_u must rise about 6.5x, i.e. P1dB from 1.45 to about 9.4 mVpp (the brief's
+   resonator: 10 mVpp), or the noise fall 16 dB at this P1dB.
