@@ -298,22 +298,34 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
     report["views"] = {}
     if ext:
         # the extracted cells trim elsewhere (other tank capacitance): in-place trim on the extracted view
-        # itself (tt), from the schematic's codes; the short form runs one tt transient (toggling, power),
-        # the long form the noise-shaping run on the schematic's stimulus (extracted_shaping or form long)
+        # itself at each corner, from the schematic's codes; the short form runs a 48-cycle transient per corner
+        # (toggling, power from the supply current), the long form the noise-shaping run on the schematic's
+        # stimulus at the shaping corner (extracted_shaping or form long)
         ext_codes = dict(codes_by_corner)
-        if "tt" in codes_by_corner:
+        ext_corners = corners if extracted_corners is None else extracted_corners
+        trimmed = []
+        report["extracted_trim_corners"] = {}
+        for c in ext_corners:
+            if c not in codes_by_corner:
+                continue
             try:
-                ct, rec_t = extracted_trim(ext["extracted"], h.pins, p, codes_by_corner["tt"], d / "bench" / "ext_trim",
-                                           scaling_rec, log)
-                ext_codes["tt"] = ct
-                report["extracted_trim"] = rec_t
+                ct, rec_t = extracted_trim(ext["extracted"], h.pins, p, codes_by_corner[c],
+                                           d / "bench" / ("ext_trim" if c == "tt" else f"ext_trim_{c}"),
+                                           scaling_rec, log, corner=c)
+                ext_codes[c] = ct
+                trimmed.append(c)
+                report["extracted_trim_corners"][c] = rec_t
+                if c == "tt":
+                    report["extracted_trim"] = rec_t
             except Exception as e:      # the run goes on with the schematic's codes, and says so
-                report["extracted_trim"] = {"error": str(e).splitlines()[0][:200]}
-                log(f"[{CELL}] extracted in-place trim not done: {e}")
-        ext_corners = (corners if form == "long" else ("tt",)) if extracted_corners is None else extracted_corners
+                report["extracted_trim_corners"][c] = {"error": str(e).splitlines()[0][:200]}
+                if c == "tt":
+                    report["extracted_trim"] = report["extracted_trim_corners"][c]
+                log(f"[{CELL}] extracted in-place trim at {c} not done: {e}")
         shape_ext = shaping_corner if (extracted_shaping or form == "long") else None
         report["views"].update(run_transients(ext, h.pins, d / "bench", ext_corners, form, log, build,
-                                              shape_ext, max(1, jobs - 1), True, ext_codes, amp_v))
+                                              shape_ext, max(1, jobs - 1), True, ext_codes, amp_v,
+                                              trimmed_extracted=tuple(trimmed)))
     report["views"].update(sch_future.result())
     pool.shutdown()
     beh_psd = None
@@ -427,10 +439,12 @@ def extracted_trim(net: Path, pins, p, codes: dict, workdir: Path, scaling_rec: 
 
 def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, build: Path,
                    shaping_corner: str | None = "tt", jobs: int = 2, rerun: bool = True,
-                   codes_by_corner: dict | None = None, amp_v: float | None = None) -> dict:
+                   codes_by_corner: dict | None = None, amp_v: float | None = None,
+                   trimmed_extracted: tuple = ("tt",)) -> dict:
     """rerun=False: only re-read finished runs (a run not finished is left out of the result).
     codes_by_corner: trim codes per corner (the loop scaling's in-place codes) instead of codes_for();
-    amp_v: input amplitude (differential peak) instead of TranSetup's default."""
+    amp_v: input amplitude (differential peak) instead of TranSetup's default; trimmed_extracted: the
+    corners whose extracted-view codes come from extracted_trim (for the codes' source text)."""
     from dataclasses import replace as _replace
     plan = []
     for view, net in views.items():
@@ -445,7 +459,7 @@ def run_transients(views: dict, pins, workdir: Path, corners, form: str, log, bu
         view, c, net, s = item
         if codes_by_corner and c in codes_by_corner:
             codes, src = codes_by_corner[c], ("trimmed in place on the extracted view (extracted_trim)"
-                                              if view == "extracted" and c == "tt" else
+                                              if view == "extracted" and c in trimmed_extracted else
                                               "loop scaling: trimmed in place (build/modulator/scaling.json)")
         else:
             codes, src = codes_for(c, build)

@@ -1785,3 +1785,33 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    0.026 FS units per sample against 0.004 for 58 dB (the model's sweep). The resonators' dynamic range sets it:
    at a fixed noise the scale V_u must rise about 6.5x, i.e. P1dB from 1.45 to about 9.4 mVpp (the brief's
    resonator: 10 mVpp), or the noise fall 16 dB at this P1dB.
+38. **What the corrected extraction (item 34) changes, measured (`make run` on a clean clone at bd84e2f, 40.5 min
+   wall, 112 min CPU, 70 of 82 rows).** Totals fall (raw RC -> corrected = C-only: resonator 6334 -> 3408 fF,
+   subtractor 621 -> 403, adder 3169 -> 1714, quantizer 197 -> 156, chain 408 -> 278, DAC 170 -> 154, trim_f0
+   1614 -> 623, tile 42.3 -> 23.6 pF), but not on every signal node: extresist had dropped the coupling cards of
+   the nets whose name it did not keep, and on the fast cells those are the internal nodes. Per net, raw RC ->
+   corrected: quantizer latch nodes 9.98 -> 15.65 fF (of it 3.74 fF between the two latch nodes, 2.12 fF to the
+   latch tail), chain stage nodes 9.9-10.2 -> 21.3-24.3 fF, DAC cascode bias 10.3 -> 28.2 fF, tail node 8.7 ->
+   16.7 fF, switch gates 5.4-5.7 -> 10.2-10.4 fF; ground and supply nets lose their doubled share (vss 369 ->
+   116 fF on the chain). The extracted rows move accordingly (tt / ss / ff):
+   | row | before (fifth session) | now |
+   |---|---|---|
+   | adder settling (ps, <= 208) | 220 / 224 / 210 | 206 / 210 / 196 |
+   | DAC settling (ps, <= 208) | 331 / 344 / 318 | 563 / 612 / 544 |
+   | DAC glitch (pV s, <= 2.1) | 2.50 / 2.81 / 2.25 | 2.93 / 3.31 / 2.63 |
+   | chain bandwidth (MHz, >= 300) | passed | 267.5 / 265.1 / 270.6 |
+   | loop delay (ns, 1.033..1.2) | 1.034 / 1.119 / 0.964 | 1.233 / 1.336 / 1.146 |
+   | quantizer clock-to-Q (ps, <= 417) | passed | 382 / 478 / 305 |
+   | resonator (all rows but P1dB) | pass | pass (item 34) |
+   The tile: DRC 0 with density, LVS match, 0.2863 mm2 (681.2 x 420.2 um); the extracted view is now trimmable
+   in place (R1 296.2 MHz Q 38.9, R2 300.4 / 41.4, R3 304.2 / 37.4; before, R1 could not be trimmed, item 30);
+   48-cycle extracted transient at tt 14.81 mW. Probes on the DAC (extracted tt, the bench's NRZ pattern): the
+   late settling is a slow tail of +0.10..0.15 mV (0.1-0.15 % of the 100 mV step, against the 0.1 mV tolerance)
+   that decays over 1-2 ns, in the RC view and in the C-only view alike (not wire R), absent in the schematic;
+   at each edge the cascode bias vbc kicks +20 mV (schematic +3 mV) and the tail node t1 +21 mV (+5 mV).
+   Removing single couplings from the netlist did not remove the tail (settling with the t1-cs 6.0 fF removed 570
+   ps, t1-ib_fs 1.8 fF removed 572 ps, vbc-cd / vbc-cs 4.4 fF removed 560 ps, against 563 ps). A 1-2 ns decay
+   fits the tail-mirror gate (ib_fs, about 1 pF of decoupling on the diode's 1-2 mS); open. Quantizer probe:
+   a grounded shield between the latch nodes' tracks (and between qi / qbi) drew DRC 0 / LVS match but left the
+   extracted clock-to-Q as it was (383 / 480 / 306 ps): the latch-node coupling is not what slows it. Adder:
+   the diode loads at 30 or 32 fingers (28 drawn) give 204 / 208 / 196 ps, at the limit, not adopted.

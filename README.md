@@ -51,9 +51,9 @@ Each bench has a short form (CI) and a long form (sign-off, `make spec` or `--lo
 form sweeps .ac and .noise with four to five times the points, nine linearity amplitudes instead of
 four, and longer transients. `make test` runs the resonator chain with schematic benches at
 tt/ss/ff and the extracted netlist at tt; `make run` benches the extracted netlist at tt/ss/ff.
-Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 13.8 min wall and 34 min of CPU (user 2005 s, system 42 s) on the 8-core development machine on a clean clone, with `make run` running beside it (2026-12-16, fifth session, 167 tests, `/usr/bin/time .ci/run` at commit 7d7f3da; an earlier clean-clone run of 164 tests took 18.8 min wall, 45 min of CPU), so about 20-35 min on a 2-core CI machine, within the 60 min budget. `make run` on a clean clone (venv set-up included) took 38 min wall and 109 min of CPU (user 6472 s) on the same machine with `.ci/run` beside it, and printed 73 of 82 rows passing. Measured wall times on the 8-core development machine are in
-`docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 5k C)
-dominates.
+Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 18.6 min wall and 39 min of CPU (user 2324 s) on the 8-core development machine on a clean clone with `make run` running beside it (2026-12-17, sixth session, 175 tests, `time .ci/run` at commit bd84e2f, 19.1 min with the venv set-up), so about 20-40 min on a 2-core CI machine, within the 60 min budget. `make run` on a clean clone (venv set-up included) took 40.5 min wall and 112 min of CPU (user 6739 s) on the same machine, `.ci/run` beside it for its first 19 min, and printed 70 of 82 rows passing. Measured wall times on the 8-core development machine are in `docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 6k C) dominates.
+
+Extraction (`src/sorezo/flows/pex.py`): one Magic session on the flattened cell writes the C-only netlist, then runs extresist and writes the RC netlist; the RC netlist keeps its devices and resistor networks and takes its capacitors from the C-only one (each net's ground capacitance spread over its resistor nodes in extresist's proportions, the coupling capacitors between the nets' named nodes), because extresist counts every coupling capacitor twice and drops the coupling of the nets it renames (PORTING.md items 34 and 38).
 
 ## Behavioural loop
 
@@ -61,7 +61,7 @@ dominates.
 alone): ideal SQNR, the SNDR at tt/ss/ff with the cells' measured values (each input printed with the
 report and view it came from, or "nominal"/"hand" with the reason), the sensitivity sweeps and the
 resonator-linearity requirement; it writes `build/loop/report.json` (view `behavioural`, which the spec
-row `sndr` reads and prints as `sndr [behavioural]`) and plots in `build/loop/`. 2^16 clock cycles on one
+row `sndr` reads and prints as `sndr [behavioural]`) and plots in `build/loop/`. The full scale it takes the resonators' P1dB and noise against is the modulator's own (its loop scaling's V_u at resonator 1, 6.6 mV) once the modulator has run. 2^16 clock cycles on one
 core (`taskset`, one thread): 0.3-0.4 s with the exact (linear) simulator and every linear non-ideality,
 10-15 s with the sub-stepped simulator that the resonator cubics need (measured at load 35-49 on 8 cores,
 so an idle machine is faster). `make run` adds about 2 min for the loop (2^14 cycles), `make spec` about
@@ -103,13 +103,7 @@ nodes eliminated: the view the extracted transients run on), schematic transisto
 at tt/ss/ff; the noise-shaping run at tt with a PSD plot `build/modulator/psd_schematic_tt.png`, compared with
 the behavioural loop on the same stimulus), the in-place trim of the extracted view and a 48-cycle
 extracted transient (toggling, power), then `build/modulator/report.json` (rows power_total and
-area_total) and `docs/modulator/datasheet.md`. Measured 891 s on the development machine (fifth session,
-2026-12-16, short form before the extracted view). Measured later in the fifth session (load 35-60 on 8 cores):
-C-only extraction 134 s, in-place trim of the extracted view 563 s, 64-cycle extracted transient 733 s
-wall / 335 s CPU, 320-cycle schematic transient 2319 s wall / 1411 s CPU, 320-cycle extracted transient 2338 s / 1448 s
-(the reduced extracted view costs what the schematic costs per cycle). Measured results (tt, -6 dBFS tone,
-320 cycles): schematic shaping 19.5 dB, SNDR(+-30 MHz) 23.2 dB, 15.65 mW; extracted 13.11 mW, the loop
-holds its decision (99 % ones, no notch; PORTING.md, Whole modulator, items 27-33).
+area_total) and `docs/modulator/datasheet.md`. The extracted view is trimmed in place and run (48 cycles, power) at every corner. Measured (sixth session, 2026-12-17, short form, 847 s on the idle development machine): tile 681.2 x 420.2 um = 0.2863 mm2, DRC 0 with density, LVS match, PEX 23.6 pF; schematic tt 320 cycles shaping 21.1 dB, 15.65 mW (the make run just before measured 24.3 dB with the same resonator codes but DAC full-scale code 164 against 166 here, where the calibration's report existed, and a direct-path step of 121 against 129 uV); power from the supply current, schematic 15.65 / 15.12 / 15.99 mW, extracted 14.82 / 14.28 / 15.22 mW at tt / ss / ff (limit 20). Earlier measurements of the extracted view's behaviour in the loop: PORTING.md, Whole modulator, items 27-33 (made with the double-counted RC extraction, item 38).
 `--long` adds the extracted 320-cycle noise-shaping run on the schematic's stimulus and the three-way
 comparison (extracted / schematic / behavioural, `build/modulator/psd_compare_three_tt.png`). `make test`
 runs the cheap top-level forms (`tests/test_modulator.py`: netlist checks, the LVS of the unfilled tile with

@@ -89,8 +89,8 @@ by `python -m sorezo.subadd_docs`.
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 190.2 x 99.0 um (0.0188 mm2); PEX: 321 fingers, 4042 C (3169 fF total), 6981 R
-- flow wall time 536 s (short form)
+- size 190.2 x 99.0 um (0.0188 mm2); PEX: 321 fingers, 4401 C (1714 fF total), 6981 R
+- flow wall time 70 s (short form)
 
 ## Measured (generated from build/adder/report.json)
 
@@ -98,12 +98,12 @@ by `python -m sorezo.subadd_docs`.
 |---|---|---|---|---|---|---|---|
 | largest weight error (common scale removed) | % | 0.28 | 0.39 | 0.40 | 2.98 | 2.84 | 3.14 |
 | all weight signs right |  | yes | yes | yes | yes | yes | yes |
-| common scale (V/V per unit weight) |  | 0.571 | 0.566 | 0.565 | 0.565 | 0.560 | 0.561 |
-| -3 dB bandwidth (slowest input) | GHz | 15.88 | 14.57 | 18.93 | 3.95 | 3.83 | 4.18 |
-| delay at 300 MHz (largest) | ps | 32.4 | 33.2 | 31.0 | 98.3 | 100.8 | 94.8 |
-| 1 % settling, 50 mV step on A_H1 | ps | 96 | 98 | 90 | 220 | 224 | 210 |
-| summing-node transresistance (current in), 300 MHz | ohm | 116.8 | 120.2 | 110.7 | 153.1 | 156.5 | 146.9 |
-| k0 as a current into the summing nodes | uA per V | 1430.4 | 1378.2 | 1496.5 | 1080.7 | 1048.1 | 1117.3 |
+| common scale (V/V per unit weight) |  | 0.571 | 0.566 | 0.565 | 0.566 | 0.561 | 0.561 |
+| -3 dB bandwidth (slowest input) | GHz | 15.88 | 14.57 | 18.93 | 4.35 | 4.22 | 4.61 |
+| delay at 300 MHz (largest) | ps | 32.4 | 33.2 | 31.0 | 94.6 | 97.0 | 91.2 |
+| 1 % settling, 50 mV step on A_H1 | ps | 96 | 98 | 90 | 206 | 210 | 196 |
+| summing-node transresistance (current in), 300 MHz | ohm | 116.8 | 120.2 | 110.7 | 153.2 | 156.6 | 147.0 |
+| k0 as a current into the summing nodes | uA per V | 1430.4 | 1378.2 | 1496.5 | 1081.6 | 1049.0 | 1118.2 |
 | output step | mV | -15.40 | -15.25 | -15.28 | -15.45 | -15.30 | -15.33 |
 | output common mode | V | 0.545 | 0.595 | 0.496 | 0.556 | 0.604 | 0.506 |
 | power (incl. bias input) | mW | 1.84 | 1.74 | 1.94 | 1.79 | 1.69 | 1.89 |
@@ -114,10 +114,10 @@ by `python -m sorezo.subadd_docs`.
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| add_weight_err | <= 5 | % | 3.135 | PASS |
+| add_weight_err | <= 5 | % | 3.136 | PASS |
 | add_weight_sign | >= 1 | - | 1.000 | PASS |
-| add_bw | >= 3 | GHz | 3.831 | PASS |
-| add_settle | <= 208 | ps | 224.000 | FAIL |
+| add_bw | >= 3 | GHz | 4.218 | PASS |
+| add_settle | <= 208 | ps | 210.000 | FAIL |
 | add_power | <= 2 | mW | 1.942 | PASS |
 | add_headroom | >= 50 | mV | 57.850 | PASS |
 | add_drc | <= 0 | - | 0.000 | PASS |
@@ -129,8 +129,8 @@ by `python -m sorezo.subadd_docs`.
 |---|---|---|---|---|---|---|---|
 | h1 | -0.553896 | -0.01 | -0.02 | -0.01 | -0.29 | -0.29 | -0.29 |
 | l1 | -0.040498 | +0.08 | +0.02 | +0.17 | +2.98 | +2.84 | +3.14 |
-| h2 | -0.227541 | -0.08 | -0.06 | -0.09 | -0.46 | -0.42 | -0.54 |
-| l2 | +0.007238 | +0.06 | +0.39 | -0.13 | +1.67 | +1.87 | +1.55 |
+| h2 | -0.227541 | -0.08 | -0.06 | -0.09 | -0.46 | -0.42 | -0.53 |
+| l2 | +0.007238 | +0.06 | +0.39 | -0.13 | +1.71 | +1.91 | +1.58 |
 | h3 | -0.365112 | +0.06 | +0.06 | +0.05 | +0.81 | +0.79 | +0.82 |
 | l3 | +0.029390 | -0.28 | -0.20 | -0.40 | +0.75 | +0.81 | +0.57 |
 

@@ -45,24 +45,24 @@ benches: `src/sorezo/benches/subtractor_bench.py` / `subtractor_flow.py`. Regene
 
 ## Layout
 - DRC (full deck, no density): 0 errors; LVS: match
-- size 96.8 x 46.8 um (0.0045 mm2); PEX: 91 fingers, 696 C (621 fF total), 1225 R
-- flow wall time 68 s (short form)
+- size 96.8 x 46.8 um (0.0045 mm2); PEX: 91 fingers, 684 C (403 fF total), 1225 R
+- flow wall time 31 s (short form)
 
 ## Measured (generated from build/subtractor/report.json)
 
 | figure | unit | tt | ss | ff | tt (pex) | ss (pex) | ff (pex) |
 |---|---|---|---|---|---|---|---|
-| gain u->out at 300 MHz | V/V | 0.854 | 0.915 | 0.809 | 0.912 | 0.964 | 0.878 |
+| gain u->out at 300 MHz | V/V | 0.854 | 0.915 | 0.809 | 0.913 | 0.966 | 0.879 |
 | gain at 10 MHz | V/V | 0.859 | 0.922 | 0.813 | 0.930 | 0.985 | 0.893 |
-| DAC current -> out transresistance, 300 MHz | ohm | 187.2 | 205.2 | 170.7 | 227.0 | 244.2 | 211.3 |
+| DAC current -> out transresistance, 300 MHz | ohm | 187.2 | 205.2 | 170.7 | 227.5 | 244.7 | 211.7 |
 | DAC full scale referred to u (I_fs 200 uA) | mVpp | 87.7 | 89.7 | 84.4 | 99.6 | 101.4 | 96.3 |
-| DAC path -3 dB bandwidth | GHz | 2.18 | 2.07 | 2.33 | 1.28 | 1.23 | 1.35 |
-| DAC path delay at 300 MHz | ps | 92 | 97 | 86 | 157 | 164 | 148 |
+| DAC path -3 dB bandwidth | GHz | 2.18 | 2.07 | 2.33 | 1.34 | 1.29 | 1.42 |
+| DAC path delay at 300 MHz | ps | 92 | 97 | 86 | 149 | 156 | 141 |
 | summing node (DAC output) voltage | V | 0.941 | 0.902 | 0.984 | 0.895 | 0.855 | 0.936 |
-| -3 dB bandwidth | GHz | 2.29 | 2.17 | 2.47 | 1.32 | 1.26 | 1.40 |
-| u path delay at 300 MHz | ps | 110 | 115 | 103 | 194 | 201 | 186 |
-| input noise, 300 MHz +- 5 MHz | uVrms | 13.8 | 13.4 | 13.9 | 15.0 | 14.7 | 15.1 |
-| input noise density at 300 MHz | nV/rtHz | 4.35 | 4.23 | 4.38 | 4.74 | 4.63 | 4.77 |
+| -3 dB bandwidth | GHz | 2.29 | 2.17 | 2.47 | 1.39 | 1.33 | 1.47 |
+| u path delay at 300 MHz | ps | 110 | 115 | 103 | 186 | 193 | 178 |
+| input noise, 300 MHz +- 5 MHz | uVrms | 13.8 | 13.4 | 13.9 | 15.0 | 14.6 | 15.1 |
+| input noise density at 300 MHz | nV/rtHz | 4.35 | 4.23 | 4.38 | 4.74 | 4.63 | 4.76 |
 | input 1 dB compression, 300 MHz | mVpp | 168 | 164 | 168 | - | - | - |
 | HD3 at 50 mVpp (-6 dBFS), 300 MHz | dBc | -49.9 | -49.6 | -49.8 | - | - | - |
 | input offset sigma (MC) | mV | 1.90 | 1.89 | 1.88 | - | - | - |
@@ -77,16 +77,16 @@ benches: `src/sorezo/benches/subtractor_bench.py` / `subtractor_flow.py`. Regene
 
 | row | limit | unit | worst | pass |
 |---|---|---|---|---|
-| sub_gain | 0.4..1.2 | V/V | 0.964 | PASS |
+| sub_gain | 0.4..1.2 | V/V | 0.966 | PASS |
 | sub_dac_fs | 80..120 | mVpp | 84.390 | PASS |
-| sub_bw | >= 1 | GHz | 1.264 | PASS |
-| sub_delay | <= 167 | ps | 164.107 | PASS |
-| sub_noise_in | <= 16 | uVrms | 15.071 | PASS |
+| sub_bw | >= 1 | GHz | 1.331 | PASS |
+| sub_delay | <= 167 | ps | 156.194 | PASS |
+| sub_noise_in | <= 16 | uVrms | 15.064 | PASS |
 | sub_p1db | >= 100 | mVpp | 164.236 | PASS |
 | sub_hd3 | <= -40 | dBc | -49.601 | PASS |
 | sub_offset | <= 3 | mV | 1.899 | PASS |
 | sub_out_cm | 0.2..0.5 | V | 0.494 | PASS |
 | sub_power | <= 2.5 | mW | 2.448 | PASS |
-| sub_headroom | >= 50 | mV | 103.110 | PASS |
+| sub_headroom | >= 50 | mV | 103.111 | PASS |
 | sub_drc | <= 0 | - | 0.000 | PASS |
 | sub_lvs | >= 1 | - | 1.000 | PASS |

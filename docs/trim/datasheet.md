@@ -8,18 +8,18 @@ sizing reasons: PORTING.md, "Trim DACs and calibration".
 
 | cell | view | corner | bits | LSB uA (meas.) | LSB err % | full scale uA | max \|DNL\| LSB | max \|INL\| LSB | monotonic | compliance err % (range V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trim_f0 | schematic | tt | 9 | 0.2496 | -0.14 | 127.57 | 0.036 | 0.156 | yes | 0.40 (0.3..0.8) |
-| trim_f0 | schematic | ss | 9 | 0.2493 | -0.30 | 127.37 | 0.045 | 0.091 | yes | 0.34 (0.3..0.8) |
-| trim_f0 | schematic | ff | 9 | 0.2500 | -0.01 | 127.75 | 0.023 | 0.242 | yes | 0.44 (0.3..0.8) |
-| trim_f0 | extracted | tt | 9 | 0.2494 | -0.24 | 127.45 | 0.217 | 0.279 | yes | 0.41 (0.3..0.8) |
-| trim_f0 | extracted | ss | 9 | 0.2490 | -0.38 | 127.26 | 0.203 | 0.189 | yes | 0.36 (0.3..0.8) |
-| trim_f0 | extracted | ff | 9 | 0.2497 | -0.11 | 127.62 | 0.234 | 0.393 | yes | 0.45 (0.3..0.8) |
+| trim_f0 | schematic | tt | 9 | 0.1500 | +0.02 | 76.66 | 0.027 | 0.156 | yes | 0.42 (0.3..0.8) |
+| trim_f0 | schematic | ss | 9 | 0.1498 | -0.14 | 76.54 | 0.036 | 0.092 | yes | 0.35 (0.3..0.8) |
+| trim_f0 | schematic | ff | 9 | 0.1502 | +0.16 | 76.78 | 0.013 | 0.243 | yes | 0.46 (0.3..0.8) |
+| trim_f0 | extracted | tt | 9 | 0.1499 | -0.06 | 76.61 | 0.165 | 0.255 | yes | 0.42 (0.3..0.8) |
+| trim_f0 | extracted | ss | 9 | 0.1497 | -0.21 | 76.49 | 0.151 | 0.163 | yes | 0.35 (0.3..0.8) |
+| trim_f0 | extracted | ff | 9 | 0.1501 | +0.08 | 76.72 | 0.182 | 0.374 | yes | 0.47 (0.3..0.8) |
 | trim_q | schematic | tt | 9 | 0.1001 | +0.09 | 51.15 | 0.076 | 0.186 | yes | 0.44 (0.2..0.8) |
 | trim_q | schematic | ss | 9 | 0.0999 | -0.10 | 51.05 | 0.089 | 0.122 | yes | 0.35 (0.2..0.8) |
 | trim_q | schematic | ff | 9 | 0.1003 | +0.27 | 51.24 | 0.047 | 0.272 | yes | 0.50 (0.2..0.8) |
-| trim_q | extracted | tt | 9 | 0.1000 | +0.03 | 51.11 | 0.076 | 0.215 | yes | 0.44 (0.2..0.8) |
+| trim_q | extracted | tt | 9 | 0.1000 | +0.03 | 51.11 | 0.076 | 0.216 | yes | 0.44 (0.2..0.8) |
 | trim_q | extracted | ss | 9 | 0.0998 | -0.15 | 51.02 | 0.082 | 0.126 | yes | 0.36 (0.2..0.8) |
-| trim_q | extracted | ff | 9 | 0.1002 | +0.20 | 51.20 | 0.106 | 0.343 | yes | 0.50 (0.2..0.8) |
+| trim_q | extracted | ff | 9 | 0.1002 | +0.20 | 51.20 | 0.106 | 0.342 | yes | 0.50 (0.2..0.8) |
 | trim_fs | schematic | tt | 8 | 0.1498 | -0.11 | 38.21 | 0.021 | 0.105 | yes | 0.32 (0.25..0.8) |
 | trim_fs | schematic | ss | 8 | 0.1497 | -0.19 | 38.18 | 0.026 | 0.061 | yes | 0.27 (0.25..0.8) |
 | trim_fs | schematic | ff | 8 | 0.1499 | -0.05 | 38.23 | 0.008 | 0.159 | yes | 0.35 (0.25..0.8) |
@@ -31,76 +31,44 @@ sizing reasons: PORTING.md, "Trim DACs and calibration".
 
 | cell | bits x LSB | unit (fingers x W/L um) | array rows x cols | ref units | W x H um | area um2 | DRC errors (full deck) | LVS | PEX devices / C fF / R |
 |---|---|---|---|---|---|---|---|---|---|
-| trim_f0 | 9 x 0.25 uA | 2 x 0.3/6.0 | 104 x 5 | 9 | 71.8 x 82.1 | 5897 | 0 | match | 1078 / 1614 / 3353 |
-| trim_q | 9 x 0.1 uA | 2 x 0.3/6.0 | 104 x 5 | 9 | 71.8 x 82.1 | 5897 | 0 | match | 1071 / 1613 / 3339 |
-| trim_fs | 8 x 0.15 uA | 2 x 0.3/10.0 | 88 x 3 | 9 | 70.2 x 72.0 | 5055 | 0 | match | 556 / 1304 / 2191 |
+| trim_f0 | 9 x 0.15 uA | 2 x 0.3/6.0 | 104 x 5 | 9 | 71.8 x 82.1 | 5897 | 0 | match | 1078 / 623 / 3353 |
+| trim_q | 9 x 0.1 uA | 2 x 0.3/6.0 | 104 x 5 | 9 | 71.8 x 82.1 | 5897 | 0 | match | 1071 / 622 / 3339 |
+| trim_fs | 8 x 0.15 uA | 2 x 0.3/10.0 | 88 x 3 | 9 | 70.2 x 72.0 | 5055 | 0 | match | 556 / 504 / 2191 |
 
 ![trim_f0 layout](trim_f0_layout.png) ![trim_q layout](trim_q_layout.png) ![trim_fs layout](trim_fs_layout.png)
 
 Three resonators' f0 and Q trims plus the feedback DAC's full-scale trim: 0.0404 mm2 (13.5 % of the modulator's 0.3 mm2).
 
-### Trim DAC mismatch Monte Carlo (schematic, mos_tt_mismatch, fixed seeds 1..n)
-
-| cell | seeds | predicted unit sigma % | mid-scale DNL sigma LSB | max \|DNL\| LSB (all seeds, carry codes) | monotonic |
-|---|---|---|---|---|---|
-| trim_f0 | 30 | 1.21 | 0.193 | 0.459 | 30/30 |
-| trim_q | 30 | 1.62 | 0.267 | 0.645 | 30/30 |
-| trim_fs | 30 | 1.03 | 0.157 | 0.361 | 30/30 |
-
 ## Calibration code tables (resonator + transistor-level trim DACs)
 
-f0 DAC 9 bits x 0.25 uA, Q DAC 9 bits x 0.1 uA, full-scale DAC 8 bits x 0.15 uA; Q target 40.0, pass at Q >= 30.0, f0 within 1 %. ib_f0 / ib_q are the currents the DACs deliver (0 V sensors at the bias pins); g_nic/g_m1 is the literal eq. (17) ratio (PORTING.md topology change 6) and g_nic/g_loss the hand analysis at the codes (schematic only: the extracted netlist's devices are unnamed fingers; there the sign of the phase slope at the peak (damped) and the kick ring-down show that the tank does not oscillate); meas. = responses measured (.ac, plus the full-scale .op runs). The trim DACs are their schematic netlists in both views.
+f0 DAC 9 bits x 0.15 uA, Q DAC 9 bits x 0.1 uA, full-scale DAC 8 bits x 0.15 uA; Q target 40.0, pass at Q >= 30.0, f0 within 1 %. ib_f0 / ib_q are the currents the DACs deliver (0 V sensors at the bias pins); g_nic/g_m1 is the literal eq. (17) ratio (PORTING.md topology change 6) and g_nic/g_loss the hand analysis at the codes (schematic only: the extracted netlist's devices are unnamed fingers; there the sign of the phase slope at the peak (damped) and the kick ring-down show that the tank does not oscillate); meas. = responses measured (.ac, plus the full-scale .op runs). The trim DACs are their schematic netlists in both views.
 
 ### schematic resonator
 
 | corner | T C | f0 code | ib_f0 uA | Q code | ib_q uA | f0 MHz | f0 err % | Q | kick late/early | g_nic/g_loss | g_nic/g_m1 | fs code | I_fs uA | meas. | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 188 | 46.91 | 29 | 2.91 | 299.39 | -0.20 | 38.7 | 0.023 | 0.921 | 1.420 | 166 | 200.2 | 26 | pass |
-| ss | 27 | 171 | 42.61 | 50 | 5.00 | 300.18 | +0.06 | 42.2 | 0.031 | 0.919 | 1.363 | 168 | 200.5 | 25 | pass |
-| ff | 27 | 207 | 51.72 | 15 | 1.51 | 300.59 | +0.20 | 35.9 | 0.016 | 0.929 | 1.500 | 164 | 200.1 | 32 | pass |
-| sf | 27 | 191 | 47.68 | 31 | 3.11 | 299.64 | -0.12 | 44.1 | 0.037 | 0.931 | 1.443 | 167 | 200.4 | 26 | pass |
-| fs | 27 | 184 | 45.89 | 29 | 2.90 | 299.62 | -0.13 | 43.1 | 0.034 | 0.919 | 1.409 | 165 | 200.0 | 27 | pass |
-| tt_85C | 85 | 233 | 58.15 | 34 | 3.41 | 299.73 | -0.09 | 43.4 | 0.035 | 0.935 | 1.512 | 164 | 199.9 | 27 | pass |
-| tt_m20C | -20 | 160 | 39.91 | 26 | 2.60 | 299.81 | -0.06 | 37.9 | 0.020 | 0.913 | 1.375 | 167 | 200.4 | 28 | pass |
-| ss_85C | 85 | 212 | 52.85 | 53 | 5.30 | 300.17 | +0.06 | 42.1 | 0.031 | 0.926 | 1.425 | 167 | 200.5 | 21 | pass |
-| ff_m20C | -20 | 176 | 43.99 | 13 | 1.31 | 299.39 | -0.20 | 46.8 | 0.039 | 0.931 | 1.465 | 165 | 200.2 | 29 | pass |
+| tt | 27 | 289 | 43.36 | 216 | 21.61 | 299.75 | -0.08 | 39.9 | 0.025 | 0.513 | 0.181 | 166 | 200.2 | 23 | pass |
+| ss | 27 | 298 | 44.64 | 248 | 24.77 | 300.27 | +0.09 | 39.7 | 0.025 | 0.530 | 0.197 | 168 | 200.5 | 24 | pass |
+| ff | 27 | 271 | 40.72 | 142 | 14.23 | 299.74 | -0.09 | 40.2 | 0.026 | 0.445 | 0.134 | 164 | 200.1 | 22 | pass |
 
-### extracted resonator (netlist resonator_pex.spice (08:36 build, commit 9398638's resonator))
+### extracted resonator (netlist resonator_pex.spice)
 
 | corner | T C | f0 code | ib_f0 uA | Q code | ib_q uA | f0 MHz | f0 err % | Q | kick late/early | g_nic/g_loss | g_nic/g_m1 | fs code | I_fs uA | meas. | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 282 | 70.35 | 74 | 7.40 | 299.76 | -0.08 | 38.5 | 0.188 | - | - | - | - | 10 | pass |
-| ss | 27 | 288 | 71.73 | 174 | 17.38 | 299.93 | -0.02 | 40.9 | 0.204 | - | - | - | - | 23 | pass |
-| ff | 27 | 285 | 71.20 | 55 | 5.52 | 300.33 | +0.11 | 39.6 | 0.195 | - | - | - | - | 12 | pass |
+| tt | 27 | 291 | 43.66 | 252 | 25.22 | 300.04 | +0.01 | 39.8 | 0.017 | - | - | 164 | 199.8 | 29 | pass |
+| ss | 27 | 295 | 44.19 | 268 | 26.77 | 300.26 | +0.09 | 39.9 | 0.017 | - | - | 166 | 200.1 | 27 | pass |
+| ff | 27 | 276 | 41.47 | 191 | 19.14 | 299.76 | -0.08 | 40.2 | 0.017 | - | - | 162 | 199.7 | 27 | pass |
 
-Note: extracted view: codes searched by the calibration (calibrate_resonator, 10/23/12 responses at tt/ss/ff); the verification at those codes (.ac, .op, kick) was rerun separately because the 60-cycle extracted kicks hit the runner's 30 min timeout on the loaded machine (now 90 min, and a kick that cannot be measured is a failure): the extracted kick here is 24 cycles (late/early over 24 cycles; at Q 40 a 60-cycle window gives about 0.02); sf, fs and the temperature corners were calibrated on the session's first extracted layout (08:09 build): f0/Q codes tt 270/156, ss 269/261, ff 272/124, sf 273/170, fs 265/148, tt 85 C 330/203, all pass with 60-cycle kicks (f0 within 0.1 %, Q 39.1..40.1), not on the present one.
-
-Planted fault: the f0 DAC with its range cut in half (8 bits, 0..63.75 uA) on the extracted resonator at ff: caught (f0 out of trim range; f0 283.0 MHz at the end code).
+Planted fault: the f0 DAC with its range cut in half (8 bits, 0..38.25 uA) on the extracted resonator at ff: caught (f0 out of trim range; f0 285.9 MHz at the end code).
 
 Bias-pin voltages at the calibrated codes (the DACs' compliance ranges must hold them):
 
 | view | corner | v(ib_f0) V | v(ib_q) V | v(ib_fs) V | kick Q (ring-down) | g_nic/g_loss p, n half | Q back-off steps |
 |---|---|---|---|---|---|---|---|
-| schematic | tt | 0.516 | 0.289 | 0.418 | 38.6 | 0.921, 0.921 | 0 |
-| schematic | ss | 0.552 | 0.364 | 0.476 | 42.7 | 0.919, 0.919 | 0 |
-| schematic | ff | 0.482 | 0.217 | 0.363 | 35.3 | 0.929, 0.929 | 0 |
-| schematic | sf | 0.543 | 0.317 | 0.447 | 45.4 | 0.931, 0.931 | 0 |
-| schematic | fs | 0.489 | 0.266 | 0.391 | 44.4 | 0.919, 0.919 | 0 |
-| schematic | tt_85C | 0.556 | 0.255 | 0.378 | 44.3 | 0.935, 0.935 | 0 |
-| schematic | tt_m20C | 0.496 | 0.317 | 0.449 | 37.4 | 0.913, 0.913 | 0 |
-| schematic | ss_85C | 0.589 | 0.329 | 0.437 | 43.2 | 0.926, 0.926 | 0 |
-| schematic | ff_m20C | 0.460 | 0.247 | 0.393 | 43.9 | 0.931, 0.931 | 0 |
-| extracted | tt | 0.589 | 0.343 | - | 33.2 | -, - | - |
-| extracted | ss | 0.643 | 0.447 | - | 34.8 | -, - | - |
-| extracted | ff | 0.543 | 0.280 | - | 34.0 | -, - | - |
-
-## Monte Carlo with calibration: 30 fixed seeds (tt, schematic resonator, mismatch incl. MIM and the trim DACs, seeds 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30)
-
-- converged (pass: f0 within 1 %, Q >= 30, damped, kick rings down, g_nic/g_loss < 1): 30 of 30
-- measurements per run: mean 10.1, max 14
-- f0 after trim: 299.44 .. 300.47 MHz, mean 299.97, sigma 0.106 %
-- Q after trim: 35.9 .. 43.6, mean 39.2
-- codes: f0 180..199, Q 21..48
-
-![histogram](mc_30_hist.png)
+| schematic | ff | 0.317 | 0.325 | 0.364 | 40.3 | 0.445, 0.445 | 0 |
+| schematic | tt | 0.368 | 0.403 | 0.419 | 39.9 | 0.513, 0.513 | 0 |
+| schematic | ss | 0.420 | 0.464 | 0.475 | 39.8 | 0.530, 0.530 | 0 |
+| extracted | ff | 0.327 | 0.353 | 0.377 | 35.8 | -, - | 0 |
+| extracted | ss | 0.429 | 0.479 | 0.488 | 35.7 | -, - | 0 |
+| extracted | tt | 0.378 | 0.423 | 0.431 | 35.6 | -, - | 0 |
 
