@@ -1811,7 +1811,14 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    at each edge the cascode bias vbc kicks +20 mV (schematic +3 mV) and the tail node t1 +21 mV (+5 mV).
    Removing single couplings from the netlist did not remove the tail (settling with the t1-cs 6.0 fF removed 570
    ps, t1-ib_fs 1.8 fF removed 572 ps, vbc-cd / vbc-cs 4.4 fF removed 560 ps, against 563 ps). A 1-2 ns decay
-   fits the tail-mirror gate (ib_fs, about 1 pF of decoupling on the diode's 1-2 mS); open. Quantizer probe:
+   fits the tail-mirror gate (ib_fs, about 1 pF of decoupling on the diode's 1-2 mS), and the probe confirms it:
+   ib_fs kicks by several mV at each edge on the extracted view (+-0.2 mV, symmetric, on the schematic) and
+   relaxes with a 0.25 mV tail over 2-3 ns that vo follows; with ib_fs held at its DC voltage by an ideal source
+   (a probe only) the tail is gone but the step itself is slower (settling 425 ps on every edge, the main
+   transition about 100 ps later than the schematic's: more capacitance on cs and the switch gates). Two things
+   to fix: the charge into the tail-mirror gate (its path not found: the single couplings above are not it;
+   next, the tail devices' own gate-drain charge with t1 kicking 4x the schematic's) and the switch node's
+   capacitance; open. Quantizer probe:
    a grounded shield between the latch nodes' tracks (and between qi / qbi) drew DRC 0 / LVS match but left the
    extracted clock-to-Q as it was (383 / 480 / 306 ps): the latch-node coupling is not what slows it. Adder:
    the diode loads at 30 or 32 fingers (28 drawn) give 204 / 208 / 196 ps, at the limit, not adopted.
