@@ -1,5 +1,5 @@
-"""Quantizer: the whole chain in CI's short form (schematic tt/ss/ff with a 20-seed Monte Carlo offset at
-tt, extracted tt), every quantizer row measured, and the planted fault: the latch's cross-coupling
+"""Quantizer: the whole chain in CI's short form (schematic tt with a 20-seed Monte Carlo offset, extracted
+tt; `make run` measures tt/ss/ff in both views), every quantizer row measured, and the planted fault: the latch's cross-coupling
 removed (both cross-coupled pairs' gates tied to their own drains) -> the resolve check fails where the
 good latch passes, on the same bench."""
 import math
@@ -16,12 +16,15 @@ from sorezo.netlist import sim_netlist, write_atomic
 from sorezo.spec import evaluate, format_table, load_spec
 
 EXTRACTED = ("tt",)
+# CI: the schematic at tt only (with the 20-seed Monte Carlo) and the extracted view at tt; `make run` benches both
+# views at tt / ss / ff. On 2 cores the schematic ss / ff resolve sweeps took about 13 of the fixture's minutes.
+SCHEMATIC = ("tt",)
 
 
 @pytest.fixture(scope="session")
 def q_signoff(tmp_path_factory):
     build = tmp_path_factory.mktemp("qbuild")
-    rep = run_cell("quantizer", ("tt", "ss", "ff"), "short", build=build, extracted_corners=EXTRACTED)
+    rep = run_cell("quantizer", SCHEMATIC, "short", build=build, extracted_corners=EXTRACTED)
     return build, rep
 
 
@@ -41,7 +44,7 @@ def test_every_quantizer_row_measured(q_signoff):
     rep = q_signoff[1]
     for r in res:
         for (view, corner), v in r.values.items():
-            if view == "extracted" and corner not in EXTRACTED:
+            if view == "extracted" and corner not in EXTRACTED or view == "schematic" and corner not in SCHEMATIC:
                 continue
             m = rep["views"].get(view, {}).get(corner, {})
             if r.row.id == "q_offset" and corner != "tt":
