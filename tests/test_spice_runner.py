@@ -41,3 +41,9 @@ def test_failed_klu_run_is_rerun_on_the_default_solver(tmp_path, monkeypatch):
 def test_klu_deck_runs_in_ngspice(tmp_path):
     assert spice.run_deck(DECK, tmp_path, "real") == {"x": 1.0}
     assert spice.OPTRAN_KLU in (tmp_path / "real.cir").read_text()
+
+
+def test_spiceinit_copy_sets_one_thread(tmp_path):
+    spice.run_deck(DECK.replace(" klu", ""), tmp_path, "t")
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "osdi" in text and text.rstrip().endswith(spice.SPICEINIT_EXTRA)

@@ -23,6 +23,11 @@ CAP_FOR_MOS = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs", "sf": "cap_typ
 # high resistance (lowest bandwidth, highest gain of an R-loaded stage), fast MOS with the low one (most noise)
 RES_FOR_MOS = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs", "sf": "res_typ", "fs": "res_typ"}
 
+# One OpenMP thread per ngspice: the decks run as parallel processes, and ngspice's default of 2 threads with
+# libgomp's spinning waits made two decks sharing two cores take 242 s instead of 1.6 s (a quantizer resolve
+# deck, measured; the same with OMP_WAIT_POLICY=passive: 1.8 s). Appended to the kit's .spiceinit copy.
+SPICEINIT_EXTRA = "set num_threads=1"
+
 _RESULT = re.compile(r"^SOREZO\s+(\S+)\s+(\S+)", re.M)
 
 
@@ -105,6 +110,8 @@ def _run_once(deck: str, workdir: Path, name: str, timeout_s: float) -> dict[str
         # plain copy let one ngspice read a half-written .spiceinit (model library not found)
         tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         shutil.copy(kit_dir() / "libs.tech/ngspice/.spiceinit", tmp)
+        with open(tmp, "a") as f:
+            f.write(f"\n{SPICEINIT_EXTRA}\n")
         os.replace(tmp, init)
     cir = workdir / f"{name}.cir"
     cir.write_text(deck)

@@ -26,6 +26,7 @@ def kit_env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = PDK_NAME
+    env.setdefault("OMP_WAIT_POLICY", "passive")   # no spinning OpenMP threads beside other processes
     return env
 
 
