@@ -1822,3 +1822,11 @@ cell gains shows up at the top (the resonator's band-pass pair outxp/outxn was p
    a grounded shield between the latch nodes' tracks (and between qi / qbi) drew DRC 0 / LVS match but left the
    extracted clock-to-Q as it was (383 / 480 / 306 ps): the latch-node coupling is not what slows it. Adder:
    the diode loads at 30 or 32 fingers (28 drawn) give 204 / 208 / 196 ps, at the limit, not adopted.
+39. **ngspice's OpenMP threads (run time, all issues).** ngspice 45 here is built with OpenMP and runs 2 threads per
+   process by default (its spinit; OMP_NUM_THREADS does not change it); the flows run several decks as parallel
+   processes, and libgomp's spinning waits then starve each other: one quantizer resolve deck alone 1.3-1.8 s, two
+   of them sharing two cores 135-242 s, the same two with `set num_threads=1` 1.6 s, with OMP_WAIT_POLICY=passive
+   1.8 s, each pinned to its own core 1.9 s. A clean-clone `.ci/run` restricted to two cores (taskset) had spent
+   over 35 min in the quantizer fixture alone. `run_deck` now appends `set num_threads=1` to its copy of the kit's
+   .spiceinit and `kit_env` sets OMP_WAIT_POLICY=passive. The CI's quantizer fixture also benches the schematic at
+   tt only (make run keeps tt / ss / ff).

@@ -51,7 +51,7 @@ Each bench has a short form (CI) and a long form (sign-off, `make spec` or `--lo
 form sweeps .ac and .noise with four to five times the points, nine linearity amplitudes instead of
 four, and longer transients. `make test` runs the resonator chain with schematic benches at
 tt/ss/ff and the extracted netlist at tt; `make run` benches the extracted netlist at tt/ss/ff.
-Corners run as parallel ngspice jobs. `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) measured 18.6 min wall and 39 min of CPU (user 2324 s) on the 8-core development machine on a clean clone with `make run` running beside it (2026-12-17, sixth session, 175 tests, `time .ci/run` at commit bd84e2f, 19.1 min with the venv set-up), so about 20-40 min on a 2-core CI machine, within the 60 min budget. `make run` on a clean clone (venv set-up included) took 40.5 min wall and 112 min of CPU (user 6739 s) on the same machine, `.ci/run` beside it for its first 19 min, and printed 70 of 82 rows passing. Measured wall times on the 8-core development machine are in `docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 6k C) dominates.
+Corners run as parallel ngspice jobs (one OpenMP thread each, PORTING.md item 39). `make test` (every cell's planted faults and short sign-off, the trim calibration and a 2-seed Monte Carlo, the loop, the modulator) on a clean clone restricted to **2 cores** (`time taskset -c 4,5 .ci/run`, 2026-12-17, sixth session, commit efcce0c, 176 tests): 12.6 min of tests, 13.0 min with the venv set-up, 18.5 min of CPU; on 6 cores 11.0 min (within the 60 min budget). `make run` on a clean clone (venv set-up included, commit bd84e2f, before the OpenMP fix) took 40.5 min wall and 112 min of CPU on the 8-core machine, `.ci/run` beside it for its first 19 min, and printed 70 of 82 rows passing (71 after the modulator's extracted corners, 71d937d). Measured wall times on the 8-core development machine are in `docs/resonator/datasheet.md`; the extracted netlist (Magic RC, about 800 fingers, 12k R, 6k C) dominates.
 
 Extraction (`src/sorezo/flows/pex.py`): one Magic session on the flattened cell writes the C-only netlist, then runs extresist and writes the RC netlist; the RC netlist keeps its devices and resistor networks and takes its capacitors from the C-only one (each net's ground capacitance spread over its resistor nodes in extresist's proportions, the coupling capacitors between the nets' named nodes), because extresist counts every coupling capacitor twice and drops the coupling of the nets it renames (PORTING.md items 34 and 38).
 
