@@ -17,8 +17,10 @@ from sorezo.spec import evaluate, format_table, load_spec
 
 EXTRACTED = ("tt",)
 # CI: the schematic at tt only (with the 20-seed Monte Carlo) and the extracted view at tt; `make run` benches both
-# views at tt / ss / ff. On 2 cores the schematic ss / ff resolve sweeps took about 13 of the fixture's minutes.
+# views at tt / ss / ff. On 2 cores the schematic ss / ff resolve sweeps took about 13 of the fixture's minutes
+# (measured before the OpenMP fix of flows/spice.py, PORTING.md item 39).
 SCHEMATIC = ("tt",)
+BENCHED = {"schematic": SCHEMATIC, "extracted": EXTRACTED}
 
 
 @pytest.fixture(scope="session")
@@ -44,7 +46,7 @@ def test_every_quantizer_row_measured(q_signoff):
     rep = q_signoff[1]
     for r in res:
         for (view, corner), v in r.values.items():
-            if view == "extracted" and corner not in EXTRACTED or view == "schematic" and corner not in SCHEMATIC:
+            if view in BENCHED and corner not in BENCHED[view]:
                 continue
             m = rep["views"].get(view, {}).get(corner, {})
             if r.row.id == "q_offset" and corner != "tt":

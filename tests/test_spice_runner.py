@@ -47,3 +47,9 @@ def test_spiceinit_copy_sets_one_thread(tmp_path):
     spice.run_deck(DECK.replace(" klu", ""), tmp_path, "t")
     text = (tmp_path / ".spiceinit").read_text()
     assert "osdi" in text and text.rstrip().endswith(spice.SPICEINIT_EXTRA)
+
+
+def test_spiceinit_without_the_thread_line_is_rewritten(tmp_path):
+    (tmp_path / ".spiceinit").write_text("* an older copy\n")
+    spice.run_deck(DECK.replace(" klu", ""), tmp_path, "t")
+    assert (tmp_path / ".spiceinit").read_text().rstrip().endswith(spice.SPICEINIT_EXTRA)

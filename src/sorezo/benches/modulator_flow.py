@@ -303,29 +303,23 @@ def run_modulator(corners=("tt", "ss", "ff"), form: str = "short", build: Path =
         # stimulus at the shaping corner (extracted_shaping or form long)
         ext_codes = dict(codes_by_corner)
         ext_corners = corners if extracted_corners is None else extracted_corners
-        trimmed = []
-        report["extracted_trim_corners"] = {}
+        trims = report["extracted_trim_corners"] = {}
         for c in ext_corners:
             if c not in codes_by_corner:
                 continue
             try:
-                ct, rec_t = extracted_trim(ext["extracted"], h.pins, p, codes_by_corner[c],
-                                           d / "bench" / ("ext_trim" if c == "tt" else f"ext_trim_{c}"),
-                                           scaling_rec, log, corner=c)
-                ext_codes[c] = ct
-                trimmed.append(c)
-                report["extracted_trim_corners"][c] = rec_t
-                if c == "tt":
-                    report["extracted_trim"] = rec_t
+                ext_codes[c], trims[c] = extracted_trim(ext["extracted"], h.pins, p, codes_by_corner[c],
+                                                        d / "bench" / ("ext_trim" if c == "tt" else f"ext_trim_{c}"),
+                                                        scaling_rec, log, corner=c)
             except Exception as e:      # the run goes on with the schematic's codes, and says so
-                report["extracted_trim_corners"][c] = {"error": str(e).splitlines()[0][:200]}
-                if c == "tt":
-                    report["extracted_trim"] = report["extracted_trim_corners"][c]
+                trims[c] = {"error": str(e).splitlines()[0][:200]}
                 log(f"[{CELL}] extracted in-place trim at {c} not done: {e}")
+        if "tt" in trims:
+            report["extracted_trim"] = trims["tt"]     # the datasheet's record (tt)
         shape_ext = shaping_corner if (extracted_shaping or form == "long") else None
         report["views"].update(run_transients(ext, h.pins, d / "bench", ext_corners, form, log, build,
                                               shape_ext, max(1, jobs - 1), True, ext_codes, amp_v,
-                                              trimmed_extracted=tuple(trimmed)))
+                                              trimmed_extracted=tuple(c for c, r in trims.items() if "error" not in r)))
     report["views"].update(sch_future.result())
     pool.shutdown()
     beh_psd = None

@@ -105,7 +105,8 @@ def _run_once(deck: str, workdir: Path, name: str, timeout_s: float) -> dict[str
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / ".spiceinit"
-    if not init.is_file():
+    # (re)written where missing, or left by a run before SPICEINIT_EXTRA (build folders are kept between runs)
+    if not init.is_file() or SPICEINIT_EXTRA not in init.read_text(errors="replace"):
         # copy under a unique name and rename: decks run in parallel threads share a workdir, and a
         # plain copy let one ngspice read a half-written .spiceinit (model library not found)
         tmp = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"

@@ -110,14 +110,18 @@ def _pick(rep, corner: str, names, views=("extracted", "schematic")):
 def modulator_v_u(mod_report) -> float | None:
     """The modulator's realised full-scale voltage at resonator 1's input per model unit (V, differential
     peak), from its loop scaling (build/modulator/report.json), or None."""
-    v = (((mod_report or {}).get("scaling") or {}).get("got") or {}).get("v_u_at_r1")
-    return float(v) if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
+    return _positive((((mod_report or {}).get("scaling") or {}).get("got") or {}).get("v_u_at_r1"))
 
 
 def modulator_input_fs(mod_report) -> float | None:
     """The modulator's input full scale per model unit (V, differential peak), from its loop scaling."""
-    v = ((mod_report or {}).get("scaling") or {}).get("input_fs_mv")
-    return float(v) * 1e-3 if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
+    v = _positive(((mod_report or {}).get("scaling") or {}).get("input_fs_mv"))
+    return v * 1e-3 if v else None
+
+
+def _positive(v) -> float | None:
+    """v as a float if it is a finite positive number, else None (a report field not measured or invalid)."""
+    return float(v) if isinstance(v, (int, float)) and math.isfinite(v) and v > 0 else None
 
 
 def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = True,
@@ -166,7 +170,7 @@ def gather_inputs(corner: str, build: Path = BUILD_DIR, use_linearity: bool = Tr
         fs_in = modulator_input_fs(mod)
         # the subtractor's noise is referred to the modulator input: at resonator 1 it is scaled by the loop's
         # V_u over the input full scale (without the modulator's scaling both are taken at one scale)
-        k = v_fs / fs_in if (fs_in and out["v_fs"].source.startswith("build/modulator")) else 1.0
+        k = v_u / fs_in if (v_u and fs_in) else 1.0
         out["vn_rthz"] = Value(math.hypot(out["vn_rthz"].value, vs * k),
                                out["vn_rthz"].source + " (+) " + src("subtractor", hs)
                                + (f" x V_u / input full scale = {k:.3g}" if k != 1.0 else ""))
